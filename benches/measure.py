@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# measure.py               figures from the Arbquad bench waveforms
+# ------------------------------------------------------------------------
+"""Reads the wrdata files that a bench wrote in its run folder and prints
+its figures as 'name = number' lines."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------
+
+def read_wrdata(path, vectors, complex_values=False):
+    """Columns of an ngspice wrdata file: the sweep, then one array per vector."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} is missing")
+    width = 3 if complex_values else 2
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                values = [float(word) for word in line.split()]
+            except ValueError:
+                raise MeasureError(f"{path}:{number} is not numeric") from None
+            if len(values) != width * vectors:
+                raise MeasureError(f"{path}:{number} has {len(values)} columns, not {width * vectors}")
+            rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds {len(rows)} points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    sweep = data[:, 0]
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasureError(f"{path} has a sweep that does not rise")
+    columns = []
+    for index in range(vectors):
+        base = index * width
+        if complex_values:
+            columns.append(data[:, base + 1] + 1j * data[:, base + 2])
+        else:
+            columns.append(data[:, base + 1])
+    return sweep, columns
+
+
+# ------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------
+
+def tian_return_ratio(vx, vy, iy):
+    """Return ratio from the two injections of a Tian probe.
+
+    vx, vy: forward and return node voltages with the series source on.
+    iy: current through the series source, forward to return, with the
+    unit shunt current on."""
+    tv = -vy / vx
+    ti = iy / (1 - iy)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def _crossings(x, y, level):
+    """Interpolated x where y passes level, each with its direction (-1 falling)."""
+    found = []
+    for index in range(len(y) - 1):
+        a, b = y[index] - level, y[index + 1] - level
+        if a == 0 or a * b < 0:
+            share = 0 if a == 0 else a / (a - b)
+            found.append((x[index] + share * (x[index + 1] - x[index]), -1 if b < a else 1))
+    return found
+
+
+def _log_interp(freq, values, at):
+    return float(np.interp(math.log10(at), np.log10(freq), values))
+
+
+def loop_margins(freq, ratio):
+    """DC gain, unity-gain frequency, phase margin and gain margin of a loop.
+
+    The phase margin is the worst distance of the phase from 180 degrees at
+    any unity crossing. The gain margin is the worst attenuation at any
+    180 degree crossing above the first unity crossing. Where the phase
+    never reaches 180 degrees in the sweep, the attenuation at its top
+    frequency is given instead, as a bound from below for a loop gain that
+    keeps falling beyond the sweep."""
+    magnitude = 20 * np.log10(np.abs(ratio))
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if abs(phase[0]) > 30:
+        raise MeasureError(f"the loop gain has {phase[0]:.0f} degrees at {freq[0]:g} Hz, so the sweep does not reach DC")
+    if magnitude[0] <= 0:
+        raise MeasureError("the loop gain is below unity at the lowest frequency")
+    unity = _crossings(freq, magnitude, 0.0)
+    if not unity:
+        raise MeasureError("the loop gain never falls through unity in the sweep")
+    ugf = unity[0][0]
+    margins = []
+    for at, _ in unity:
+        wrapped = (_log_interp(freq, phase, at) + 180) % 360 - 180
+        margins.append(180 - abs(wrapped))
+    shifted = (phase + 180) / 360
+    turns = np.floor(shifted)
+    gains = []
+    for index in range(len(freq) - 1):
+        if freq[index + 1] <= ugf or turns[index] == turns[index + 1]:
+            continue
+        edge = max(turns[index], turns[index + 1])
+        share = (edge - shifted[index]) / (shifted[index + 1] - shifted[index])
+        at = 10 ** (math.log10(freq[index]) + share * (math.log10(freq[index + 1]) - math.log10(freq[index])))
+        if at > ugf:
+            gains.append(-_log_interp(freq, magnitude, at))
+    if gains:
+        gain_margin = min(gains)
+    else:
+        gain_margin = -float(magnitude[-1])
+    return {"gain_db": float(magnitude[0]), "ugf_hz": ugf, "pm_deg": min(margins), "gm_db": gain_margin}
+
+
+def measure_loop(folder):
+    figures = {}
+    for name, prefix in (("follower.txt", ""), ("n1.txt", "n1_")):
+        freq, (vx, vy, iy) = read_wrdata(os.path.join(folder, name), 3, complex_values=True)
+        result = loop_margins(freq, tian_return_ratio(vx, vy, iy))
+        if not prefix:
+            figures["gain_db"] = result["gain_db"]
+        figures[prefix + "ugf_mhz"] = result["ugf_hz"] / 1e6
+        figures[prefix + "pm_deg"] = result["pm_deg"]
+        figures[prefix + "gm_db"] = result["gm_db"]
+    return figures
+
+
+# ------------------------------------------------------------------------
+# Time domain
+# ------------------------------------------------------------------------
+
+def edge_times(time, signal):
+    """Rising and falling mid-level crossings of a two-level signal."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low < 1e-3:
+        raise MeasureError("the input never steps")
+    found = _crossings(time, signal, (low + high) / 2)
+    rising = [at for at, direction in found if direction > 0]
+    falling = [at for at, direction in found if direction < 0]
+    return rising, falling
+
+
+def settle_time(time, signal, start, stop, band):
+    """Time from start until signal stays within band of its value at stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} s to {stop:g} s lies outside the run")
+    window = (time >= start) & (time <= stop)
+    final = float(np.interp(stop, time, signal))
+    outside = np.nonzero(np.abs(signal[window] - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    times = time[window]
+    if last + 1 >= len(times):
+        raise MeasureError("the signal has not settled by the end of its window")
+    return float(times[last + 1] - start)
+
+
+def segment_end(time, source, start, band):
+    """Last time after start at which source still holds its level at start."""
+    level = float(np.interp(start, time, source))
+    after = np.nonzero((time > start) & (np.abs(source - level) > band))[0]
+    return float(time[after[0] - 1]) if len(after) else float(time[-1])
+
+
+def measure_step(folder):
+    time, (source, vout, buffer) = read_wrdata(os.path.join(folder, "step.txt"), 3)
+    rising, falling = edge_times(time, source)
+    if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0]:
+        raise MeasureError("the step bench needs one rising and then one falling input edge")
+    step = float(np.max(source) - np.min(source))
+    band = 1e-3 * step
+    settled = rising[0] + 0.5 * (falling[0] - rising[0])
+    rise = settle_time(time, vout, rising[0], segment_end(time, source, settled, band), band)
+    fall = settle_time(time, vout, falling[0], float(time[-1]), band)
+    return {"settle_us": rise * 1e6, "settle_fall_us": fall * 1e6, "buffer_min_ua": float(np.min(buffer)) * 1e6}
+
+
+def measure_powerup(folder):
+    time, (supply, vin, vout, idd, pair_vds, moscap_vov) = read_wrdata(os.path.join(folder, "powerup.txt"), 6)
+    full = float(supply[-1])
+    ramp_end = float(time[np.argmax(supply >= 0.999 * full)])
+    after = time > ramp_end
+    rising, falling = edge_times(time[after], vin[after])
+    if len(rising) != 1 or falling:
+        raise MeasureError("the powerup bench needs one rising input step after the supply ramp")
+    first_end = segment_end(time, vin, ramp_end + 0.5 * (rising[0] - ramp_end), 1e-4)
+    settle = settle_time(time, vout, ramp_end, first_end, 1e-3)
+    ends = [first_end, float(time[-1])]
+    errors = [abs(np.interp(at, time, vout) - np.interp(at, time, vin)) for at in ends]
+    quiet = (time <= first_end) & (time >= first_end - 2e-6)
+    return {
+        "settle_us": settle * 1e6,
+        "error_mv": max(errors) * 1e3,
+        "idd_ua": float(np.mean(idd[quiet])) * 1e6,
+        "pair_vds_mv": float(np.interp(ends[1], time, pair_vds)) * 1e3,
+        "moscap_vov_mv": min(float(np.interp(at, time, moscap_vov)) for at in ends) * 1e3,
+    }
+
+
+# ------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------
+
+MEASURES = {"loop": measure_loop, "step": measure_step, "powerup": measure_powerup}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in MEASURES:
+        print(f"usage: measure.py {'|'.join(MEASURES)} [folder]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("measure.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = MEASURES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

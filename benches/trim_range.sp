@@ -1,0 +1,52 @@
+Arbquad trim range at the end codes
+* ------------------------------------------------------------------------
+* trim_range.sp            follower offset at codes 00000, 10000, 11111
+* ------------------------------------------------------------------------
+
+.include cells/arbquad.spice
+
+vdd   vdd  0   {vdd}
+vsrc  src  0   1.1
+rsrc  src  vin 1k
+vb4   b4   0   {vdd}
+vb3   b3   0   0
+vb2   b2   0   0
+vb1   b1   0   0
+vb0   b0   0   0
+vtrim trim_en 0 0
+
+xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en cmp arbquad
+Cbus  vout 0 100p
+Ccmp  cmp  0 5f
+
+.control
+set num_threads=1
+save vin vout vdd
+
+* reset code
+op
+let supply = v(vdd)
+set supply_volts = "$&supply"
+let offset_mid = v(vout) - v(vin)
+
+* 00000
+alter vb4 dc = 0
+op
+let offset_low = v(vout) - v(vin)
+
+* 11111
+alter vb4 dc = $supply_volts
+alter vb3 dc = $supply_volts
+alter vb2 dc = $supply_volts
+alter vb1 dc = $supply_volts
+alter vb0 dc = $supply_volts
+op
+let offset_high = v(vout) - v(vin)
+
+let span_low_mv  = 1000 * op2.offset_low
+let span_high_mv = 1000 * offset_high
+let mid_mv       = 1000 * op1.offset_mid
+let lsb_mv       = 1000 * (offset_high - op2.offset_low) / 31
+print span_low_mv span_high_mv mid_mv lsb_mv
+.endc
+.end

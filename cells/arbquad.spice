@@ -1,0 +1,40 @@
+* ------------------------------------------------------------------------
+* arbquad.spice            top netlist of the reference buffer
+* ------------------------------------------------------------------------
+
+.subckt arbquad vdd vss vin vout b4 b3 b2 b1 b0 trim_en cmp
+
+xbias vdd vss vbn vbp idac                                   arbquad_bias
+xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b    arbquad_core
+xdac  vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb        arbquad_trimdac
+xsw   vdd vss vin vout loop n2 trim_en en en_b cmp           arbquad_trimsw
+
+* Probe link between the loop gate and the core input: the loop bench
+* injects across it.
+XRloop loop inn sky130_fd_pr__res_generic_po w=0.5 l=0.5
+
+* ------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------
+
+Cw_vin   vin   vss 10f
+Cw_vout  vout  vss 20f
+Cw_b4    b4    vss 5f
+Cw_b3    b3    vss 5f
+Cw_b2    b2    vss 5f
+Cw_b1    b1    vss 5f
+Cw_b0    b0    vss 5f
+Cw_trim  trim_en vss 8f
+Cw_cmp   cmp   vss 5f
+Cw_vbn   vbn   vss 10f
+Cw_vbp   vbp   vss 10f
+Cw_idac  idac  vss 5f
+Cw_inn   inn   vss 3f
+Cw_loop  loop  vss 5f
+Cw_n2    n2    vss 5f
+Cw_trima trima vss 5f
+Cw_trimb trimb vss 5f
+Cw_en    en    vss 8f
+Cw_en_b  en_b  vss 8f
+
+.ends arbquad

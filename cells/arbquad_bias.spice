@@ -1,0 +1,54 @@
+* ------------------------------------------------------------------------
+* arbquad_bias.spice       constant-gm bias with start-up
+* ------------------------------------------------------------------------
+
+.subckt arbquad_bias vdd vss vbn vbp idac
+
+* ------------------------------------------------------------------------
+* Beta-multiplier core
+* ------------------------------------------------------------------------
+
+* reference diodes
+XMNREF   vbn     vbn        vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ mirror interface, 4 um per 5 uA
+XMPREF   vbp     vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=8     l=2   ad=2.32    as=2.32    pd=16.58   ps=16.58   $ mirror interface, 8 um per 5 uA
+
+* mirror into the vbn diode
+XMPMIR   vbn     vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=8     l=2   ad=2.32    as=2.32    pd=16.58   ps=16.58   $ copy of XMPREF, 1:1
+
+* degenerated side, four units of XMNREF
+XMNK1    vbp     vbn        res_top  vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ unit of XMNREF, K = 4
+XMNK2    vbp     vbn        res_top  vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ unit of XMNREF, K = 4
+XMNK3    vbp     vbn        res_top  vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ unit of XMNREF, K = 4
+XMNK4    vbp     vbn        res_top  vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ unit of XMNREF, K = 4
+
+* current-setting resistor
+XRSET    res_top vss        vss           sky130_fd_pr__res_high_po_0p69       l=27.82                                     $ sets IREF = 5 uA at tt
+
+* ------------------------------------------------------------------------
+* Trim DAC current
+* ------------------------------------------------------------------------
+
+* L = 4 keeps the ratio within 5 % of IREF/4 over corners. A 2 um wide
+* L = 2 copy runs up to 55 % high from the narrow-width threshold shift.
+XMPDAC   idac    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=3.75  l=4   ad=1.0875  as=1.0875  pd=8.08    ps=8.08    $ IREF/4, width set in simulation
+
+* ------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------
+
+XMSPULL  start   vss        vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ long L keeps the static pull-up below 1 uA
+XMSSENSE start   vbn        vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ outruns the pull-up once vbn is up
+XMSINJ   vbp     start      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ pulls vbp down against its gate load
+
+* ------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------
+
+CWVDD    vdd     vss        5f
+CWVBN    vbn     vss        4f
+CWVBP    vbp     vss        5f
+CWIDAC   idac    vss        3f
+CWRES    res_top vss        2f
+CWSTART  start   vss        1f
+
+.ends arbquad_bias

@@ -1,0 +1,117 @@
+* ------------------------------------------------------------------------
+* arbquad_core.spice       four-stage amplifier with MOSCAP compensation
+* ------------------------------------------------------------------------
+
+.subckt arbquad_core vdd vss inp inn vout n2 trima trimb vbn vbp en en_b
+
+* ------------------------------------------------------------------------
+* S1: NMOS pair folded into an NMOS cascode mirror
+* ------------------------------------------------------------------------
+* The pair drains sit near vdd, so the pair keeps its headroom at a 1.2 V
+* input on the fast hot corner, where n1 falls to 0.55 V.
+
+XMtail tail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 10 uA, two bias units
+XM1    trima inp tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
+XM2    trimb inn tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
+XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=56  l=2   ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 35 uA fold, seven bias units
+XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=56  l=2   ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 35 uA fold, seven bias units
+
+* PMOS cascodes with their gates on vss, because this kit's PMOS threshold
+* alone leaves the fold sources 0.3 V at 1.62 V and -40 C.
+XMpc1  n1    vss trima trima sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8   as=5.8   pd=40.58 ps=40.58   $ sets trima near one VSG
+XMpc2  d2    vss trimb trimb sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8   as=5.8   pd=40.58 ps=40.58   $ sets trimb near one VSG
+
+* NMOS cascode mirror. The cascode sources x1 and x2 are the current
+* buffers, and their 30 uA keeps the x1 pole well above the n1 crossing.
+XMcb1  n1    vcb x1    vss sky130_fd_pr__nfet_01v8 w=24  l=1   ad=6.96  as=6.96  pd=48.58 ps=48.58   $ 30 uA buffer, same density as XMcbd
+XMcb2  d2    vcb x2    vss sky130_fd_pr__nfet_01v8 w=24  l=1   ad=6.96  as=6.96  pd=48.58 ps=48.58   $ 30 uA buffer, same density as XMcbd
+XMn4   x1    d2  vss   vss sky130_fd_pr__nfet_01v8 w=56  l=7   ad=16.24 as=16.24 pd=112.58 ps=112.58 $ low gm/Id, 392 um2 for offset
+XMn3   x2    d2  vss   vss sky130_fd_pr__nfet_01v8 w=56  l=7   ad=16.24 as=16.24 pd=112.58 ps=112.58 $ low gm/Id, 392 um2 for offset
+
+* Cascode bias: x1 sits at the resistor drop, 0.2 V
+XMpcb  vcb   vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 5 uA, one bias unit
+XRcb   vcb   cbd vss sky130_fd_pr__res_high_po_0p35 l=42                                             $ about 40 kohm
+XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ a third of XMcb at a third of its current
+
+* Probe link on n1: the return-ratio bench injects across it
+XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5
+
+* ------------------------------------------------------------------------
+* Compensation MOSCAP
+* ------------------------------------------------------------------------
+* Gate on the bus and channel on x1, so it sees at least 0.8 V and stays
+* in inversion.
+
+XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=240 l=2   ad=69.6  as=69.6  pd=480.58 ps=480.58  $ 4 pF sets the unity-gain frequency
+
+* ------------------------------------------------------------------------
+* S2 and S3
+* ------------------------------------------------------------------------
+* n2 is the only slow node of the four-stage path. XMs3 runs at low gm/Id
+* into a diode, so the path through S4 falls below the XMf1 path near
+* 1.5 MHz and leaves one pole-zero doublet there. Its gate drive also holds
+* n2 near 1.1 V, close to the bus, so XMs2 copies XMf1 at a similar drain
+* voltage and the bus current ratio holds.
+
+XMs2   n2    n1g s2s   vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ 1/80 of XMf1, drain near the bus level
+XMs2f  s2s   vdd vss   vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08    $ copies the drop of the XMf1 footer
+XMs2l  n2    vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 2.5 uA, half a bias unit
+
+XMs3   n3    n2  vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ low gm/Id, gate area slows n2
+XMd3   n3    n3  vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ diode load, gain near one
+
+* ------------------------------------------------------------------------
+* Bus drivers
+* ------------------------------------------------------------------------
+* The drivers are disabled at their sources in trim mode. Gating the bus
+* source at its gate would dump 5 pF onto vbp at the exit from trim.
+
+* DCB n1 branch: fast path
+XMf1   vout  n1g f1s   vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116   as=116   pd=800.58 ps=800.58  $ 200 uA, gm near 4 mS
+XMf1f  f1s   en  vss   vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29   as=29    pd=200.58 ps=200.58  $ footer, 7 mV drop
+
+* DCB n2 branch: NMOS into a PMOS mirror that sources into the bus
+XMf2   m2d   n2  vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ same as XMs3
+XMm1   m2d   m2d vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ mirror diode
+XMm2   vout  m2d m2s   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ 1:1 into the bus
+XMm2h  m2s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9  as=2.9   pd=20.58 ps=20.58   $ header
+
+* S4: PMOS output stage, four times the S3 current
+XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6  as=11.6  pd=80.58 ps=80.58   $ 4:1 to XMd3
+XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=40  l=0.15 ad=11.6 as=11.6  pd=80.58 ps=80.58   $ header
+
+* Bus current source
+XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=288 l=2   ad=83.52 as=83.52 pd=576.58 ps=576.58  $ 36 bias units, 160 uA at the bus level
+XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29   as=29    pd=200.58 ps=200.58  $ header, 10 mV drop
+
+* ------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------
+
+Cw_inp   inp   vss 2f
+Cw_inn   inn   vss 2f
+Cw_vout  vout  vss 5f
+Cw_n3    n3    vss 2f
+Cw_trima trima vss 3f
+Cw_trimb trimb vss 3f
+Cw_vbn   vbn   vss 5f
+Cw_vbp   vbp   vss 5f
+Cw_en    en    vss 3f
+Cw_en_b  en_b  vss 3f
+Cw_tail  tail  vss 2f
+Cw_n1    n1    vss 2f
+Cw_n1g   n1g   vss 3f
+Cw_d2    d2    vss 2f
+Cw_x1    x1    vss 3f
+Cw_x2    x2    vss 2f
+Cw_vcb   vcb   vss 2f
+Cw_cbd   cbd   vss 1f
+Cw_n2    n2    vss 2f
+Cw_s2s   s2s   vss 1f
+Cw_f1s   f1s   vss 3f
+Cw_m2d   m2d   vss 2f
+Cw_m2s   m2s   vss 1f
+Cw_s4s   s4s   vss 1f
+Cw_bss   bss   vss 3f
+
+.ends arbquad_core

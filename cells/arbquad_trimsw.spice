@@ -1,0 +1,59 @@
+* ------------------------------------------------------------------------
+* arbquad_trimsw.spice     trim-mode gates, driver enables, sense chain
+* ------------------------------------------------------------------------
+
+.subckt arbquad_trimsw vdd vss vin vout inn n2 trim_en en en_b cmp
+
+* ------------------------------------------------------------------------
+* Enable drivers
+* ------------------------------------------------------------------------
+* en drives 110 um of footers and en_b 120 um of headers in the core.
+
+XMe1p  en    trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 20 ns into the footers
+XMe1n  en    trim_en vss vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMe2p  en_b  en      vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 20 ns into the headers
+XMe2n  en_b  en      vss vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------
+* Loop gate and short gate
+* ------------------------------------------------------------------------
+* The loop gate is twice the 20 um and 10 um gate that measured 18 kohm at
+* 1.0 V on the cold slow corner, so its pole with the pair input stays
+* above 40 MHz.
+
+XMlgn  inn   en      vout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ on in normal mode
+XMlgp  inn   en_b    vout vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ on in normal mode
+XMsgn  inn   en_b    vin  vss sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ no DC current, only settling
+XMsgp  inn   en      vin  vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
+
+* ------------------------------------------------------------------------
+* Sense chain on n2
+* ------------------------------------------------------------------------
+* n2 sits near the first inverter threshold in normal mode, so that
+* inverter is cut off at both rails unless trim_en is high, and its output
+* is held low.
+
+XMs1h  s1h   en      vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ header
+XMs1p  s1    n2      s1h  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long, limits crowbar current
+XMs1n  s1    n2      s1f  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits crowbar current
+XMs1f  s1f   en_b    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ footer
+XMs1k  s1    en      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds s1 low in normal mode
+
+XMs2p  cmp   s1      vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives the logic input
+XMs2n  cmp   s1      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------
+
+Cw_vin     vin     vss 2f
+Cw_inn     inn     vss 2f
+Cw_trim_en trim_en vss 2f
+Cw_en      en      vss 3f
+Cw_en_b    en_b    vss 3f
+Cw_s1h     s1h     vss 1f
+Cw_s1      s1      vss 1f
+Cw_s1f     s1f     vss 1f
+Cw_cmp     cmp     vss 2f
+
+.ends arbquad_trimsw

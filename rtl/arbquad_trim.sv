@@ -1,0 +1,134 @@
+// ------------------------------------------------------------------------
+// arbquad_trim.sv          successive-approximation offset trim controller
+// ------------------------------------------------------------------------
+
+module arbquad_trim #(
+    parameter int START_WAIT_RESET   = 6,
+    parameter int START_WAIT_RESTART = 2
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trim_start,
+    input  logic       cmp,
+    output logic [4:0] code,
+    output logic       trim_en,
+    output logic       trim_done
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam logic [4:0] CODE_RESET = 5'b10000;
+    localparam logic [4:0] CODE_MSB   = 5'b10000;
+
+    // one cycle for the comparator, two for its synchroniser
+    localparam int TRIAL_CYCLES = 3;
+
+    localparam int COUNT_MAX   = (START_WAIT_RESET > START_WAIT_RESTART)
+                               ? START_WAIT_RESET : START_WAIT_RESTART;
+    localparam int COUNT_WIDTH = (COUNT_MAX > TRIAL_CYCLES)
+                               ? $clog2(COUNT_MAX) : $clog2(TRIAL_CYCLES);
+
+    localparam logic [COUNT_WIDTH-1:0] LOAD_RESET   = COUNT_WIDTH'(START_WAIT_RESET - 1);
+    localparam logic [COUNT_WIDTH-1:0] LOAD_RESTART = COUNT_WIDTH'(START_WAIT_RESTART - 1);
+    localparam logic [COUNT_WIDTH-1:0] LOAD_TRIAL   = COUNT_WIDTH'(TRIAL_CYCLES - 1);
+
+    localparam logic [1:0] IDLE   = 2'd0;
+    localparam logic [1:0] WAIT   = 2'd1;
+    localparam logic [1:0] SEARCH = 2'd2;
+    localparam logic [1:0] SETTLE = 2'd3;
+
+    // ------------------------------------------------------------------------
+    // Input synchronisers
+    // ------------------------------------------------------------------------
+
+    logic start_meta, start_sync, start_last;
+    logic cmp_meta, cmp_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_meta <= 1'b0;
+            start_sync <= 1'b0;
+            start_last <= 1'b0;
+            cmp_meta   <= 1'b0;
+            cmp_sync   <= 1'b0;
+        end else begin
+            start_meta <= trim_start;
+            start_sync <= start_meta;
+            start_last <= start_sync;
+            cmp_meta   <= cmp;
+            cmp_sync   <= cmp_meta;
+        end
+    end
+
+    // A trim_start held high through reset is seen as a rising edge because
+    // start_last clears on reset.
+    logic start_edge;
+    assign start_edge = start_sync & ~start_last;
+
+    // ------------------------------------------------------------------------
+    // Search sequencer
+    // ------------------------------------------------------------------------
+
+    logic [1:0]             state;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [4:0]             trial;
+    logic                   bias_settled;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            count        <= '0;
+            trial        <= '0;
+            bias_settled <= 1'b0;
+            code         <= CODE_RESET;
+            trim_en      <= 1'b0;
+            trim_done    <= 1'b0;
+        end else if (start_edge) begin
+            state     <= WAIT;
+            count     <= bias_settled ? LOAD_RESTART : LOAD_RESET;
+            trial     <= '0;
+            code      <= '0;
+            trim_en   <= 1'b1;
+            trim_done <= 1'b0;
+        end else begin
+            case (state)
+                WAIT: begin
+                    if (count != '0) begin
+                        count <= count - 1'b1;
+                    end else begin
+                        state        <= SEARCH;
+                        count        <= LOAD_TRIAL;
+                        trial        <= CODE_MSB;
+                        code         <= CODE_MSB;
+                        bias_settled <= 1'b1;
+                    end
+                end
+
+                // decide the trial bit and raise the next one in the same cycle
+                SEARCH: begin
+                    if (count != '0) begin
+                        count <= count - 1'b1;
+                    end else begin
+                        code  <= (cmp_sync ? code & ~trial : code) | (trial >> 1);
+                        trial <= trial >> 1;
+                        count <= LOAD_TRIAL;
+                        if (trial[0])
+                            state <= SETTLE;
+                    end
+                end
+
+                // final code is held one cycle with trim_en high
+                SETTLE: begin
+                    state     <= IDLE;
+                    trim_en   <= 1'b0;
+                    trim_done <= 1'b1;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,220 @@
+// ------------------------------------------------------------------------
+// tb_arbquad_trim.sv       self-checking testbench of the trim search
+// ------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_arbquad_trim;
+
+    // ------------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------------
+
+    localparam realtime CLOCK_PERIOD = 5000ns;
+    localparam realtime CMP_DELAY    = 2000ns;
+
+    // Target offsets are held in sixteenths of an LSB so that points just
+    // either side of a decision threshold stay exact integers.
+    localparam int STEP = 16;
+    localparam int HALF = STEP / 2;
+
+    localparam int START_WAIT_RESET   = 6;
+    localparam int START_WAIT_RESTART = 2;
+
+    // synchroniser and start edge, the wait, five trials, one settling cycle
+    localparam int CYCLES_RESET   = 3 + START_WAIT_RESET + 5 * 3 + 1;
+    localparam int CYCLES_RESTART = 3 + START_WAIT_RESTART + 5 * 3 + 1;
+    localparam int TIMEOUT        = 100;
+
+    // ------------------------------------------------------------------------
+    // Device and comparator
+    // ------------------------------------------------------------------------
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       trim_start = 1'b0;
+    logic       cmp = 1'b0;
+    logic [4:0] code;
+    logic       trim_en;
+    logic       trim_done;
+
+    int target = 0;
+
+    arbquad_trim #(
+        .START_WAIT_RESET   (START_WAIT_RESET),
+        .START_WAIT_RESTART (START_WAIT_RESTART)
+    ) dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .trim_start (trim_start),
+        .cmp        (cmp),
+        .code       (code),
+        .trim_en    (trim_en),
+        .trim_done  (trim_done)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+    function automatic int dac_level(input logic [4:0] value);
+        return int'(value) * STEP;
+    endfunction
+
+    // The threshold sits half an LSB below the DAC level, so the search
+    // rounds the target to the nearest code.
+    always @(code or target)
+        cmp <= #(CMP_DELAY) (dac_level(code) - HALF > target);
+
+    function automatic int nearest_code(input int offset);
+        int value;
+        value = (offset + HALF) / STEP;
+        if (offset + HALF < 0)
+            value = 0;
+        if (value > 31)
+            value = 31;
+        return value;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s (target %0d/16, code %0d, trim_en %b, trim_done %b)",
+                     what, target, code, trim_en, trim_done);
+        end
+    endtask
+
+    // Counts rising clock edges from the next one until trim_done rises again,
+    // and checks that trim_en stays high and the final code is held one
+    // cycle before trim_done.
+    task automatic run_search(input int expected_cycles, input string label);
+        int         cycles;
+        logic [4:0] last_code;
+        bit         running;
+        bit         enable_held;
+
+        cycles      = 0;
+        last_code   = code;
+        running     = 1'b0;
+        enable_held = 1'b1;
+        do begin
+            @(posedge clk);
+            #1;
+            cycles++;
+            if (!trim_done) begin
+                running   = 1'b1;
+                last_code = code;
+                if (cycles > 2 && !trim_en)
+                    enable_held = 1'b0;
+            end
+        end while (!(running && trim_done) && cycles < TIMEOUT);
+
+        check(cycles == expected_cycles,
+              $sformatf("%s took %0d cycles, expected %0d", label, cycles, expected_cycles));
+        check(code == nearest_code(target),
+              $sformatf("%s ended at code %0d, expected %0d", label, code, nearest_code(target)));
+        check(trim_done && !trim_en, $sformatf("%s end flags", label));
+        check(enable_held, $sformatf("%s trim_en dropped early", label));
+        check(last_code == code, $sformatf("%s final code not held before trim_done", label));
+    endtask
+
+    task automatic hold_after_done(input int cycles, input string label);
+        logic [4:0] final_code;
+        bit         stable;
+
+        final_code = code;
+        stable     = 1'b1;
+        repeat (cycles) begin
+            @(posedge clk);
+            #1;
+            if (code != final_code || !trim_done || trim_en)
+                stable = 1'b0;
+        end
+        check(stable, $sformatf("%s result not held", label));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequences
+    // ------------------------------------------------------------------------
+
+    // Reset is released on a falling clock edge with trim_start already high.
+    task automatic trim_from_reset(input int offset);
+        @(negedge clk);
+        rst_n      = 1'b0;
+        trim_start = 1'b1;
+        target     = offset;
+        #1;
+        check(code == 5'b10000 && !trim_en && !trim_done, "reset state");
+
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        run_search(CYCLES_RESET, "reset trim");
+
+        // a held trim_start must not start another search
+        hold_after_done(8, "reset trim");
+    endtask
+
+    task automatic trim_from_edge(input int offset);
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (4) @(negedge clk);
+        target     = offset;
+        trim_start = 1'b1;
+        run_search(CYCLES_RESTART, "restart trim");
+        hold_after_done(4, "restart trim");
+    endtask
+
+    int targets[$];
+
+    initial begin
+        for (int value = 0; value < 32; value++)
+            targets.push_back(value * STEP);
+        for (int value = 1; value < 32; value++) begin
+            targets.push_back(value * STEP - HALF - 1);
+            targets.push_back(value * STEP - HALF + 1);
+        end
+        targets.push_back(-5 * STEP);
+        targets.push_back(40 * STEP);
+
+        foreach (targets[index]) begin
+            trim_from_reset(targets[index]);
+            trim_from_edge(targets[targets.size() - 1 - index]);
+        end
+
+        // first search after reset keeps the long wait even when the edge
+        // comes late
+        @(negedge clk);
+        rst_n      = 1'b0;
+        trim_start = 1'b0;
+        target     = 11 * STEP;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (6) @(negedge clk);
+        trim_start = 1'b1;
+        run_search(CYCLES_RESET, "late first trim");
+
+        // an edge during a search restarts it with the short wait
+        trim_from_edge(3 * STEP);
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (2) @(negedge clk);
+        target     = 27 * STEP;
+        trim_start = 1'b1;
+        repeat (10) @(negedge clk);
+        trim_start = 1'b0;
+        repeat (2) @(negedge clk);
+        trim_start = 1'b1;
+        run_search(CYCLES_RESTART, "interrupted trim");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish_and_return(failed != 0);
+    end
+
+endmodule

@@ -1,0 +1,96 @@
+// ------------------------------------------------------------------------
+// tb_arbquad_trim_reset.sv unknown-output check across reset
+// ------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_arbquad_trim_reset;
+
+    localparam realtime CLOCK_PERIOD = 5000ns;
+    localparam int      CYCLES       = 4000;
+    localparam int      RESETS       = 20;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       trim_start = 1'bx;
+    logic       cmp = 1'bx;
+    logic [4:0] code;
+    logic       trim_en;
+    logic       trim_done;
+
+    arbquad_trim dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .trim_start (trim_start),
+        .cmp        (cmp),
+        .code       (code),
+        .trim_en    (trim_en),
+        .trim_done  (trim_done)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+    int  seed = 1;
+    int  unknowns = 0;
+    bit  armed = 1'b0;
+
+    // ------------------------------------------------------------------------
+    // Output monitor
+    // ------------------------------------------------------------------------
+
+    // Icarus returns a wrong $isunknown for a concatenation, so an x or z is
+    // caught with a reduction XOR instead.
+    task automatic sample;
+        if (armed && (^{code, trim_en, trim_done}) === 1'bx) begin
+            unknowns++;
+            if (unknowns <= 10)
+                $display("unknown output at %0t: code %b, trim_en %b, trim_done %b",
+                         $realtime, code, trim_en, trim_done);
+        end
+    endtask
+
+    always @(posedge clk or negedge clk) begin
+        #1;
+        sample();
+    end
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+
+    // Inputs are unknown while reset is held and random once it is released.
+    // Release falls at a random point of the clock cycle, clear of the edges.
+    task automatic pulse_reset;
+        #($urandom(seed) % 4000 + 500);
+        rst_n      = 1'b0;
+        trim_start = 1'bx;
+        cmp        = 1'bx;
+        armed      = 1'b1;
+        #1;
+        sample();
+
+        repeat ($urandom(seed) % 4 + 1) @(posedge clk);
+        #($urandom(seed) % 4000 + 500);
+        rst_n      = 1'b1;
+        trim_start = $urandom(seed) % 2;
+        cmp        = $urandom(seed) % 2;
+    endtask
+
+    initial begin
+        repeat (3) @(posedge clk);
+        pulse_reset();
+
+        for (int cycle = 0; cycle < CYCLES; cycle++) begin
+            @(negedge clk);
+            cmp = $urandom(seed) % 2;
+            if ($urandom(seed) % 16 == 0)
+                trim_start = ~trim_start;
+            if ($urandom(seed) % (CYCLES / RESETS) == 0)
+                pulse_reset();
+        end
+
+        $display("reset_unknowns = %0d", unknowns);
+        $finish_and_return(unknowns != 0);
+    end
+
+endmodule
