@@ -137,8 +137,11 @@ Xunit4_13  unit_gate  b4  b4_n  trima  trimb  vss  arbquad_trimdac_unit
 Xunit4_14  unit_gate  b4  b4_n  trima  trimb  vss  arbquad_trimdac_unit
 Xunit4_15  unit_gate  b4  b4_n  trima  trimb  vss  arbquad_trimdac_unit
 
-* Half-step offset unit. It is parked on vdd rather than switched off to
-* keep its sink saturated, which avoids a settling tail when trim_en rises.
-Xextra     unit_gate  trim_en  trim_en_n  trima  vdd  vss  arbquad_trimdac_unit
+* Half-step unit, on trimb during the search only. Each trial then compares
+* the level half a step below its code, so the kept code rounds the offset
+* and the residual is centred once trim_en falls. It is parked on vdd
+* rather than switched off to keep its sink saturated, which avoids a
+* settling tail when trim_en rises.
+Xextra     unit_gate  trim_en  trim_en_n  trimb  vdd  vss  arbquad_trimdac_unit
 
 .ends arbquad_trimdac

@@ -48,6 +48,7 @@ let leak       = 0
 let idd        = 0
 let difference = vector(32)
 let sink_a_low = vector(32)
+let sink_b_low = vector(32)
 
 * codes run with trim_en high
 let enabled    = vector(3)
@@ -117,9 +118,10 @@ while level < 3
     if run < 32
       let difference[code] = {$last}.sink_a - {$last}.sink_b
       let sink_a_low[code] = {$last}.sink_a
+      let sink_b_low[code] = {$last}.sink_b
       let total = total + {$last}.sink_a + {$last}.sink_b
     else
-      let extra = extra + {$last}.sink_a - sink_a_low[code]
+      let extra = extra + {$last}.sink_b - sink_b_low[code]
     end
     let idd = max(idd, {$last}.drawn)
     destroy $last
