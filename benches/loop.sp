@@ -41,8 +41,8 @@ ac dec 50 1m 1g
 alter @ifol[acmag] = 0
 let vx = ac1.v(xdut.inn)
 let vy = ac1.v(xdut.loop)
-let iy = ac2.i(vfol)
-wrdata follower.txt vx vy iy
+let ix = 1 - ac2.i(vfol)
+wrdata follower.txt vx vy ix
 
 * n1: voltage then current injection
 alter @vn1[acmag] = 1
@@ -52,7 +52,7 @@ alter @in1[acmag] = 1
 ac dec 50 1m 1g
 let vx = ac3.v(xdut.xcore.n1g)
 let vy = ac3.v(xdut.xcore.n1)
-let iy = ac4.i(vn1)
-wrdata n1.txt vx vy iy
+let ix = 1 - ac4.i(vn1)
+wrdata n1.txt vx vy ix
 .endc
 .end

@@ -59,14 +59,15 @@ def read_wrdata(path, vectors, complex_values=False):
 # Loop gain
 # ------------------------------------------------------------------------
 
-def tian_return_ratio(vx, vy, iy):
+def tian_return_ratio(vx, vy, ix):
     """Return ratio from the two injections of a Tian probe.
 
     vx, vy: forward and return node voltages with the series source on.
-    iy: current through the series source, forward to return, with the
-    unit shunt current on."""
+    ix: the part of the unit shunt current that enters the forward side.
+    It is passed rather than the return part because it can be far below
+    one, and 1 - ix keeps its precision where ix - 1 would not."""
     tv = -vy / vx
-    ti = iy / (1 - iy)
+    ti = (1 - ix) / ix
     return (tv * ti - 1) / (tv + ti + 2)
 
 
@@ -129,8 +130,8 @@ def loop_margins(freq, ratio):
 def measure_loop(folder):
     figures = {}
     for name, prefix in (("follower.txt", ""), ("n1.txt", "n1_")):
-        freq, (vx, vy, iy) = read_wrdata(os.path.join(folder, name), 3, complex_values=True)
-        result = loop_margins(freq, tian_return_ratio(vx, vy, iy))
+        freq, (vx, vy, ix) = read_wrdata(os.path.join(folder, name), 3, complex_values=True)
+        result = loop_margins(freq, tian_return_ratio(vx, vy, ix))
         if not prefix:
             figures["gain_db"] = result["gain_db"]
         figures[prefix + "ugf_mhz"] = result["ugf_hz"] / 1e6
@@ -165,9 +166,10 @@ def settle_time(time, signal, start, stop, band):
         return 0.0
     last = outside[-1]
     times = time[window]
-    if last + 1 >= len(times):
-        raise MeasureError("the signal has not settled by the end of its window")
-    return float(times[last + 1] - start)
+    settled = float(times[min(last + 1, len(times) - 1)] - start)
+    if settled > 0.8 * (stop - start):
+        raise MeasureError("the signal has not settled within 80 % of its window")
+    return settled
 
 
 def segment_end(time, source, start, band):

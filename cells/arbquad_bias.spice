@@ -30,7 +30,7 @@ XRSET    res_top vss        vss           sky130_fd_pr__res_high_po_0p69       l
 
 * L = 4 keeps the ratio within 5 % of IREF/4 over corners. A 2 um wide
 * L = 2 copy runs up to 55 % high from the narrow-width threshold shift.
-XMPDAC   idac    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=3.75  l=4   ad=1.0875  as=1.0875  pd=8.08    ps=8.08    $ IREF/4, width set in simulation
+XMPDAC   idac    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=4.5   l=4   ad=1.305   as=1.305   pd=9.58    ps=9.58    $ 0.3 IREF, sets the 0.62 mV LSB at the cold corner
 
 * ------------------------------------------------------------------------
 * Start-up

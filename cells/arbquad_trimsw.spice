@@ -12,11 +12,11 @@
 * that they return over about 1 us and the loop takes the bus back without
 * a dip. They are strong in the direction that enters trim.
 
-XMe1p  en    trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ slow footer turn-on
+XMe1p  en    trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ slow footer turn-on
 XMe1n  en    trim_en vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMe2p  en_b  en      vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMe2n  en_b  en      e2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ slow header turn-on, two in series
-XMe2m  e2s   en      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe2n  en_b  en      e2s vss sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ slow header turn-on, two in series
+XMe2m  e2s   en      vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------
 * Loop gate and short gate
