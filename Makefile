@@ -36,10 +36,15 @@ signoff: all
 follower: all
 	$(SIGNOFF) sim signoff/arbquad.toml step --corner tt
 
-# Untrimmed offset on 200 mismatch samples, outside CI
+# Untrimmed offset on 200 mismatch samples, outside CI. The mid_mv line of
+# each log gives the spread of the offset at the reset code.
 offset-mc: all
-	$(SIGNOFF) sim signoff/arbquad.toml trim_range --corner tt --samples 200 > build/offset-mc-tt.log 2>&1 || true
-	$(PYTHON) scripts/offset_stats.py build/signoff/arbquad.sim.trim_range/spec/trim_range tt
+	@mkdir -p build
+	for corner in tt slow_cold; do \
+		$(SIGNOFF) sim signoff/arbquad.toml trim_range --corner $$corner --samples 200 \
+			> build/offset-mc-$$corner.log 2>&1 || exit 1; \
+		grep "mismatch" build/offset-mc-$$corner.log; \
+	done
 
 clean: logic-clean
 	rm -rf build/signoff

@@ -21,3 +21,7 @@ The output device was made wider and longer, so that it shares the threshold of 
 | W = 3.75, L = 4               | 0.245          | 0.262          | chosen                       |
 
 The series stack matches best, but its upper devices work in triode, and every device of the block must stay in saturation at 1.62 V. The single L = 4 device holds the ratio within 5 % of IREF/4 and keeps more than 400 mV of saturation margin with the idac pin at 1.0 V.
+
+## 4. Later change
+
+The trim range bench then gave a step of 0.568 mV at slow_cold, below the 0.62 mV that a 9.5 mV range needs. The output device was widened to W = 4.5 um at the same L, about 0.3 IREF, which gave 0.643 mV at slow_cold and 1.10 mV at fast_hot.
