@@ -1,0 +1,84 @@
+# Arbquad
+
+Arbquad is a trimmed reference buffer for a SKY130 power-management chip. A unity-gain follower copies a 1.0 V to 1.2 V reference onto the 100 pF reference bus of the chip, from a 1.62 V to 1.98 V supply at -40 C to 125 C. The amplifier has four gain stages and is compensated by a single nfet MOSCAP together with a differential compensation block (DCB), which drives the bus from two antiphase internal nodes. A five-bit current DAC in the first stage cancels the input offset. In trim mode the amplifier is its own comparator, and a successive-approximation search in SystemVerilog sets the DAC code.
+
+## 1. Block diagram
+
+The top netlist cells/arbquad.spice joins the four analog blocks. The trim logic sits outside it and drives the code and trim_en pins.
+
+```
+                 +-------------------------------- arbquad -------------------------------------+
+  vin ---------->| inp   arbquad_core                                                            |
+                 |       S1 folded pair --n1--> S2 --n2--> S3 --n3--> S4 (PMOS) ----------+      |
+                 |        |  (trima,trimb)  |          |                                 |      |
+                 |        |                 +--> DCB: Mf1 on n1 sinks from the bus ------+----->|---> vout
+                 |        |                            Mf2 on n2 into a PMOS mirror -----+      |    100 pF bus
+                 |        +-- n1 <-- current buffer x1 <-- MOSCAP (gate on vout) -------+      |
+                 |                                                                              |
+                 |  arbquad_trimsw   loop gate vout->inn, short gate vin->inn,                   |
+                 |                   driver enables, sense chain n2 -> cmp                       |
+                 |  arbquad_trimdac  31 steered units and a half-step unit -> trima, trimb       |
+                 |  arbquad_bias     constant-gm core -> vbn, vbp, idac                          |
+                 +------------------------------------------------------------------------------+
+  clk, rst_n, trim_start, cmp --> arbquad_trim (SystemVerilog) --> code[4:0], trim_en, trim_done
+```
+
+The blocks are listed below.
+
+| Block | File | Content |
+|---|---|---|
+| arbquad_bias | cells/arbquad_bias.spice | beta-multiplier with one res_high_po resistor and a start-up branch |
+| arbquad_core | cells/arbquad_core.spice | folded NMOS pair, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches |
+| arbquad_trimdac | cells/arbquad_trimdac.spice | 31 steered units, half-step unit active during the search, input inverters |
+| arbquad_trimsw | cells/arbquad_trimsw.spice | loop and short gates, driver enables, gated sense chain |
+| arbquad_trim | rtl/arbquad_trim.sv | search controller with two-flop synchronisers, wrapped for d_cosim |
+
+## 2. Results
+
+The figures below come from one whole run of `signoff run signoff/arbquad.toml` on the committed netlists, with every analog block as transistors on the schematic (no layout is drawn yet) at tt, slow_cold, slow_hot and fast_hot, and six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Open-loop DC gain | at least 100 dB | 109.6 dB | slow_hot, 1.2 V | schematic, loop bench |
+| Unity-gain frequency | at least 2 MHz | 3.98 MHz | slow_hot, 1.2 V | schematic, loop bench |
+| Follower phase margin | at least 55 deg | 64.2 deg | fast_hot, 1.0 V | schematic, loop bench |
+| Follower gain margin | at least 10 dB | 16.4 dB | slow_cold, 1.0 V | schematic, loop bench |
+| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.38 us | slow_cold | schematic, step bench |
+| Start-up after the supply ramp | at most 20 us | 0.46 us | slow_cold | schematic, powerup bench |
+| Buffer error at the reset code, tt | at most 2 mV | 0.37 mV | tt | schematic, powerup bench |
+| Buffer error at the reset code | at most 2 mV | 0.42 mV | slow_hot | schematic, powerup bench |
+| Supply current | at most 600 uA | 355 uA | tt | schematic, powerup bench |
+| Trim range, low end | at most -8 mV | -9.98 mV | slow_cold | schematic, trim_range bench |
+| Trim range, high end | at least 8 mV | 9.94 mV | slow_cold | schematic, trim_range bench |
+| Offset after trim | within 1.0 mV | 0.81 mV | slow_cold, sample 1 | schematic, trim bench with d_cosim |
+| Logic outputs unknown after reset | 0 | 0 | | Icarus, logic bench |
+| Supply rejection at 10 kHz (stretch) | at least 60 dB | 82.0 dB | tt | schematic, psrr bench |
+| Return ratio at n1, phase margin | at least 45 deg | 20.9 deg, unmet | slow_cold, 1.2 V | schematic, loop bench |
+| Bus dip at the end of trim | at most 20 mV | 697 mV, unmet | fast_hot, sample 3 | schematic, trim bench |
+
+The untrimmed offset at the reset code has a sigma of 1.44 mV at tt and 1.45 mV at slow_cold over 200 mismatch samples (`make offset-mc`, trim_range bench). Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
+
+## 3. Use
+
+The two commands below run the follower step at the typical corner and the whole test, which ends with the sign-off run.
+
+| Command | What it does |
+|---|---|
+| `make follower` | step bench of the whole buffer at tt, through `signoff sim` |
+| `make test` | builds the d_cosim library, runs the measurement and logic tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+
+The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, and signoff. `.ci/run` installs the Debian and Python packages and checks that the rest is present.
+
+signoff is a required tool and is not part of this repository. Its last line decides the result of a run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## 4. Layout of the repository
+
+| Folder | Content |
+|---|---|
+| cells/ | hand-written SPICE of the analog blocks and the top netlist |
+| rtl/ | trim logic and its d_cosim wrapper |
+| benches/ | ngspice decks of the sign-off rows and their measurement scripts |
+| benches/blocks/ | block benches of the bias and the trim DAC, run by hand at each corner |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | measurement tests, logic testbenches and their inputs |
+| doc/ | design review and design notes |
