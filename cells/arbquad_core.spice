@@ -54,7 +54,7 @@ XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=240 l=2   ad=69.6  as=69.6 
 * voltage and the bus current ratio holds.
 
 XMs2   n2    n1g s2s   vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ 1/80 of XMf1, drain near the bus level
-XMs2f  s2s   vdd vss   vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08    $ copies the drop of the XMf1 footer
+XMs2f  s2s   vdd vss   vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5  ad=0.725 as=0.725 pd=5.58 ps=5.58    $ copies the drop of the XMf1 footer
 XMs2l  n2    vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 2.5 uA, half a bias unit
 
 XMs3   n3    n2  vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ low gm/Id, gate area slows n2
@@ -64,25 +64,27 @@ XMd3   n3    n3  vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9  
 * Bus drivers
 * ------------------------------------------------------------------------
 * The drivers are disabled at their sources in trim mode. Gating the bus
-* source at its gate would dump 5 pF onto vbp at the exit from trim.
+* source at its gate would dump 5 pF onto vbp at the exit from trim. The
+* switches are 0.5 um long because at 0.15 um their leakage at 125 C moved
+* the undriven bus by 0.7 V during a trim.
 
 * DCB n1 branch: fast path
 XMf1   vout  n1g f1s   vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116   as=116   pd=800.58 ps=800.58  $ 200 uA, gm near 4 mS
-XMf1f  f1s   en  vss   vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29   as=29    pd=200.58 ps=200.58  $ footer, 7 mV drop
+XMf1f  f1s   en  vss   vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ footer, 12 mV drop
 
 * DCB n2 branch: NMOS into a PMOS mirror that sources into the bus
 XMf2   m2d   n2  vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ same as XMs3
 XMm1   m2d   m2d vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ mirror diode
 XMm2   vout  m2d m2s   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ 1:1 into the bus
-XMm2h  m2s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9  as=2.9   pd=20.58 ps=20.58   $ header
+XMm2h  m2s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58   $ header
 
 * S4: PMOS output stage, four times the S3 current
 XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6  as=11.6  pd=80.58 ps=80.58   $ 4:1 to XMd3
-XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=40  l=0.15 ad=11.6 as=11.6  pd=80.58 ps=80.58   $ header
+XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=80  l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ header
 
 * Bus current source
 XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=288 l=2   ad=83.52 as=83.52 pd=576.58 ps=576.58  $ 36 bias units, 160 uA at the bus level
-XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29   as=29    pd=200.58 ps=200.58  $ header, 10 mV drop
+XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ header, 15 mV drop
 
 * ------------------------------------------------------------------------
 * Wire load

@@ -7,16 +7,12 @@
 * ------------------------------------------------------------------------
 * Enable drivers
 * ------------------------------------------------------------------------
-* en drives 110 um of footers and en_b 160 um of headers in the core. The
-* drivers are weak in the direction that turns the bus drivers back on, so
-* that they return over about 1 us and the loop takes the bus back without
-* a dip. They are strong in the direction that enters trim.
+* en drives 200 um of footers and en_b 300 um of headers in the core.
 
-XMe1p  en    trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ slow footer turn-on
+XMe1p  en    trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 XMe1n  en    trim_en vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMe2p  en_b  en      vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMe2n  en_b  en      e2s vss sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ slow header turn-on, two in series
-XMe2m  e2s   en      vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe2n  en_b  en      vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------
 * Loop gate and short gate
@@ -55,7 +51,6 @@ Cw_inn     inn     vss 2f
 Cw_trim_en trim_en vss 2f
 Cw_en      en      vss 3f
 Cw_en_b    en_b    vss 3f
-Cw_e2s     e2s     vss 1f
 Cw_s1h     s1h     vss 1f
 Cw_s1      s1      vss 1f
 Cw_s1f     s1f     vss 1f

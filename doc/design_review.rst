@@ -18,13 +18,13 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - serious
      - The DCB drives the bus from n1 through one stage, so the Miller loop is a two-stage loop at high frequency. In the built core n2 is the only slow node of the four-stage path (S3 at low gm/Id into a diode), so that path falls below the XMf1 path near 1.5 MHz.
      - loop bench n1_pm_deg and n1_gm_db, step bench at every corner
-     - n1 return ratio 22.8 deg and 16.5 dB at 1.2 V; unmet against the project's 45 deg and listed; step settles in 0.32 us
+     - n1 return ratio 22.9 deg and 16.6 dB at 1.2 V; unmet against the project's 45 deg and listed; step settles in 0.33 us
    * - R2
      - A follower break alone cannot see R1.
      - serious
      - The loop bench adds a Tian probe across a link resistor on n1, which every loop crosses.
      - loop bench, n1 rows
-     - follower 69.2 deg with the n1 ratio at 24.5 deg (1.0 V)
+     - follower 69.1 deg with the n1 ratio at 24.7 deg (1.0 V)
    * - R3
      - S1 has no headroom at slow_cold with a 1.2 V input.
      - serious
@@ -58,15 +58,15 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
    * - R8
      - Leaving trim pulls the bus by about 0.5 V.
      - minor
-     - The enable drivers return the bus drivers over about 1 us. This is not enough, because the gain nodes still sit at a rail.
+     - The driver switches are 0.5 um long, so their leakage at 125 C no longer moves the undriven bus. The gain nodes still sit at a rail when the drivers return.
      - trim bench exit_dip_mv at every corner
-     - 26 mV to 136 mV; 697 mV at fast_hot; unmet and listed
+     - 65 mV to 106 mV; 130 mV at slow_cold; unmet and listed
    * - R9
      - The phase margin is worst at slow_cold with a 1.0 V input.
      - minor
      - The loop was checked first at that point.
      - loop bench at slow_cold, 1.0 V
-     - 69.5 deg there; the worst follower margin is 64.2 deg at fast_hot
+     - 69.5 deg there; the worst follower margin is 64.1 deg at fast_hot
    * - C1
      - With the pair drains on n1, the input device keeps Vgs(Mf1) + Vgs(M1) - vin, which is below zero at fast_hot with a 1.2 V input.
      - serious
@@ -84,13 +84,13 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - serious
      - S4 runs near 64 uA so that it has range, and n2 sits near 1.1 V so that XMs2 copies XMf1 at a similar drain voltage. The folded first stage and the DCB alone keep more than 100 dB.
      - loop bench gain_db on six mismatch samples at every corner (row gain_mismatch)
-     - at least 104.9 dB over all corners and samples
+     - at least 102.3 dB over all corners and samples
    * - C4
      - A trim at power-up may decide its first bit before the bias has settled.
      - serious
      - After a reset the logic waits six cycles (30 us) before the first trial, longer than the 20 us start-up row. Reset is released once the supply ramp has ended, and the trim bench starts its search from the ramp.
      - trim bench, every corner
-     - start-up settles in 0.04 us (0.46 us at slow_cold); trims pass at every corner
+     - start-up settles in 0.04 us; trims pass at every corner
    * - C5
      - A MIM bus load that moves with the capacitor corner gives less than 100 pF at fast_hot.
      - minor

@@ -1,11 +1,12 @@
 # Bus dip at the end of trim
 
-When trim_en falls the bus drivers return while n1 and n2 still sit at the levels of the last comparator decision. With 20 ns enable edges the bus moved by 91 mV to 123 mV on the six tt samples before the loop recovered, against the 20 mV that the exit row allows.
+When trim_en falls the bus drivers return while n1 and n2 still sit at the levels of the last comparator decision, and the bus moves before the loop takes it back. The exit row allows 20 mV.
 
-Attempts, each on the trim bench at tt:
+Attempts, each on the trim bench with six mismatch samples:
 
-1. Fast enables: 91 mV to 123 mV.
-2. Weak enable drivers that return the footers and headers over about 1 us, headers after footers: 75 mV at the nominal sample.
-3. Both enables ramped together from trim_en: 103 mV.
+1. Fast enables and 0.15 um driver switches: 91 mV to 123 mV at tt, up to 697 mV at fast_hot. At 125 C the leakage of the 0.15 um headers had moved the undriven bus from 1.10 V to 1.77 V during the search, so most of that figure was the return from the drift.
+2. Weak enable drivers that return the footers over about 1 us and the headers after them: 75 mV at tt on the nominal sample, but 895 mV at slow_cold once the switches were lengthened, because the sinks returned well before the sources.
+3. Both enables ramped together from trim_en: 56 mV to 143 mV over tt, slow_cold and fast_hot.
+4. Fast enables with 0.5 um driver switches, which hold the bus within 5 mV through the search at fast_hot: 65 mV to 130 mV over tt, slow_cold and fast_hot.
 
-The second is kept. The dip comes from the gain nodes sitting at a rail, so the next step is a return state in the trim logic that brings back the fast path (XMf1 and the bus source) before S4 and the n2 branch. The row stays on the pending list.
+The fourth is kept. What remains comes from the gain nodes sitting at a rail, so the next step is a return state in the trim logic that brings back the fast path (XMf1 and the bus source) before S4 and the n2 branch. The row stays on the pending list.
