@@ -36,7 +36,7 @@ XMPDAC   idac    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=4.5   l=4  
 * Start-up
 * ------------------------------------------------------------------------
 
-XMSPULL  start   vss        vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ long L keeps the static pull-up below 1 uA
+XMSPULL  start   vss        vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.5   l=20  ad=0.145   as=0.145   pd=1.58    ps=1.58    $ long L keeps the static pull-up below 1 uA
 XMSSENSE start   vbn        vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ outruns the pull-up once vbn is up
 XMSINJ   vbp     start      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ pulls vbp down against its gate load
 

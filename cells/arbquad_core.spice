@@ -13,28 +13,35 @@
 XMtail tail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 10 uA, two bias units
 XM1    trima inp tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
 XM2    trimb inn tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
-XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=112 l=4   ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 35 uA fold, L = 4 for 448 um2 of matching area
-XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=112 l=4   ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 35 uA fold, L = 4 for 448 um2 of matching area
+XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=176 l=4   ad=51.04 as=51.04 pd=352.58 ps=352.58 $ 55 uA fold, L = 4 for 704 um2 of matching area
+XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=176 l=4   ad=51.04 as=51.04 pd=352.58 ps=352.58 $ 55 uA fold, L = 4 for 704 um2 of matching area
 
 * PMOS cascodes with their gates on vss, because this kit's PMOS threshold
 * alone leaves the fold sources 0.3 V at 1.62 V and -40 C.
-XMpc1  n1    vss trima trima sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8   as=5.8   pd=40.58 ps=40.58   $ sets trima near one VSG
-XMpc2  d2    vss trimb trimb sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8   as=5.8   pd=40.58 ps=40.58   $ sets trimb near one VSG
+XMpc1  n1    vss trima trima sky130_fd_pr__pfet_01v8 w=32 l=1  ad=9.28  as=9.28  pd=64.58 ps=64.58   $ sets trima near one VSG
+XMpc2  d2    vss trimb trimb sky130_fd_pr__pfet_01v8 w=32 l=1  ad=9.28  as=9.28  pd=64.58 ps=64.58   $ sets trimb near one VSG
 
 * NMOS cascode mirror. The cascode sources x1 and x2 are the current
-* buffers, and their 30 uA keeps the x1 pole well above the n1 crossing.
-XMcb1  n1    vcb x1    vss sky130_fd_pr__nfet_01v8 w=24  l=1   ad=6.96  as=6.96  pd=48.58 ps=48.58   $ 30 uA buffer, same density as XMcbd
-XMcb2  d2    vcb x2    vss sky130_fd_pr__nfet_01v8 w=24  l=1   ad=6.96  as=6.96  pd=48.58 ps=48.58   $ 30 uA buffer, same density as XMcbd
-XMn4   x1    d2  vss   vss sky130_fd_pr__nfet_01v8 w=56  l=7   ad=16.24 as=16.24 pd=112.58 ps=112.58 $ low gm/Id, 392 um2 for offset
-XMn3   x2    d2  vss   vss sky130_fd_pr__nfet_01v8 w=56  l=7   ad=16.24 as=16.24 pd=112.58 ps=112.58 $ low gm/Id, 392 um2 for offset
+* buffers. Their 50 uA keeps the x1 pole, set by the channel capacitance of
+* the MOSCAP, well above the n1 crossing.
+XMcb1  n1    vcb x1    vss sky130_fd_pr__nfet_01v8 w=160 l=1   ad=46.4  as=46.4  pd=320.58 ps=320.58 $ 50 uA buffer in weak inversion, same density as XMcbd
+XMcb2  d2    vcb x2    vss sky130_fd_pr__nfet_01v8 w=160 l=1   ad=46.4  as=46.4  pd=320.58 ps=320.58 $ 50 uA buffer in weak inversion, same density as XMcbd
+XMn4   x1    d2  vss   vss sky130_fd_pr__nfet_01v8 w=94  l=7   ad=27.26 as=27.26 pd=188.58 ps=188.58 $ low gm/Id, 658 um2 for offset
+XMn3   x2    d2  vss   vss sky130_fd_pr__nfet_01v8 w=94  l=7   ad=27.26 as=27.26 pd=188.58 ps=188.58 $ low gm/Id, 658 um2 for offset
 
-* Cascode bias: x1 sits at the resistor drop, 0.2 V
+* Cascode bias: x1 sits at the resistor drop, 0.3 V, which keeps XMn4
+* saturated for gain and leaves the MOSCAP 0.1 V above threshold
 XMpcb  vcb   vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 5 uA, one bias unit
-XRcb   vcb   cbd vss sky130_fd_pr__res_high_po_0p35 l=42                                             $ about 40 kohm
-XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ a third of XMcb at a third of its current
+XRcb   vcb   cbd vss sky130_fd_pr__res_high_po_0p35 l=63.5                                           $ about 60 kohm
+XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=16  l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58   $ a tenth of XMcb at a tenth of its current
 
 * Probe link on n1: the return-ratio bench injects across it
 XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5
+
+* XMf1 gate switch. In trim mode it takes the 1.2 pF gate of XMf1 off n1,
+* so the comparator moves n1 five times faster, and leaves that gate at its
+* last working level for the return to normal mode.
+XMfg   n1f   en  n1g   vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 300 ohm, pole far above 100 MHz
 
 * ------------------------------------------------------------------------
 * Compensation MOSCAP
@@ -42,7 +49,7 @@ XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5
 * Gate on the bus and channel on x1, so it sees at least 0.8 V and stays
 * in inversion.
 
-XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=240 l=2   ad=69.6  as=69.6  pd=480.58 ps=480.58  $ 4 pF sets the unity-gain frequency
+XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=360 l=2   ad=104.4 as=104.4 pd=720.58 ps=720.58  $ 6 pF sets the unity-gain frequency
 
 * ------------------------------------------------------------------------
 * S2 and S3
@@ -69,7 +76,7 @@ XMd3   n3    n3  vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9  
 * the undriven bus by 0.7 V during a trim.
 
 * DCB n1 branch: fast path
-XMf1   vout  n1g f1s   vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116   as=116   pd=800.58 ps=800.58  $ 200 uA, gm near 4 mS
+XMf1   vout  n1f f1s   vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116   as=116   pd=800.58 ps=800.58  $ 200 uA, gm near 4 mS
 XMf1f  f1s   en  vss   vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ footer, 12 mV drop
 
 * DCB n2 branch: NMOS into a PMOS mirror that sources into the bus
@@ -103,6 +110,7 @@ Cw_en_b  en_b  vss 3f
 Cw_tail  tail  vss 2f
 Cw_n1    n1    vss 2f
 Cw_n1g   n1g   vss 3f
+Cw_n1f   n1f   vss 3f
 Cw_d2    d2    vss 2f
 Cw_x1    x1    vss 3f
 Cw_x2    x2    vss 2f
