@@ -13,8 +13,8 @@
 XMtail tail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 10 uA, two bias units
 XM1    trima inp tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
 XM2    trimb inn tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
-XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=176 l=4   ad=51.04 as=51.04 pd=352.58 ps=352.58 $ 55 uA fold, L = 4 for 704 um2 of matching area
-XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=176 l=4   ad=51.04 as=51.04 pd=352.58 ps=352.58 $ 55 uA fold, L = 4 for 704 um2 of matching area
+XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=352 l=8   ad=102.08 as=102.08 pd=704.58 ps=704.58 $ 55 uA fold, L = 8 for 2816 um2 of matching area
+XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=352 l=8   ad=102.08 as=102.08 pd=704.58 ps=704.58 $ 55 uA fold, L = 8 for 2816 um2 of matching area
 
 * PMOS cascodes with their gates on vss, because this kit's PMOS threshold
 * alone leaves the fold sources 0.3 V at 1.62 V and -40 C.

@@ -39,24 +39,24 @@ The figures below come from one whole run of `signoff run signoff/arbquad.toml` 
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Open-loop DC gain | at least 100 dB | 108.3 dB | slow_hot, 1.2 V | schematic, loop bench |
-| Unity-gain frequency | at least 2 MHz | 3.98 MHz | slow_hot, 1.2 V | schematic, loop bench |
-| Follower phase margin | at least 55 deg | 64.1 deg | fast_hot, 1.0 V | schematic, loop bench |
-| Follower gain margin | at least 10 dB | 16.4 dB | slow_cold, 1.0 V | schematic, loop bench |
-| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.38 us | slow_cold | schematic, step bench |
-| Start-up after the supply ramp | at most 20 us | 0.06 us | slow_hot | schematic, powerup bench |
-| Buffer error at the reset code, tt | at most 2 mV | 0.37 mV | tt | schematic, powerup bench |
-| Buffer error at the reset code | at most 2 mV | 0.43 mV | slow_hot | schematic, powerup bench |
-| Supply current | at most 600 uA | 356 uA | tt | schematic, powerup bench |
-| Trim range, low end | at most -8 mV | -9.98 mV | slow_cold | schematic, trim_range bench |
+| Open-loop DC gain | at least 100 dB | 117.1 dB | slow_hot, 1.2 V | schematic, loop bench |
+| Unity-gain frequency | at least 2 MHz | 2.73 MHz | slow_cold, 1.2 V | schematic, loop bench |
+| Follower phase margin | at least 55 deg | 65.0 deg | fast_hot, 1.0 V | schematic, loop bench |
+| Follower gain margin | at least 10 dB | 21.4 dB | slow_cold, 1.0 V | schematic, loop bench |
+| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.42 us | slow_cold | schematic, step bench |
+| Start-up after the supply ramp | at most 20 us | 2.26 us | slow_hot | schematic, powerup bench |
+| Buffer error at the reset code, tt | at most 2 mV | 0.39 mV | tt | schematic, powerup bench |
+| Buffer error at the reset code | at most 2 mV | 0.56 mV | fast_hot | schematic, powerup bench |
+| Supply current | at most 600 uA | 385 uA | tt | schematic, powerup bench |
+| Trim range, low end | at most -8 mV | -9.97 mV | slow_cold | schematic, trim_range bench |
 | Trim range, high end | at least 8 mV | 9.94 mV | slow_cold | schematic, trim_range bench |
-| Offset after trim | within 1.0 mV | 0.81 mV | slow_cold, sample 1 | schematic, trim bench with d_cosim |
+| Offset after trim | within 1.0 mV | 0.55 mV | slow_cold, sample 5 | schematic, trim bench with d_cosim |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, logic bench |
-| Supply rejection at 10 kHz (stretch) | at least 60 dB | 82.0 dB | tt | schematic, psrr bench |
-| Return ratio at n1, phase margin | at least 45 deg | 21.1 deg, unmet | slow_cold, 1.2 V | schematic, loop bench |
-| Bus dip at the end of trim | at most 20 mV | 130 mV, unmet | slow_cold, sample 5 | schematic, trim bench |
+| Supply rejection at 10 kHz (stretch) | at least 60 dB | 80.5 dB | tt | schematic, psrr bench |
+| Return ratio at n1, phase margin | at least 45 deg | 30.6 deg, unmet | slow_cold, 1.2 V | schematic, loop bench |
+| Bus dip at the end of trim | at most 20 mV | 94 mV, unmet | tt, sample 5 | schematic, trim bench |
 
-The untrimmed offset at the reset code has a sigma of 1.44 mV at tt and 1.45 mV at slow_cold over 200 mismatch samples (`make offset-mc`, trim_range bench). Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
+The untrimmed offset at the reset code has a sigma of 1.22 mV at tt and 1.25 mV at slow_cold over 200 mismatch samples (`make offset-mc`, trim_range bench). Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 
 ## 3. Use
 

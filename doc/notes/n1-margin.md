@@ -1,11 +1,14 @@
 # Return ratio at n1
 
-The return ratio at n1 includes the follower loop as well as the Miller loops, so below the follower crossing its phase sits near -180 degrees, and its margin depends on how far above the follower crossing it crosses unity and on the pole at x1 (current buffer transconductance over the MOSCAP channel capacitance). The project row asks for 45 degrees.
+The return ratio at n1 includes the follower loop as well as the Miller loops, so below the follower crossing its phase sits near -180 degrees. Its margin then depends on how far above the follower crossing it crosses unity, and on the pole at x1, which is the current buffer transconductance over the channel capacitance of the MOSCAP. The project row asks for 45 degrees.
 
-Attempts, each from the loop bench at tt with vin 1.0 V:
+Attempts, each from the loop bench:
 
-1. Buffers at 15 uA, S3 at W = 4 um, L = 8 um: 12 degrees.
-2. Buffers at 30 uA: 24 degrees.
-3. S3 and XMf2 at W = 6 um, L = 12 um, moving the slow-path doublet lower: 26 degrees.
+1. Buffers at 15 uA, S3 at W = 4 um and L = 8 um: 12 degrees at tt.
+2. Buffers at 30 uA: 24 degrees at tt.
+3. S3 and XMf2 at W = 6 um and L = 12 um, which moves the slow-path doublet lower: 26 degrees at tt.
+4. XMf1 at W = 300 um and L = 0.35 um, for less gate load on n1: the crossing rose to 21 MHz, but the margin fell to 19 degrees, because the x1 pole then sat closer to it.
+5. Buffers at 50 uA in weak inversion (XMcb at W = 160 um, L = 1 um): 43 degrees at tt and 41 degrees at slow_cold, but the follower margin fell to 57 degrees at fast_hot.
+6. MOSCAP raised from 4 pF to 6 pF to lower the follower crossing: 37 degrees at tt and 30.6 degrees at slow_cold with 1.2 V, with the follower margin at 65 degrees or more.
 
-The step bench shows one overshoot of about 10 % that has settled within 0.35 us at every corner, and the follower margin is 64 degrees or more. The row stays on the pending list with its best figure. The next steps are a smaller XMf1 gate load on n1 and a current buffer with a lower channel capacitance at x1.
+The sixth is kept, because the follower margin is a binding row and this one is the project's own. The step bench settles within 0.45 us at every corner. The row stays on the pending list. A lower x1 capacitance (a MOSCAP with less channel area per farad, or the buffer moved to a node with less parasitic load) is the next step.
