@@ -11,7 +11,7 @@ xsw   vdd vss vin vout loop n2 trim_en en en_b cmp           arbquad_trimsw
 
 * Probe link between the loop gate and the core input: the loop bench
 * injects across it.
-XRloop loop inn sky130_fd_pr__res_generic_po w=0.5 l=0.5
+XRloop loop inn sky130_fd_pr__res_generic_po w=0.5 l=0.5    $ one square, about 50 ohm
 
 * ------------------------------------------------------------------------
 * Wire load

@@ -36,7 +36,7 @@ XRcb   vcb   cbd vss sky130_fd_pr__res_high_po_0p35 l=63.5                      
 XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=16  l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58   $ a tenth of XMcb at a tenth of its current
 
 * Probe link on n1: the return-ratio bench injects across it
-XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5
+XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5                                         $ one square, about 50 ohm
 
 * XMf1 gate switch. In trim mode it takes the 1.2 pF gate of XMf1 off n1,
 * so the comparator moves n1 five times faster, and leaves that gate at its

@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------
 * en drives 200 um of footers and en_b 300 um of headers in the core.
 
-XMe1p  en    trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMe1n  en    trim_en vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMe2p  en_b  en      vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMe2n  en_b  en      vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMe1p  en    trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   $ about 2 ns into 0.8 pF of footer gates
+XMe1n  en    trim_en vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ half the PMOS width
+XMe2p  en_b  en      vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   $ about 3 ns into 1.3 pF of header gates
+XMe2n  en_b  en      vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ half the PMOS width
 
 * ------------------------------------------------------------------------
 * Loop gate and short gate
@@ -24,7 +24,7 @@ XMe2n  en_b  en      vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0
 XMlgn  inn   en      vout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ on in normal mode
 XMlgp  inn   en_b    vout vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ on in normal mode
 XMsgn  inn   en_b    vin  vss sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ no DC current, only settling
-XMsgp  inn   en      vin  vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XMsgp  inn   en      vin  vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58   $ twice the NMOS, no DC current
 
 * ------------------------------------------------------------------------
 * Sense chain on n2
@@ -40,7 +40,7 @@ XMs1f  s1f   en_b    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=
 XMs1k  s1    en      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds s1 low in normal mode
 
 XMs2p  cmp   s1      vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives the logic input
-XMs2n  cmp   s1      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMs2n  cmp   s1      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ half the PMOS width
 
 * ------------------------------------------------------------------------
 * Wire load
