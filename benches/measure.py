@@ -226,13 +226,18 @@ def main(argv):
         print(f"usage: measure.py {'|'.join(MEASURES)} [folder]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    return report("measure.py", MEASURES[argv[1]], folder)
+
+
+def report(program, measure, folder):
+    """Print the figures of one run folder, or the reason there are none."""
     if not folder:
-        print("measure.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = MEASURES[argv[1]](folder)
+        figures = measure(folder)
     except MeasureError as error:
-        print(f"measure.py: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

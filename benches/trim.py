@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, read_wrdata, report  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIBRARY = os.path.join(ROOT, "build", "cosim", "arbquad_trim_cosim.so")
@@ -133,17 +133,7 @@ def run(folder):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        print("trim.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = run(folder)
-    except MeasureError as error:
-        print(f"trim.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("trim.py", run, folder)
 
 
 if __name__ == "__main__":
