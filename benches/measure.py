@@ -55,6 +55,30 @@ def read_wrdata(path, vectors, complex_values=False):
     return sweep, columns
 
 
+def read_named(path, names):
+    """Values of an ngspice print into a file, one 'name = number' a line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            words = line.split("=")
+            if len(words) != 2:
+                raise MeasureError(f"{path}:{number} is not 'name = number'")
+            try:
+                values[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number} is not numeric") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if not all(math.isfinite(values[name]) for name in names):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return [values[name] for name in names]
+
+
 # ------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------
@@ -215,10 +239,39 @@ def measure_powerup(folder):
 
 
 # ------------------------------------------------------------------------
+# Trim range and supply rejection
+# ------------------------------------------------------------------------
+
+CODES = 31
+PSRR_HZ = 10e3
+
+
+def measure_trim_range(folder):
+    """Follower offset at codes 00000, 10000 and 11111, and the mean step."""
+    low, mid, high = read_named(os.path.join(folder, "trim_range.txt"), ["offset_low", "offset_mid", "offset_high"])
+    return {"span_low_mv": low * 1e3, "span_high_mv": high * 1e3, "mid_mv": mid * 1e3, "lsb_mv": (high - low) / CODES * 1e3}
+
+
+def measure_psrr(folder):
+    """Rejection of a unit supply ripple at the bus, at 10 kHz."""
+    freq, (vout,) = read_wrdata(os.path.join(folder, "psrr.txt"), 1, complex_values=True)
+    if not freq[0] <= PSRR_HZ <= freq[-1]:
+        raise MeasureError(f"the sweep does not reach {PSRR_HZ:g} Hz")
+    ripple_db = _log_interp(freq, 20 * np.log10(np.abs(vout)), PSRR_HZ)
+    return {"psrr_db": -ripple_db}
+
+
+# ------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------
 
-MEASURES = {"loop": measure_loop, "step": measure_step, "powerup": measure_powerup}
+MEASURES = {
+    "loop": measure_loop,
+    "step": measure_step,
+    "powerup": measure_powerup,
+    "trim_range": measure_trim_range,
+    "psrr": measure_psrr,
+}
 
 
 def main(argv):

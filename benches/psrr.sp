@@ -24,8 +24,6 @@ Ccmp  cmp  0 5f
 set num_threads=1
 save vout
 ac dec 20 100 1meg
-meas ac ripple_db find vdb(vout) at=10k
-let psrr_db = -ripple_db
-print psrr_db
+wrdata psrr.txt v(vout)
 .endc
 .end

@@ -43,10 +43,8 @@ alter vb0 dc = $supply_volts
 op
 let offset_high = v(vout) - v(vin)
 
-let span_low_mv  = 1000 * op2.offset_low
-let span_high_mv = 1000 * offset_high
-let mid_mv       = 1000 * op1.offset_mid
-let lsb_mv       = 1000 * (offset_high - op2.offset_low) / 31
-print span_low_mv span_high_mv mid_mv lsb_mv
+let offset_low = op2.offset_low
+let offset_mid = op1.offset_mid
+print offset_low offset_mid offset_high > trim_range.txt
 .endc
 .end

@@ -318,3 +318,48 @@ def test_trim_run_without_environment_fails(monkeypatch, tmp_path):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasureError):
         trim.run(str(tmp_path))
+
+
+# ------------------------------------------------------------------------
+# Trim range and supply rejection
+# ------------------------------------------------------------------------
+
+def test_trim_range_known_answer(tmp_path):
+    (tmp_path / "trim_range.txt").write_text("offset_low = -1.240000e-02\noffset_mid = 3.0e-04\noffset_high = 1.240000e-02\n")
+    figures = measure.measure_trim_range(str(tmp_path))
+    assert figures["span_low_mv"] == pytest.approx(-12.4)
+    assert figures["span_high_mv"] == pytest.approx(12.4)
+    assert figures["mid_mv"] == pytest.approx(0.3)
+    assert figures["lsb_mv"] == pytest.approx(0.8)
+
+
+def test_trim_range_with_swapped_ends_gives_a_negative_step(tmp_path):
+    (tmp_path / "trim_range.txt").write_text("offset_low = 1.24e-02\noffset_mid = 0\noffset_high = -1.24e-02\n")
+    assert measure.measure_trim_range(str(tmp_path))["lsb_mv"] == pytest.approx(-0.8)
+
+
+def test_trim_range_missing_value_fails(tmp_path):
+    (tmp_path / "trim_range.txt").write_text("offset_low = -1.2e-02\noffset_high = 1.2e-02\n")
+    with pytest.raises(MeasureError):
+        measure.measure_trim_range(str(tmp_path))
+
+
+def test_trim_range_garbled_value_fails(tmp_path):
+    (tmp_path / "trim_range.txt").write_text("offset_low = -1.2e-02\noffset_mid = none\noffset_high = 1.2e-02\n")
+    with pytest.raises(MeasureError):
+        measure.measure_trim_range(str(tmp_path))
+
+
+def test_psrr_of_a_known_ripple(tmp_path):
+    # ripple gain 1e-4 up to a zero at 100 kHz: 80 dB at 10 kHz, less above
+    freq = sweep(points_per_decade=20, start=100, stop=1e6)
+    ripple = 1e-4 * (1 + 1j * freq / 1e5)
+    write_wrdata(tmp_path / "psrr.txt", freq, [ripple], complex_values=True)
+    assert measure.measure_psrr(str(tmp_path))["psrr_db"] == pytest.approx(80.0 - 20 * math.log10(math.hypot(1, 0.1)), abs=0.01)
+
+
+def test_psrr_sweep_that_misses_10_khz_fails(tmp_path):
+    freq = sweep(points_per_decade=20, start=100, stop=1e3)
+    write_wrdata(tmp_path / "psrr.txt", freq, [1e-4 * np.ones_like(freq) + 0j], complex_values=True)
+    with pytest.raises(MeasureError):
+        measure.measure_psrr(str(tmp_path))
