@@ -46,8 +46,8 @@ XMfg   n1f   en  n1g   vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16
 * ------------------------------------------------------------------------
 * Compensation MOSCAP
 * ------------------------------------------------------------------------
-* Gate on the bus and channel on x1, so it sees at least 0.8 V and stays
-* in inversion.
+* Gate on the bus and channel on x1 at 0.3 V, so it sees 0.7 V or more and
+* stays at least 88 mV above its threshold at every corner (powerup bench).
 
 XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=360 l=2   ad=104.4 as=104.4 pd=720.58 ps=720.58  $ 6 pF sets the unity-gain frequency
 
