@@ -81,4 +81,4 @@ signoff is a required tool and is not part of this repository. Its last line dec
 | benches/blocks/ | block benches of the bias and the trim DAC, run by hand at each corner |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | measurement tests, logic testbenches and their inputs |
-| doc/ | design review and design notes |
+| doc/ | architecture as built, design review, offset spread and design notes |

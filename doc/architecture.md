@@ -1,0 +1,70 @@
+# Arbquad architecture as built
+
+## 1. Design
+
+Arbquad buffers a 1.0 V to 1.2 V reference onto the 100 pF reference bus of a SKY130 power-management chip, from a 1.62 V to 1.98 V supply at -40 C to 125 C. A unity-gain follower is built around a four-stage amplifier, compensated by one nfet MOSCAP and a differential compensation block (DCB). A five-bit current DAC in the first stage cancels the input offset, and in trim mode a successive-approximation search in SystemVerilog uses the amplifier as its own comparator. This document describes the circuit as built. It replaces the first plan where the two differ, and section 6 lists the differences.
+
+## 2. Blocks and ports
+
+Each block is one hand-written SPICE subcircuit on nfet_01v8, pfet_01v8 and the kit's poly resistors. The table lists them with their currents at tt (27 C, 1.80 V).
+
+| Block | Ports | Content | Current |
+|---|---|---|---|
+| arbquad_bias | vdd vss vbn vbp idac | beta-multiplier with one res_high_po resistor, start-up branch | 12 uA |
+| arbquad_core | vdd vss inp inn vout n2 trima trimb vbn vbp en en_b | folded S1, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches | 370 uA |
+| arbquad_trimdac | vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb | 31 steered units, half-step unit, input inverters | 3 uA |
+| arbquad_trimsw | vdd vss vin vout inn n2 trim_en en en_b cmp | loop and short gates, enable drivers, gated sense chain | under 1 uA |
+| arbquad_trim | clk rst_n trim_start cmp code[4:0] trim_en trim_done | search controller, two-flop synchronisers | digital |
+
+The bias block gives vbn (gate of an nfet W = 4 um, L = 2 um diode at 5 uA) and vbp (gate of a pfet W = 8 um, L = 2 um diode at 5 uA), and sources idac (about 1.45 uA) into the DAC.
+
+## 3. Amplifier core
+
+### 3.1 Signal paths
+
+The table gives the stages in signal order.
+
+| Part | Devices | Output | Level at tt |
+|---|---|---|---|
+| S1 | NMOS pair (W = 20 um, L = 2 um, 5 uA each, 10 uA tail), PMOS fold sources of 55 uA (L = 8 um), PMOS cascodes with gates on vss, NMOS cascode mirror whose cascodes are the current buffers | n1 (high impedance) | 0.6 V |
+| S2 | NMOS common source on n1 (1/80 of XMf1, same L = 0.5 um), PMOS load of 2.5 uA | n2 (slow node) | 1.1 V |
+| S3 | long NMOS (W = 6 um, L = 12 um) on n2 into a PMOS diode | n3 (low impedance, gain about 0.4) | 0.6 V |
+| S4 | PMOS common source on n3, four times the S3 current (about 64 uA), header switch | bus | |
+| DCB, n1 branch | NMOS XMf1 (W = 400 um, L = 0.5 um, 200 uA, gm about 4 mS) on n1 through a switch, footer switch, against a PMOS bus current source of 160 uA with header switch | bus | |
+| DCB, n2 branch | NMOS XMf2 (as S3) on n2 into a PMOS mirror that sources into the bus, header switch | bus | |
+
+n1 drives XMf1 and S2, which move the bus in the same direction. n1 and n2 move in antiphase, and the DCB combines XMf1 (sinking on n1) and the n2 branch (sourcing on n2) at the bus. Every path from n1 to the bus inverts, so the paths add.
+
+### 3.2 Compensation
+
+The MOSCAP (nfet W = 360 um, L = 2 um, about 6 pF) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 is held at 0.3 V by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), so the MOSCAP sees at least 0.7 V and stays in inversion. Each current buffer carries 50 uA, five times the tail, so it never starves on a slewing edge, and its transconductance keeps the x1 pole (set by the channel capacitance of the MOSCAP) above the crossing of the Miller loop.
+
+At high frequency the Miller loop closes through XMf1 alone, an ordinary two-stage loop. n2 is the only slow node of the four-stage path, because S3 runs at low gm/Id into a diode and n3 is a low-impedance node. The four-stage path therefore falls below the XMf1 path near 1.5 MHz with a single pole-zero doublet there, below the follower crossing of about 3.5 MHz.
+
+The DC balance of the bus is set by ratios. XMs2 sets n1 at the gate voltage where it carries its 2.5 uA load, so XMf1 carries 80 times that. The bus source carries 160 uA, and S4 and the n2 branch supply the difference (about 80 uA together). n2 sits near 1.1 V, so XMs2 and XMf1 see similar drain voltages.
+
+### 3.3 Trim mode
+
+In trim mode (trim_en high) the loop gate from the bus to inn opens, the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
+
+## 4. Trim
+
+The DAC steers 31 binary-weighted unit currents (about 45 nA each at tt) between trima and trimb, the two folding nodes of S1. A code step moves one unit across, so the step is two units over gm1 (0.82 mV at tt, 0.64 mV at slow_cold, 1.10 mV at fast_hot). One extra unit sinks from trimb while trim_en is high, so each trial compares the level half a step below its code and the kept code rounds the offset. Code 10000 is the reset value.
+
+The search runs on a 200 kHz clock. After a reset with trim_start high it waits six cycles (30 us) for the bias, on a later rising edge of trim_start two cycles. Each of the five bits then takes three cycles (one to decide, two for the synchroniser), and one more cycle holds the final code before trim_en falls and trim_done rises. A trim from reset release takes 25 clock edges.
+
+## 5. Budgets
+
+Current at tt is about 385 uA of the 600 uA allowed. The untrimmed offset sigma is about 1.2 mV, against a trim range of at least 9.9 mV each way. The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
+
+## 6. Differences from the first plan
+
+The list below gives each change and its reason.
+
+- S1 is folded. With the pair drains on n1, the input device kept Vgs(XMf1) + Vgs(M1) - vin, below zero at fast_hot with a 1.2 V input.
+- S3 is an NMOS at low gm/Id into a diode, and the sense chain reads n2. With a current-source load n3 was a second slow node, and the four-stage path cancelled the fast path and oscillated.
+- The n2 branch of the DCB is an NMOS into a PMOS mirror, because n2 now sits at an NMOS level.
+- The bus drivers are disabled by source switches rather than by pulling the bus source gate to vdd, which would dump 5 pF onto vbp at the exit from trim. The switches are 0.5 um long, since 0.15 um switches leaked enough at 125 C to move the bus by 0.7 V during a trim.
+- The extra DAC unit acts only during the search, on the trimb side.
+- The MOSCAP is 6 pF and the buffers carry 50 uA, for the margin of the inner loop and the follower.
+- XMf1 takes its gate through a switch that opens in trim mode, so the comparator is fast enough to resolve the last bit.
