@@ -76,7 +76,7 @@ XMd3   n3    n3  vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9  
 * the undriven bus by 0.7 V during a trim.
 
 * DCB n1 branch: fast path
-XMf1   vout  n1f f1s   vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116   as=116   pd=800.58 ps=800.58  $ 200 uA, gm near 4 mS
+XMf1   vout  n1f f1s   vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116   as=116   pd=800.58 ps=800.58  $ 80 times XMs2, about 240 uA
 XMf1f  f1s   en  vss   vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ footer, 12 mV drop
 
 * DCB n2 branch: NMOS into a PMOS mirror that sources into the bus
@@ -90,7 +90,7 @@ XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6  as=11.6 
 XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=80  l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ header
 
 * Bus current source
-XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=288 l=2   ad=83.52 as=83.52 pd=576.58 ps=576.58  $ 36 bias units, 160 uA at the bus level
+XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=288 l=2   ad=83.52 as=83.52 pd=576.58 ps=576.58  $ 36 bias units, about 150 uA at the bus level
 XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ header, 15 mV drop
 
 * ------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 Arbquad design review
 =====================
 
-The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed at tt. The tt figures come from ``signoff run signoff/arbquad.toml`` on the committed schematics, and the offset spread from ``make offset-mc``.
+The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed at tt. The tt figures come from ``signoff run signoff/arbquad.toml`` on the committed schematics, and the offset spread from ``make offset-mc``.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
    * - C3
      - Mismatch between S2 and XMf1 can cut off S4 and take the four-stage gain away.
      - serious
-     - S4 runs near 64 uA so that it has range, and n2 sits near 1.1 V so that XMs2 copies XMf1 at a similar drain voltage. x1 sits at 0.3 V so that the NMOS mirror stays saturated and the first stage keeps its gain.
+     - S4 runs near 67 uA so that it has range, and n2 sits near 1.1 V so that XMs2 copies XMf1 at a similar drain voltage. x1 sits at 0.3 V so that the NMOS mirror stays saturated and the first stage keeps its gain.
      - loop bench gain_db on six mismatch samples at every corner (row gain_mismatch)
      - at least 113.9 dB over all corners and samples
    * - C4
@@ -97,3 +97,33 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - Every bench sizes the MIM from the kit's corner parameters, so the bus is 100 pF at every corner.
      - all benches
      - 100 pF at every corner
+   * - A1
+     - The untrimmed offset sigma is understated. The input pair alone was estimated at 1.57 mV, and an NMOS mirror of 320 um2 or less would bring the whole stage to 3 mV to 6 mV, so the trim range would cover only 2 to 4 sigma.
+     - minor
+     - None in the circuit. The mirror is 658 um2 per device (W = 94 um, L = 7 um) and the fold sources 2816 um2, and the sigma comes from mismatch samples of the whole buffer. The plan now gives those sizes and the source of its sigma.
+     - ``make offset-mc``, 200 samples at tt and slow_cold
+     - sigma 1.22 mV, range more than seven sigma
+   * - A2
+     - The bus currents in the plan did not add up (200 uA sunk against 240 uA sourced), so n2 would settle near 0.9 V, S4 would run at half its current and XMs2 would have no copy of the XMf1 footer.
+     - minor
+     - The plan figures were wrong, not the circuit. XMs2 has a 1/80 copy of the footer, its load carries 2.8 uA, so XMf1 carries 237 uA against 153 uA from the bus source, 67 uA from S4 and 17 uA from the n2 branch. The plan now gives these currents.
+     - loop bench log (operating point), row gain_mismatch
+     - n2 at 1.11 V, S4 at 67 uA
+   * - A3
+     - The MOSCAP is not 6 pF at every corner. x1 follows the bias current, and with a 1.0 V input when hot the capacitance falls toward 3.5 pF, so the unity-gain frequency spans about 2.9 MHz to 5 MHz.
+     - minor
+     - The plan now gives 6 pF as the strong-inversion value and states that the capacitance falls at small overdrive. The follower rows are taken at every corner and both input levels, and the row moscap_inversion keeps the gate-to-channel voltage at least 50 mV above threshold.
+     - powerup bench moscap_vov_mv, loop bench, every corner
+     - 116 mV above threshold
+   * - A4
+     - The x1 pole is the buffer transconductance over the MOSCAP plus the x1 parasitic, since the bus is an AC ground for the MOSCAP gate, so it lies close to the crossing of the return ratio at n1.
+     - minor
+     - The plan and doc/notes/n1-margin.md now give the pole correctly. The n1 margin is below the project's 45 deg row, which stays on the pending list with the attempts made so far.
+     - loop bench n1_pm_deg, every corner
+     - 37.1 deg at 1.0 V; unmet and listed
+   * - A5
+     - With a 1.0 V input at slow_cold neither device of a small loop gate is well on, so the gate resistance with the 0.14 pF at inn would cost 10 deg to 50 deg of follower margin.
+     - serious
+     - None needed. The loop gate is 20 um NMOS and 40 um PMOS at L = 0.15 um, and the loop bench measures the follower through it at that corner. The plan now gives the sizes.
+     - loop bench at slow_cold, 1.0 V, through the loop gate
+     - 74.7 deg; 75.5 deg at slow_cold, 1.0 V

@@ -26,26 +26,36 @@ The table gives the stages in signal order.
 
 | Part | Devices | Output | Level at tt |
 |---|---|---|---|
-| S1 | NMOS pair (W = 20 um, L = 2 um, 5 uA each, 10 uA tail), PMOS fold sources of 55 uA (L = 8 um), PMOS cascodes with gates on vss, NMOS cascode mirror whose cascodes are the current buffers | n1 (high impedance) | 0.6 V |
-| S2 | NMOS common source on n1 (1/80 of XMf1, same L = 0.5 um), PMOS load of 2.5 uA | n2 (slow node) | 1.1 V |
+| S1 | NMOS pair (W = 20 um, L = 2 um, 5 uA each, 10 uA tail), PMOS fold sources of 55 uA (W = 352 um, L = 8 um), PMOS cascodes with gates on vss, NMOS cascode mirror of 50 uA (W = 94 um, L = 7 um) whose cascodes are the current buffers | n1 (high impedance) | 0.6 V |
+| S2 | NMOS common source on n1 (1/80 of XMf1, same L = 0.5 um, with a 1/80 copy of the XMf1 footer), PMOS load of half a bias unit | n2 (slow node) | 1.1 V |
 | S3 | long NMOS (W = 6 um, L = 12 um) on n2 into a PMOS diode | n3 (low impedance, gain about 0.4) | 0.6 V |
-| S4 | PMOS common source on n3, four times the S3 current (about 64 uA), header switch | bus | |
-| DCB, n1 branch | NMOS XMf1 (W = 400 um, L = 0.5 um, 200 uA, gm about 4 mS) on n1 through a switch, footer switch, against a PMOS bus current source of 160 uA with header switch | bus | |
+| S4 | PMOS common source on n3, four times the S3 current (about 67 uA), header switch | bus | |
+| DCB, n1 branch | NMOS XMf1 (W = 400 um, L = 0.5 um, about 240 uA, gm about 4.9 mS) on n1 through a switch, footer switch, against a PMOS bus current source of about 150 uA with header switch | bus | |
 | DCB, n2 branch | NMOS XMf2 (as S3) on n2 into a PMOS mirror that sources into the bus, header switch | bus | |
 
 n1 drives XMf1 and S2, which move the bus in the same direction. n1 and n2 move in antiphase, and the DCB combines XMf1 (sinking on n1) and the n2 branch (sourcing on n2) at the bus. Every path from n1 to the bus inverts, so the paths add.
 
 ### 3.2 Compensation
 
-The MOSCAP (nfet W = 360 um, L = 2 um, about 6 pF) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 is held at 0.3 V by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), so the MOSCAP sees at least 0.7 V and stays in inversion. Each current buffer carries 50 uA, five times the tail, so it never starves on a slewing edge, and its transconductance keeps the x1 pole (set by the channel capacitance of the MOSCAP) above the crossing of the Miller loop.
+The MOSCAP (nfet W = 360 um, L = 2 um) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 sits near 0.3 V, set by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), and it follows the bias current and the resistor over the corners. The gate-to-channel capacitance is about 6 pF in strong inversion but less where the overdrive is smallest, with a 1.0 V input when hot, so the unity-gain frequency moves with it. The row moscap_inversion holds the gate-to-channel voltage at least 50 mV above threshold at every corner (powerup bench), and the follower rows are taken over the whole span. Each current buffer (W = 160 um, L = 1 um) carries 50 uA, five times the tail, so it never starves on a slewing edge. Because the bus is an AC ground for the MOSCAP gate, the x1 pole is the buffer transconductance over the MOSCAP capacitance plus the x1 parasitic, and it lies only a little above the crossing of the return ratio at n1. That is why the n1 margin is below its 45 degree row (doc/notes/n1-margin.md).
 
 At high frequency the Miller loop closes through XMf1 alone, an ordinary two-stage loop. n2 is the only slow node of the four-stage path, because S3 runs at low gm/Id into a diode and n3 is a low-impedance node. The four-stage path therefore falls below the XMf1 path near 1.5 MHz with a single pole-zero doublet there, below the follower crossing of about 3.5 MHz.
 
-The DC balance of the bus is set by ratios. XMs2 sets n1 at the gate voltage where it carries its 2.5 uA load, so XMf1 carries 80 times that. The bus source carries 160 uA, and S4 and the n2 branch supply the difference (about 80 uA together). n2 sits near 1.1 V, so XMs2 and XMf1 see similar drain voltages.
+The DC balance of the bus is set by ratios. XMs2 sets n1 at the gate voltage where it carries its load of half a bias unit, so XMf1 carries about 80 times that. S4 and the n2 branch supply the difference between XMf1 and the bus source, and n2 settles at the level where they do. The table gives the currents that the loop bench prints to its log at tt with a 1.0 V input (`signoff sim signoff/arbquad.toml loop --corner tt`).
+
+| Device | Current |
+|---|---|
+| XMs2 and its load | 2.8 uA |
+| XMf1 | 237 uA |
+| bus source | 153 uA |
+| S4 | 67 uA |
+| n2 branch of the DCB | 17 uA |
+
+n2 sits at 1.11 V there, so XMs2 and XMf1 see similar drain voltages.
 
 ### 3.3 Trim mode
 
-In trim mode (trim_en high) the loop gate from the bus to inn opens, the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
+In trim mode (trim_en high) the loop gate from the bus to inn opens (a transmission gate of 20 um NMOS and 40 um PMOS at L = 0.15 um, wide enough that with a 1.0 V input at slow_cold the follower keeps 75 deg of margin through it, loop bench), the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
 
 ## 4. Trim
 
@@ -55,7 +65,7 @@ The search runs on a 200 kHz clock. After a reset with trim_start high it waits 
 
 ## 5. Budgets
 
-Current at tt is about 385 uA of the 600 uA allowed. The untrimmed offset sigma is about 1.2 mV, against a trim range of at least 9.9 mV each way. The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
+Current at tt is about 385 uA of the 600 uA allowed. The untrimmed offset sigma is 1.22 mV at tt and 1.25 mV at slow_cold, from 200 mismatch samples of the whole buffer (`make offset-mc`), against a trim range of at least 9.9 mV each way. The fold sources contribute most, then the input pair and the NMOS mirror. The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
 
 ## 6. Differences from the first plan
 
@@ -66,5 +76,5 @@ The list below gives each change and its reason.
 - The n2 branch of the DCB is an NMOS into a PMOS mirror, because n2 now sits at an NMOS level.
 - The bus drivers are disabled by source switches rather than by pulling the bus source gate to vdd, which would dump 5 pF onto vbp at the exit from trim. The switches are 0.5 um long, since 0.15 um switches leaked enough at 125 C to move the bus by 0.7 V during a trim.
 - The extra DAC unit acts only during the search, on the trimb side.
-- The MOSCAP is 6 pF and the buffers carry 50 uA, for the margin of the inner loop and the follower.
+- The MOSCAP is 720 um2 (about 6 pF in strong inversion) and the buffers carry 50 uA, for the margin of the inner loop and the follower.
 - XMf1 takes its gate through a switch that opens in trim mode, so the comparator is fast enough to resolve the last bit.

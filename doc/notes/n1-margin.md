@@ -1,6 +1,6 @@
 # Return ratio at n1
 
-The return ratio at n1 includes the follower loop as well as the Miller loops, so below the follower crossing its phase sits near -180 degrees. Its margin then depends on how far above the follower crossing it crosses unity, and on the pole at x1, which is the current buffer transconductance over the channel capacitance of the MOSCAP. The project row asks for 45 degrees.
+The return ratio at n1 includes the follower loop as well as the Miller loops, so below the follower crossing its phase sits near -180 degrees. Its margin then depends on how far above the follower crossing it crosses unity, and on the pole at x1. Because the bus is an AC ground for the MOSCAP gate, that pole is the current buffer transconductance over the MOSCAP capacitance plus the x1 parasitic. The project row asks for 45 degrees.
 
 Attempts, each from the loop bench:
 
@@ -11,4 +11,4 @@ Attempts, each from the loop bench:
 5. Buffers at 50 uA in weak inversion (XMcb at W = 160 um, L = 1 um): 43 degrees at tt and 41 degrees at slow_cold, but the follower margin fell to 57 degrees at fast_hot.
 6. MOSCAP raised from 4 pF to 6 pF to lower the follower crossing: 37 degrees at tt and 30.6 degrees at slow_cold with 1.2 V, with the follower margin at 65 degrees or more.
 
-The sixth is kept, because the follower margin is a binding row and this one is the project's own. The step bench settles within 0.45 us at every corner. The row stays on the pending list. A lower x1 capacitance (a MOSCAP with less channel area per farad, or the buffer moved to a node with less parasitic load) is the next step.
+The sixth is kept, because the follower margin is a binding row and this one is the project's own. The step bench settles within 0.45 us at every corner. The row stays on the pending list. Because the MOSCAP itself sits in the x1 pole, a lower x1 parasitic helps only a little. The next step is more buffer transconductance at the same current, from a wider and shorter device deeper in weak inversion, or more buffer current.
