@@ -34,7 +34,7 @@ set num_threads=1
 * bus balance at the working point, for the log
 save xdut.n2 @m.xdut.xcore.xmf1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmbs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xms4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmm2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xms2.msky130_fd_pr__nfet_01v8[id]
 op
-print v(xdut.n2) @m.xdut.xcore.xmf1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmbs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xms4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmm2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xms2.msky130_fd_pr__nfet_01v8[id]
+print all
 
 save xdut.inn xdut.loop xdut.xcore.n1g xdut.xcore.n1 vfol#branch vn1#branch
 
