@@ -11,18 +11,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: cosim
 
 include mk/logic.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------
 
-test: all unit-test logic-test signoff
+test: all layout unit-test logic-test signoff
 
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole, and the pending list is printed first.
-signoff: all
+signoff: all layout
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -46,5 +47,5 @@ offset-mc: all
 		grep "mismatch" build/offset-mc-$$corner.log; \
 	done
 
-clean: logic-clean
+clean: logic-clean layout-clean
 	rm -rf build/signoff

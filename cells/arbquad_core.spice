@@ -93,35 +93,4 @@ XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=80  l=0.5  ad=23.2  as=23.2
 XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=288 l=2   ad=83.52 as=83.52 pd=576.58 ps=576.58  $ 36 bias units, about 150 uA at the bus level
 XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ header, 15 mV drop
 
-* ------------------------------------------------------------------------
-* Wire load
-* ------------------------------------------------------------------------
-
-Cw_inp   inp   vss 2f
-Cw_inn   inn   vss 2f
-Cw_vout  vout  vss 5f
-Cw_n3    n3    vss 2f
-Cw_trima trima vss 3f
-Cw_trimb trimb vss 3f
-Cw_vbn   vbn   vss 5f
-Cw_vbp   vbp   vss 5f
-Cw_en    en    vss 3f
-Cw_en_b  en_b  vss 3f
-Cw_tail  tail  vss 2f
-Cw_n1    n1    vss 2f
-Cw_n1g   n1g   vss 3f
-Cw_n1f   n1f   vss 3f
-Cw_d2    d2    vss 2f
-Cw_x1    x1    vss 3f
-Cw_x2    x2    vss 2f
-Cw_vcb   vcb   vss 2f
-Cw_cbd   cbd   vss 1f
-Cw_n2    n2    vss 2f
-Cw_s2s   s2s   vss 1f
-Cw_f1s   f1s   vss 3f
-Cw_m2d   m2d   vss 2f
-Cw_m2s   m2s   vss 1f
-Cw_s4s   s4s   vss 1f
-Cw_bss   bss   vss 3f
-
 .ends arbquad_core

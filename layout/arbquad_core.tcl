@@ -1,0 +1,426 @@
+# ------------------------------------------------------------------------
+# arbquad_core.tcl         layout of the amplifier core
+# ------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------
+# w is the schematic width in um. A device is drawn as units generator
+# instances of nf fingers, so each finger is w / (nf * units) wide. Two
+# devices of an even number of units form an ABBA array with a dummy at
+# each end. A guard ring must stay within 30 um in one direction, because
+# no diffusion may lie more than 15 um from a tap.
+
+set sizes {
+    XM1     20     2      2    2
+    XM2     20     2      2    2
+    XMtail  8      2      2    1
+    XMpf1   352    8      2    4
+    XMpf2   352    8      2    4
+    XMpc1   32     1      4    1
+    XMpc2   32     1      4    1
+    XMcb1   160    1      8    1
+    XMcb2   160    1      8    1
+    XMn4    94     7      2    2
+    XMn3    94     7      2    2
+    XMpcb   8      2      2    1
+    XRcb    0.35   63.5   1    1
+    XMcbd   16     1      2    1
+    XRn1    0.5    0.5    1    1
+    XMfg    4      0.15   1    1
+    XMcc    360    2      16   1
+    XMs2    5      0.5    1    1
+    XMs2f   2.5    0.5    1    1
+    XMs2l   4      2      1    1
+    XMs3    6      12     1    1
+    XMd3    10     1      2    1
+    XMf1    400    0.5    80   1
+    XMf1f   200    0.5    40   1
+    XMf2    6      12     1    1
+    XMm1    10     1      2    1
+    XMm2    10     1      2    1
+    XMm2h   20     0.5    4    1
+    XMs4    40     1      4    1
+    XMs4h   80     0.5    8    1
+    XMbs    288    2      16   1
+    XMbsh   200    0.5    20   1
+}
+
+# ------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------
+# Rows from the bottom. The routing band of horizontal metal2 tracks lies
+# between the NMOS and PMOS rows, and every terminal drops to its track on
+# a straight metal3 line, or on metal4 from the rows further out.
+
+set rows_below {
+    {{array XMn4 XMn3} XMcc}
+    {{array XM1 XM2} XMtail XMcb1 XMcb2 XMcbd}
+    {XMf1f XMf1 XMs2 XMs2f XMfg XRn1 XMs3 XMf2}
+}
+set rows_above {
+    {XMpcb XMpc1 XMpc2 XMs2l XMd3 XMm1 XMm2 XMm2h XMs4 XMs4h XMbsh XMbs}
+    {{array XMpf1 XMpf2}}
+}
+set left_column XRcb
+
+set tracks {
+    vdd vbp en_b bss s4s m2s m2d n3 vout vcb cbd trima trimb n1 d2 n2
+    n1g n1f f1s s2s en inp inn tail x1 x2 vbn vss
+}
+set wide_tracks {vdd vss}
+set ports       {vdd vss inp inn vout n2 trima trimb vbn vbp en en_b}
+
+set row_gap    3.0
+set band_gap   3.0
+set device_gap 2.5
+set drop_pitch 0.8
+
+# ------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------
+
+set netlist [open cells/arbquad_core.spice]
+while {[gets $netlist line] >= 0} {
+    if {![regexp {^(X\S+)\s+(.*)$} $line -> name rest]} continue
+    set nets {}
+    foreach token $rest {
+        if {[string match sky130_fd_pr__* $token]} {
+            dict set devices $name model $token
+            break
+        }
+        lappend nets $token
+    }
+    dict set devices $name nets $nets
+}
+close $netlist
+
+foreach {name w l nf units} $sizes {
+    dict set devices $name w $w
+    dict set devices $name l $l
+    dict set devices $name nf $nf
+    dict set devices $name units $units
+}
+
+# ------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------
+
+proc u {value} { return [expr {int(round($value * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# via1 on a vertical or a horizontal metal1 strip
+proc via1 {x y dir} {
+    if {$dir eq "v"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc bar {x1 x2 y} {
+    rect metal2 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+}
+
+# ------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------
+# The generator puts the fixed box of its cell (guard ring centre lines)
+# at the box origin, and the box read back afterwards is the full cell
+# with its well, 0.265 um larger on each side.
+
+set placed {}
+
+proc generator {instance model w l nf x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    switch -glob $model {
+        *nfet* - *pfet* {
+            set options [list w $w l $l nf $nf guard 1 viagt 100]
+            if {$l < 0.3} { lappend options botc 0 }
+        }
+        *res_high_po* { set options [list l $l guard 1 viagt 100] }
+        *res_generic_po* { set options [list w $w l $l lmin $l guard 1 viagt 100] }
+    }
+    magic::gencell sky130::$model $instance {*}$options
+    lassign [box values] x1 y1 x2 y2
+    set margin 0.265
+    return [list [expr {$x1 / 200.0 + $margin}] [expr {$y1 / 200.0 + $margin}] \
+                 [expr {$x2 / 200.0 - $margin}] [expr {$y2 / 200.0 - $margin}]]
+}
+
+proc finger_width {name} {
+    global devices
+    set w [dict get $devices $name w]
+    if {[string match *res* [dict get $devices $name model]]} { return $w }
+    return [expr {double($w) / ([dict get $devices $name nf] * [dict get $devices $name units])}]
+}
+
+# One instance, recorded with its nets, fixed box and the gap to its right
+proc place {instance name nf nets x y gap} {
+    global devices placed
+    set model [dict get $devices $name model]
+    set fixed [generator $instance $model [finger_width $name] [dict get $devices $name l] $nf $x $y]
+    lappend placed [list $instance $model [finger_width $name] [dict get $devices $name l] $nf $nets $fixed $gap "" $::drop_layer]
+    return $fixed
+}
+
+proc spacing {width} {
+    global device_gap
+    return [expr {max($device_gap, 5.0 - $width)}]
+}
+
+# A row of devices and arrays from x, bottoms at y. Returns its right and top.
+proc place_row {items x y} {
+    global devices
+    set top $y
+    foreach item $items {
+        if {[lindex $item 0] eq "array"} {
+            lassign $item - a b
+            set nf [dict get $devices $a nf]
+            set model [dict get $devices $a model]
+            set rail [expr {[string match *pfet* $model] ? "vdd" : "vss"}]
+            set dummy [list $rail $rail $rail $rail]
+            set units dummy
+            for {set pair 0} {$pair < [dict get $devices $a units]} {incr pair} {
+                lappend units {*}[expr {$pair % 2 ? [list $b $a] : [list $a $b]}]
+            }
+            lappend units dummy
+            for {set index 0} {$index < [llength $units]} {incr index} {
+                set unit [lindex $units $index]
+                set last [expr {$index == [llength $units] - 1}]
+                set instance [string tolower "${a}_${b}_$index"]
+                if {$unit eq "dummy"} {
+                    set fixed [generator $instance $model [finger_width $a] [dict get $devices $a l] 1 $x $y]
+                    set width [expr {[lindex $fixed 2] - [lindex $fixed 0]}]
+                    set gap [expr {$last ? [spacing $width] : 0}]
+                    lappend ::placed [list $instance $model [finger_width $a] [dict get $devices $a l] 1 $dummy $fixed $gap dummy $::drop_layer]
+                } else {
+                    set fixed [place $instance $unit $nf [dict get $devices $unit nets] $x $y 0]
+                }
+                set x [lindex $fixed 2]
+                set top [expr {max($top, [lindex $fixed 3])}]
+            }
+            set x [expr {$x + [spacing 10]}]
+        } else {
+            set nf [dict get $devices $item nf]
+            set instance [string tolower $item]
+            box values [u $x] [u $y] [u $x] [u $y]
+            set fixed [place $instance $item $nf [dict get $devices $item nets] $x $y 0]
+            set width [expr {[lindex $fixed 2] - [lindex $fixed 0]}]
+            lset ::placed end 7 [spacing $width]
+            set x [expr {[lindex $fixed 2] + [spacing $width]}]
+            set top [expr {max($top, [lindex $fixed 3])}]
+        }
+    }
+    return [list $x $top]
+}
+
+snap internal
+drc off
+cellname create arbquad_core
+load arbquad_core
+
+# NMOS rows
+set y 0
+set right 0
+set drop_layer 4
+foreach items $rows_below {
+    if {$items eq [lindex $rows_below end]} { set drop_layer 3 }
+    lassign [place_row $items 0 $y] row_right row_top
+    set right [expr {max($right, $row_right)}]
+    set y [expr {$row_top + $row_gap}]
+}
+set band_bottom [expr {$y - $row_gap + $band_gap}]
+
+# Routing band
+set pitch 1.0
+set track_y {}
+set y [expr {$band_bottom + 1.0}]
+foreach net [lreverse $tracks] {
+    set width [expr {$net in $wide_tracks ? 1.5 : 0.5}]
+    set y [expr {$y + $width / 2}]
+    dict set track_y $net [list $y $width]
+    set y [expr {$y + $width / 2 + $pitch - 0.5}]
+}
+set band_top [expr {$y + 1.0}]
+
+# Cascode bias resistor left of the PMOS rows
+set y [expr {$band_top + $band_gap}]
+set drop_layer 4
+set instance [string tolower $left_column]
+set fixed [place $instance $left_column 1 [dict get $devices $left_column nets] 0 $y 0]
+set x [expr {[lindex $fixed 2] + 3.0}]
+lset placed end 7 3.0
+
+# PMOS rows
+set drop_layer 3
+foreach items $rows_above {
+    lassign [place_row $items $x $y] row_right row_top
+    set right [expr {max($right, $row_right)}]
+    set y [expr {$row_top + $row_gap}]
+    set drop_layer 4
+}
+set core_top [expr {max($y - $row_gap, [lindex $fixed 3])}]
+
+# ------------------------------------------------------------------------
+# Device terminals
+# ------------------------------------------------------------------------
+# Each terminal becomes a metal2 bar across its device: the gate above the
+# fingers, drain and source across the diffusion a quarter width from its
+# centre, the body on the guard ring. A bar runs on into the gap at the
+# right of its device, which gives narrow devices room for their drops.
+
+set drops {}
+set requests {}
+
+proc drop {net ys xa xb} {
+    lappend ::requests [list $net $ys $xa $xb $::layer]
+}
+
+proc clash {layer x lo hi net} {
+    global drops drop_pitch
+    foreach other $drops {
+        lassign $other olayer ox olo ohi onet
+        if {$olayer == $layer && $onet ne $net && abs($x - $ox) < $drop_pitch
+                && $lo < $ohi + 0.6 && $hi > $olo - 0.6} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# A metal4 drop steps up through a metal3 pad at each end.
+proc draw_drop {net ys xa xb layer} {
+    global drops track_y
+    lassign [dict get $track_y $net] yt
+    set ends [concat $ys [list $yt]]
+    set lo [tcl::mathfunc::min {*}$ends]
+    set hi [tcl::mathfunc::max {*}$ends]
+    for {set x [expr {$xa + 0.25}]} {$x <= $xb - 0.25} {set x [expr {$x + 0.2}]} {
+        if {[clash $layer $x $lo $hi $net]} continue
+        if {$layer == 4} {
+            set blocked 0
+            foreach y $ends {
+                if {[clash 3 $x [expr {$y - 0.25}] [expr {$y + 0.25}] $net]} { set blocked 1 }
+            }
+            if {$blocked} continue
+            foreach y $ends {
+                lappend drops [list 3 $x [expr {$y - 0.25}] [expr {$y + 0.25}] $net]
+                via2 $x $y
+                rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            }
+            lappend drops [list 4 $x $lo $hi $net]
+            rect metal4 [expr {$x - 0.2}] [expr {$lo - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
+            return
+        }
+        lappend drops [list 3 $x $lo $hi $net]
+        rect metal3 [expr {$x - 0.2}] [expr {$lo - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
+        foreach y $ends { via2 $x $y }
+        return
+    }
+    error "no room for a drop of $net between $xa and $xb"
+}
+
+foreach device $placed {
+    lassign $device instance model w l nf nets fixed gap kind layer
+    lassign $fixed fl fb fr ft
+    set cx [expr {($fl + $fr) / 2}]
+    set cy [expr {($fb + $ft) / 2}]
+    set xa [expr {$fl + 0.3}]
+    set xb [expr {$fr + $gap - 0.3}]
+    set ring_b [expr {$fr - 0.3}]
+
+    # body on the guard ring
+    bar $xa $ring_b $ft
+    via1 [expr {$fl + 0.5}] $ft h
+    if {$fr - $fl > 1.4} { via1 [expr {$fr - 0.5}] $ft h }
+
+    if {[string match *res* $model]} {
+        lassign $nets top bottom body
+        if {$body eq ""} { set body vss }
+        set y_top [expr {$ft - 1.0}]
+        set y_bottom [expr {$fb + 1.0}]
+        foreach y [list $y_top $y_bottom] {
+            via1 $cx $y v
+            bar $xa $xb $y
+        }
+        drop $body [list $ft] $xa $ring_b
+        drop $top [list $y_top] $xa $xb
+        drop $bottom [list $y_bottom] $xa $xb
+        continue
+    }
+
+    lassign $nets drain gate source body
+    set pitch [expr {$l + 0.29}]
+    set y_gate [expr {$ft - 0.51}]
+    set y_drain [expr {$cy + $w / 4}]
+    set y_source [expr {$cy - $w / 4}]
+
+    # gate pads joined on metal1
+    set first [expr {$cx + (0.5 - $nf / 2.0) * $pitch}]
+    set last [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $pitch}]
+    rect metal1 [expr {$first - 0.1}] [expr {$y_gate - 0.115}] [expr {$last + 0.1}] [expr {$y_gate + 0.115}]
+    for {set finger 0} {$finger < $nf} {incr finger} {
+        via1 [expr {$first + $finger * $pitch}] $y_gate h
+    }
+
+    # source and drain columns
+    for {set column 0} {$column <= $nf} {incr column} {
+        set x [expr {$cx + ($column - $nf / 2.0) * $pitch}]
+        via1 $x [expr {$column % 2 ? $y_drain : $y_source}] v
+    }
+
+    if {$kind eq "dummy"} {
+        foreach y [list $y_gate $y_drain $y_source] { bar $xa $ring_b $y }
+        drop $body [list $ft $y_gate $y_drain $y_source] $xa $ring_b
+        continue
+    }
+    foreach y [list $y_gate $y_drain $y_source] { bar $xa $xb $y }
+    drop $body [list $ft] $xa $ring_b
+    drop $gate [list $y_gate] $xa $xb
+    drop $drain [list $y_drain] $xa $xb
+    drop $source [list $y_source] $xa $xb
+}
+
+# Drops with the least room are drawn first.
+foreach request [lsort -command {apply {{a b} {
+    expr {[lindex $a 3] - [lindex $a 2] < [lindex $b 3] - [lindex $b 2] ? -1 : 1}
+}}} $requests] {
+    draw_drop {*}$request
+}
+
+# ------------------------------------------------------------------------
+# Tracks and labels
+# ------------------------------------------------------------------------
+
+set port_index 1
+foreach net $tracks {
+    lassign [dict get $track_y $net] y width
+    rect metal2 0 [expr {$y - $width / 2}] $right [expr {$y + $width / 2}]
+    box values [u 0.5] [u $y] [u 0.5] [u $y]
+    label $net c metal2
+    if {$net in $ports} {
+        port make $port_index
+        incr port_index
+    }
+}
+
+# ------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------
+
+select top cell
+puts "core [format %.2f $right] um by [format %.2f $core_top] um"
+file mkdir build/layout
+gds write build/layout/arbquad_core.gds
+quit -noprompt
