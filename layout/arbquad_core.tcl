@@ -290,15 +290,16 @@ proc clash {layer x lo hi net} {
     global drops drop_pitch
     foreach other $drops {
         lassign $other olayer ox olo ohi onet
-        if {$olayer == $layer && $onet ne $net && abs($x - $ox) < $drop_pitch
-                && $lo < $ohi + 0.6 && $hi > $olo - 0.6} {
+        if {$olayer != $layer || ($onet eq $net && abs($x - $ox) < 0.001)} continue
+        if {abs($x - $ox) < $drop_pitch && $lo < $ohi + 0.6 && $hi > $olo - 0.6} {
             return 1
         }
     }
     return 0
 }
 
-# A metal4 drop steps up through a metal3 pad at each end.
+# A metal4 drop steps up through a metal3 pad at each end. Drops of one
+# net either share a line or keep the full pitch, to avoid notches.
 proc draw_drop {net ys xa xb layer} {
     global drops track_y
     lassign [dict get $track_y $net] yt
@@ -308,17 +309,20 @@ proc draw_drop {net ys xa xb layer} {
     for {set x [expr {$xa + 0.25}]} {$x <= $xb - 0.25} {set x [expr {$x + 0.2}]} {
         if {[clash $layer $x $lo $hi $net]} continue
         if {$layer == 4} {
+            set pads [list [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]] [list $yt $yt]]
             set blocked 0
-            foreach y $ends {
-                if {[clash 3 $x [expr {$y - 0.25}] [expr {$y + 0.25}] $net]} { set blocked 1 }
+            foreach pad $pads {
+                lassign $pad bottom top
+                if {[clash 3 $x [expr {$bottom - 0.25}] [expr {$top + 0.25}] $net]} { set blocked 1 }
             }
             if {$blocked} continue
-            foreach y $ends {
-                lappend drops [list 3 $x [expr {$y - 0.25}] [expr {$y + 0.25}] $net]
-                via2 $x $y
-                rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            foreach pad $pads {
+                lassign $pad bottom top
+                lappend drops [list 3 $x [expr {$bottom - 0.25}] [expr {$top + 0.25}] $net]
+                rect metal3 [expr {$x - 0.25}] [expr {$bottom - 0.25}] [expr {$x + 0.25}] [expr {$top + 0.25}]
+                rect via3 [expr {$x - 0.16}] [expr {$top - 0.16}] [expr {$x + 0.16}] [expr {$top + 0.16}]
             }
+            foreach y $ends { via2 $x $y }
             lappend drops [list 4 $x $lo $hi $net]
             rect metal4 [expr {$x - 0.2}] [expr {$lo - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
             return
@@ -340,8 +344,11 @@ foreach device $placed {
     set xb [expr {$fr + $gap - 0.3}]
     set ring_b [expr {$fr - 0.3}]
 
-    # body on the guard ring
+    # body on the guard ring, joined to the next unit of an array
     bar $xa $ring_b $ft
+    if {$gap == 0} {
+        rect metal1 [expr {$fr - 0.2}] [expr {$ft - 0.115}] [expr {$fr + 0.2}] [expr {$ft + 0.115}]
+    }
     via1 [expr {$fl + 0.5}] $ft h
     if {$fr - $fl > 1.4} { via1 [expr {$fr - 0.5}] $ft h }
 
