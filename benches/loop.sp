@@ -4,6 +4,7 @@ Arbquad follower loop gain and return ratio at n1
 * ------------------------------------------------------------------------
 
 .include cells/arbquad.spice
+.include benches/replica.spice
 
 * Bus load: MIM area follows the capacitor corner, so the bus is 100 pF
 .param cbus_side = {sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
@@ -22,6 +23,13 @@ xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en cmp arbquad
 XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 
+* Bus drivers and S2, for the bus balance in the log
+xf1   vout          xdut.xcore.n1f xdut.xcore.f1s     replica_nfet w=400 l=0.5
+xbs   vout          xdut.vbp       xdut.xcore.bss vdd replica_pfet w=288 l=2
+xs4   vout          xdut.xcore.n3  xdut.xcore.s4s vdd replica_pfet w=40  l=1
+xm2   vout          xdut.xcore.m2d xdut.xcore.m2s vdd replica_pfet w=10  l=1
+xs2   xdut.n2       xdut.xcore.n1g xdut.xcore.s2s     replica_nfet w=5   l=0.5
+
 * Tian probes: series source forward to return, shunt current into forward
 vfol  xdut.inn        xdut.loop     dc 0 ac 0
 ifol  0               xdut.inn      dc 0 ac 0
@@ -32,9 +40,14 @@ in1   0               xdut.xcore.n1g dc 0 ac 0
 set num_threads=1
 
 * bus balance at the working point, for the log
-save xdut.n2 @m.xdut.xcore.xmf1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmbs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xms4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmm2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xms2.msky130_fd_pr__nfet_01v8[id]
+save xdut.n2 e.xf1.ed#branch e.xbs.ed#branch e.xs4.ed#branch e.xm2.ed#branch e.xs2.ed#branch
 op
-print all
+let id_xmf1 = -i(e.xf1.ed)
+let id_xmbs = i(e.xbs.ed)
+let id_xms4 = i(e.xs4.ed)
+let id_xmm2 = i(e.xm2.ed)
+let id_xms2 = -i(e.xs2.ed)
+print v(xdut.n2) id_xmf1 id_xmbs id_xms4 id_xmm2 id_xms2
 
 save xdut.inn xdut.loop xdut.xcore.n1g xdut.xcore.n1 vfol#branch vn1#branch
 

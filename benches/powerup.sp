@@ -4,6 +4,7 @@ Arbquad start-up from a supply ramp
 * ------------------------------------------------------------------------
 
 .include cells/arbquad.spice
+.include benches/replica.spice
 
 .param cbus_side = {sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
 
@@ -22,13 +23,16 @@ xdut  vdd 0 vin vout vdd b3 b2 b1 b0 trim_en cmp arbquad
 XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 
+* MOSCAP XMcc, for its threshold
+xcc   xdut.xcore.x1 vout xdut.xcore.x1 replica_nfet w=360 l=2
+
 .control
 set num_threads=1
-save vdd vin vout vdd#branch xdut.trima xdut.xcore.tail xdut.xcore.x1 @m.xdut.xcore.xmcc.msky130_fd_pr__nfet_01v8[vth]
+save vdd vin vout vdd#branch xdut.trima xdut.xcore.tail xdut.xcore.x1 @m.xcc.xm.msky130_fd_pr__nfet_01v8[vth]
 tran 5n 70u 0 20n
 let idd = -i(vdd)
 let pair_vds = v(xdut.trima) - v(xdut.xcore.tail)
-let moscap_vov = v(vout) - v(xdut.xcore.x1) - @m.xdut.xcore.xmcc.msky130_fd_pr__nfet_01v8[vth]
+let moscap_vov = v(vout) - v(xdut.xcore.x1) - @m.xcc.xm.msky130_fd_pr__nfet_01v8[vth]
 wrdata powerup.txt v(vdd) v(vin) v(vout) idd pair_vds moscap_vov
 .endc
 .end

@@ -4,6 +4,7 @@ Arbquad follower step response
 * ------------------------------------------------------------------------
 
 .include cells/arbquad.spice
+.include benches/replica.spice
 
 .param cbus_side = {sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
 
@@ -21,11 +22,14 @@ xdut  vdd 0 vin vout vdd b3 b2 b1 b0 trim_en cmp arbquad
 XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 
+* n1 current buffer XMcb1
+xbuf  xdut.xcore.n1 xdut.xcore.vcb xdut.xcore.x1 replica_nfet w=160 l=1
+
 .control
 set num_threads=1
-save src vout @m.xdut.xcore.xmcb1.msky130_fd_pr__nfet_01v8[id]
+save src vout e.xbuf.ed#branch
 tran 2n 25u 0 5n
-let ibuf = @m.xdut.xcore.xmcb1.msky130_fd_pr__nfet_01v8[id]
+let ibuf = -i(e.xbuf.ed)
 wrdata step.txt v(src) v(vout) ibuf
 .endc
 .end

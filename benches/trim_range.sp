@@ -5,6 +5,8 @@ Arbquad trim range at the end codes
 
 .include cells/arbquad.spice
 
+.param cbus_side = {sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
+
 vdd   vdd  0   {vdd}
 vsrc  src  0   1.1
 rsrc  src  vin 1k
@@ -16,7 +18,7 @@ vb0   b0   0   0
 vtrim trim_en 0 0
 
 xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en cmp arbquad
-Cbus  vout 0 100p
+XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 
 .control
