@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit-test signoff follower offset-mc clean
+.PHONY: all test unit-test signoff follower offset-mc crossings clean
 
 all: cosim
 
@@ -44,6 +44,22 @@ offset-mc: all
 		$(SIGNOFF) sim signoff/arbquad.toml trim_range --corner $$corner --samples 200 \
 			> build/offset-mc-$$corner.log 2>&1 || exit 1; \
 		grep "mismatch" build/offset-mc-$$corner.log; \
+	done
+
+# Crossing corners of the block benches, outside CI. Each log ends with the
+# rows judged at its corner; doc/crossings.md records the figures.
+CROSSINGS        := ss_cold_low ff_hot_low sf_cold_low fs_cold_low ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := bias_dc bias_startup trimdac_dc loop step powerup trim_range trim
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			log=build/crossings/$$corner-$$bench.log; \
+			$(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
+				--out build/crossings/$$corner-$$bench > $$log 2>&1 || { cat $$log; exit 1; }; \
+			grep -E "^($$bench|row) " $$log; \
+		done; \
 	done
 
 clean: logic-clean
