@@ -13,8 +13,8 @@
 XMtail tail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 10 uA, two bias units
 XM1    trima inp tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
 XM2    trimb inn tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
-XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=352 l=8   ad=102.08 as=102.08 pd=704.58 ps=704.58 $ 55 uA fold, L = 8 for 2816 um2 of matching area
-XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=352 l=8   ad=102.08 as=102.08 pd=704.58 ps=704.58 $ 55 uA fold, L = 8 for 2816 um2 of matching area
+XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=704 l=8   ad=204.16 as=204.16 pd=1408.58 ps=1408.58 $ 110 uA fold, L = 8 for gain and 5632 um2 of matching area
+XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=704 l=8   ad=204.16 as=204.16 pd=1408.58 ps=1408.58 $ 110 uA fold, L = 8 for gain and 5632 um2 of matching area
 
 * PMOS cascodes with their gates on vss, because this kit's PMOS threshold
 * alone leaves the fold sources 0.3 V at 1.62 V and -40 C.
@@ -22,18 +22,19 @@ XMpc1  n1    vss trima trima sky130_fd_pr__pfet_01v8 w=32 l=1  ad=9.28  as=9.28 
 XMpc2  d2    vss trimb trimb sky130_fd_pr__pfet_01v8 w=32 l=1  ad=9.28  as=9.28  pd=64.58 ps=64.58   $ sets trimb near one VSG
 
 * NMOS cascode mirror. The cascode sources x1 and x2 are the current
-* buffers. Their 50 uA keeps the x1 pole, set by the channel capacitance of
-* the MOSCAP, well above the n1 crossing.
-XMcb1  n1    vcb x1    vss sky130_fd_pr__nfet_01v8 w=160 l=1   ad=46.4  as=46.4  pd=320.58 ps=320.58 $ 50 uA buffer in weak inversion, same density as XMcbd
-XMcb2  d2    vcb x2    vss sky130_fd_pr__nfet_01v8 w=160 l=1   ad=46.4  as=46.4  pd=320.58 ps=320.58 $ 50 uA buffer in weak inversion, same density as XMcbd
-XMn4   x1    d2  vss   vss sky130_fd_pr__nfet_01v8 w=94  l=7   ad=27.26 as=27.26 pd=188.58 ps=188.58 $ low gm/Id, 658 um2 for offset
-XMn3   x2    d2  vss   vss sky130_fd_pr__nfet_01v8 w=94  l=7   ad=27.26 as=27.26 pd=188.58 ps=188.58 $ low gm/Id, 658 um2 for offset
+* buffers. The x1 pole is their transconductance over the MOSCAP, and the
+* n1 margin rests on its ratio to the pair's, so they carry about 105 uA, ten
+* times the tail (doc/notes/n1-margin.md).
+XMcb1  n1    vcb x1    vss sky130_fd_pr__nfet_01v8 w=320 l=1   ad=92.8  as=92.8  pd=640.58 ps=640.58 $ 105 uA buffer in weak inversion, same density as XMcbd
+XMcb2  d2    vcb x2    vss sky130_fd_pr__nfet_01v8 w=320 l=1   ad=92.8  as=92.8  pd=640.58 ps=640.58 $ 105 uA buffer in weak inversion, same density as XMcbd
+XMn4   x1    d2  vss   vss sky130_fd_pr__nfet_01v8 w=188 l=7   ad=54.52 as=54.52 pd=376.58 ps=376.58 $ low gm/Id, 1316 um2 for offset
+XMn3   x2    d2  vss   vss sky130_fd_pr__nfet_01v8 w=188 l=7   ad=54.52 as=54.52 pd=376.58 ps=376.58 $ low gm/Id, 1316 um2 for offset
 
 * Cascode bias: x1 sits at the resistor drop, 0.3 V, which keeps XMn4
 * saturated for gain and leaves the MOSCAP 0.1 V above threshold
 XMpcb  vcb   vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 5 uA, one bias unit
 XRcb   vcb   cbd vss sky130_fd_pr__res_high_po_0p35 l=63.5                                           $ about 60 kohm
-XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=16  l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58   $ a tenth of XMcb at a tenth of its current
+XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=16  l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58   $ XMcb density at one bias unit
 
 * Probe link on n1: the return-ratio bench injects across it
 XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5                                         $ one square, about 50 ohm
@@ -96,32 +97,44 @@ XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58    as=58   
 * ------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------
+* Estimates for the drawn core, about 160 um by 160 um, with the kit's
+* generated devices in fingers of a few um to about 20 um: PMOS row (fold
+* sources, cascodes, bus source, S4, mirror) at the top, NMOS rows (pair,
+* buffers, mirror, MOSCAP, XMf1 and its replica XMs2) below. Each figure is
+* the metal length expected on the net, route plus the met1 stripes over
+* the fingers of its devices, at 0.1 fF/um for a minimum met1 or met2 wire
+* with its fringe and its neighbours counted to ground, rounded up. Device
+* junctions and gates are in the models. The nets of the inner loop (n1,
+* n1g, n1f, x1) are taken at about 1.5 times their estimate.
 
-Cw_inp   inp   vss 2f
-Cw_inn   inn   vss 2f
-Cw_vout  vout  vss 5f
-Cw_n3    n3    vss 2f
-Cw_trima trima vss 3f
-Cw_trimb trimb vss 3f
-Cw_vbn   vbn   vss 5f
-Cw_vbp   vbp   vss 5f
-Cw_en    en    vss 3f
-Cw_en_b  en_b  vss 3f
-Cw_tail  tail  vss 2f
-Cw_n1    n1    vss 2f
-Cw_n1g   n1g   vss 3f
-Cw_n1f   n1f   vss 3f
-Cw_d2    d2    vss 2f
-Cw_x1    x1    vss 3f
-Cw_x2    x2    vss 2f
-Cw_vcb   vcb   vss 2f
-Cw_cbd   cbd   vss 1f
-Cw_n2    n2    vss 2f
-Cw_s2s   s2s   vss 1f
-Cw_f1s   f1s   vss 3f
-Cw_m2d   m2d   vss 2f
-Cw_m2s   m2s   vss 1f
-Cw_s4s   s4s   vss 1f
-Cw_bss   bss   vss 3f
+* inner loop
+Cw_n1    n1    vss 40f   $ cascode drain (PMOS row) to buffer drain (NMOS row): 120 um route, 110 um of stripes, x1.5
+Cw_n1g   n1g   vss 20f   $ link to XMs2 and XMfg beside XMf1: 100 um route, x1.5, rounded
+Cw_n1f   n1f   vss 15f   $ gate strap of 20 fingers of XMf1, 30 um each side, 30 um route, x1.5, rounded
+Cw_x1    x1    vss 80f   $ 19 MOSCAP stripes of 20 um, buffer and mirror stripes 150 um, 80 um route: 610 um, x1.3
+* other internal nets
+Cw_x2    x2    vss 20f   $ buffer and mirror stripes 150 um, 50 um route
+Cw_d2    d2    vss 25f   $ cascode drain to buffer drain 120 um, mirror gate straps 80 um, 50 um of stripes
+Cw_tail  tail  vss 8f    $ pair sources and tail drain, 60 um, rounded up
+Cw_trima trima vss 30f   $ fold source stripes 180 um, pair drain to PMOS row 100 um, cascode source 20 um
+Cw_trimb trimb vss 30f   $ as trima
+Cw_n2    n2    vss 15f   $ XMs2 beside XMf1 to XMs3 and XMf2, 110 um route, 30 um of stripes and straps
+Cw_n3    n3    vss 8f    $ XMs3, XMd3 and the gate of XMs4, 70 um
+Cw_vcb   vcb   vss 12f   $ gate straps of both buffers, 2 x 30 um, 60 um route
+Cw_cbd   cbd   vss 3f    $ resistor end to XMcbd, 25 um
+Cw_s2s   s2s   vss 2f    $ XMs2 to its footer, 15 um
+Cw_f1s   f1s   vss 30f   $ XMf1 source and footer drain stripes, 300 um
+Cw_m2d   m2d   vss 6f    $ XMf2 drain to the mirror diode, 60 um
+Cw_m2s   m2s   vss 3f    $ XMm2 to its header, 20 um
+Cw_s4s   s4s   vss 5f    $ XMs4 to its header, 50 um of stripes
+Cw_bss   bss   vss 25f   $ bus source and header stripes, 250 um
+* ports
+Cw_vout  vout  vss 80f   $ 2 um wide bus strap across the core, 200 um, and the drain stripes of XMf1, XMbs, XMs4, XMm2
+Cw_inp   inp   vss 5f    $ pair gate and 40 um to the pin
+Cw_inn   inn   vss 5f    $ pair gate and 40 um to the pin
+Cw_vbn   vbn   vss 10f   $ tail gate, 100 um
+Cw_vbp   vbp   vss 30f   $ gates of the fold sources, bus source, XMpcb and XMs2l across the PMOS row, 300 um
+Cw_en    en    vss 15f   $ XMfg and the footer gate strap, 150 um
+Cw_en_b  en_b  vss 20f   $ three header gate straps across the PMOS row, 200 um
 
 .ends arbquad_core
