@@ -94,47 +94,4 @@ XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=80  l=0.5  ad=23.2  as=23.2
 XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=288 l=2   ad=83.52 as=83.52 pd=576.58 ps=576.58  $ 36 bias units, about 150 uA at the bus level
 XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ header, 15 mV drop
 
-* ------------------------------------------------------------------------
-* Wire load
-* ------------------------------------------------------------------------
-* Estimates for the drawn core, about 160 um by 160 um, with the kit's
-* generated devices in fingers of a few um to about 20 um: PMOS row (fold
-* sources, cascodes, bus source, S4, mirror) at the top, NMOS rows (pair,
-* buffers, mirror, MOSCAP, XMf1 and its replica XMs2) below. Each figure is
-* the metal length expected on the net, route plus the met1 stripes over
-* the fingers of its devices, at 0.1 fF/um for a minimum met1 or met2 wire
-* with its fringe and its neighbours counted to ground, rounded up. Device
-* junctions and gates are in the models. The nets of the inner loop (n1,
-* n1g, n1f, x1) are taken at about 1.5 times their estimate.
-
-* inner loop
-Cw_n1    n1    vss 40f   $ cascode drain (PMOS row) to buffer drain (NMOS row): 120 um route, 110 um of stripes, x1.5
-Cw_n1g   n1g   vss 20f   $ link to XMs2 and XMfg beside XMf1: 100 um route, x1.5, rounded
-Cw_n1f   n1f   vss 15f   $ gate strap of 20 fingers of XMf1, 30 um each side, 30 um route, x1.5, rounded
-Cw_x1    x1    vss 80f   $ 19 MOSCAP stripes of 20 um, buffer and mirror stripes 150 um, 80 um route: 610 um, x1.3
-* other internal nets
-Cw_x2    x2    vss 20f   $ buffer and mirror stripes 150 um, 50 um route
-Cw_d2    d2    vss 25f   $ cascode drain to buffer drain 120 um, mirror gate straps 80 um, 50 um of stripes
-Cw_tail  tail  vss 8f    $ pair sources and tail drain, 60 um, rounded up
-Cw_trima trima vss 30f   $ fold source stripes 180 um, pair drain to PMOS row 100 um, cascode source 20 um
-Cw_trimb trimb vss 30f   $ as trima
-Cw_n2    n2    vss 15f   $ XMs2 beside XMf1 to XMs3 and XMf2, 110 um route, 30 um of stripes and straps
-Cw_n3    n3    vss 8f    $ XMs3, XMd3 and the gate of XMs4, 70 um
-Cw_vcb   vcb   vss 12f   $ gate straps of both buffers, 2 x 30 um, 60 um route
-Cw_cbd   cbd   vss 3f    $ resistor end to XMcbd, 25 um
-Cw_s2s   s2s   vss 2f    $ XMs2 to its footer, 15 um
-Cw_f1s   f1s   vss 30f   $ XMf1 source and footer drain stripes, 300 um
-Cw_m2d   m2d   vss 6f    $ XMf2 drain to the mirror diode, 60 um
-Cw_m2s   m2s   vss 3f    $ XMm2 to its header, 20 um
-Cw_s4s   s4s   vss 5f    $ XMs4 to its header, 50 um of stripes
-Cw_bss   bss   vss 25f   $ bus source and header stripes, 250 um
-* ports
-Cw_vout  vout  vss 80f   $ 2 um wide bus strap across the core, 200 um, and the drain stripes of XMf1, XMbs, XMs4, XMm2
-Cw_inp   inp   vss 5f    $ pair gate and 40 um to the pin
-Cw_inn   inn   vss 5f    $ pair gate and 40 um to the pin
-Cw_vbn   vbn   vss 10f   $ tail gate, 100 um
-Cw_vbp   vbp   vss 30f   $ gates of the fold sources, bus source, XMpcb and XMs2l across the PMOS row, 300 um
-Cw_en    en    vss 15f   $ XMfg and the footer gate strap, 150 um
-Cw_en_b  en_b  vss 20f   $ three header gate straps across the PMOS row, 200 um
-
 .ends arbquad_core
