@@ -15,14 +15,14 @@ set sizes {
     XM1     20     2      2    2
     XM2     20     2      2    2
     XMtail  8      2      2    1
-    XMpf1   352    8      2    4
-    XMpf2   352    8      2    4
+    XMpf1   704    8      2    4
+    XMpf2   704    8      2    4
     XMpc1   32     1      4    1
     XMpc2   32     1      4    1
-    XMcb1   160    1      8    1
-    XMcb2   160    1      8    1
-    XMn4    94     7      2    2
-    XMn3    94     7      2    2
+    XMcb1   320    1      16   1
+    XMcb2   320    1      16   1
+    XMn4    188    7      2    2
+    XMn3    188    7      2    2
     XMpcb   8      2      2    1
     XRcb    0.35   63.5   1    1
     XMcbd   16     1      2    1
@@ -96,10 +96,29 @@ while {[gets $netlist line] >= 0} {
 close $netlist
 
 foreach {name w l nf units} $sizes {
+    if {![dict exists $devices $name]} { error "$name is not in the netlist" }
     dict set devices $name w $w
     dict set devices $name l $l
     dict set devices $name nf $nf
     dict set devices $name units $units
+}
+
+# Devices and nets left out of the floorplan
+# A device that has a size but no place joins the row next to the routing
+# band, so a small switch needs only its row in the size table.
+set listed [concat $left_column {*}[concat {*}$rows_below {*}$rows_above]]
+dict for {name device} $devices {
+    if {![dict exists $device w]} { error "$name has no size" }
+    if {$name ni $listed} {
+        if {[string match *pfet* [dict get $device model]]} {
+            lset rows_above 0 [list {*}[lindex $rows_above 0] $name]
+        } else {
+            lset rows_below end [list {*}[lindex $rows_below end] $name]
+        }
+    }
+    foreach net [dict get $device nets] {
+        if {$net ni $tracks} { lappend tracks $net }
+    }
 }
 
 # ------------------------------------------------------------------------
@@ -410,11 +429,25 @@ foreach request [lsort -command {apply {{a b} {
 # Tracks and labels
 # ------------------------------------------------------------------------
 
+# Ports run the full width of the core, and an inner net only spans its
+# own drops, to keep the capacitance of n1 and x1 low.
+foreach drop $drops {
+    lassign $drop layer x - - net
+    dict lappend drop_x $net $x
+}
+
 set port_index 1
 foreach net $tracks {
     lassign [dict get $track_y $net] y width
-    rect metal2 0 [expr {$y - $width / 2}] $right [expr {$y + $width / 2}]
-    box values [u 0.5] [u $y] [u 0.5] [u $y]
+    if {$net in $ports} {
+        set left 0
+        set end $right
+    } else {
+        set left [expr {[tcl::mathfunc::min {*}[dict get $drop_x $net]] - 0.5}]
+        set end [expr {[tcl::mathfunc::max {*}[dict get $drop_x $net]] + 0.5}]
+    }
+    rect metal2 $left [expr {$y - $width / 2}] $end [expr {$y + $width / 2}]
+    box values [u [expr {$left + 0.5}]] [u $y] [u [expr {$left + 0.5}]] [u $y]
     label $net c metal2
     if {$net in $ports} {
         port make $port_index
