@@ -10,6 +10,10 @@
 # devices of an even number of units form an ABBA array with a dummy at
 # each end. A guard ring must stay within 30 um in one direction, because
 # no diffusion may lie more than 15 um from a tap.
+#
+# XMpcb keeps the single 8 um finger of the bias reference XMPREF. Drawn as
+# two 4 um fingers its current moved enough to cut the follower phase
+# margin at fast_hot by 7 degrees, to 54.
 
 set sizes {
     XM1     20     2      2    2
@@ -23,7 +27,7 @@ set sizes {
     XMcb2   320    1      16   1
     XMn4    188    7      2    2
     XMn3    188    7      2    2
-    XMpcb   8      2      2    1
+    XMpcb   8      2      1    1
     XRcb    0.35   63.5   1    1
     XMcbd   16     1      2    1
     XRn1    0.5    0.5    1    1
@@ -59,7 +63,7 @@ set rows_below {
     {XMf1f XMf1 XMs2 XMs2f XMfg XRn1 XMs3 XMf2}
 }
 set rows_above {
-    {XMpcb XMpc1 XMpc2 XMs2l XMd3 XMm1 XMm2 XMm2h XMs4 XMs4h XMbsh XMbs}
+    {XMpc1 XMpc2 XMpcb XMs2l XMd3 XMm1 XMm2 XMm2h XMs4 XMs4h XMbsh XMbs}
     {{array XMpf1 XMpf2}}
 }
 set left_column XRcb
