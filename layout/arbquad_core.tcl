@@ -11,9 +11,10 @@
 # each end. A guard ring must stay within 30 um in one direction, because
 # no diffusion may lie more than 15 um from a tap.
 #
-# XMpcb keeps the single 8 um finger of the bias reference XMPREF. Drawn as
-# two 4 um fingers its current moved enough to cut the follower phase
-# margin at fast_hot by 7 degrees, to 54.
+# A mirror copy keeps the finger width of its reference: XMpcb the 8 um of
+# the bias reference XMPREF, XMd3 the 10 um of XMs4. Drawn as two 4 um
+# fingers, XMpcb moved enough current to cut the follower phase margin at
+# fast_hot by 7 degrees, to 54.
 
 set sizes {
     XM1     20     2      2    2
@@ -37,7 +38,7 @@ set sizes {
     XMs2f   2.5    0.5    1    1
     XMs2l   4      2      1    1
     XMs3    6      12     1    1
-    XMd3    10     1      2    1
+    XMd3    10     1      1    1
     XMf1    400    0.5    80   1
     XMf1f   200    0.5    40   1
     XMf2    6      12     1    1
