@@ -35,7 +35,7 @@ The blocks are listed below.
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/arbquad.toml` on the committed netlists, with every analog block as transistors on the schematic (no layout is drawn yet) at tt, slow_cold, slow_hot and fast_hot, and six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given.
+The figures below come from one whole run of `signoff run signoff/arbquad.toml` on the committed netlists, with every analog block as transistors on the schematic, before the amplifier core was drawn, at tt, slow_cold, slow_hot and fast_hot, and six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -58,13 +58,27 @@ The figures below come from one whole run of `signoff run signoff/arbquad.toml` 
 
 The untrimmed offset at the reset code has a sigma of 1.22 mV at tt and 1.25 mV at slow_cold over 200 mismatch samples (`make offset-mc`, trim_range bench). Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 
+The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). It measures 167.8 um by 234.5 um, or 39,352 um2, and `signoff run signoff/arbquad_core.toml` finds it clean in DRC (KLayout and Magic) and LVS. The loop bench was run on its capacitance-only extraction, with the other blocks as schematics, through `signoff sim signoff/arbquad.toml loop` with six mismatch samples. The table below gives the worst nominal value over the 1.0 V and 1.2 V inputs next to the schematic with estimated wire loads.
+
+| Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold | Schematic, fast_hot | Extracted, fast_hot |
+|---|---|---|---|---|---|---|
+| Open-loop DC gain (dB) | 121.6 | 121.2 | 117.9 | 121.4 | 111.3 | 110.5 |
+| Unity-gain frequency (MHz) | 3.21 | 2.96 | 2.73 | 2.46 | 3.83 | 3.62 |
+| Follower phase margin (deg) | 70.6 | 71.0 | 71.2 | 71.3 | 60.0 | 61.2 |
+| Follower gain margin (dB) | 31.1 | 30.9 | 22.3 | 19.7 | 20.3 | 20.4 |
+| Return ratio at n1, phase margin (deg) | 52.8 | 56.4 | 47.2 | 51.7 | 57.5 | 59.9 |
+| Return ratio at n1, gain margin (dB) | 25.7 | 27.7 | 20.2 | 22.8 | 31.7 | 32.9 |
+
+The worst mismatch sample of the n1 phase margin on the extracted core is 51.4 deg at slow_cold with a 1.2 V input, and every loop row is met at slow_hot too.
+
 ## 3. Use
 
-The two commands below run the follower step at the typical corner and the whole test, which ends with the sign-off run.
+The commands below run the follower step at the typical corner, draw the core, and run the whole test, which ends with the sign-off run.
 
 | Command | What it does |
 |---|---|
 | `make follower` | step bench of the whole buffer at tt, through `signoff sim` |
+| `make layout` | draws the amplifier core into build/layout/arbquad_core.gds |
 | `make test` | builds the d_cosim library, runs the measurement and logic tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 
 The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, and signoff. `.ci/run` installs the Debian and Python packages and checks that the rest is present.
@@ -77,6 +91,7 @@ signoff is a required tool and is not part of this repository. Its last line dec
 |---|---|
 | cells/ | hand-written SPICE of the analog blocks and the top netlist |
 | rtl/ | trim logic and its d_cosim wrapper |
+| layout/ | Magic script of the amplifier core and its picture script |
 | benches/ | ngspice decks of the sign-off rows and their measurement scripts |
 | benches/blocks/ | block benches of the bias and the trim DAC, run by hand at each corner |
 | signoff/ | sign-off configuration, locked limits and the pending list |
