@@ -11,4 +11,21 @@ Attempts, each from the loop bench:
 5. Buffers at 50 uA in weak inversion (XMcb at W = 160 um, L = 1 um): 43 degrees at tt and 41 degrees at slow_cold, but the follower margin fell to 57 degrees at fast_hot.
 6. MOSCAP raised from 4 pF to 6 pF to lower the follower crossing: 37 degrees at tt and 30.6 degrees at slow_cold with 1.2 V, with the follower margin at 65 degrees or more.
 
-The sixth is kept, because the follower margin is a binding row and this one is the project's own. The step bench settles within 0.45 us at every corner. The row stays on the pending list. Because the MOSCAP itself sits in the x1 pole, a lower x1 parasitic helps only a little. The next step is more buffer transconductance at the same current, from a wider and shorter device deeper in weak inversion, or more buffer current.
+The sixth was kept until the wire loads of cells/arbquad_core.spice were raised to estimates for the drawn core (40 fF on n1, 80 fF on x1 and the rest in proportion). With those loads the same circuit gave 30.4 degrees at slow_cold with 1.2 V.
+
+A model explains why attempts 4 and 6 failed. Above the output pole the return ratio at n1 is close to
+
+    T(s) = (wn / s) (1 + wu / s) / (1 + s / wx1)
+
+where wn = gm(XMf1) Cc / (Cbus Cn1) comes from the Miller loop through the MOSCAP, wu = gm(M1) / Cc is the follower crossing and wx1 = gm(XMcb1) / Cc is the x1 pole. The margin is best when T crosses unity at the geometric mean of wu and wx1, and then it is 90 degrees less twice atan(sqrt(wu / wx1)). The MOSCAP cancels from wu / wx1, which is the ratio of pair to buffer transconductance, or of their currents with both in weak inversion. Moving the crossing (XMf1 size, MOSCAP size) helps only until it sits at that mean, and the crossing was already near it.
+
+Further attempts, each from the loop bench at slow_cold, 1.2 V, with the drawn-core wire loads:
+
+7. A 1.15 pF MIM capacitor from the XMf1 gate to the bus with the MOSCAP cut to 330 um: 50.9 degrees. It loads n1 with a conductance gm(XMf1) Cmim / Cbus above the output pole. Not kept, because it is a second compensation capacitor, and the amplifier is compensated by the DCB and one MOSCAP.
+8. XMf1 at L = 1 um (and XMs2 with it), which doubles the gate load on n1: the crossing fell from 14.1 MHz to 9.3 MHz and the margin stayed at 31.3 degrees. L = 0.75 um gave 31.2 degrees and W = 600 um at L = 1 um gave 31.5 degrees.
+9. The NMOS mirror at W = 47 um and L = 3.5 um, a quarter of its gate area on d2: 24.5 degrees.
+10. Buffers at 1.5 times their current (fold sources W = 528 um, buffers W = 240 um, mirror W = 141 um): 40.7 degrees.
+11. Buffers at twice their current, about 105 uA (fold sources W = 704 um at L = 8 um, buffers W = 320 um, mirror W = 188 um at L = 7 um): 47.2 degrees, and 46.7 degrees on the worst of six mismatch samples. The gain is 117.9 dB there and the supply current 472.6 uA at tt.
+12. As 11 with the fold sources at L = 4 um: 60.1 degrees, but the gain fell to 101 dB, too close to the 100 dB of row gain_mismatch.
+
+The eleventh is kept. The row is met at every corner on the schematic. Its figures on the extracted core are in the README.
