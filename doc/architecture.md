@@ -26,7 +26,7 @@ The table gives the stages in signal order.
 
 | Part | Devices | Output | Level at tt |
 |---|---|---|---|
-| S1 | NMOS pair (W = 20 um, L = 2 um, 5 uA each, 10 uA tail), PMOS fold sources of 55 uA (W = 352 um, L = 8 um), PMOS cascodes with gates on vss, NMOS cascode mirror of 50 uA (W = 94 um, L = 7 um) whose cascodes are the current buffers | n1 (high impedance) | 0.6 V |
+| S1 | NMOS pair (W = 20 um, L = 2 um, 5 uA each, 10 uA tail), PMOS fold sources of about 110 uA (W = 704 um, L = 8 um), PMOS cascodes with gates on vss, NMOS cascode mirror of about 105 uA (W = 188 um, L = 7 um) whose cascodes are the current buffers | n1 (high impedance) | 0.6 V |
 | S2 | NMOS common source on n1 (1/80 of XMf1, same L = 0.5 um, with a 1/80 copy of the XMf1 footer), PMOS load of half a bias unit | n2 (slow node) | 1.1 V |
 | S3 | long NMOS (W = 6 um, L = 12 um) on n2 into a PMOS diode | n3 (low impedance, gain about 0.4) | 0.6 V |
 | S4 | PMOS common source on n3, four times the S3 current (about 67 uA), header switch | bus | |
@@ -37,7 +37,7 @@ n1 drives XMf1 and S2, which move the bus in the same direction. n1 and n2 move 
 
 ### 3.2 Compensation
 
-The MOSCAP (nfet W = 360 um, L = 2 um) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 sits near 0.3 V, set by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), and it follows the bias current and the resistor over the corners. The gate-to-channel capacitance is about 6 pF in strong inversion but less where the overdrive is smallest, with a 1.0 V input when hot, so the unity-gain frequency moves with it. The row moscap_inversion holds the gate-to-channel voltage at least 50 mV above threshold at every corner (powerup bench), and the follower rows are taken over the whole span. Each current buffer (W = 160 um, L = 1 um) carries 50 uA, five times the tail, so it never starves on a slewing edge. Because the bus is an AC ground for the MOSCAP gate, the x1 pole is the buffer transconductance over the MOSCAP capacitance plus the x1 parasitic, and it lies only a little above the crossing of the return ratio at n1. That is why the n1 margin is below its 45 degree row (doc/notes/n1-margin.md).
+The MOSCAP (nfet W = 360 um, L = 2 um) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 sits near 0.3 V, set by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), and it follows the bias current and the resistor over the corners. The gate-to-channel capacitance is about 6 pF in strong inversion but less where the overdrive is smallest, with a 1.0 V input when hot, so the unity-gain frequency moves with it. The row moscap_inversion holds the gate-to-channel voltage at least 50 mV above threshold at every corner (powerup bench), and the follower rows are taken over the whole span. Each current buffer (W = 320 um, L = 1 um) carries about 105 uA, ten times the tail, so it never starves on a slewing edge. Because the bus is an AC ground for the MOSCAP gate, the x1 pole is the buffer transconductance over the MOSCAP capacitance plus the x1 parasitic. The return ratio at n1 also contains the follower loop, so its margin is bounded by the ratio of the follower crossing to the x1 pole. That ratio is the pair transconductance over the buffer transconductance, independent of the MOSCAP, and with both in weak inversion it is the ratio of their currents. The buffer current was doubled for that reason (doc/notes/n1-margin.md).
 
 At high frequency the Miller loop closes through XMf1 alone, an ordinary two-stage loop. n2 is the only slow node of the four-stage path, because S3 runs at low gm/Id into a diode and n3 is a low-impedance node. The four-stage path therefore falls below the XMf1 path near 1.5 MHz with a single pole-zero doublet there, below the follower crossing of about 3.5 MHz.
 
@@ -65,7 +65,7 @@ The search runs on a 200 kHz clock. After a reset with trim_start high it waits 
 
 ## 5. Budgets
 
-Current at tt is about 385 uA of the 600 uA allowed. The untrimmed offset sigma is 1.22 mV at tt and 1.25 mV at slow_cold, from 200 mismatch samples of the whole buffer (`make offset-mc`), against a trim range of at least 9.9 mV each way. The fold sources contribute most, then the input pair and the NMOS mirror. The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
+Current at tt is 473 uA of the 600 uA allowed (powerup bench, schematic). The untrimmed offset sigma is 1.22 mV at tt and 1.25 mV at slow_cold, from 200 mismatch samples of the whole buffer (`make offset-mc`), against a trim range of at least 9.9 mV each way. The fold sources contribute most, then the input pair and the NMOS mirror. The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
 
 ## 6. Differences from the first plan
 
@@ -76,5 +76,5 @@ The list below gives each change and its reason.
 - The n2 branch of the DCB is an NMOS into a PMOS mirror, because n2 now sits at an NMOS level.
 - The bus drivers are disabled by source switches rather than by pulling the bus source gate to vdd, which would dump 5 pF onto vbp at the exit from trim. The switches are 0.5 um long, since 0.15 um switches leaked enough at 125 C to move the bus by 0.7 V during a trim.
 - The extra DAC unit acts only during the search, on the trimb side.
-- The MOSCAP is 720 um2 (about 6 pF in strong inversion) and the buffers carry 50 uA, for the margin of the inner loop and the follower.
+- The MOSCAP is 720 um2 (about 6 pF in strong inversion) and the buffers carry about 105 uA, ten times the tail, for the margin of the inner loop and the follower.
 - XMf1 takes its gate through a switch that opens in trim mode, so the comparator is fast enough to resolve the last bit.
