@@ -88,9 +88,9 @@ cosim-test: $(COSIM_LIB)
 		printf '* trim_cosim at target %s\n.include %s\n.param target = %s\n.end\n' \
 			$$target $(LOGIC_DECK) $$target > $$deck; \
 		ngspice -b $$deck < /dev/null > $$log 2>&1 || status=1; \
-		result=$$(grep -E '^(code|trim_done|trim_en) = ' $$log | tr '\n' ' '); \
+		result=$$(grep -E '^(code|trim_done|trim_en|park) = ' $$log | tr '\n' ' '); \
 		if grep -qx "code = $$code" $$log && grep -qx 'trim_done = 1' $$log \
-			&& grep -qx 'trim_en = 0' $$log; then \
+			&& grep -qx 'trim_en = 0' $$log && grep -qx 'park = 0' $$log; then \
 			echo "cosim target $$target: $$result(pass)"; \
 		else \
 			echo "cosim target $$target: $$result(expected code $$code, see $$log)"; \

@@ -12,6 +12,7 @@ module arbquad_trim #(
     input  logic       cmp,
     output logic [4:0] code,
     output logic       trim_en,
+    output logic       park,
     output logic       trim_done
 );
 
@@ -84,6 +85,7 @@ module arbquad_trim #(
             bias_settled <= 1'b0;
             code         <= CODE_RESET;
             trim_en      <= 1'b0;
+            park         <= 1'b0;
             trim_done    <= 1'b0;
         end else if (start_edge) begin
             state     <= WAIT;
@@ -91,6 +93,7 @@ module arbquad_trim #(
             trial     <= '0;
             code      <= '0;
             trim_en   <= 1'b1;
+            park      <= 1'b0;
             trim_done <= 1'b0;
         end else begin
             case (state)
@@ -114,15 +117,19 @@ module arbquad_trim #(
                         code  <= (cmp_sync ? code & ~trial : code) | (trial >> 1);
                         trial <= trial >> 1;
                         count <= LOAD_TRIAL;
-                        if (trial[0])
+                        if (trial[0]) begin
                             state <= SETTLE;
+                            park  <= 1'b1;
+                        end
                     end
                 end
 
-                // final code is held one cycle with trim_en high
+                // The final code is held one cycle with trim_en high and S2
+                // parked at its working level for the return of the drivers.
                 SETTLE: begin
                     state     <= IDLE;
                     trim_en   <= 1'b0;
+                    park      <= 1'b0;
                     trim_done <= 1'b1;
                 end
 

@@ -8,7 +8,7 @@
 
 module arbquad_trim_cosim (
     input  logic [3:0] din,
-    output logic [6:0] dout
+    output logic [7:0] dout
 );
 
     arbquad_trim trim (
@@ -18,7 +18,8 @@ module arbquad_trim_cosim (
         .cmp        (din[3]),
         .code       (dout[4:0]),
         .trim_en    (dout[5]),
-        .trim_done  (dout[6])
+        .trim_done  (dout[6]),
+        .park       (dout[7])
     );
 
 endmodule

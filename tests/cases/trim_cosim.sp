@@ -24,12 +24,12 @@ Vstart trim_start 0  {vdd}
 * ------------------------------------------------------------------------
 
 * d_cosim maps the first node of each list to the vector MSB:
-* din = {cmp, trim_start, rst_n, clk}, dout = {trim_done, trim_en, code}
+* din = {cmp, trim_start, rst_n, clk}, dout = {park, trim_done, trim_en, code}
 Ain   [cmp trim_start rst_n clk] [cmp_d start_d rst_d clk_d] to_logic
 Atrim [cmp_d start_d rst_d clk_d]
-+     [done_d en_d code4_d code3_d code2_d code1_d code0_d] trim_logic
-Aout  [done_d en_d code4_d code3_d code2_d code1_d code0_d]
-+     [trim_done trim_en code4 code3 code2 code1 code0] to_analog
++     [park_d done_d en_d code4_d code3_d code2_d code1_d code0_d] trim_logic
+Aout  [park_d done_d en_d code4_d code3_d code2_d code1_d code0_d]
++     [park trim_done trim_en code4 code3 code2 code1 code0] to_analog
 
 .model trim_logic d_cosim  simulation = "build/cosim/arbquad_trim_cosim.so"
 .model to_logic   adc_bridge in_low = {vdd/2} in_high = {vdd/2}
@@ -76,8 +76,10 @@ repeat 5
 end
 let done = v(trim_done)[length(time) - 1] gt vdd / 2
 let enable = v(trim_en)[length(time) - 1] gt vdd / 2
+let parked = v(park)[length(time) - 1] gt vdd / 2
 echo trim_done = $&done
 echo trim_en = $&enable
+echo park = $&parked
 echo code = $&code
 .endc
 

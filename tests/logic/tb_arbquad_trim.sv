@@ -36,6 +36,7 @@ module tb_arbquad_trim;
     logic       cmp = 1'b0;
     logic [4:0] code;
     logic       trim_en;
+    logic       park;
     logic       trim_done;
 
     int target = 0;
@@ -50,6 +51,7 @@ module tb_arbquad_trim;
         .cmp        (cmp),
         .code       (code),
         .trim_en    (trim_en),
+        .park       (park),
         .trim_done  (trim_done)
     );
 
@@ -92,18 +94,24 @@ module tb_arbquad_trim;
     endtask
 
     // Counts rising clock edges from the next one until trim_done rises again,
-    // and checks that trim_en stays high and the final code is held one
-    // cycle before trim_done.
+    // and checks that trim_en stays high, that the final code is held one
+    // cycle before trim_done, and that park is high in that cycle alone.
     task automatic run_search(input int expected_cycles, input string label);
         int         cycles;
+        int         park_cycles;
         logic [4:0] last_code;
         bit         running;
         bit         enable_held;
+        bit         park_last;
+        bit         park_inside;
 
         cycles      = 0;
+        park_cycles = 0;
         last_code   = code;
         running     = 1'b0;
         enable_held = 1'b1;
+        park_last   = 1'b0;
+        park_inside = 1'b1;
         do begin
             @(posedge clk);
             #1;
@@ -111,8 +119,13 @@ module tb_arbquad_trim;
             if (!trim_done) begin
                 running   = 1'b1;
                 last_code = code;
+                park_last = park;
+                if (park)
+                    park_cycles++;
                 if (cycles > 2 && !trim_en)
                     enable_held = 1'b0;
+                if (park && !trim_en)
+                    park_inside = 1'b0;
             end
         end while (!(running && trim_done) && cycles < TIMEOUT);
 
@@ -120,7 +133,10 @@ module tb_arbquad_trim;
               $sformatf("%s took %0d cycles, expected %0d", label, cycles, expected_cycles));
         check(code == nearest_code(target),
               $sformatf("%s ended at code %0d, expected %0d", label, code, nearest_code(target)));
-        check(trim_done && !trim_en, $sformatf("%s end flags", label));
+        check(trim_done && !trim_en && !park, $sformatf("%s end flags", label));
+        check(park_cycles == 1 && park_last,
+              $sformatf("%s park high for %0d cycles, expected the last one", label, park_cycles));
+        check(park_inside, $sformatf("%s park high with trim_en low", label));
         check(enable_held, $sformatf("%s trim_en dropped early", label));
         check(last_code == code, $sformatf("%s final code not held before trim_done", label));
     endtask
@@ -134,7 +150,7 @@ module tb_arbquad_trim;
         repeat (cycles) begin
             @(posedge clk);
             #1;
-            if (code != final_code || !trim_done || trim_en)
+            if (code != final_code || !trim_done || trim_en || park)
                 stable = 1'b0;
         end
         check(stable, $sformatf("%s result not held", label));
@@ -151,7 +167,7 @@ module tb_arbquad_trim;
         trim_start = 1'b1;
         target     = offset;
         #1;
-        check(code == 5'b10000 && !trim_en && !trim_done, "reset state");
+        check(code == 5'b10000 && !trim_en && !park && !trim_done, "reset state");
 
         repeat (3) @(negedge clk);
         rst_n = 1'b1;

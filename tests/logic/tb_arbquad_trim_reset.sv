@@ -16,6 +16,7 @@ module tb_arbquad_trim_reset;
     logic       cmp = 1'bx;
     logic [4:0] code;
     logic       trim_en;
+    logic       park;
     logic       trim_done;
 
     arbquad_trim dut (
@@ -25,6 +26,7 @@ module tb_arbquad_trim_reset;
         .cmp        (cmp),
         .code       (code),
         .trim_en    (trim_en),
+        .park       (park),
         .trim_done  (trim_done)
     );
 
@@ -41,11 +43,11 @@ module tb_arbquad_trim_reset;
     // Icarus returns a wrong $isunknown for a concatenation, so an x or z is
     // caught with a reduction XOR instead.
     task automatic sample;
-        if (armed && (^{code, trim_en, trim_done}) === 1'bx) begin
+        if (armed && (^{code, trim_en, park, trim_done}) === 1'bx) begin
             unknowns++;
             if (unknowns <= 10)
-                $display("unknown output at %0t: code %b, trim_en %b, trim_done %b",
-                         $realtime, code, trim_en, trim_done);
+                $display("unknown output at %0t: code %b, trim_en %b, park %b, trim_done %b",
+                         $realtime, code, trim_en, park, trim_done);
         end
     endtask
 
