@@ -2,16 +2,22 @@
 * arbquad.spice            top netlist of the reference buffer
 * ------------------------------------------------------------------------
 
-.subckt arbquad vdd vss vin vout b4 b3 b2 b1 b0 trim_en cmp
+.subckt arbquad vdd vss vin vout b4 b3 b2 b1 b0 trim_en park cmp
 
-xbias vdd vss vbn vbp idac                                   arbquad_bias
-xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b    arbquad_core
-xdac  vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb        arbquad_trimdac
-xsw   vdd vss vin vout loop n2 trim_en en en_b cmp           arbquad_trimsw
+xbias vdd vss vbn vbp idac                                           arbquad_bias
+xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b park_on     arbquad_core
+xdac  vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb                arbquad_trimdac
+xsw   vdd vss vin vout loop n2 trim_en park en en_b park_on cmp      arbquad_trimsw
 
 * Probe link between the loop gate and the core input: the loop bench
 * injects across it.
 XRloop loop inn sky130_fd_pr__res_generic_po w=0.5 l=0.5    $ one square, about 50 ohm
+
+* Header charge compensation. When the headers return at the end of trim,
+* bss rises by about 0.5 V and pulls vbp up through the gate of the bus
+* source, and the fold sources carry that step into trima and trimb and on
+* to n1. The falling en_b draws the same charge back out of vbp.
+XCvbp vbp en_b sky130_fd_pr__cap_mim_m3_1 w=12 l=12                   $ about 0.3 pF
 
 * ------------------------------------------------------------------------
 * Wire load
@@ -25,6 +31,8 @@ Cw_b2    b2    vss 5f
 Cw_b1    b1    vss 5f
 Cw_b0    b0    vss 5f
 Cw_trim  trim_en vss 8f
+Cw_park  park  vss 5f
+Cw_pon   park_on vss 5f
 Cw_cmp   cmp   vss 5f
 Cw_vbn   vbn   vss 10f
 Cw_vbp   vbp   vss 10f

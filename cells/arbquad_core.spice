@@ -2,7 +2,7 @@
 * arbquad_core.spice       four-stage amplifier with MOSCAP compensation
 * ------------------------------------------------------------------------
 
-.subckt arbquad_core vdd vss inp inn vout n2 trima trimb vbn vbp en en_b
+.subckt arbquad_core vdd vss inp inn vout n2 trima trimb vbn vbp en en_b park
 
 * ------------------------------------------------------------------------
 * S1: NMOS pair folded into an NMOS cascode mirror
@@ -44,6 +44,11 @@ XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5                       
 * last working level for the return to normal mode.
 XMfg   n1f   en  n1g   vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 300 ohm, pole far above 100 MHz
 
+* Park switch. In the last cycle of a trim it diode-connects S2, which
+* takes n1 off the comparator rail to the level at which XMs2 carries its
+* load, close to its working level, before XMfg closes onto it.
+XMpk   n2    park n1g  vss sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ long for low leakage onto n1 when hot
+
 * ------------------------------------------------------------------------
 * Compensation MOSCAP
 * ------------------------------------------------------------------------
@@ -65,7 +70,14 @@ XMs2   n2    n1g s2s   vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45 
 XMs2f  s2s   vdd vss   vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5  ad=0.725 as=0.725 pd=5.58 ps=5.58    $ copies the drop of the XMf1 footer
 XMs2l  n2    vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 2.5 uA, half a bias unit
 
-XMs3   n3    n2  vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ low gm/Id, gate area slows n2
+* Hold gate. It opens in trim mode and keeps the XMs3 and XMf2 gates (n2h)
+* at their last working level while n2 swings as the comparator output, so
+* S4 and the n2 branch return at their working currents. At 0.15 um its
+* leakage at 125 C drove n2h to the rail during a trim.
+XMhn   n2h   en   n2   vss sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ on in normal mode
+XMhp   n2h   en_b n2   vdd sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58    $ twice the NMOS
+
+XMs3   n3    n2h vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ low gm/Id, gate area slows n2
 XMd3   n3    n3  vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ diode load, gain near one
 
 * ------------------------------------------------------------------------
@@ -81,7 +93,7 @@ XMf1   vout  n1f f1s   vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116   as=116  
 XMf1f  f1s   en  vss   vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ footer, 12 mV drop
 
 * DCB n2 branch: NMOS into a PMOS mirror that sources into the bus
-XMf2   m2d   n2  vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ same as XMs3
+XMf2   m2d   n2h vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ same as XMs3
 XMm1   m2d   m2d vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ mirror diode
 XMm2   vout  m2d m2s   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ 1:1 into the bus
 XMm2h  m2s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58   $ header
@@ -118,7 +130,8 @@ Cw_d2    d2    vss 25f   $ cascode drain to buffer drain 120 um, mirror gate str
 Cw_tail  tail  vss 8f    $ pair sources and tail drain, 60 um, rounded up
 Cw_trima trima vss 30f   $ fold source stripes 180 um, pair drain to PMOS row 100 um, cascode source 20 um
 Cw_trimb trimb vss 30f   $ as trima
-Cw_n2    n2    vss 15f   $ XMs2 beside XMf1 to XMs3 and XMf2, 110 um route, 30 um of stripes and straps
+Cw_n2    n2    vss 5f    $ XMs2, XMs2l, the park switch and the hold gate beside XMf1, 40 um
+Cw_n2h   n2h   vss 12f   $ hold gate to XMs3 and XMf2, 110 um route and their gate straps
 Cw_n3    n3    vss 8f    $ XMs3, XMd3 and the gate of XMs4, 70 um
 Cw_vcb   vcb   vss 12f   $ gate straps of both buffers, 2 x 30 um, 60 um route
 Cw_cbd   cbd   vss 3f    $ resistor end to XMcbd, 25 um
@@ -134,7 +147,8 @@ Cw_inp   inp   vss 5f    $ pair gate and 40 um to the pin
 Cw_inn   inn   vss 5f    $ pair gate and 40 um to the pin
 Cw_vbn   vbn   vss 10f   $ tail gate, 100 um
 Cw_vbp   vbp   vss 30f   $ gates of the fold sources, bus source, XMpcb and XMs2l across the PMOS row, 300 um
-Cw_en    en    vss 15f   $ XMfg and the footer gate strap, 150 um
-Cw_en_b  en_b  vss 20f   $ three header gate straps across the PMOS row, 200 um
+Cw_en    en    vss 15f   $ XMfg, the hold gate and the footer gate strap, 150 um
+Cw_en_b  en_b  vss 20f   $ three header gate straps and the hold gate across the PMOS row, 200 um
+Cw_park  park  vss 5f    $ park switch beside XMs2, 50 um
 
 .ends arbquad_core

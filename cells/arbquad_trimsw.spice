@@ -2,17 +2,38 @@
 * arbquad_trimsw.spice     trim-mode gates, driver enables, sense chain
 * ------------------------------------------------------------------------
 
-.subckt arbquad_trimsw vdd vss vin vout inn n2 trim_en en en_b cmp
+.subckt arbquad_trimsw vdd vss vin vout inn n2 trim_en park en en_b park_on cmp
 
 * ------------------------------------------------------------------------
 * Enable drivers
 * ------------------------------------------------------------------------
-* en drives 200 um of footers and en_b 300 um of headers in the core.
+* en drives 200 um of footers and en_b 300 um of headers in the core. Both
+* come from one inverter on trim_en, so the headers and the footer switch
+* within a fraction of a nanosecond of each other. On entry the headers
+* open slightly first, which keeps the bus step within a few millivolts.
 
-XMe1p  en    trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   $ about 2 ns into 0.8 pF of footer gates
-XMe1n  en    trim_en vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ half the PMOS width
-XMe2p  en_b  en      vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   $ about 3 ns into 1.3 pF of header gates
-XMe2n  en_b  en      vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ half the PMOS width
+XMt1p  trim_inv trim_en  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMt1n  trim_inv trim_en  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt2p  trim_buf trim_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMt2n  trim_buf trim_inv vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMe1p  en    trim_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ about 2.5 ns into 0.8 pF of footer gates
+XMe1n  en    trim_buf vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ half the PMOS width
+XMe2p  en_b  trim_inv vdd vdd sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ about 1.5 ns into 1.3 pF of header gates
+XMe2n  en_b  trim_inv vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   $ half the PMOS width
+
+* ------------------------------------------------------------------------
+* Park gate
+* ------------------------------------------------------------------------
+* park_on follows park only while trim_en is high, so the park switch opens
+* on the trim_en edge itself, ahead of en_b and the hold gate in the core.
+
+XMpa1  park_nand park     vdd        vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpa2  park_nand trim_en  vdd        vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpa3  park_nand park     park_stack vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpa4  park_stack trim_en vss        vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpa5  park_on   park_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpa6  park_on   park_nand vss       vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------
 * Loop gate and short gate
@@ -46,14 +67,20 @@ XMs2n  cmp   s1      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=
 * Wire load
 * ------------------------------------------------------------------------
 
-Cw_vin     vin     vss 2f
-Cw_inn     inn     vss 2f
-Cw_trim_en trim_en vss 2f
-Cw_en      en      vss 3f
-Cw_en_b    en_b    vss 3f
-Cw_s1h     s1h     vss 1f
-Cw_s1      s1      vss 1f
-Cw_s1f     s1f     vss 1f
-Cw_cmp     cmp     vss 2f
+Cw_vin        vin        vss 2f
+Cw_inn        inn        vss 2f
+Cw_trim_en    trim_en    vss 2f
+Cw_trim_inv   trim_inv   vss 2f
+Cw_trim_buf   trim_buf   vss 1f
+Cw_park       park       vss 1f
+Cw_park_nand  park_nand  vss 1f
+Cw_park_stack park_stack vss 1f
+Cw_park_on    park_on    vss 2f
+Cw_en         en         vss 3f
+Cw_en_b       en_b       vss 3f
+Cw_s1h        s1h        vss 1f
+Cw_s1         s1         vss 1f
+Cw_s1f        s1f        vss 1f
+Cw_cmp        cmp        vss 2f
 
 .ends arbquad_trimsw
