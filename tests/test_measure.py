@@ -272,45 +272,112 @@ def test_powerup_without_input_step_fails(tmp_path):
 # Trim figures
 # ------------------------------------------------------------------------
 
-def trim_waveforms(code, before, after, dip):
-    time = np.linspace(0, 200e-6, 20001)
+def trim_waveforms(code, before=6e-3, entry=8e-3, dip=30e-3, offsets=(0.2e-3, -0.9e-3, 0.5e-3),
+                   stop=220e-6, steps=(180e-6, 200e-6)):
+    """A trim from 40 us to 150 us, then the input at 1.1 V, 1.0 V and 1.2 V.
+
+    The bus steps by entry on entering trim, dips by dip for 0.5 us on the
+    exit and sits offsets from the input at the three levels. Each input
+    step drags the bus 50 mV for 1 us, which the exit window must not see."""
+    time = np.arange(0, stop + 5e-9, 10e-9)
     supply = 1.8
     vin = np.full_like(time, 1.1)
+    offset = np.full_like(time, offsets[0])
+    for at, level, after in zip(steps, (1.0, 1.2), offsets[1:]):
+        edge = np.clip((time - at) / 10e-9, 0, 1)
+        vin = vin + edge * (level - vin)
+        offset = np.where(time >= at, after, offset)
     trim_en = np.where((time > 40e-6) & (time < 150e-6), supply, 0.0)
     trim_done = np.where(time >= 150e-6, supply, 0.0)
-    vout = np.where(time < 40e-6, 1.1 + before, 1.1 + after)
+    vout = vin + offset
+    vout[time < 40e-6] = 1.1 + before
+    vout[(time >= 40e-6) & (time < 150e-6)] = 1.1 + before + entry
     vout[(time >= 150e-6) & (time < 150.5e-6)] -= dip
+    for at in steps:
+        vout[(time >= at) & (time < at + 1e-6)] += 50e-3
     bits = [np.full_like(time, supply if code >> shift & 1 else 0.0) for shift in (4, 3, 2, 1, 0)]
     return time, vin, vout, trim_en, trim_done, bits, supply
 
 
+def figures_of(waveforms):
+    time, vin, vout, trim_en, trim_done, bits, supply = waveforms
+    return trim.trim_figures(time, vin, vout, trim_en, trim_done, bits, supply, 30e-6)
+
+
 def test_trim_figures_known_answer():
-    time, vin, vout, trim_en, trim_done, bits, supply = trim_waveforms(0b01101, 6e-3, -0.4e-3, 30e-3)
-    figures = trim.trim_figures(time, vin, vout, trim_en, trim_done, bits, supply, 30e-6)
+    figures = figures_of(trim_waveforms(0b01101))
     assert figures["code"] == 13
     assert figures["offset_before_mv"] == pytest.approx(6.0)
-    assert figures["offset_after_mv"] == pytest.approx(0.4)
-    assert figures["offset_after_signed_mv"] == pytest.approx(-0.4)
+    assert figures["offset_before_signed_mv"] == pytest.approx(6.0)
+    assert figures["entry_step_mv"] == pytest.approx(8.0)
     assert figures["exit_dip_mv"] == pytest.approx(30.0)
+    assert figures["offset_after_mv"] == pytest.approx(0.9)
+    assert figures["offset_after_signed_mv"] == pytest.approx(-0.9)
     assert figures["trim_us"] == pytest.approx(110.0, rel=0.01)
+
+
+def test_trim_entry_step_sign():
+    figures = figures_of(trim_waveforms(3, entry=-12e-3))
+    assert figures["entry_step_mv"] == pytest.approx(12.0)
+
+
+def test_trim_exit_dip_against_the_settled_bus():
+    # the dip is read from the level before the first step, not the last one
+    figures = figures_of(trim_waveforms(3, dip=5e-3, offsets=(2e-3, 0, 0)))
+    assert figures["exit_dip_mv"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ((0.7e-3, -0.1e-3, 0.2e-3), 0.7),
+    ((0.2e-3, -0.9e-3, 0.5e-3), -0.9),
+    ((0.3e-3, 0.1e-3, -0.8e-3), -0.8),
+    ((-0.3e-3, 0.6e-3, 0.1e-3), 0.6),
+])
+def test_trim_offset_after_is_the_worst_level(offsets, worst):
+    figures = figures_of(trim_waveforms(3, offsets=offsets))
+    assert figures["offset_after_signed_mv"] == pytest.approx(worst)
+    assert figures["offset_after_mv"] == pytest.approx(abs(worst))
 
 
 def test_trim_code_bit_order():
     for code in (1, 16, 30):
-        time, vin, vout, trim_en, trim_done, bits, supply = trim_waveforms(code, 1e-3, 0, 0)
-        assert trim.trim_figures(time, vin, vout, trim_en, trim_done, bits, supply, 30e-6)["code"] == code
+        assert figures_of(trim_waveforms(code))["code"] == code
 
 
 def test_trim_without_done_fails():
-    time, vin, vout, trim_en, trim_done, bits, supply = trim_waveforms(3, 1e-3, 0, 0)
+    time, vin, vout, trim_en, trim_done, bits, supply = trim_waveforms(3)
     with pytest.raises(MeasureError):
         trim.trim_figures(time, vin, vout, trim_en, np.zeros_like(time), bits, supply, 30e-6)
 
 
 def test_trim_without_enable_fails():
-    time, vin, vout, trim_en, trim_done, bits, supply = trim_waveforms(3, 1e-3, 0, 0)
+    time, vin, vout, trim_en, trim_done, bits, supply = trim_waveforms(3)
     with pytest.raises(MeasureError):
         trim.trim_figures(time, vin, vout, np.zeros_like(time), trim_done, bits, supply, 30e-6)
+
+
+def test_trim_without_exit_fails():
+    time, vin, vout, trim_en, trim_done, bits, supply = trim_waveforms(3)
+    trim_en = np.where(time > 40e-6, supply, 0.0)
+    with pytest.raises(MeasureError):
+        trim.trim_figures(time, vin, vout, trim_en, trim_done, bits, supply, 30e-6)
+
+
+@pytest.mark.parametrize("steps", [(), (180e-6,)])
+def test_trim_without_both_steps_fails(steps):
+    waveforms = trim_waveforms(3, steps=steps)
+    with pytest.raises(MeasureError):
+        figures_of(waveforms)
+
+
+@pytest.mark.parametrize("stop, steps", [
+    (205e-6, (180e-6, 200e-6)),
+    (220e-6, (180e-6, 185e-6)),
+    (220e-6, (155e-6, 200e-6)),
+])
+def test_trim_truncated_level_fails(stop, steps):
+    with pytest.raises(MeasureError):
+        figures_of(trim_waveforms(3, stop=stop, steps=steps))
 
 
 def test_trim_run_without_environment_fails(monkeypatch, tmp_path):
