@@ -14,7 +14,7 @@ xsw   vdd vss vin vout loop n2 trim_en park en en_b park_on cmp      arbquad_tri
 XRloop loop inn sky130_fd_pr__res_generic_po w=0.5 l=0.5    $ one square, about 50 ohm
 
 * Header charge compensation. When the headers return at the end of trim,
-* bss rises by about 0.5 V and pulls vbp up through the gate of the bus
+* bss rises by about 0.6 V and pulls vbp up through the gate of the bus
 * source, and the fold sources carry that step into trima and trimb and on
 * to n1. The falling en_b draws the same charge back out of vbp.
 XCvbp vbp en_b sky130_fd_pr__cap_mim_m3_1 w=12 l=12                   $ about 0.3 pF

@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------
 * en drives 200 um of footers and en_b 300 um of headers in the core. Both
 * come from one inverter on trim_en, so the headers and the footer switch
-* within a fraction of a nanosecond of each other. On entry the headers
-* open slightly first, which keeps the bus step within a few millivolts.
+* within a nanosecond of each other. On entry the headers
+* turn off slightly first, which keeps the bus step within a few millivolts.
 
 XMt1p  trim_inv trim_en  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMt1n  trim_inv trim_en  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

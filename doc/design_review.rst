@@ -58,9 +58,9 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
    * - R8
      - Leaving trim pulls the bus by about 0.5 V.
      - minor
-     - The driver switches are 0.5 um long, so their leakage at 125 C no longer moves the undriven bus, and the XMf1 gate keeps its working level through trim behind a switch. The other gain nodes still sit at a rail when the drivers return.
-     - trim bench exit_dip_mv at every corner
-     - 28 mV to 94 mV; unmet and listed
+     - The driver switches are 0.5 um long, so their leakage at 125 C no longer moves the undriven bus, and the XMf1 gate keeps its working level through trim behind a switch. A hold gate keeps the S3 and n2 branch gates at their working level, the logic parks S2 in the last cycle, both enables come from one inverter, and a MIM capacitor on vbp cancels the header charge.
+     - trim bench exit_dip_mv and entry_step_mv, six samples at every corner
+     - at most 14.9 mV and 3.8 mV, at fast_hot
    * - R9
      - The phase margin is worst at slow_cold with a 1.0 V input.
      - minor
@@ -77,8 +77,8 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - A fixed extra unit shifts trial and final levels alike, so the residual spans a full step.
      - serious
      - The extra unit is gated by trim_en and sinks from trimb, so each trial compares the level half a step below its code and the kept code rounds the offset.
-     - trim bench offset_after_mv, six samples at every corner
-     - at most 0.23 mV; 0.55 mV at slow_cold
+     - trim bench offset_after_mv, worst of three input levels, six samples at every corner
+     - at most 0.70 mV, at slow_hot
    * - C3
      - Mismatch between S2 and XMf1 can cut off S4 and take the four-stage gain away.
      - serious

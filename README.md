@@ -4,7 +4,7 @@ Arbquad is a trimmed reference buffer for a SKY130 power-management chip. A unit
 
 ## 1. Block diagram
 
-The top netlist cells/arbquad.spice joins the four analog blocks. The trim logic sits outside it and drives the code and trim_en pins.
+The top netlist cells/arbquad.spice joins the four analog blocks. The trim logic sits outside it and drives the code, trim_en and park pins.
 
 ```
                  +-------------------------------- arbquad -------------------------------------+
@@ -20,7 +20,7 @@ The top netlist cells/arbquad.spice joins the four analog blocks. The trim logic
                  |  arbquad_trimdac  31 steered units and a half-step unit -> trima, trimb       |
                  |  arbquad_bias     constant-gm core -> vbn, vbp, idac                          |
                  +------------------------------------------------------------------------------+
-  clk, rst_n, trim_start, cmp --> arbquad_trim (SystemVerilog) --> code[4:0], trim_en, trim_done
+  clk, rst_n, trim_start, cmp --> arbquad_trim (SystemVerilog) --> code[4:0], trim_en, park, trim_done
 ```
 
 The blocks are listed below.
@@ -28,14 +28,14 @@ The blocks are listed below.
 | Block | File | Content |
 |---|---|---|
 | arbquad_bias | cells/arbquad_bias.spice | beta-multiplier with one res_high_po resistor and a start-up branch |
-| arbquad_core | cells/arbquad_core.spice | folded NMOS pair, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches |
+| arbquad_core | cells/arbquad_core.spice | folded NMOS pair, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate |
 | arbquad_trimdac | cells/arbquad_trimdac.spice | 31 steered units, half-step unit active during the search, input inverters |
-| arbquad_trimsw | cells/arbquad_trimsw.spice | loop and short gates, driver enables, gated sense chain |
+| arbquad_trimsw | cells/arbquad_trimsw.spice | loop and short gates, driver enables, park gate, gated sense chain |
 | arbquad_trim | rtl/arbquad_trim.sv | search controller with two-flop synchronisers, wrapped for d_cosim |
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/arbquad.toml` on the committed netlists, with every analog block as transistors on the schematic (no layout is drawn yet) at tt, slow_cold, slow_hot and fast_hot, and six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given.
+The figures below come from one whole run of `signoff run signoff/arbquad.toml` on the committed netlists, with every analog block as transistors on the schematic (no layout is drawn yet) at tt, slow_cold, slow_hot and fast_hot, and six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given. The three trim rows were taken later, from the trim bench alone at the four corners (`signoff sim signoff/arbquad.toml trim --corner X`).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -50,11 +50,12 @@ The figures below come from one whole run of `signoff run signoff/arbquad.toml` 
 | Supply current | at most 600 uA | 385 uA | tt | schematic, powerup bench |
 | Trim range, low end | at most -8 mV | -9.97 mV | slow_cold | schematic, trim_range bench |
 | Trim range, high end | at least 8 mV | 9.94 mV | slow_cold | schematic, trim_range bench |
-| Offset after trim | within 1.0 mV | 0.55 mV | slow_cold, sample 5 | schematic, trim bench with d_cosim |
+| Offset after trim, worst of 1.0 V, 1.1 V and 1.2 V | within 1.0 mV | 0.70 mV | slow_hot, sample 2 | schematic, trim bench with d_cosim |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, logic bench |
 | Supply rejection at 10 kHz (stretch) | at least 60 dB | 80.5 dB | tt | schematic, psrr bench |
 | Return ratio at n1, phase margin | at least 45 deg | 30.6 deg, unmet | slow_cold, 1.2 V | schematic, loop bench |
-| Bus dip at the end of trim | at most 20 mV | 94 mV, unmet | tt, sample 5 | schematic, trim bench |
+| Bus dip at the end of trim | at most 20 mV | 14.9 mV | fast_hot, sample 5 | schematic, trim bench |
+| Bus step at the start of trim | at most 20 mV | 3.8 mV | fast_hot, sample 3 | schematic, trim bench |
 
 The untrimmed offset at the reset code has a sigma of 1.22 mV at tt and 1.25 mV at slow_cold over 200 mismatch samples (`make offset-mc`, trim_range bench). Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 

@@ -11,10 +11,10 @@ Each block is one hand-written SPICE subcircuit on nfet_01v8, pfet_01v8 and the 
 | Block | Ports | Content | Current |
 |---|---|---|---|
 | arbquad_bias | vdd vss vbn vbp idac | beta-multiplier with one res_high_po resistor, start-up branch | 12 uA |
-| arbquad_core | vdd vss inp inn vout n2 trima trimb vbn vbp en en_b | folded S1, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches | 370 uA |
+| arbquad_core | vdd vss inp inn vout n2 trima trimb vbn vbp en en_b park | folded S1, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate | 370 uA |
 | arbquad_trimdac | vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb | 31 steered units, half-step unit, input inverters | 3 uA |
-| arbquad_trimsw | vdd vss vin vout inn n2 trim_en en en_b cmp | loop and short gates, enable drivers, gated sense chain | under 1 uA |
-| arbquad_trim | clk rst_n trim_start cmp code[4:0] trim_en trim_done | search controller, two-flop synchronisers | digital |
+| arbquad_trimsw | vdd vss vin vout inn n2 trim_en park en en_b park_on cmp | loop and short gates, enable drivers, park gate, gated sense chain | under 1 uA |
+| arbquad_trim | clk rst_n trim_start cmp code[4:0] trim_en park trim_done | search controller, two-flop synchronisers | digital |
 
 The bias block gives vbn (gate of an nfet W = 4 um, L = 2 um diode at 5 uA) and vbp (gate of a pfet W = 8 um, L = 2 um diode at 5 uA), and sources idac (about 1.45 uA) into the DAC.
 
@@ -55,13 +55,26 @@ n2 sits at 1.11 V there, so XMs2 and XMf1 see similar drain voltages.
 
 ### 3.3 Trim mode
 
-In trim mode (trim_en high) the loop gate from the bus to inn opens (a transmission gate of 20 um NMOS and 40 um PMOS at L = 0.15 um, wide enough that with a 1.0 V input at slow_cold the follower keeps 75 deg of margin through it, loop bench), the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
+In trim mode (trim_en high) the loop gate from the bus to inn opens (a transmission gate of 20 um NMOS and 40 um PMOS at L = 0.15 um, wide enough that with a 1.0 V input at slow_cold the follower keeps 75 deg of margin through it, loop bench), the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. A hold gate between n2 and n2h (the gates of XMs3 and XMf2) opens as well, so S3, S4 and the n2 branch keep their working currents. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
+
+Both enables come from one inverter on trim_en, so the headers and the footer switch within a nanosecond of each other, the headers first on entry. The top netlist holds a 0.3 pF MIM capacitor from vbp to en_b. When the headers return, bss rises by about 0.6 V and lifts vbp through the gate of the bus source, and the fold sources pass that step into trima, trimb and n1. The falling en_b takes the charge back out of vbp.
 
 ## 4. Trim
 
 The DAC steers 31 binary-weighted unit currents (about 45 nA each at tt) between trima and trimb, the two folding nodes of S1. A code step moves one unit across, so the step is two units over gm1 (0.82 mV at tt, 0.64 mV at slow_cold, 1.10 mV at fast_hot). One extra unit sinks from trimb while trim_en is high, so each trial compares the level half a step below its code and the kept code rounds the offset. Code 10000 is the reset value.
 
 The search runs on a 200 kHz clock. After a reset with trim_start high it waits six cycles (30 us) for the bias, on a later rising edge of trim_start two cycles. Each of the five bits then takes three cycles (one to decide, two for the synchroniser), and one more cycle holds the final code before trim_en falls and trim_done rises. A trim from reset release takes 25 clock edges.
+
+In that last cycle park is high. The trim switches pass it to the park switch in the core (park_on) only while trim_en is high, and the switch diode-connects S2. n1 leaves the comparator rail for the level at which XMs2 carries its load, which is within a few millivolts of its working level. When trim_en falls the park switch opens first, and the drivers then return on their held gates as XMfg closes onto the parked n1 and the hold gate closes. The table gives the bus disturbance on the trim bench (six mismatch samples, `signoff sim signoff/arbquad.toml trim --corner X`).
+
+| Corner | exit_dip_mv | entry_step_mv |
+|---|---|---|
+| tt | 4.1 to 7.2 | 2.6 to 3.1 |
+| slow_cold | 1.4 to 6.9 | 1.7 to 2.3 |
+| slow_hot | 4.1 to 10.8 | 1.2 to 1.9 |
+| fast_hot | 8.5 to 14.9 | 3.4 to 3.8 |
+
+After the exit the trim bench steps the input through its 1 kohm source to 1.0 V and then 1.2 V, 20 us apart, and reports the worst offset of the three levels.
 
 ## 5. Budgets
 
@@ -78,3 +91,4 @@ The list below gives each change and its reason.
 - The extra DAC unit acts only during the search, on the trimb side.
 - The MOSCAP is 720 um2 (about 6 pF in strong inversion) and the buffers carry 50 uA, for the margin of the inner loop and the follower.
 - XMf1 takes its gate through a switch that opens in trim mode, so the comparator is fast enough to resolve the last bit.
+- The trim logic has a park output and the core a park switch and a hold gate, so the bus drivers return at their working currents (doc/notes/trim-exit-dip.md).
