@@ -37,6 +37,7 @@ EDGE_NS       = 10.0
 # ------------------------------------------------------------------------
 
 STEP_DETECT_V = 0.02
+EDGE_CLEAR_US = 1.0
 LEVEL_MIN_US  = 10.0
 READ_LEAD_US  = 0.2
 ENTRY_US      = 1.0
@@ -116,8 +117,8 @@ def trim_figures(time, vin, vout, trim_en, trim_done, bits, supply, reset):
     if first is None:
         raise MeasureError("the input never steps after the trim")
     first_step = time[first]
-    second = _next_step(time, vin, first_step + ENTRY_US * 1e-6,
-                        float(np.interp(first_step + ENTRY_US * 1e-6, time, vin)))
+    clear = first_step + EDGE_CLEAR_US * 1e-6
+    second = _next_step(time, vin, clear, float(np.interp(clear, time, vin)))
     if second is None:
         raise MeasureError("the input steps once after the trim, not twice")
     second_step = time[second]
