@@ -11,10 +11,10 @@ Each block is one hand-written SPICE subcircuit on nfet_01v8, pfet_01v8 and the 
 | Block | Ports | Content | Current |
 |---|---|---|---|
 | arbquad_bias | vdd vss vbn vbp idac | beta-multiplier with one res_high_po resistor, start-up branch | 12 uA |
-| arbquad_core | vdd vss inp inn vout n2 trima trimb vbn vbp en en_b | folded S1, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches | 370 uA |
+| arbquad_core | vdd vss inp inn vout n2 trima trimb vbn vbp en en_b park | folded S1, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate | 370 uA |
 | arbquad_trimdac | vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb | 31 steered units, half-step unit, input inverters | 3 uA |
-| arbquad_trimsw | vdd vss vin vout inn n2 trim_en en en_b cmp | loop and short gates, enable drivers, gated sense chain | under 1 uA |
-| arbquad_trim | clk rst_n trim_start cmp code[4:0] trim_en trim_done | search controller, two-flop synchronisers | digital |
+| arbquad_trimsw | vdd vss vin vout inn n2 trim_en park en en_b park_on cmp | loop and short gates, enable drivers, park gate, gated sense chain | under 1 uA |
+| arbquad_trim | clk rst_n trim_start cmp code[4:0] trim_en park trim_done | search controller, two-flop synchronisers | digital |
 
 The bias block gives vbn (gate of an nfet W = 4 um, L = 2 um diode at 5 uA) and vbp (gate of a pfet W = 8 um, L = 2 um diode at 5 uA), and sources idac (about 1.45 uA) into the DAC.
 
@@ -26,7 +26,7 @@ The table gives the stages in signal order.
 
 | Part | Devices | Output | Level at tt |
 |---|---|---|---|
-| S1 | NMOS pair (W = 20 um, L = 2 um, 5 uA each, 10 uA tail), PMOS fold sources of 55 uA (W = 352 um, L = 8 um), PMOS cascodes with gates on vss, NMOS cascode mirror of 50 uA (W = 94 um, L = 7 um) whose cascodes are the current buffers | n1 (high impedance) | 0.6 V |
+| S1 | NMOS pair (W = 20 um, L = 2 um, 5 uA each, 10 uA tail), PMOS fold sources of about 110 uA (W = 704 um, L = 8 um), PMOS cascodes with gates on vss, NMOS cascode mirror of about 105 uA (W = 188 um, L = 7 um) whose cascodes are the current buffers | n1 (high impedance) | 0.6 V |
 | S2 | NMOS common source on n1 (1/80 of XMf1, same L = 0.5 um, with a 1/80 copy of the XMf1 footer), PMOS load of half a bias unit | n2 (slow node) | 1.1 V |
 | S3 | long NMOS (W = 6 um, L = 12 um) on n2 into a PMOS diode | n3 (low impedance, gain about 0.4) | 0.6 V |
 | S4 | PMOS common source on n3, four times the S3 current (about 67 uA), header switch | bus | |
@@ -37,7 +37,7 @@ n1 drives XMf1 and S2, which move the bus in the same direction. n1 and n2 move 
 
 ### 3.2 Compensation
 
-The MOSCAP (nfet W = 360 um, L = 2 um) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 sits near 0.3 V, set by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), and it follows the bias current and the resistor over the corners. The gate-to-channel capacitance is about 6 pF in strong inversion but less where the overdrive is smallest, with a 1.0 V input when hot, so the unity-gain frequency moves with it. The row moscap_inversion holds the gate-to-channel voltage at least 50 mV above threshold at every corner (powerup bench), and the follower rows are taken over the whole span. Each current buffer (W = 160 um, L = 1 um) carries 50 uA, five times the tail, so it never starves on a slewing edge. Because the bus is an AC ground for the MOSCAP gate, the x1 pole is the buffer transconductance over the MOSCAP capacitance plus the x1 parasitic, and it lies only a little above the crossing of the return ratio at n1. That is why the n1 margin is below its 45 degree row (doc/notes/n1-margin.md).
+The MOSCAP (nfet W = 360 um, L = 2 um) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 sits near 0.3 V, set by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), and it follows the bias current and the resistor over the corners. The gate-to-channel capacitance is about 6 pF in strong inversion but less where the overdrive is smallest, with a 1.0 V input when hot, so the unity-gain frequency moves with it. The row moscap_inversion holds the gate-to-channel voltage at least 50 mV above threshold at every corner (powerup bench), and the follower rows are taken over the whole span. Each current buffer (W = 320 um, L = 1 um) carries about 105 uA, ten times the tail, so it never starves on a slewing edge. Because the bus is an AC ground for the MOSCAP gate, the x1 pole is the buffer transconductance over the MOSCAP capacitance plus the x1 parasitic. The return ratio at n1 also contains the follower loop, so its margin is bounded by the ratio of the follower crossing to the x1 pole. That ratio is the pair transconductance over the buffer transconductance, independent of the MOSCAP, and with both in weak inversion it is the ratio of their currents. The buffer current was doubled for that reason (doc/notes/n1-margin.md).
 
 At high frequency the Miller loop closes through XMf1 alone, an ordinary two-stage loop. n2 is the only slow node of the four-stage path, because S3 runs at low gm/Id into a diode and n3 is a low-impedance node. The four-stage path therefore falls below the XMf1 path near 1.5 MHz with a single pole-zero doublet there, below the follower crossing of about 3.5 MHz.
 
@@ -55,7 +55,9 @@ n2 sits at 1.11 V there, so XMs2 and XMf1 see similar drain voltages.
 
 ### 3.3 Trim mode
 
-In trim mode (trim_en high) the loop gate from the bus to inn opens (a transmission gate of 20 um NMOS and 40 um PMOS at L = 0.15 um, wide enough that with a 1.0 V input at slow_cold the follower keeps 75 deg of margin through it, loop bench), the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
+In trim mode (trim_en high) the loop gate from the bus to inn opens (a transmission gate of 20 um NMOS and 40 um PMOS at L = 0.15 um, wide enough that with a 1.0 V input at slow_cold the follower keeps 75 deg of margin through it, loop bench), the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. A hold gate between n2 and n2h (the gates of XMs3 and XMf2) opens as well, so S3, S4 and the n2 branch keep their working currents. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
+
+Both enables come from one inverter on trim_en, so the headers and the footer switch within a nanosecond of each other, the headers first on entry. The top netlist holds a 0.3 pF MIM capacitor from vbp to en_b. When the headers return, bss rises by about 0.6 V and lifts vbp through the gate of the bus source, and the fold sources pass that step into trima, trimb and n1. The falling en_b takes the charge back out of vbp.
 
 ## 4. Trim
 
@@ -63,9 +65,20 @@ The DAC steers 31 binary-weighted unit currents (about 45 nA each at tt) between
 
 The search runs on a 200 kHz clock. After a reset with trim_start high it waits six cycles (30 us) for the bias, on a later rising edge of trim_start two cycles. Each of the five bits then takes three cycles (one to decide, two for the synchroniser), and one more cycle holds the final code before trim_en falls and trim_done rises. A trim from reset release takes 25 clock edges.
 
+In that last cycle park is high. The trim switches pass it to the park switch in the core (park_on) only while trim_en is high, and the switch diode-connects S2. n1 leaves the comparator rail for the level at which XMs2 carries its load, which is within a few millivolts of its working level. When trim_en falls the park switch opens first, and the drivers then return on their held gates as XMfg closes onto the parked n1 and the hold gate closes. The table gives the bus disturbance on the trim bench (six mismatch samples, `signoff sim signoff/arbquad.toml trim --corner X`).
+
+| Corner | exit_dip_mv | entry_step_mv |
+|---|---|---|
+| tt | 4.1 to 7.2 | 2.6 to 3.1 |
+| slow_cold | 1.4 to 6.9 | 1.7 to 2.3 |
+| slow_hot | 4.1 to 10.8 | 1.2 to 1.9 |
+| fast_hot | 8.5 to 14.9 | 3.4 to 3.8 |
+
+After the exit the trim bench steps the input through its 1 kohm source to 1.0 V and then 1.2 V, 20 us apart, and reports the worst offset of the three levels.
+
 ## 5. Budgets
 
-Current at tt is about 385 uA of the 600 uA allowed. The untrimmed offset sigma is 1.22 mV at tt and 1.25 mV at slow_cold, from 200 mismatch samples of the whole buffer (`make offset-mc`), against a trim range of at least 9.9 mV each way. The fold sources contribute most, then the input pair and the NMOS mirror. The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
+Current at tt is 473 uA of the 600 uA allowed (powerup bench, schematic). The untrimmed offset sigma is 1.22 mV at tt and 1.25 mV at slow_cold, from 200 mismatch samples of the whole buffer (`make offset-mc`), against a trim range of at least 9.9 mV each way. The fold sources contribute most, then the input pair and the NMOS mirror. The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
 
 ## 6. Differences from the first plan
 
@@ -76,5 +89,6 @@ The list below gives each change and its reason.
 - The n2 branch of the DCB is an NMOS into a PMOS mirror, because n2 now sits at an NMOS level.
 - The bus drivers are disabled by source switches rather than by pulling the bus source gate to vdd, which would dump 5 pF onto vbp at the exit from trim. The switches are 0.5 um long, since 0.15 um switches leaked enough at 125 C to move the bus by 0.7 V during a trim.
 - The extra DAC unit acts only during the search, on the trimb side.
-- The MOSCAP is 720 um2 (about 6 pF in strong inversion) and the buffers carry 50 uA, for the margin of the inner loop and the follower.
+- The MOSCAP is 720 um2 (about 6 pF in strong inversion) and the buffers carry about 105 uA, ten times the tail, for the margin of the inner loop and the follower.
 - XMf1 takes its gate through a switch that opens in trim mode, so the comparator is fast enough to resolve the last bit.
+- The trim logic has a park output and the core a park switch and a hold gate, so the bus drivers return at their working currents (doc/notes/trim-exit-dip.md).
