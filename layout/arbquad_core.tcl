@@ -49,6 +49,9 @@ set sizes {
     XMs4h   80     0.5    8    1
     XMbs    288    2      16   1
     XMbsh   200    0.5    20   1
+    XMpk    1      0.5    1    1
+    XMhn    1      0.5    1    1
+    XMhp    2      0.5    1    1
 }
 
 # ------------------------------------------------------------------------
@@ -74,7 +77,6 @@ set tracks {
     n1g n1f f1s s2s en inp inn tail x1 x2 vbn vss
 }
 set wide_tracks {vdd vss}
-set ports       {vdd vss inp inn vout n2 trima trimb vbn vbp en en_b}
 
 set row_gap    3.0
 set band_gap   3.0
@@ -87,6 +89,7 @@ set drop_pitch 0.8
 
 set netlist [open cells/arbquad_core.spice]
 while {[gets $netlist line] >= 0} {
+    if {[regexp {^\.subckt\s+arbquad_core\s+(.*)$} $line -> ports]} continue
     if {![regexp {^(X\S+)\s+(.*)$} $line -> name rest]} continue
     set nets {}
     foreach token $rest {
@@ -441,7 +444,6 @@ foreach drop $drops {
     dict lappend drop_x $net $x
 }
 
-set port_index 1
 foreach net $tracks {
     lassign [dict get $track_y $net] y width
     if {$net in $ports} {
@@ -455,8 +457,7 @@ foreach net $tracks {
     box values [u [expr {$left + 0.5}]] [u $y] [u [expr {$left + 0.5}]] [u $y]
     label $net c metal2
     if {$net in $ports} {
-        port make $port_index
-        incr port_index
+        port make [expr {[lsearch -exact $ports $net] + 1}]
     }
 }
 
