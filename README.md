@@ -59,18 +59,18 @@ The figures below come from one whole run of `signoff run signoff/arbquad.toml` 
 
 The untrimmed offset at the reset code has a sigma of 1.22 mV at tt and 1.25 mV at slow_cold over 200 mismatch samples (`make offset-mc`, trim_range bench). Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 
-The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). It measures 167.8 um by 234.5 um, or 39,352 um2, and `signoff run signoff/arbquad_core.toml` finds it clean in DRC (KLayout and Magic) and LVS. The loop bench was run on its capacitance-only extraction, with the other blocks as schematics, through `signoff sim signoff/arbquad.toml loop` with six mismatch samples. The table below gives the worst nominal value over the 1.0 V and 1.2 V inputs next to the schematic with estimated wire loads.
+The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). It measures 167.8 um by 236.5 um, or 39,688 um2, and `signoff run signoff/arbquad_core.toml` finds it clean in DRC (KLayout and Magic) and LVS. The loop bench was run on its capacitance-only extraction, with the other blocks as schematics, through `signoff sim signoff/arbquad.toml loop` with six mismatch samples. The table below gives the worst nominal value over the 1.0 V and 1.2 V inputs next to the schematic with estimated wire loads.
 
 | Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold | Schematic, fast_hot | Extracted, fast_hot |
 |---|---|---|---|---|---|---|
 | Open-loop DC gain (dB) | 121.6 | 121.2 | 117.9 | 121.4 | 111.3 | 110.5 |
-| Unity-gain frequency (MHz) | 3.21 | 2.96 | 2.73 | 2.46 | 3.83 | 3.62 |
-| Follower phase margin (deg) | 70.6 | 71.0 | 71.2 | 71.3 | 60.0 | 61.2 |
-| Follower gain margin (dB) | 31.1 | 30.9 | 22.3 | 19.7 | 20.3 | 20.4 |
-| Return ratio at n1, phase margin (deg) | 52.8 | 56.4 | 47.2 | 51.7 | 57.5 | 59.9 |
-| Return ratio at n1, gain margin (dB) | 25.7 | 27.7 | 20.2 | 22.8 | 31.7 | 32.9 |
+| Unity-gain frequency (MHz) | 3.21 | 2.95 | 2.73 | 2.37 | 3.82 | 3.61 |
+| Follower phase margin (deg) | 70.5 | 70.4 | 71.1 | 70.9 | 60.0 | 61.1 |
+| Follower gain margin (dB) | 31.3 | 32.3 | 22.4 | 20.7 | 20.3 | 20.3 |
+| Return ratio at n1, phase margin (deg) | 53.0 | 58.9 | 47.5 | 57.5 | 57.6 | 59.9 |
+| Return ratio at n1, gain margin (dB) | 25.9 | 29.2 | 20.5 | 24.5 | 31.7 | 33.8 |
 
-The worst mismatch sample of the n1 phase margin on the extracted core is 51.4 deg at slow_cold with a 1.2 V input, and every loop row is met at slow_hot too.
+The worst mismatch sample of the n1 phase margin on the extracted core is 56.6 deg at slow_cold with a 1.2 V input, and every loop row is met at slow_hot too.
 
 ## 3. Use
 
