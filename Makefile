@@ -34,15 +34,15 @@ signoff: all layout
 # ------------------------------------------------------------------------
 
 # Follower step at the typical corner
-follower: all
+follower: all layout
 	$(SIGNOFF) sim signoff/arbquad.toml step --corner tt
 
 # Untrimmed offset on 200 mismatch samples, outside CI. The mid_mv line of
 # each log gives the spread of the offset at the reset code.
-offset-mc: all
+offset-mc: all layout
 	@mkdir -p build
 	for corner in tt slow_cold; do \
-		$(SIGNOFF) sim signoff/arbquad.toml trim_range --corner $$corner --samples 200 \
+		$(SIGNOFF) sim signoff/arbquad.toml trim_range --corner $$corner --samples 200 --out build/offset-mc-$$corner \
 			> build/offset-mc-$$corner.log 2>&1 || exit 1; \
 		grep "mismatch" build/offset-mc-$$corner.log; \
 	done
@@ -52,7 +52,7 @@ offset-mc: all
 CROSSINGS        := ss_cold_low ff_hot_low sf_cold_low fs_cold_low ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := bias_dc bias_startup trimdac_dc loop step powerup trim_range trim
 
-crossings: all
+crossings: all layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
