@@ -52,16 +52,19 @@ offset-mc: all layout
 CROSSINGS        := ss_cold_low ff_hot_low sf_cold_low fs_cold_low ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := bias_dc bias_startup trimdac_dc loop step powerup trim_range trim
 
-crossings: all layout
+crossings: $(addprefix crossings-,$(CROSSINGS))
+
+# One corner per job, so make -j6 crossings runs the corners side by side,
+# each in its own run folders; the benches of a corner run one after another.
+crossings-%: all layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			log=build/crossings/$$corner-$$bench.log; \
-			$(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
-				--out build/crossings/$$corner-$$bench > $$log 2>&1 || { cat $$log; exit 1; }; \
-			grep -E "^($$bench|row) " $$log; \
-		done; \
-	done
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		log=build/crossings/$*-$$bench.log; \
+		$(SIGNOFF) sim runs/crossings.toml $$bench --corner $* --samples 0 -j 1 \
+			--out build/crossings/$*-$$bench > $$log 2>&1 \
+			|| { status=1; echo "$* $$bench: signoff sim ended with an error, see $$log"; }; \
+		grep -E "^($$bench|row) " $$log | sed "s/^/$* /"; \
+	done; exit $$status
 
 clean: logic-clean layout-clean
 	rm -rf build/signoff

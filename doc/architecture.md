@@ -78,9 +78,21 @@ After the exit the trim bench steps the input through its 1 kohm source to 1.0 V
 
 ## 5. Budgets
 
-Current at tt is 473 uA of the 600 uA allowed (powerup bench, schematic). The untrimmed offset sigma is 1.22 mV at tt and 1.25 mV at slow_cold, from 200 mismatch samples of the whole buffer (`make offset-mc`), against a trim range of at least 9.9 mV each way. The fold sources contribute most, then the input pair and the NMOS mirror. The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
+Current at tt is 473 uA of the 600 uA allowed (powerup bench, schematic). The untrimmed offset sigma is 2.06 mV at tt and 2.23 mV at slow_cold, from 200 mismatch samples of the whole buffer with the extracted core (`make offset-mc`, doc/offset-mc.md), against a trim range without mismatch of 13.7 mV at tt and 11.2 mV at slow_cold each way. That is above the budget of 1.6 mV and covers 5.0 sigma at slow_cold, though every sample can be trimmed; the figure is on the pending list. The NMOS mirror contributes most, then the fold sources and the input pair, since the n1 repair doubled the current of the first two (doc/notes/offset-spread.md). The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
 
-## 6. Differences from the first plan
+## 6. Layout of the core
+
+The amplifier core is drawn by one Magic Tcl script, layout/arbquad_core.tcl, from the kit's device generators, and `make layout` writes build/layout/arbquad_core.gds. The script reads the device list and nets from cells/arbquad_core.spice, takes each device's drawn form from a size table (width, length, fingers, units), and stops if a device has no size or a size names no device. The devices stand in five rows, three of NMOS below a band of horizontal metal2 tracks, one per net, and two of PMOS above it; each terminal drops to its track on a straight metal3 line, or on metal4 from the outer rows. Every port and every net that a bench reads is labelled on its track in the top cell.
+
+- The input pair XM1 and XM2 is an ABBA array of two units each with a dummy at each end, so the two devices share a centroid along the row.
+- The fold sources XMpf1 and XMpf2 (four units each) and the NMOS mirror XMn3 and XMn4 (two units each), the largest offset contributors, are ABBA arrays with dummies in the same way.
+- XMs2 stands beside XMf1 in the same orientation and at the same finger width, so that their 1:80 ratio holds.
+- A mirror copy keeps the finger width of its reference: XMpcb the 8 um of the bias reference, XMd3 the 10 um of XMs4. With two 4 um fingers XMpcb carried enough extra current to take the follower margin at fast_hot down to 54 deg.
+- Every generator instance has its own guard ring, and no diffusion lies more than 15 um from a tap.
+
+The core measures 167.8 um by 236.5 um, 39,688 um2 (figure arbquad_core.area_um2 of `signoff run signoff/arbquad_core.toml`). This is reported and is not a limit. The fold sources, at 704 um by 8 um each since the n1 repair, set the height of the top row. The sign-off of the core runs KLayout and Magic DRC, LVS with Netgen, and a capacitance-only extraction, and its row core_gain runs on the extracted core with the other blocks as schematics. Summed over the coupling capacitors of that extraction (build/signoff/arbquad_core/netlists/arbquad_core.spice), the largest wire capacitances apart from the rails are on vbp (606 fF), vout (244 fF), trimb (244 fF), trima (224 fF), d2 (215 fF) and x1 (178 fF); n1 has 78 fF and n1g 29 fF.
+
+## 7. Differences from the first plan
 
 The list below gives each change and its reason.
 

@@ -29,3 +29,5 @@ Further attempts, each from the loop bench at slow_cold, 1.2 V, with the drawn-c
 12. As 11 with the fold sources at L = 4 um: 60.1 degrees, but the gain fell to 101 dB, too close to the 100 dB of row gain_mismatch.
 
 The eleventh is kept. The row is met at every corner on the schematic. Its figures on the extracted core are in the README.
+
+On the extracted core the margin is higher than on the schematic with estimated wire loads, at every corner. When the park switch and the hold gate were added and drawn, the extracted margin at slow_cold with 1.2 V rose from 51.7 to 57.5 degrees, while the schematic moved from 47.2 to 47.5 degrees (loop bench, `signoff sim signoff/arbquad.toml loop --corner slow_cold`, once before and once after). The cause of that rise has not been found: the park switch adds only its small junction on n1g, which joins n1 through XMfg, the hold gate is on n2, and the extracted wire loads on n1 (78 fF) and x1 (178 fF) are larger than the estimates. The row is judged on the extracted core, so it stands; a layout change near n1, n1g or x1 should be followed by the loop bench at slow_cold.

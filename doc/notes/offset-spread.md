@@ -1,0 +1,9 @@
+# Offset spread after the n1 repair
+
+The untrimmed offset sigma was 1.22 mV at tt over 200 mismatch samples before the n1 repair. After it, the same run gave 1.70 mV on the schematic core and 2.06 mV on the extracted core at tt, and 2.23 mV on the extracted core at slow_cold (doc/offset-mc.md). The budget of the architecture is 1.6 mV, so that the range covers six sigma.
+
+Cause: the repair doubled the current buffers to about 105 uA, ten times the tail, so that the x1 pole moves away from the n1 crossing (doc/notes/n1-margin.md). That current flows through the fold sources and the NMOS mirror. Their widths were doubled with it, which halves their Vth variance, but their transconductance doubled as well, so each one's input-referred share grew by the square root of two. At tt the fold sources have 8.4 times and the mirror 9.0 times the transconductance of an input device (operating point of the schematic). With the plan's matching constants the mirror gives 1.18 mV, the fold sources 0.93 mV and the pair 0.75 mV.
+
+Consequence: every one of the 400 samples can still be trimmed, and the range without mismatch covers 6.6 sigma at tt and 5.0 sigma at slow_cold. The row offset_trimmed holds on its six samples at every corner.
+
+Not yet fixed. The shares fall with the square root of the area and with the transconductance over current of the fold sources and the mirror. A longer mirror adds gate capacitance on d2, whose pole is near 10 MHz at tt by hand (0.98 mS over about 15 pF of gate capacitance), and needs more drain voltage than the 0.3 V at x1; longer fold sources need more of the supply at 1.62 V. Each of these moves the n1 margin, the follower margin or the headroom rows, so the fix is a design step of its own. The figure is listed in signoff/pending under offset-spread.
