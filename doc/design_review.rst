@@ -1,7 +1,7 @@
 Arbquad design review
 =====================
 
-The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed at tt. The tt figures come from ``signoff run signoff/arbquad.toml`` on the committed schematics, and the offset spread from ``make offset-mc``.
+The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, of which P1 to P3 are closed and P4 and P5 belong to the model, which is not built yet. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone on 2026-12-25 (02:41:49 UTC to 02:45:58 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics; the offset spread comes from ``make offset-mc`` on the same day (doc/offset-mc.md).
 
 .. list-table::
    :header-rows: 1
@@ -12,85 +12,85 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - Severity
      - Fix
      - Covering row or run
-     - At tt
+     - Figure
    * - R1
      - One MOSCAP around three gain stages leaves a right-half-plane pole pair near 10 MHz to 35 MHz.
      - serious
-     - The DCB drives the bus from n1 through one stage, so the Miller loop is a two-stage loop at high frequency. In the built core n2 is the only slow node of the four-stage path (S3 at low gm/Id into a diode), so that path falls below the XMf1 path near 1.5 MHz. The current buffers run at 50 uA to keep the x1 pole above the n1 crossing.
+     - The DCB drives the bus from n1 through one stage, so the Miller loop is a two-stage loop at high frequency. In the built core n2 is the only slow node of the four-stage path (S3 at low gm/Id into a diode), so that path falls below the XMf1 path near 1.5 MHz. The current buffers run at about 105 uA to keep the x1 pole above the n1 crossing (B1).
      - loop bench n1_pm_deg and n1_gm_db, step bench at every corner
-     - n1 return ratio 35.1 deg and 22.3 dB at 1.2 V; unmet against the project's 45 deg and listed; step settles in 0.40 us
+     - n1 return ratio 58.9 deg and 29.2 dB at tt, 57.5 deg at worst (slow_cold, 1.2 V); step settles in 0.54 us at tt
    * - R2
      - A follower break alone cannot see R1.
      - serious
      - The loop bench adds a Tian probe across a link resistor on n1, which every loop crosses.
      - loop bench, n1 rows
-     - follower 74.7 deg with the n1 ratio at 37.1 deg (1.0 V)
+     - follower 70.4 deg with the n1 ratio at 59.7 deg (tt, 1.0 V)
    * - R3
      - S1 has no headroom at slow_cold with a 1.2 V input.
      - serious
      - S1 is folded (see C1), so the pair drain sits one PMOS source-gate voltage below vdd.
      - powerup bench pair_vds_mv at every corner
-     - 692 mV; 546 mV at slow_hot
+     - 781 mV at tt; 654 mV at slow_hot
    * - R4
      - Offset sigma of 3 mV to 7 mV leaves the 9.5 mV range short.
      - serious
-     - The fold sources run at L = 8 um with 2816 um2 each, the NMOS mirror at 658 um2 each, and the pair at 40 um2 each.
+     - The fold sources run at L = 8 um with 5632 um2 each, the NMOS mirror at 1316 um2 each, and the pair at 40 um2 each. The n1 repair doubled the current of the fold sources and the mirror, which raised the sigma above the budget of 1.6 mV (doc/notes/offset-spread.md); it is on the pending list.
      - ``make offset-mc``, 200 samples at tt and slow_cold
-     - sigma 1.22 mV (1.25 mV at slow_cold)
+     - sigma 2.06 mV at tt, 2.23 mV at slow_cold; every one of 400 samples can be trimmed; unmet against the budget and listed
    * - R5
      - The current buffer starves on a Miller-limited rising edge.
      - serious
-     - Each buffer carries 50 uA, five times the tail.
+     - Each buffer carries about 105 uA, ten times the tail.
      - step bench buffer_min_ua at every corner
-     - 33.5 uA; 22.5 uA at slow_cold
+     - 79.6 uA at tt; 54.9 uA at slow_cold
    * - R6
      - A half unit centres the residual by only a quarter step.
      - serious
      - A full unit, which is half a step (see C2 for its side).
      - trim bench, trim_range lsb_mv
-     - residual at most 0.23 mV on six samples
+     - offset after trim at most 0.72 mV on six samples at four corners (slow_hot, sample 5)
    * - R7
      - The step window of 0.61 mV to 1.05 mV cannot hold over temperature.
      - minor
      - The window follows the specification, 0.62 mV to 1.5 mV. The DAC current was raised to 0.3 IREF to hold 0.62 mV at slow_cold.
      - trim_range lsb_mv at every corner
-     - 0.815 mV; 0.642 mV at slow_cold, 1.10 mV at fast_hot
+     - 0.885 mV at tt; 0.722 mV at slow_cold, 1.160 mV at fast_hot
    * - R8
      - Leaving trim pulls the bus by about 0.5 V.
      - minor
      - The driver switches are 0.5 um long, so their leakage at 125 C no longer moves the undriven bus, and the XMf1 gate keeps its working level through trim behind a switch. A hold gate keeps the S3 and n2 branch gates at their working level, the logic parks S2 in the last cycle, both enables come from one inverter, and a MIM capacitor on vbp cancels the header charge.
      - trim bench exit_dip_mv and entry_step_mv, six samples at every corner
-     - at most 14.9 mV and 3.8 mV, at fast_hot
+     - at most 14.9 mV and 4.9 mV, at fast_hot
    * - R9
      - The phase margin is worst at slow_cold with a 1.0 V input.
      - minor
      - The loop was checked first at that point.
      - loop bench at slow_cold, 1.0 V
-     - 75.5 deg there; the worst follower margin is 65.0 deg at fast_hot
+     - 70.9 deg at slow_cold, 1.0 V; the worst follower margin is 61.1 deg at fast_hot, 1.0 V
    * - C1
      - With the pair drains on n1, the input device keeps Vgs(Mf1) + Vgs(M1) - vin, which is below zero at fast_hot with a 1.2 V input.
      - serious
      - The pair is folded through PMOS cascodes into an NMOS cascode mirror, so n1 no longer sets the pair drain.
      - powerup bench pair_vds_mv, every corner
-     - 692 mV; 561 mV at fast_hot
+     - 781 mV at tt; 686 mV at fast_hot
    * - C2
      - A fixed extra unit shifts trial and final levels alike, so the residual spans a full step.
      - serious
      - The extra unit is gated by trim_en and sinks from trimb, so each trial compares the level half a step below its code and the kept code rounds the offset.
      - trim bench offset_after_mv, worst of three input levels, six samples at every corner
-     - at most 0.70 mV, at slow_hot
+     - at most 0.72 mV, at slow_hot
    * - C3
      - Mismatch between S2 and XMf1 can cut off S4 and take the four-stage gain away.
      - serious
-     - S4 runs near 67 uA so that it has range, and n2 sits near 1.1 V so that XMs2 copies XMf1 at a similar drain voltage. x1 sits at 0.3 V so that the NMOS mirror stays saturated and the first stage keeps its gain.
+     - S4 runs near 52 uA so that it has range, and n2 sits near 1.1 V so that XMs2 copies XMf1 at a similar drain voltage. x1 sits at 0.3 V so that the NMOS mirror stays saturated and the first stage keeps its gain.
      - loop bench gain_db on six mismatch samples at every corner (row gain_mismatch)
-     - at least 113.9 dB over all corners and samples
+     - at least 109.9 dB over all corners and samples (fast_hot, 1.0 V, sample 6)
    * - C4
      - A trim at power-up may decide its first bit before the bias has settled.
      - serious
      - After a reset the logic waits six cycles (30 us) before the first trial, longer than the 20 us start-up row. Reset is released once the supply ramp has ended, and the trim bench starts its search from the ramp.
      - trim bench, every corner
-     - start-up settles in 0.05 us (2.3 us at slow_hot); trims pass at every corner
+     - start-up settles in 0.12 us at tt (4.05 us at slow_hot); trims pass at every corner
    * - C5
      - A MIM bus load that moves with the capacitor corner gives less than 100 pF at fast_hot.
      - minor
@@ -100,30 +100,72 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
    * - A1
      - The untrimmed offset sigma is understated. The input pair alone was estimated at 1.57 mV, and an NMOS mirror of 320 um2 or less would bring the whole stage to 3 mV to 6 mV, so the trim range would cover only 2 to 4 sigma.
      - minor
-     - None in the circuit. The mirror is 658 um2 per device (W = 94 um, L = 7 um) and the fold sources 2816 um2, and the sigma comes from mismatch samples of the whole buffer. The plan now gives those sizes and the source of its sigma.
+     - None in the circuit. The mirror is 1316 um2 per device (W = 188 um, L = 7 um) and the fold sources 5632 um2, and the sigma comes from mismatch samples of the whole buffer. The sigma is now above the budget after the n1 repair (R4).
      - ``make offset-mc``, 200 samples at tt and slow_cold
-     - sigma 1.22 mV, range more than seven sigma
+     - sigma 2.06 mV at tt and 2.23 mV at slow_cold; range 5.0 sigma at slow_cold; listed
    * - A2
      - The bus currents in the plan did not add up (200 uA sunk against 240 uA sourced), so n2 would settle near 0.9 V, S4 would run at half its current and XMs2 would have no copy of the XMf1 footer.
      - minor
-     - The plan figures were wrong, not the circuit. XMs2 has a 1/80 copy of the footer, its load carries 2.8 uA, so XMf1 carries 237 uA against 153 uA from the bus source, 67 uA from S4 and 17 uA from the n2 branch. The plan now gives these currents.
+     - The plan figures were wrong, not the circuit. XMs2 has a 1/80 copy of the footer. At tt with a 1.0 V input XMf1 carries 241 uA, the bus source 153 uA, S4 52 uA, the n2 branch 12 uA and XMs2 2.8 uA (replica devices of the loop bench).
      - loop bench log (operating point), row gain_mismatch
-     - n2 at 1.11 V, S4 at 67 uA
+     - S4 at 52 uA; gain on mismatch samples at least 109.9 dB
    * - A3
      - The MOSCAP is not 6 pF at every corner. x1 follows the bias current, and with a 1.0 V input when hot the capacitance falls toward 3.5 pF, so the unity-gain frequency spans about 2.9 MHz to 5 MHz.
      - minor
      - The plan now gives 6 pF as the strong-inversion value and states that the capacitance falls at small overdrive. The follower rows are taken at every corner and both input levels, and the row moscap_inversion keeps the gate-to-channel voltage at least 50 mV above threshold.
      - powerup bench moscap_vov_mv, loop bench, every corner
-     - 116 mV above threshold
+     - 120 mV above threshold at tt; 92.7 mV at fast_hot
    * - A4
      - The x1 pole is the buffer transconductance over the MOSCAP plus the x1 parasitic, since the bus is an AC ground for the MOSCAP gate, so it lies close to the crossing of the return ratio at n1.
      - minor
-     - The plan and doc/notes/n1-margin.md now give the pole correctly. The n1 margin is below the project's 45 deg row, which stays on the pending list with the attempts made so far.
+     - The plan and doc/notes/n1-margin.md now give the pole correctly, and the buffers were doubled to move it (B1).
      - loop bench n1_pm_deg, every corner
-     - 37.1 deg at 1.0 V; unmet and listed
+     - 57.5 deg at worst (slow_cold, 1.2 V); met
    * - A5
      - With a 1.0 V input at slow_cold neither device of a small loop gate is well on, so the gate resistance with the 0.14 pF at inn would cost 10 deg to 50 deg of follower margin.
      - serious
      - None needed. The loop gate is 20 um NMOS and 40 um PMOS at L = 0.15 um, and the loop bench measures the follower through it at that corner. The plan now gives the sizes.
      - loop bench at slow_cold, 1.0 V, through the loop gate
-     - 74.7 deg; 75.5 deg at slow_cold, 1.0 V
+     - 70.4 deg at tt, 1.0 V; 70.9 deg at slow_cold, 1.0 V
+   * - B1
+     - The internal mode at n1 was underdamped: the return ratio at n1 had 30.6 deg at slow_cold with a 1.2 V input, and a 20 nA current step into n1 of the closed follower rang at about 17 MHz. With the drawn core's estimated wire loads on n1 and x1 it fell to 30.4 deg.
+     - serious
+     - The x1 pole sits at the buffer transconductance over the MOSCAP, and the follower crossing at the pair transconductance over the MOSCAP, so the margin is set by their ratio. The buffers were doubled to about 105 uA (XMcb W = 320 um), with the fold sources (W = 704 um, L = 8 um) and the mirror (W = 188 um, L = 7 um) carrying the current. Twelve attempts are in doc/notes/n1-margin.md.
+     - loop bench n1_pm_deg and n1_gm_db at every corner and both inputs (rows n1_phase_margin, n1_gain_margin), extracted core
+     - 57.5 deg and 24.5 dB at worst (slow_cold, 1.2 V); 56.6 deg on the worst mismatch sample; 53.4 deg at the fs, -40 C, 1.62 V crossing (doc/crossings.md)
+   * - B2
+     - Leaving trim moved the bus by 28 mV to 94 mV, because n2 and n3 sat at a rail when S4 and the n2 branch returned, and entering trim stepped the bus by 11 mV at tt.
+     - serious
+     - The logic parks S2 in the last cycle before trim_en falls, the park switch diode-connects S2, a hold gate keeps the gates of S3 and the n2 branch at their working level through trim, both enables come from one inverter, and a MIM capacitor from vbp to en_b cancels the header charge (doc/notes/trim-exit-dip.md).
+     - trim bench exit_dip_mv and entry_step_mv, six samples at every corner (rows trim_exit, trim_entry)
+     - exit at most 14.9 mV (fast_hot, sample 5), entry at most 4.9 mV (fast_hot, sample 4)
+   * - B3
+     - The trim was measured at 1.1 V only, while the input range is 1.0 V to 1.2 V.
+     - minor
+     - After the exit the trim bench steps the input through its 1 kohm source to 1.0 V and to 1.2 V, and offset_after_mv is the worst of the three levels, each read once its step has settled.
+     - trim bench offset_after_mv, six samples at every corner (row offset_trimmed)
+     - at most 0.72 mV (slow_hot, sample 5)
+   * - B4
+     - The trim-range bench loaded the bus with an ideal 100 pF capacitor.
+     - minor
+     - The bus is the kit's MIM capacitor sized for 100 pF at each corner, as in the other benches.
+     - trim_range bench at every corner (rows trim_range_low, trim_range_high, trim_lsb_low, trim_lsb_high)
+     - -13.78 mV to 13.65 mV at tt; -11.23 mV to 11.15 mV at slow_cold
+   * - P1
+     - The benches read devices by name, which the extracted netlist renumbers, so the step, power-up and loop runs would stop once the layout key was in.
+     - serious
+     - The benches read labelled nets, and a device current or threshold comes from a replica device on the same nets (benches/replica.spice), sized as in the core netlist.
+     - every row of signoff/arbquad.toml, extracted core
+     - every bench ran on the extracted core at every corner; 24 of 29 rows met, the other five not built and listed
+   * - P2
+     - A fault planted in the core netlist stops reaching simulation once the rows run the extracted core.
+     - serious
+     - The circuit fault doubles the DAC reference leg of the bias block, which stays schematic (tests/faults/bias_dac_mirror.patch). The layout fault stops the source and drain loop of the layout script one column short (tests/faults/layout_last_column.patch), rebuilt by make layout.
+     - the [[fault]] entries of signoff/arbquad.toml and signoff/arbquad_core.toml
+     - circuit fault caught by trim_lsb_high (2.26 mV at fast_hot against 1.5 mV); layout fault caught by LVS
+   * - P3
+     - The new input steps of the trim bench would fall inside the window of the exit-dip figure, so a settled step would read as a dip.
+     - minor
+     - The exit dip is measured from the exit to the first input step, against the settled 1.1 V bus level.
+     - trim bench exit_dip_mv (row trim_exit)
+     - at most 14.9 mV (fast_hot, sample 5)

@@ -35,31 +35,40 @@ The blocks are listed below.
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/arbquad.toml` on the committed netlists, with every analog block as transistors on the schematic, before the amplifier core was drawn, at tt, slow_cold, slow_hot and fast_hot, and six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given. The three trim rows were taken later, from the trim bench alone at the four corners (`signoff sim signoff/arbquad.toml trim --corner X`).
+The figures below come from one run of `.ci/run` on a clean clone of the repository at commit 913ae7f, on 2026-12-25 from 02:41:49 UTC to 02:45:58 UTC, whose `signoff run signoff/arbquad.toml` ended in SIGNOFF OPEN, with every open row on the pending list. Every row ran with the amplifier core as its capacitance-only extraction from the drawn layout and with the bias, trim DAC and trim switches as schematics. The sign-off tool therefore writes "met on the schematic" for each row, since not every block is drawn. The rows ran at tt, slow_cold, slow_hot and fast_hot, with six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Open-loop DC gain | at least 100 dB | 117.1 dB | slow_hot, 1.2 V | schematic, loop bench |
-| Unity-gain frequency | at least 2 MHz | 2.73 MHz | slow_cold, 1.2 V | schematic, loop bench |
-| Follower phase margin | at least 55 deg | 65.0 deg | fast_hot, 1.0 V | schematic, loop bench |
-| Follower gain margin | at least 10 dB | 21.4 dB | slow_cold, 1.0 V | schematic, loop bench |
-| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.42 us | slow_cold | schematic, step bench |
-| Start-up after the supply ramp | at most 20 us | 2.26 us | slow_hot | schematic, powerup bench |
-| Buffer error at the reset code, tt | at most 2 mV | 0.39 mV | tt | schematic, powerup bench |
-| Buffer error at the reset code | at most 2 mV | 0.56 mV | fast_hot | schematic, powerup bench |
-| Supply current | at most 600 uA | 385 uA | tt | schematic, powerup bench |
-| Trim range, low end | at most -8 mV | -9.97 mV | slow_cold | schematic, trim_range bench |
-| Trim range, high end | at least 8 mV | 9.94 mV | slow_cold | schematic, trim_range bench |
-| Offset after trim, worst of 1.0 V, 1.1 V and 1.2 V | within 1.0 mV | 0.70 mV | slow_hot, sample 2 | schematic, trim bench with d_cosim |
+| Open-loop DC gain | at least 100 dB | 110.5 dB | fast_hot, 1.0 V | extracted core, loop bench |
+| Unity-gain frequency | at least 2 MHz | 2.37 MHz | slow_cold, 1.2 V | extracted core, loop bench |
+| Follower phase margin | at least 55 deg | 61.1 deg | fast_hot, 1.0 V | extracted core, loop bench |
+| Follower gain margin | at least 10 dB | 20.3 dB | fast_hot, 1.0 V | extracted core, loop bench |
+| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.62 us | slow_cold | extracted core, step bench |
+| Settling, 1.2 V to 1.0 V | at most 1.5 us | 0.69 us | slow_cold | extracted core, step bench |
+| Start-up after the supply ramp | at most 20 us | 4.05 us | slow_hot | extracted core, powerup bench |
+| Buffer error at the reset code, tt | at most 2 mV | 0.39 mV | tt | extracted core, powerup bench |
+| Buffer error at the reset code | at most 2 mV | 0.55 mV | slow_hot | extracted core, powerup bench |
+| Supply current | at most 600 uA | 452 uA | tt | extracted core, powerup bench |
+| Supply rejection at 10 kHz (stretch) | at least 60 dB | 81.6 dB | tt | extracted core, psrr bench |
+| Trim range, low end | at most -8 mV | -11.23 mV | slow_cold | extracted core, trim_range bench |
+| Trim range, high end | at least 8 mV | 11.15 mV | slow_cold | extracted core, trim_range bench |
+| Offset after trim, worst of 1.0 V, 1.1 V and 1.2 V | within 1.0 mV | 0.72 mV | slow_hot, sample 5 | extracted core, trim bench with d_cosim |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, logic bench |
-| Supply rejection at 10 kHz (stretch) | at least 60 dB | 80.5 dB | tt | schematic, psrr bench |
-| Return ratio at n1, phase margin | at least 45 deg | 30.6 deg, unmet | slow_cold, 1.2 V | schematic, loop bench |
-| Bus dip at the end of trim | at most 20 mV | 14.9 mV | fast_hot, sample 5 | schematic, trim bench |
-| Bus step at the start of trim | at most 20 mV | 3.8 mV | fast_hot, sample 3 | schematic, trim bench |
+| Return ratio at n1, phase margin | at least 45 deg | 57.5 deg | slow_cold, 1.2 V | extracted core, loop bench |
+| Return ratio at n1, gain margin | at least 10 dB | 24.5 dB | slow_cold, 1.2 V | extracted core, loop bench |
+| Open-loop DC gain on mismatch samples | at least 100 dB | 109.9 dB | fast_hot, 1.0 V, sample 6 | extracted core, loop bench |
+| Least buffer current in the step | at least 2 uA | 54.9 uA | slow_cold | extracted core, step bench |
+| Input device drain-source voltage | at least 100 mV | 654 mV | slow_hot | extracted core, powerup bench |
+| MOSCAP gate-to-channel voltage above threshold | at least 50 mV | 92.7 mV | fast_hot | extracted core, powerup bench |
+| Trim step | 0.62 mV to 1.5 mV | 0.722 mV to 1.160 mV | slow_cold, fast_hot | extracted core, trim_range bench |
+| Bus dip at the end of trim | at most 20 mV | 14.9 mV | fast_hot, sample 5 | extracted core, trim bench |
+| Bus step at the start of trim | at most 20 mV | 4.9 mV | fast_hot, sample 4 | extracted core, trim bench |
 
-The untrimmed offset at the reset code has a sigma of 1.22 mV at tt and 1.25 mV at slow_cold over 200 mismatch samples (`make offset-mc`, trim_range bench). Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
+The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 48 sample runs, read from their logs, is 56.6 deg at slow_cold with a 1.2 V input (sample 3), with a gain margin of 23.8 dB at least. The real-number model, its rows and the routed logic are not built yet and stand in signoff/pending.
 
-The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). It measures 167.8 um by 236.5 um, or 39,688 um2, and `signoff run signoff/arbquad_core.toml` finds it clean in DRC (KLayout and Magic) and LVS. The loop bench was run on its capacitance-only extraction, with the other blocks as schematics, through `signoff sim signoff/arbquad.toml loop` with six mismatch samples. The table below gives the worst nominal value over the 1.0 V and 1.2 V inputs next to the schematic with estimated wire loads.
+The untrimmed offset at the reset code has a sigma of 2.06 mV at tt and 2.23 mV at slow_cold over 200 mismatch samples with the extracted core (`make offset-mc`, doc/offset-mc.md). That is above the budget of 1.6 mV of doc/architecture.md and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md; every row was met there, the project rows by reading their figures in the logs. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
+
+The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). It measures 167.8 um by 236.5 um, or 39,688 um2 (figure of the core's sign-off), and `signoff run signoff/arbquad_core.toml` in the same CI run found it clean in DRC (KLayout and Magic) and LVS and met its row core_gain, with SIGNOFF PASS. The table below compares the loop bench at three corners on the schematic, with the wire loads estimated before drawing, and on the extraction (`signoff sim signoff/arbquad.toml loop --corner X`, run once each way after the park switch and hold gate were drawn, worst over the 1.0 V and 1.2 V inputs).
 
 | Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold | Schematic, fast_hot | Extracted, fast_hot |
 |---|---|---|---|---|---|---|
@@ -70,19 +79,21 @@ The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the
 | Return ratio at n1, phase margin (deg) | 53.0 | 58.9 | 47.5 | 57.5 | 57.6 | 59.9 |
 | Return ratio at n1, gain margin (dB) | 25.9 | 29.2 | 20.5 | 24.5 | 31.7 | 33.8 |
 
-The worst mismatch sample of the n1 phase margin on the extracted core is 56.6 deg at slow_cold with a 1.2 V input, and every loop row is met at slow_hot too.
+The extracted columns agree with the CI run above. The unity-gain frequency falls by 5 % to 13 % on extraction, and the n1 margin rises; the cause of that rise is not yet found (doc/notes/n1-margin.md).
 
 ## 3. Use
 
-The commands below run the follower step at the typical corner, draw the core, and run the whole test, which ends with the sign-off run.
+The commands below run the follower step at the typical corner, draw the core, run the two studies outside CI, and run the whole test, which ends with the sign-off runs.
 
 | Command | What it does |
 |---|---|
 | `make follower` | step bench of the whole buffer at tt, through `signoff sim` |
 | `make layout` | draws the amplifier core into build/layout/arbquad_core.gds |
+| `make offset-mc` | untrimmed offset on 200 mismatch samples at tt and slow_cold, outside CI |
+| `make -j6 crossings` | block benches at the crossing corners of runs/crossings.toml, outside CI, logs in build/crossings/ |
 | `make test` | builds the d_cosim library, runs the measurement and logic tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 
-The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, and signoff. `.ci/run` installs the Debian and Python packages and checks that the rest is present.
+The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, Magic, Netgen, KLayout with its Python module (for the picture of the layout), and signoff. `.ci/run` installs the Debian and Python packages and checks that the rest is present.
 
 signoff is a required tool and is not part of this repository. Its last line decides the result of a run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -95,6 +106,7 @@ signoff is a required tool and is not part of this repository. Its last line dec
 | layout/ | Magic script of the amplifier core and its picture script |
 | benches/ | ngspice decks of the sign-off rows and their measurement scripts |
 | benches/blocks/ | block benches of the bias and the trim DAC, run by hand at each corner |
+| runs/ | configuration of the crossing corners, run outside CI |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | measurement tests, logic testbenches and their inputs |
-| doc/ | architecture as built, design review, offset spread and design notes |
+| doc/ | architecture as built, design review, offset spread, crossing runs, picture of the layout and design notes |

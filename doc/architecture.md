@@ -39,46 +39,46 @@ n1 drives XMf1 and S2, which move the bus in the same direction. n1 and n2 move 
 
 The MOSCAP (nfet W = 360 um, L = 2 um) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 sits near 0.3 V, set by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), and it follows the bias current and the resistor over the corners. The gate-to-channel capacitance is about 6 pF in strong inversion but less where the overdrive is smallest, with a 1.0 V input when hot, so the unity-gain frequency moves with it. The row moscap_inversion holds the gate-to-channel voltage at least 50 mV above threshold at every corner (powerup bench), and the follower rows are taken over the whole span. Each current buffer (W = 320 um, L = 1 um) carries about 105 uA, ten times the tail, so it never starves on a slewing edge. Because the bus is an AC ground for the MOSCAP gate, the x1 pole is the buffer transconductance over the MOSCAP capacitance plus the x1 parasitic. The return ratio at n1 also contains the follower loop, so its margin is bounded by the ratio of the follower crossing to the x1 pole. That ratio is the pair transconductance over the buffer transconductance, independent of the MOSCAP, and with both in weak inversion it is the ratio of their currents. The buffer current was doubled for that reason (doc/notes/n1-margin.md).
 
-At high frequency the Miller loop closes through XMf1 alone, an ordinary two-stage loop. n2 is the only slow node of the four-stage path, because S3 runs at low gm/Id into a diode and n3 is a low-impedance node. The four-stage path therefore falls below the XMf1 path near 1.5 MHz with a single pole-zero doublet there, below the follower crossing of about 3.5 MHz.
+At high frequency the Miller loop closes through XMf1 alone, an ordinary two-stage loop. n2 is the only slow node of the four-stage path, because S3 runs at low gm/Id into a diode and n3 is a low-impedance node. The four-stage path therefore falls below the XMf1 path near 1.5 MHz with a single pole-zero doublet there, below the follower crossing, which lies between 2.4 MHz and 4.0 MHz over the corners (loop bench, extracted core).
 
-The DC balance of the bus is set by ratios. XMs2 sets n1 at the gate voltage where it carries its load of half a bias unit, so XMf1 carries about 80 times that. S4 and the n2 branch supply the difference between XMf1 and the bus source, and n2 settles at the level where they do. The table gives the currents that the loop bench prints to its log at tt with a 1.0 V input (`signoff sim signoff/arbquad.toml loop --corner tt`).
+The DC balance of the bus is set by ratios. XMs2 sets n1 at the gate voltage where it carries its load of half a bias unit, so XMf1 carries about 80 times that. S4 and the n2 branch supply the difference between XMf1 and the bus source, and n2 settles at the level where they do. The table gives the currents that the loop bench prints to its log at tt with a 1.0 V input, read from replica devices on the extracted core's nets (CI run of 2026-12-25 that the README quotes). The n2 branch figure is the current of XMm2, the PMOS mirror device that drives the bus.
 
 | Device | Current |
 |---|---|
 | XMs2 and its load | 2.8 uA |
-| XMf1 | 237 uA |
+| XMf1 | 241 uA |
 | bus source | 153 uA |
-| S4 | 67 uA |
-| n2 branch of the DCB | 17 uA |
+| S4 | 52 uA |
+| n2 branch of the DCB (XMm2) | 12 uA |
 
-n2 sits at 1.11 V there, so XMs2 and XMf1 see similar drain voltages.
+n2 sat at 1.11 V on the schematic before the n1 repair, and the loop bench does not print it now; near that level XMs2 and XMf1 see similar drain voltages.
 
 ### 3.3 Trim mode
 
-In trim mode (trim_en high) the loop gate from the bus to inn opens (a transmission gate of 20 um NMOS and 40 um PMOS at L = 0.15 um, wide enough that with a 1.0 V input at slow_cold the follower keeps 75 deg of margin through it, loop bench), the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. A hold gate between n2 and n2h (the gates of XMs3 and XMf2) opens as well, so S3, S4 and the n2 branch keep their working currents. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
+In trim mode (trim_en high) the loop gate from the bus to inn opens (a transmission gate of 20 um NMOS and 40 um PMOS at L = 0.15 um, wide enough that with a 1.0 V input at slow_cold the follower keeps 70.9 deg of margin through it, loop bench with the extracted core), the short gate ties inn to vin, and every bus driver is disabled at its source by 0.5 um long switches, so the undriven bus holds its charge. The switch between n1 and the gate of XMf1 opens, which takes 1.2 pF off n1 and keeps the XMf1 gate at its working level. A hold gate between n2 and n2h (the gates of XMs3 and XMf2) opens as well, so S3, S4 and the n2 branch keep their working currents. The chain n1, S2, n2 is then an open-loop comparator, and a gated inverter chain on n2 gives cmp, high when the trial code is too high.
 
 Both enables come from one inverter on trim_en, so the headers and the footer switch within a nanosecond of each other, the headers first on entry. The top netlist holds a 0.3 pF MIM capacitor from vbp to en_b. When the headers return, bss rises by about 0.6 V and lifts vbp through the gate of the bus source, and the fold sources pass that step into trima, trimb and n1. The falling en_b takes the charge back out of vbp.
 
 ## 4. Trim
 
-The DAC steers 31 binary-weighted unit currents (about 45 nA each at tt) between trima and trimb, the two folding nodes of S1. A code step moves one unit across, so the step is two units over gm1 (0.82 mV at tt, 0.64 mV at slow_cold, 1.10 mV at fast_hot). One extra unit sinks from trimb while trim_en is high, so each trial compares the level half a step below its code and the kept code rounds the offset. Code 10000 is the reset value.
+The DAC steers 31 binary-weighted unit currents (about 45 nA each at tt) between trima and trimb, the two folding nodes of S1. A code step moves one unit across, so the step is two units over gm1 (0.885 mV at tt, 0.722 mV at slow_cold, 1.160 mV at fast_hot, trim_range bench with the extracted core in the CI run that the README quotes). One extra unit sinks from trimb while trim_en is high, so each trial compares the level half a step below its code and the kept code rounds the offset. Code 10000 is the reset value.
 
 The search runs on a 200 kHz clock. After a reset with trim_start high it waits six cycles (30 us) for the bias, on a later rising edge of trim_start two cycles. Each of the five bits then takes three cycles (one to decide, two for the synchroniser), and one more cycle holds the final code before trim_en falls and trim_done rises. A trim from reset release takes 25 clock edges.
 
-In that last cycle park is high. The trim switches pass it to the park switch in the core (park_on) only while trim_en is high, and the switch diode-connects S2. n1 leaves the comparator rail for the level at which XMs2 carries its load, which is within a few millivolts of its working level. When trim_en falls the park switch opens first, and the drivers then return on their held gates as XMfg closes onto the parked n1 and the hold gate closes. The table gives the bus disturbance on the trim bench (six mismatch samples, `signoff sim signoff/arbquad.toml trim --corner X`).
+In that last cycle park is high. The trim switches pass it to the park switch in the core (park_on) only while trim_en is high, and the switch diode-connects S2. n1 leaves the comparator rail for the level at which XMs2 carries its load, which is within a few millivolts of its working level. When trim_en falls the park switch opens first, and the drivers then return on their held gates as XMfg closes onto the parked n1 and the hold gate closes. The table gives the bus disturbance on the trim bench (six mismatch samples, extracted core, in the CI run that the README quotes).
 
 | Corner | exit_dip_mv | entry_step_mv |
 |---|---|---|
-| tt | 4.1 to 7.2 | 2.6 to 3.1 |
-| slow_cold | 1.4 to 6.9 | 1.7 to 2.3 |
-| slow_hot | 4.1 to 10.8 | 1.2 to 1.9 |
-| fast_hot | 8.5 to 14.9 | 3.4 to 3.8 |
+| tt | 3.3 to 5.8 | 3.5 to 4.3 |
+| slow_cold | 1.7 to 5.7 | 2.8 to 3.6 |
+| slow_hot | 5.2 to 10.1 | 1.5 to 2.8 |
+| fast_hot | 9.2 to 14.9 | 4.0 to 4.9 |
 
 After the exit the trim bench steps the input through its 1 kohm source to 1.0 V and then 1.2 V, 20 us apart, and reports the worst offset of the three levels.
 
 ## 5. Budgets
 
-Current at tt is 473 uA of the 600 uA allowed (powerup bench, schematic). The untrimmed offset sigma is 2.06 mV at tt and 2.23 mV at slow_cold, from 200 mismatch samples of the whole buffer with the extracted core (`make offset-mc`, doc/offset-mc.md), against a trim range without mismatch of 13.7 mV at tt and 11.2 mV at slow_cold each way. That is above the budget of 1.6 mV and covers 5.0 sigma at slow_cold, though every sample can be trimmed; the figure is on the pending list. The NMOS mirror contributes most, then the fold sources and the input pair, since the n1 repair doubled the current of the first two (doc/notes/offset-spread.md). The slowest settling of a 0.2 V step to 0.1 % is below 0.5 us.
+Current at tt is 452 uA of the 600 uA allowed (powerup bench, extracted core, in the CI run of 2026-12-25 that the README quotes). The untrimmed offset sigma is 2.06 mV at tt and 2.23 mV at slow_cold, from 200 mismatch samples of the whole buffer with the extracted core (`make offset-mc`, doc/offset-mc.md), against a trim range without mismatch of 13.7 mV at tt and 11.2 mV at slow_cold each way. That is above the budget of 1.6 mV and covers 5.0 sigma at slow_cold, though every sample can be trimmed; the figure is on the pending list. The NMOS mirror contributes most, then the fold sources and the input pair, since the n1 repair doubled the current of the first two (doc/notes/offset-spread.md). The slowest settling of a 0.2 V step to 0.1 % is 0.69 us, for the falling step at slow_cold (step bench, same run).
 
 ## 6. Layout of the core
 
