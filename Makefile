@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit-test signoff follower offset-mc crossings clean
+.PHONY: all test unit-test signoff follower offset-mc crossings plots clean
 
 all: cosim
 
@@ -68,3 +68,9 @@ crossings-%: all layout
 
 clean: logic-clean layout-clean
 	rm -rf build/signoff
+
+# Datasheet curves from the last sign-off run, outside CI (needs matplotlib)
+PLOT_RUN ?= build/signoff/arbquad
+
+plots:
+	$(PYTHON) doc/plots/plots.py $(PLOT_RUN) doc/plots
