@@ -12,6 +12,7 @@ all: cosim
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ------------------------------------------------------------------------
 # Tests
@@ -66,5 +67,5 @@ crossings-%: all layout
 		grep -E "^($$bench|row) " $$log | sed "s/^/$* /"; \
 	done; exit $$status
 
-clean: logic-clean layout-clean
+clean: logic-clean layout-clean flow-clean
 	rm -rf build/signoff
