@@ -89,6 +89,7 @@ The commands below run the follower step at the typical corner, draw the core, r
 |---|---|
 | `make follower` | step bench of the whole buffer at tt, through `signoff sim` |
 | `make layout` | draws the amplifier core into build/layout/arbquad_core.gds |
+| `make flow` | runs the trim logic through the OpenROAD flow to routing in build/flow/ and prints the setup slack, hold slack and route violations of the flow bench |
 | `make offset-mc` | untrimmed offset on 200 mismatch samples at tt and slow_cold, outside CI |
 | `make -j6 crossings` | block benches at the crossing corners of runs/crossings.toml, outside CI, logs in build/crossings/ |
 | `make test` | builds the d_cosim library, runs the measurement and logic tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
