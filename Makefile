@@ -12,6 +12,7 @@ all: cosim
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ------------------------------------------------------------------------
 # Tests
@@ -66,7 +67,7 @@ crossings-%: all layout
 		grep -E "^($$bench|row) " $$log | sed "s/^/$* /"; \
 	done; exit $$status
 
-clean: logic-clean layout-clean
+clean: logic-clean layout-clean flow-clean
 	rm -rf build/signoff
 
 # Datasheet curves from the last sign-off run, outside CI (needs matplotlib)
