@@ -94,7 +94,7 @@ The commands below run the follower step at the typical corner, draw the core, r
 | `make -j6 crossings` | block benches at the crossing corners of runs/crossings.toml, outside CI, logs in build/crossings/ |
 | `make test` | builds the d_cosim library, runs the measurement and logic tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 
-The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, Magic, Netgen, KLayout with its Python module (for the picture of the layout), and signoff. `.ci/run` installs the Debian and Python packages and checks that the rest is present.
+The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, Magic, Netgen, KLayout with its Python module (for the picture of the layout), OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME and Yosys (for the flow of the trim logic), matplotlib (for the datasheet curves, outside CI), and signoff. `.ci/run` installs the Debian and Python packages and checks that the rest is present.
 
 signoff is a required tool and is not part of this repository. Its last line decides the result of a run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
