@@ -30,4 +30,4 @@ Further attempts, each from the loop bench at slow_cold, 1.2 V, with the drawn-c
 
 The eleventh is kept. The row is met at every corner on the schematic. Its figures on the extracted core are in the README.
 
-On the extracted core the margin is higher than on the schematic with estimated wire loads, at every corner. When the park switch and the hold gate were added and drawn, the extracted margin at slow_cold with 1.2 V rose from 51.7 to 57.5 degrees, while the schematic moved from 47.2 to 47.5 degrees (loop bench, `signoff sim signoff/arbquad.toml loop --corner slow_cold`, once before and once after). The cause of that rise has not been found: the park switch adds only its small junction on n1g, which joins n1 through XMfg, the hold gate is on n2, and the extracted wire loads on n1 (78 fF) and x1 (178 fF) are larger than the estimates. The row is judged on the extracted core, so it stands; a layout change near n1, n1g or x1 should be followed by the loop bench at slow_cold.
+On the extracted core the margin is higher than on the schematic with estimated wire loads, at every corner. When the park switch and the hold gate were added and drawn, the extracted margin at slow_cold with 1.2 V rose from 51.7 to 57.5 degrees, while the schematic moved from 47.2 to 47.5 degrees (loop bench, `signoff sim signoff/arbquad.toml loop --corner slow_cold`, once before and once after). The cause of that rise has not been found: the park switch adds only its small junction on n1g, which joins n1 through XMfg, the hold gate is on n2, and the extracted wire loads on n1 (78 fF) and x1 (178 fF) are larger than the estimates. The two extractions were compared net by net (`signoff run signoff/arbquad_core.toml --only pex` on the layout script before and after, wire capacitance summed over each net's coupling capacitors). n1 kept 78 fF and x1 moved from 176.1 fF to 177.7 fF, so the wire load on the n1 crossing and the x1 pole did not change. The large changes are on the four-stage path: n2 fell from 56.4 fF to 46.2 fF, the new node n2h (gates of XMs3 and XMf2 behind the hold gate) has 39.3 fF, and n1g rose from 17.6 fF to 28.8 fF. The rise is therefore likely to come through the S3 and n2 branch path behind the hold gate, but this has not been shown by a run. The row is judged on the extracted core, so it stands; a layout change near n1, n1g or x1 should be followed by the loop bench at slow_cold.
