@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# model.py                 real-number model against the transistors
+# ------------------------------------------------------------------------
+"""Runs the block benches at one corner, writes the model's parameter file,
+and prints the model's figures beside its unity-gain frequency error
+against the transistor follower loop at the same corner and inputs."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_blocks  # noqa: E402
+from measure import MeasureError, report  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TESTBENCH = os.path.join(ROOT, "benches", "model_figures.sv")
+PARAMETER_FILE = "arbquad_params.txt"
+
+LOOP_FIGURES = ("gain_db", "ugf_mhz", "pm_deg")
+TRIM_FIGURES = ("slew_rise_v_per_us", "slew_fall_v_per_us", "lsb_mv", "range_low_mv", "range_high_mv", "residual_mv")
+
+
+def tag(vin):
+    return f"{vin:.1f}".replace(".", "p")
+
+
+def compare(model, loops, checks):
+    """Figures of the bench from the model's figures at each input, the
+    transistor loops and the DAC checks. Each worst is taken over the inputs."""
+    errors = []
+    for vin, loop in loops.items():
+        transistor = loop["ugf_hz"] / 1e6
+        errors.append(abs(model[f"ugf_mhz_{tag(vin)}"] - transistor) / transistor * 100)
+    figures = {
+        "ugf_error_pct": max(errors),
+        "model_gain_db": min(model[f"gain_db_{tag(vin)}"] for vin in loops),
+        "model_ugf_mhz": min(model[f"ugf_mhz_{tag(vin)}"] for vin in loops),
+        "model_pm_deg": min(model[f"pm_deg_{tag(vin)}"] for vin in loops),
+    }
+    for name in TRIM_FIGURES:
+        figures[f"model_{name}"] = model[name]
+    figures["transistor_ugf_mhz"] = min(loop["ugf_hz"] for loop in loops.values()) / 1e6
+    figures["pm_error_deg"] = max(abs(model[f"pm_deg_{tag(vin)}"] - loop["pm_deg"]) for vin, loop in loops.items())
+    figures["dac_span_error_pct"] = max(abs(check["dac_span_mv"] - check["transistor_span_mv"]) / check["transistor_span_mv"] * 100
+                                        for check in checks.values())
+    return figures
+
+
+def model_figures(folder, parameters):
+    text = model_blocks.run_icarus(folder, "model_figures", [model_blocks.MODEL, model_blocks.TRIM_LOGIC, TESTBENCH],
+                                   [f"+arbquad_params={parameters}"])
+    names = [f"{name}_{tag(vin)}" for vin in model_blocks.INPUTS for name in LOOP_FIGURES] + list(TRIM_FIGURES)
+    return model_blocks.parse_figures(text, names)
+
+
+def run(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    supply = os.environ.get("SIGNOFF_VDD")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (header and netlist and supply and corner):
+        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
+    table, loops, checks = model_blocks.measure_blocks(folder, header, netlist, float(supply), corner)
+    parameters = os.path.join(folder, PARAMETER_FILE)
+    model_blocks.write_parameters(parameters, table, f"model bench at {corner} in {folder}")
+    figures = compare(model_figures(folder, parameters), loops, checks)
+    figures["cmp_delay_us"] = table["cmp_delay"][0] * 1e6
+    figures["unit_sigma_pct"] = table["unit_sigma"][0] * 100
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    return report("model.py", run, folder)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,781 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# model_blocks.py          block benches behind the real-number model
+# ------------------------------------------------------------------------
+"""Runs the block benches of the buffer at one corner and turns their
+results into the parameter file of rtl/model/arbquad_model.sv."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, loop_margins, read_named, read_wrdata, tian_return_ratio  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "cells", "arbquad.spice")
+REPLICA = os.path.join(ROOT, "benches", "replica.spice")
+
+# ------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------
+
+INPUTS          = (1.0, 1.2)
+TRIM_INPUT      = 1.1
+RESET_CODE      = 16
+COMPARATOR_LOW  = 14
+COMPARATOR_HIGH = 18
+UNITS           = 200
+NGSPICE_MINUTES = 10
+
+# frequencies at which a port function is read as its low-frequency value
+LOW_HZ          = 1e3
+BUS_LOW_HZ      = 100.0
+
+# fit bands and the largest relative rms error a fit may leave
+INPUT_BAND      = (1e4, 2e7)
+MILLER_BAND     = (1e4, 1e8)
+N1_BAND         = (1e3, 2e7)
+HOLD_BAND       = (1e4, 1e7)
+N3_BAND         = (1e5, 3e7)
+N2_BAND         = (1e3, 3e7)
+BUS_BAND        = (3e5, 3e6)
+FIT_ERROR_MAX   = 0.15
+
+# order of the parameter file, which rtl/model/arbquad_model.sv reads
+PARAMETERS = (
+    "vin", "vdd", "v_n1", "v_n2",
+    "gm1", "i_tail", "f_fold", "f_mirror", "q_mirror",
+    "g_n1", "c_n1", "c_n1_s2", "tau_n1_s2", "c_n1_cascode", "tau_n1_cascode",
+    "c_miller", "tau_x1", "c_n1_bus",
+    "gm_f1", "gm_s2", "g_n2", "c_n2", "c_n2h", "r_hold", "gm_n2h", "tau_n3",
+    "g_bus", "c_bus", "i_source_max", "i_sink_max",
+    "offset_reset", "bit_weight_0", "bit_weight_1", "bit_weight_2", "bit_weight_3", "bit_weight_4",
+    "offset_extra", "cmp_delay", "unit_sigma", "offset_sigma",
+)
+
+# Offset sigma at the reset code from the 200-sample runs of doc/offset-mc.md.
+# slow_hot and fast_hot have no run of their own and take the larger figure.
+OFFSET_SIGMA = {"tt": 2.06e-3, "slow_cold": 2.23e-3}
+OFFSET_SIGMA_DEFAULT = 2.23e-3
+
+# ------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------
+
+FOLLOWER = """.include {header}
+.include {netlist}
+.include {top}
+.include {replica}
+
+.param cbus_side = {{sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}}
+
+vdd   vdd     0   {vdd}
+vsrc  src     0   {vin}
+rsrc  src     vin 1k
+vb4   b4      0   {vdd}
+vb3   b3      0   0
+vb2   b2      0   0
+vb1   b1      0   0
+vb0   b0      0   0
+vtrim trim_en 0   0
+
+xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en 0 cmp arbquad
+XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
+Ccmp  cmp  0 5f
+"""
+
+CORE = """Arbquad core ports and follower loop at {vin} V
+""" + FOLLOWER + """
+xtail xdut.xcore.tail xdut.vbn 0 replica_nfet w=8 l=2
+
+* Holds: 1 F to a sense source grounds a node for AC and leaves its level.
+* They start open and are closed for the port runs.
+Chn1  xdut.xcore.n1 hn1  1e-18
+vhn1  hn1           0    dc 0 ac 0
+Chbus vout          hbus 1e-18
+vhbus hbus          0    dc 0 ac 0
+Chn2  xdut.n2       hn2  1e-18
+vhn2  hn2           0    dc 0 ac 0
+in2   0             xdut.n2 dc 0 ac 0
+
+* Tian probe at the core input, as in the loop bench
+vfol  xdut.inn      xdut.loop dc 0 ac 0
+ifol  0             xdut.inn  dc 0 ac 0
+
+.control
+set num_threads=1
+save vout vin xdut.xcore.n1 xdut.n2 xdut.xcore.n2h xdut.trima xdut.trimb xdut.inn xdut.loop
+save e.xtail.ed#branch vfol#branch vhn1#branch vhbus#branch
+
+* working point at the reset code, then the end codes
+op
+let offset_mid = v(vout) - v(vin)
+let v_n1       = v(xdut.xcore.n1)
+let v_n2       = v(xdut.n2)
+let v_bus      = v(vout)
+let v_trima    = v(xdut.trima)
+let v_trimb    = v(xdut.trimb)
+let i_tail     = -i(e.xtail.ed)
+print offset_mid v_n1 v_n2 v_bus v_trima v_trimb i_tail > core_dc.txt
+alter vb4 dc = 0
+op
+let offset_low = v(vout) - v(vin)
+print offset_low > core_low.txt
+alter vb4 dc = {vdd}
+alter vb3 dc = {vdd}
+alter vb2 dc = {vdd}
+alter vb1 dc = {vdd}
+alter vb0 dc = {vdd}
+op
+let offset_high = v(vout) - v(vin)
+print offset_high > core_high.txt
+alter vb3 dc = 0
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
+
+* follower return ratio: voltage then current injection
+alter @vfol[acmag] = 1
+ac {loop_sweep}
+set voltage_run = $curplot
+alter @vfol[acmag] = 0
+alter @ifol[acmag] = 1
+ac {loop_sweep}
+set current_run = $curplot
+alter @ifol[acmag] = 0
+let vx = {{$voltage_run}}.v(xdut.inn)
+let vy = {{$voltage_run}}.v(xdut.loop)
+let ix = 1 - {{$current_run}}.i(vfol)
+wrdata follower.txt vx vy ix
+
+* ports n1, bus and inn, each driven with the other two held
+alter chn1 = 1
+alter chbus = 1
+alter @vhn1[acmag] = 1
+ac {port_sweep}
+wrdata n1_drive.txt i(vhn1) i(vhbus) v(xdut.loop)
+alter @vhn1[acmag] = 0
+alter @vhbus[acmag] = 1
+ac {port_sweep}
+wrdata bus_drive.txt i(vhn1) i(vhbus) v(xdut.loop)
+alter @vhbus[acmag] = 0
+alter @vfol[acmag] = 1
+ac {port_sweep}
+wrdata inn_drive.txt i(vhn1) i(vhbus) v(xdut.loop)
+alter @vfol[acmag] = 0
+
+* XMf1 alone: n1 driven with n2 held too
+alter chn2 = 1
+alter @vhn1[acmag] = 1
+ac {port_sweep}
+wrdata f1_drive.txt i(vhbus)
+alter @vhn1[acmag] = 0
+alter chn2 = 1e-18
+
+* n2 chain: current into n2 with n1 and the bus held
+alter @in2[acmag] = 1
+ac {port_sweep}
+wrdata n2_drive.txt v(xdut.n2) v(xdut.xcore.n2h) i(vhbus)
+.endc
+.end
+"""
+
+DRIVE = """Arbquad bus drive limits at {vin} V
+""" + FOLLOWER.replace("XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}\n", "") + """
+* The bus is held at its level and n1 is swept between the rails.
+vbus  vout            0 {bus}
+vn1   xdut.xcore.n1g  0 {n1}
+
+.control
+set num_threads=1
+dc vn1 0 {vdd} 0.005
+wrdata drive.txt i(vbus)
+.endc
+.end
+"""
+
+DAC = """Arbquad trim DAC weights at {vin} V
+.include {header}
+.include {netlist}
+
+vdd      vdd     0 {vdd}
+vtrima   trima   0 {trima}
+vtrimb   trimb   0 {trimb}
+vb4      b4      0 0
+vb3      b3      0 0
+vb2      b2      0 0
+vb1      b1      0 0
+vb0      b0      0 0
+vtrim_en trim_en 0 0
+
+xbias vdd 0 vbn vbp idac arbquad_bias
+xdac  vdd 0 b4 b3 b2 b1 b0 trim_en idac trima trimb arbquad_trimdac
+
+.control
+set num_threads=1
+{cases}
+.endc
+.end
+"""
+
+COMPARATOR = """Arbquad comparator in trim mode at {vin} V
+.include {header}
+.include {netlist}
+.include {top}
+
+.param cbus_side = {{sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}}
+
+* Trim mode from 1 us at the low code, the high code from 4 us and the low
+* code again from 9 us.
+vdd   vdd     0 {vdd}
+vsrc  src     0 {vin}
+rsrc  src     vin 1k
+vtrim trim_en 0 pwl(0 0 1u 0 1.01u {vdd})
+vpark park    0 0
+{bits}
+
+xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en park cmp arbquad
+XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
+Ccmp  cmp  0 5f
+
+.control
+set num_threads=1
+tran 10n 14u 0 20n
+wrdata comparator.txt v(cmp)
+.endc
+.end
+"""
+
+UNIT_MATCHING = """Arbquad DAC unit matching at {vin} V
+.include {header}
+* mismatch of the kit's device models, one draw per instance
+.param MC_MM_SWITCH=1
+.include {netlist}
+
+vdd   vdd  0 {vdd}
+vgate gate 0 {gate}
+vb    b    0 {trimb}
+{units}
+
+.control
+set num_threads=1
+op
+print {currents} > units.txt
+.endc
+.end
+"""
+
+COMPARATOR_CODE_STEPS = (("low", 1e-6), ("high", 4e-6), ("low", 9e-6))
+COMPARATOR_EDGES = (4e-6, 9e-6)
+
+
+# ------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------
+
+LOG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                       r"no such command|Unable to open input file|^Undefined parameter|"
+                       r"^Too (few|many) parameters for subcircuit", re.M)
+
+
+def run_deck(folder, name, text):
+    """Runs one deck in the folder; a failed run or an error in its log raises."""
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=output,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=NGSPICE_MINUTES * 60)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}.sp ran longer than {NGSPICE_MINUTES} minutes") from None
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode} on {name}.sp; see {log}")
+    with open(log) as handle:
+        found = LOG_ERROR.search(handle.read())
+    if found:
+        raise MeasureError(f"{name}.sp: {found.group(0).strip()}; see {log}")
+
+
+# ------------------------------------------------------------------------
+# Fitting
+# ------------------------------------------------------------------------
+
+def value_at(freq, values, point):
+    """A complex sweep read at one frequency, interpolated on a log scale."""
+    if not freq[0] <= point <= freq[-1]:
+        raise MeasureError(f"the sweep does not reach {point:g} Hz")
+    x = np.log10(freq)
+    return complex(np.interp(math.log10(point), x, values.real), np.interp(math.log10(point), x, values.imag))
+
+
+def band(freq, limits):
+    inside = (freq >= limits[0]) & (freq <= limits[1])
+    if inside.sum() < 5:
+        raise MeasureError(f"the sweep holds too few points from {limits[0]:g} Hz to {limits[1]:g} Hz")
+    return inside
+
+
+def least_squares(columns, target, weight=None):
+    """Real coefficients c of sum(c_k column_k) closest to a complex target."""
+    matrix = np.vstack(columns).T
+    if weight is None:
+        weight = np.ones(len(target))
+    stacked = np.vstack([matrix.real * weight[:, None], matrix.imag * weight[:, None]])
+    right = np.concatenate([target.real * weight, target.imag * weight])
+    coefficients, *_ = np.linalg.lstsq(stacked, right, rcond=None)
+    return coefficients, float(np.sum((stacked @ coefficients - right) ** 2))
+
+
+def fit_error(model, measured):
+    """Rms of the relative distance of a fit from its data, point by point."""
+    return float(np.sqrt(np.mean(np.abs(model - measured) ** 2 / np.abs(measured) ** 2)))
+
+
+def check_fit(name, model, measured):
+    error = fit_error(model, measured)
+    if not math.isfinite(error) or error > FIT_ERROR_MAX:
+        raise MeasureError(f"the {name} fit leaves {error:.3g} of its data, more than {FIT_ERROR_MAX:g}")
+    return error
+
+
+def nelder_mead(function, start, step=0.3, iterations=1500):
+    """Minimum of a function of a few variables, by the simplex method."""
+    points = [np.array(start, float)]
+    for index in range(len(start)):
+        point = np.array(start, float)
+        point[index] += step
+        points.append(point)
+    values = [function(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = function(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            grown = function(expanded)
+            points[-1], values[-1] = (expanded, grown) if grown < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            shrunk = function(contracted)
+            if shrunk < values[-1]:
+                points[-1], values[-1] = contracted, shrunk
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                values = [function(point) for point in points]
+    best = int(np.argmin(values))
+    return points[best]
+
+
+def fit_lag(freq, values, limits, dc=None):
+    """dc / (1 + s tau) through a sweep: returns dc and tau."""
+    inside = band(freq, limits)
+    s = 2j * np.pi * freq[inside]
+    if dc is None:
+        inverse = 1 / values[inside]
+        (a, b), _ = least_squares([np.ones(len(s)), s], inverse)
+        if a <= 0:
+            raise MeasureError("a single-pole fit found no low-frequency value")
+        dc, tau = 1 / a, b / a
+    else:
+        taus = np.logspace(-11, -4, 1401)
+        errors = [np.sum(np.abs(dc / (1 + s * tau) - values[inside]) ** 2) for tau in taus]
+        tau = float(taus[int(np.argmin(errors))])
+    if tau <= 0:
+        raise MeasureError("a single-pole fit found no pole")
+    check_fit("single-pole", dc / (1 + s * tau), values[inside])
+    return dc, tau
+
+
+def fit_miller(freq, admittance):
+    """c_miller s / (1 + s tau_x1) + c_n1_bus s: the MOSCAP current into n1
+    through the x1 buffer, and the direct coupling of n1 to the bus."""
+    inside = band(freq, MILLER_BAND)
+    s = 2j * np.pi * freq[inside]
+    weight = 1 / np.abs(admittance[inside])
+    best = None
+    for pole in np.logspace(6, 9, 601):
+        tau = 1 / (2 * np.pi * pole)
+        coefficients, residual = least_squares([s / (1 + s * tau), s], admittance[inside], weight)
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients)
+    _, tau, (c_miller, c_n1_bus) = best
+    if c_miller <= 0:
+        raise MeasureError("the Miller fit found no MOSCAP capacitance")
+    check_fit("Miller", c_miller * s / (1 + s * tau) + c_n1_bus * s, admittance[inside])
+    return {"c_miller": c_miller, "tau_x1": tau, "c_n1_bus": c_n1_bus}
+
+
+def input_shape(s, tau_x1, f_fold, f_mirror, q_mirror):
+    """Pair current into n1 over gm1: half through the fold pole, half
+    through the mirror's two poles and the x1 pole."""
+    w_fold, w_mirror = 2 * np.pi * f_fold, 2 * np.pi * f_mirror
+    mirror = 1 / (1 + s / (w_mirror * q_mirror) + (s / w_mirror) ** 2)
+    return 0.5 / (1 + s / w_fold) + 0.5 * mirror / (1 + s * tau_x1)
+
+
+def fit_input(freq, transconductance, tau_x1):
+    gm1 = value_at(freq, transconductance, LOW_HZ).real
+    if gm1 <= 0:
+        raise MeasureError("the input pair has no transconductance")
+    inside = band(freq, INPUT_BAND)
+    s = 2j * np.pi * freq[inside]
+    shape = transconductance[inside] / gm1
+
+    def distance(point):
+        if not 0.2 < point[2] < 5:
+            return 1e9
+        return float(np.sum(np.abs(input_shape(s, tau_x1, 10 ** point[0], 10 ** point[1], point[2]) - shape) ** 2))
+
+    point = nelder_mead(distance, [8.0, 7.0, 0.7])
+    f_fold, f_mirror, q_mirror = 10 ** point[0], 10 ** point[1], point[2]
+    check_fit("input pair", input_shape(s, tau_x1, f_fold, f_mirror, q_mirror), shape)
+    return {"gm1": gm1, "f_fold": f_fold, "f_mirror": f_mirror, "q_mirror": q_mirror}
+
+
+def n1_shape(s, g_n1, c_n1, c_n1_s2, tau_n1_s2, c_n1_cascode, tau_n1_cascode):
+    return g_n1 + s * c_n1 + s * c_n1_s2 / (1 + s * tau_n1_s2) + s * c_n1_cascode / (1 + s * tau_n1_cascode)
+
+
+def fit_n1(freq, admittance):
+    """n1 admittance with the bus and inn held: g_n1 + s c_n1 plus two
+    lagged capacitances, S2's Miller capacitance behind the n2 pole and the
+    cascode-bias coupling behind its own pole."""
+    g_n1 = value_at(freq, admittance, LOW_HZ).real
+    if g_n1 <= 0:
+        raise MeasureError("n1 has no conductance to ground")
+    inside = band(freq, N1_BAND)
+    s = 2j * np.pi * freq[inside]
+    target = admittance[inside] - g_n1
+    weight = 1 / np.abs(admittance[inside])
+
+    def solved(point):
+        taus = 10.0 ** np.asarray(point)
+        return least_squares([s, s / (1 + s * taus[0]), s / (1 + s * taus[1])], target, weight)
+
+    point = nelder_mead(lambda point: solved(point)[1], [math.log10(1 / (2 * np.pi * 5e4)), math.log10(1 / (2 * np.pi * 1e6))])
+    (c_n1, c_a, c_b), _ = solved(point)
+    tau_a, tau_b = 10.0 ** point[0], 10.0 ** point[1]
+    if tau_a > tau_b:
+        (c_a, tau_a), (c_b, tau_b) = (c_b, tau_b), (c_a, tau_a)
+
+    # the slower lag is S2's Miller capacitance behind the n2 pole
+    result = {"g_n1": g_n1, "c_n1": c_n1, "c_n1_s2": c_b, "tau_n1_s2": tau_b, "c_n1_cascode": c_a, "tau_n1_cascode": tau_a}
+    check_fit("n1", n1_shape(s, **result), admittance[inside])
+    return result
+
+
+def fit_n2(freq, v_n2, v_n2h, i_bus):
+    """n2 chain from a unit current into n2: conductance and capacitance of
+    n2, the hold gate into n2h, and the transconductance from n2h to the bus
+    behind the n3 pole."""
+    _, tau_hold = fit_lag(freq, v_n2h / v_n2, HOLD_BAND, dc=1.0)
+    gm_n2h = value_at(freq, i_bus / v_n2h, LOW_HZ).real
+    if gm_n2h <= 0:
+        raise MeasureError("n2h does not drive the bus")
+    _, tau_n3 = fit_lag(freq, i_bus / v_n2h, N3_BAND, dc=gm_n2h)
+    admittance = 1 / v_n2
+    g_n2 = value_at(freq, admittance, BUS_LOW_HZ).real
+    inside = band(freq, N2_BAND)
+    s = 2j * np.pi * freq[inside]
+    (c_n2, c_n2h), _ = least_squares([s, s / (1 + s * tau_hold)], admittance[inside] - g_n2, 1 / np.abs(admittance[inside]))
+    if c_n2h <= 0 or g_n2 <= 0:
+        raise MeasureError("the n2 fit found no hold-gate branch")
+    check_fit("n2", g_n2 + s * c_n2 + s * c_n2h / (1 + s * tau_hold), admittance[inside])
+    return {"g_n2": g_n2, "c_n2": c_n2, "c_n2h": c_n2h, "r_hold": tau_hold / c_n2h, "gm_n2h": gm_n2h, "tau_n3": tau_n3}
+
+
+# ------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------
+
+def core_figures(folder, vin):
+    """Small-signal parameters of the core at one input, from the port runs,
+    and the transistor follower loop from the Tian probe."""
+    (offset_mid, v_n1, v_n2, v_bus, v_trima, v_trimb, i_tail) = read_named(
+        os.path.join(folder, "core_dc.txt"), ["offset_mid", "v_n1", "v_n2", "v_bus", "v_trima", "v_trimb", "i_tail"])
+    offset_low, = read_named(os.path.join(folder, "core_low.txt"), ["offset_low"])
+    offset_high, = read_named(os.path.join(folder, "core_high.txt"), ["offset_high"])
+    if i_tail <= 0:
+        raise MeasureError("the tail replica carries no current")
+
+    freq, (vx, vy, ix) = read_wrdata(os.path.join(folder, "follower.txt"), 3, complex_values=True)
+    loop = loop_margins(freq, tian_return_ratio(vx, vy, ix))
+
+    freq, (n1_n1, n1_bus, n1_loop) = read_wrdata(os.path.join(folder, "n1_drive.txt"), 3, complex_values=True)
+    _, (bus_n1, bus_bus, bus_loop) = read_wrdata(os.path.join(folder, "bus_drive.txt"), 3, complex_values=True)
+    _, (inn_n1, inn_bus, _) = read_wrdata(os.path.join(folder, "inn_drive.txt"), 3, complex_values=True)
+    _, (f1_bus,) = read_wrdata(os.path.join(folder, "f1_drive.txt"), 1, complex_values=True)
+    _, (n2_n2, n2_n2h, n2_bus) = read_wrdata(os.path.join(folder, "n2_drive.txt"), 3, complex_values=True)
+
+    # Each sense source carries the current that the circuit pushes out of
+    # its node. With the bus driven, inn follows through the loop gate, so
+    # the pair's share is taken out with the inn run.
+    miller = fit_miller(freq, bus_n1 - inn_n1 * bus_loop)
+    pair = fit_input(freq, inn_n1, miller["tau_x1"])
+    n1 = fit_n1(freq, -n1_n1)
+    n2 = fit_n2(freq, n2_n2, n2_n2h, n2_bus)
+    gm_f1 = -value_at(freq, f1_bus, LOW_HZ).real
+    four_stage = -value_at(freq, n1_bus, LOW_HZ).real - gm_f1
+    if gm_f1 <= 0 or four_stage <= 0:
+        raise MeasureError("n1 does not drive the bus through XMf1 and the n2 chain")
+    bus = -(bus_bus - inn_bus * bus_loop)
+    g_bus = value_at(freq, bus, BUS_LOW_HZ).real
+    inside = band(freq, BUS_BAND)
+    c_bus_total = float(np.mean((bus[inside] / (2j * np.pi * freq[inside])).real))
+
+    parameters = {
+        "v_n1": v_n1, "v_n2": v_n2, "i_tail": i_tail,
+        **pair, **miller, **n2,
+        "g_n1": n1["g_n1"], "c_n1": n1["c_n1"] - miller["c_n1_bus"],
+        "c_n1_s2": n1["c_n1_s2"], "tau_n1_s2": n1["tau_n1_s2"],
+        "c_n1_cascode": n1["c_n1_cascode"], "tau_n1_cascode": n1["tau_n1_cascode"],
+        "gm_f1": gm_f1, "gm_s2": four_stage * n2["g_n2"] / n2["gm_n2h"],
+        "g_bus": g_bus, "c_bus": c_bus_total - miller["c_n1_bus"],
+        "offset_reset": offset_mid,
+    }
+    levels = {"v_bus": v_bus, "v_trima": v_trima, "v_trimb": v_trimb, "offset_low": offset_low, "offset_high": offset_high}
+    return parameters, levels, loop
+
+
+def drive_figures(folder):
+    """Largest current the drivers source into and sink from the bus, as
+    deviations from the current at the working level of n1."""
+    level, (current,) = read_wrdata(os.path.join(folder, "drive.txt"), 1)
+    return level, current
+
+
+def drive_limits(level, current, v_n1):
+    working = float(np.interp(v_n1, level, current))
+    source, sink = float(np.max(current)) - working, working - float(np.min(current))
+    if source <= 0 or sink <= 0:
+        raise MeasureError("the bus drive does not move with n1")
+    return {"i_source_max": source, "i_sink_max": sink}
+
+
+DAC_CASES = (("zero", 0, 0), ("bit0", 1, 0), ("bit1", 2, 0), ("bit2", 4, 0), ("bit3", 8, 0), ("bit4", 16, 0),
+             ("full", 31, 0), ("extra", 0, 1))
+
+
+def dac_control(vdd):
+    lines = []
+    for name, code, trim in DAC_CASES:
+        for bit in range(5):
+            lines.append(f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}")
+        lines.append(f"alter vtrim_en dc = {vdd if trim else 0}")
+        lines += ["op", "let sink_a = -i(vtrima)", "let sink_b = -i(vtrimb)", "let unit_gate = v(xdac.unit_gate)",
+                  f"print sink_a sink_b unit_gate > dac_{name}.txt"]
+    return "\n".join(lines)
+
+
+def dac_weights(folder, gm1):
+    """Offset moved by each bit and by the extra unit, from the steered
+    currents: a unit moved onto trima acts as the inp device carrying more."""
+    difference = {}
+    for name, _, _ in DAC_CASES:
+        sink_a, sink_b, gate = read_named(os.path.join(folder, f"dac_{name}.txt"), ["sink_a", "sink_b", "unit_gate"])
+        difference[name] = sink_a - sink_b
+    weights = {f"bit_weight_{bit}": (difference[f"bit{bit}"] - difference["zero"]) / gm1 for bit in range(5)}
+    weights["offset_extra"] = (difference["extra"] - difference["zero"]) / gm1
+    span = (difference["full"] - difference["zero"]) / gm1
+    if any(value <= 0 for key, value in weights.items() if key.startswith("bit")) or weights["offset_extra"] >= 0:
+        raise MeasureError("a DAC bit does not move the offset up, or the extra unit does not move it down")
+    return weights, span, gate
+
+
+def comparator_delay(time, cmp, supply):
+    """Delays of cmp after the code steps to the high code and back."""
+    half = supply / 2
+    delays = []
+    for edge, rising in zip(COMPARATOR_EDGES, (True, False)):
+        before = float(np.interp(edge - 20e-9, time, cmp))
+        if (before > half) == rising:
+            raise MeasureError(f"cmp is already {'high' if rising else 'low'} before the code step at {edge * 1e6:g} us")
+        after = np.nonzero((time > edge) & ((cmp > half) if rising else (cmp < half)))[0]
+        if len(after) == 0:
+            raise MeasureError(f"cmp never {'rose' if rising else 'fell'} after the code step at {edge * 1e6:g} us")
+        delays.append(float(time[after[0]]) - edge)
+    return delays
+
+
+def comparator_bits(vdd):
+    lines = []
+    for bit in range(5):
+        points = ["0", str(vdd * (COMPARATOR_LOW >> bit & 1))]
+        for level, at in COMPARATOR_CODE_STEPS[1:]:
+            code = COMPARATOR_HIGH if level == "high" else COMPARATOR_LOW
+            points += [f"{at * 1e6:g}u", points[-1], f"{at * 1e6 + 0.01:g}u", str(vdd * (code >> bit & 1))]
+        lines.append(f"vb{bit} b{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def unit_sigma(folder):
+    names = [f"i(vu{index})" for index in range(UNITS)]
+    values = read_named(os.path.join(folder, "units.txt"), names)
+    currents = -np.array(values)
+    if np.any(currents <= 0):
+        raise MeasureError("a DAC unit carries no current")
+    return float(np.std(currents, ddof=1) / np.mean(currents))
+
+
+# ------------------------------------------------------------------------
+# Corner run
+# ------------------------------------------------------------------------
+
+def measure_blocks(folder, header, netlist, vdd, corner):
+    """Runs every block bench at one corner; returns the parameter table
+    (name: value at each input), the transistor loop at each input, and the
+    checks of the DAC against the transistor end codes."""
+    common = {"header": header, "netlist": netlist, "top": TOP, "replica": REPLICA, "vdd": vdd}
+    columns, loops, checks = [], {}, {}
+    for vin in INPUTS:
+        tag = f"{vin:.1f}".replace(".", "p")
+        place = os.path.join(folder, f"vin_{tag}")
+        os.makedirs(place, exist_ok=True)
+        run_deck(place, "core", CORE.format(vin=vin, loop_sweep="dec 50 1m 1g", port_sweep="dec 20 10 1g", **common))
+        parameters, levels, loop = core_figures(place, vin)
+        loops[vin] = loop
+
+        run_deck(place, "drive", DRIVE.format(vin=vin, bus=levels["v_bus"], n1=parameters["v_n1"], **common))
+        parameters.update(drive_limits(*drive_figures(place), parameters["v_n1"]))
+
+        run_deck(place, "dac", DAC.format(vin=vin, trima=levels["v_trima"], trimb=levels["v_trimb"],
+                                          cases=dac_control(vdd), header=header, netlist=netlist, vdd=vdd))
+        weights, span, gate = dac_weights(place, parameters["gm1"])
+        parameters.update(weights)
+        checks[vin] = {"dac_span_mv": span * 1e3, "transistor_span_mv": (levels["offset_high"] - levels["offset_low"]) * 1e3,
+                       "transistor_low_mv": levels["offset_low"] * 1e3, "transistor_high_mv": levels["offset_high"] * 1e3}
+        if vin == INPUTS[0]:
+            units = "\n".join(f"vu{index} a{index} 0 {levels['v_trima']}\nxu{index} gate vdd 0 a{index} b 0 arbquad_trimdac_unit"
+                              for index in range(UNITS))
+            run_deck(place, "units", UNIT_MATCHING.format(vin=vin, gate=gate, trimb=levels["v_trimb"], units=units,
+                                                          currents=" ".join(f"i(vu{index})" for index in range(UNITS)),
+                                                          header=header, netlist=netlist, vdd=vdd))
+            sigma = unit_sigma(place)
+        parameters["vin"] = vin
+        parameters["vdd"] = vdd
+        columns.append(parameters)
+
+    place = os.path.join(folder, "comparator")
+    os.makedirs(place, exist_ok=True)
+    run_deck(place, "comparator", COMPARATOR.format(vin=TRIM_INPUT, bits=comparator_bits(vdd), header=header, netlist=netlist,
+                                                    top=TOP, vdd=vdd))
+    time, (cmp,) = read_wrdata(os.path.join(place, "comparator.txt"), 1)
+    delay = max(comparator_delay(time, cmp, vdd))
+
+    table = {}
+    for name in PARAMETERS:
+        if name == "cmp_delay":
+            table[name] = (delay, delay)
+        elif name == "unit_sigma":
+            table[name] = (sigma, sigma)
+        elif name == "offset_sigma":
+            offset = OFFSET_SIGMA.get(corner, OFFSET_SIGMA_DEFAULT)
+            table[name] = (offset, offset)
+        else:
+            table[name] = tuple(float(column[name]) for column in columns)
+    return table, loops, checks
+
+
+# ------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------
+
+def write_parameters(path, table, run):
+    with open(path, "w") as handle:
+        handle.write("# arbquad model parameters, written by benches/model.py from block benches; do not edit\n")
+        handle.write(f"# run: {run}\n")
+        handle.write(f"# {'name':<16} {'at 1.0 V':>16} {'at 1.2 V':>16}\n")
+        for name in PARAMETERS:
+            low, high = table[name]
+            handle.write(f"{name:<18} {low:>16.9e} {high:>16.9e}\n")
+
+
+def read_parameters(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} is missing")
+    table = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            words = line.split()
+            try:
+                table[words[0]] = (float(words[1]), float(words[2]))
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}:{number} is not 'name low high'") from None
+    missing = [name for name in PARAMETERS if name not in table]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return table
+
+
+# ------------------------------------------------------------------------
+# Icarus runs of the model
+# ------------------------------------------------------------------------
+
+MODEL = os.path.join(ROOT, "rtl", "model", "arbquad_model.sv")
+TRIM_LOGIC = os.path.join(ROOT, "rtl", "arbquad_trim.sv")
+ICARUS_MINUTES = 30
+FIGURE = re.compile(r"^figure (\w+) (\S+)$")
+
+
+def run_icarus(folder, name, sources, plusargs=()):
+    """Compiles and runs one testbench; returns its log. A missing tool, a
+    compile error, a non-zero exit or a time-out raises."""
+    build = os.path.join(folder, name + ".vvp")
+    log = os.path.join(folder, name + ".log")
+    try:
+        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", build, *sources],
+                                  capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if compiled.returncode != 0:
+            with open(log, "w") as handle:
+                handle.write(compiled.stdout + compiled.stderr)
+            raise MeasureError(f"iverilog failed on {name}; see {log}")
+        with open(log, "w") as output:
+            done = subprocess.run(["vvp", "-n", build, *plusargs], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL, timeout=ICARUS_MINUTES * 60)
+    except FileNotFoundError as error:
+        raise MeasureError(f"{error.filename} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name} ran longer than {ICARUS_MINUTES} minutes") from None
+    with open(log) as handle:
+        text = handle.read()
+    if done.returncode != 0 or "FATAL" in text or "VVP ERROR" in text:
+        raise MeasureError(f"{name} ended with status {done.returncode}; see {log}")
+    return text
+
+
+def parse_figures(text, names):
+    """The 'figure NAME VALUE' lines of a testbench log."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith("figure"):
+            continue
+        found = FIGURE.match(line)
+        if not found:
+            raise MeasureError(f"cannot read the line '{line}'")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise MeasureError(f"cannot read the line '{line}'") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"the line '{line}' holds a value that is not finite")
+        figures[found.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"the testbench printed no {', '.join(missing)}")
+    return figures

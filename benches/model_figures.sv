@@ -1,0 +1,212 @@
+// ------------------------------------------------------------------------
+// model_figures.sv         figures of the real-number model
+// ------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module model_figures;
+
+    // ------------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------------
+
+    localparam realtime CLOCK_PERIOD = 5000ns;
+    localparam real     TRIM_INPUT   = 1.1;
+    localparam real     STEP_LOW     = 1.0;
+    localparam real     STEP_HIGH    = 1.2;
+    localparam real     RANGE_MV     = 8.0;
+    localparam real     GRID_MV      = 0.5;
+    localparam real     BESIDE_MV    = 0.005;
+    localparam int      TRIM_TIMEOUT = 40;
+
+    // loop sweep, points per decade and span
+    localparam int      PER_DECADE   = 40;
+    localparam real     SWEEP_LOW    = 1.0e-2;
+    localparam real     SWEEP_HIGH   = 1.0e9;
+
+    // ------------------------------------------------------------------------
+    // Buffer and trim logic
+    // ------------------------------------------------------------------------
+
+    real        vin = STEP_LOW;
+    real        vout;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       trim_start = 1'b0;
+    logic [4:0] code;
+    logic       trim_en, park, trim_done, cmp;
+
+    arbquad_model dut (
+        .vin     (vin),
+        .vout    (vout),
+        .code    (code),
+        .trim_en (trim_en),
+        .park    (park),
+        .cmp     (cmp)
+    );
+
+    arbquad_trim logic_block (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .trim_start (trim_start),
+        .cmp        (cmp),
+        .code       (code),
+        .trim_en    (trim_en),
+        .park       (park),
+        .trim_done  (trim_done)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Loop
+    // ------------------------------------------------------------------------
+
+    task automatic loop_figures(input real level, output real gain_db, output real ugf_hz, output real pm_deg);
+        real gain_real, gain_imag, magnitude, phase, last_magnitude, last_phase, last_frequency, frequency, share;
+
+        vin = level;
+        #1;
+        dut.loop_gain(0.0, gain_real, gain_imag);
+        gain_db        = 20.0 * $log10($sqrt(gain_real * gain_real + gain_imag * gain_imag));
+        ugf_hz         = 0.0;
+        pm_deg         = 0.0;
+        last_phase     = $atan2(gain_imag, gain_real) * 180.0 / 3.14159265358979;
+        last_magnitude = $sqrt(gain_real * gain_real + gain_imag * gain_imag);
+        last_frequency = 0.0;
+        for (int point = 0; point <= $rtoi($log10(SWEEP_HIGH / SWEEP_LOW) * PER_DECADE); point++) begin
+            frequency = SWEEP_LOW * 10.0 ** (real'(point) / PER_DECADE);
+            dut.loop_gain(frequency, gain_real, gain_imag);
+            magnitude = $sqrt(gain_real * gain_real + gain_imag * gain_imag);
+            phase     = $atan2(gain_imag, gain_real) * 180.0 / 3.14159265358979;
+            while (phase - last_phase > 180.0) phase -= 360.0;
+            while (phase - last_phase < -180.0) phase += 360.0;
+            if (last_magnitude >= 1.0 && magnitude < 1.0 && ugf_hz == 0.0) begin
+                share  = $ln(last_magnitude) / ($ln(last_magnitude) - $ln(magnitude));
+                ugf_hz = 10.0 ** ($log10(last_frequency) + share * ($log10(frequency) - $log10(last_frequency)));
+                pm_deg = 180.0 + last_phase + share * (phase - last_phase);
+            end
+            last_magnitude = magnitude;
+            last_phase     = phase;
+            last_frequency = frequency;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Slew
+    // ------------------------------------------------------------------------
+
+    // Slope between 20 % and 80 % of the step, the crossings interpolated
+    // between samples a nanosecond apart.
+    function automatic real crossing(input real mark, input real earlier, input real later, input real now);
+        return now - 1.0 + (mark - earlier) / (later - earlier);
+    endfunction
+
+    task automatic slew_rate(input real to_level, output real volts_per_us);
+        real start, span, low_mark, high_mark, low_time, high_time, last;
+
+        start     = vout;
+        span      = to_level - vin;
+        low_mark  = start + 0.2 * span;
+        high_mark = start + 0.8 * span;
+        low_time  = -1.0;
+        high_time = -1.0;
+        vin       = to_level;
+        for (int sample = 0; sample < 10000 && high_time < 0.0; sample++) begin
+            last = vout;
+            #1;
+            if (low_time < 0.0 && (span > 0.0 ? vout >= low_mark : vout <= low_mark))
+                low_time = crossing(low_mark, last, vout, $realtime);
+            if (high_time < 0.0 && (span > 0.0 ? vout >= high_mark : vout <= high_mark))
+                high_time = crossing(high_mark, last, vout, $realtime);
+        end
+        if (low_time < 0.0 || high_time <= low_time)
+            $fatal(1, "model_figures: the bus never crossed 80 %% of the step to %.2f V", to_level);
+        volts_per_us = 0.6 * (span > 0.0 ? span : -span) / ((high_time - low_time) * 1.0e-3);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Trim
+    // ------------------------------------------------------------------------
+
+    // Trim from reset with trim_start high, then let the bus settle.
+    task automatic trim(input real offset, output real residual);
+        int cycles;
+
+        dut.input_offset = offset;
+        dut.update_trim();
+        @(negedge clk);
+        rst_n      = 1'b0;
+        trim_start = 1'b1;
+        repeat (2) @(negedge clk);
+        rst_n  = 1'b1;
+        cycles = 0;
+        while (!trim_done && cycles < TRIM_TIMEOUT) begin
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+        if (!trim_done)
+            $fatal(1, "model_figures: the trim of %.4f mV never ended", offset * 1.0e3);
+        #20000;
+        residual = vout - vin;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Figures
+    // ------------------------------------------------------------------------
+
+    real gain_db, ugf_hz, pm_deg, slew, residual, worst, boundary;
+    real offsets [$];
+
+    initial begin
+        #10;
+        loop_figures(STEP_LOW, gain_db, ugf_hz, pm_deg);
+        $display("figure gain_db_1p0 %.9g", gain_db);
+        $display("figure ugf_mhz_1p0 %.9g", ugf_hz / 1.0e6);
+        $display("figure pm_deg_1p0 %.9g", pm_deg);
+        loop_figures(STEP_HIGH, gain_db, ugf_hz, pm_deg);
+        $display("figure gain_db_1p2 %.9g", gain_db);
+        $display("figure ugf_mhz_1p2 %.9g", ugf_hz / 1.0e6);
+        $display("figure pm_deg_1p2 %.9g", pm_deg);
+
+        // slew, reset code, drivers on
+        vin = STEP_LOW;
+        #50000;
+        slew_rate(STEP_HIGH, slew);
+        $display("figure slew_rise_v_per_us %.9g", slew);
+        #50000;
+        slew_rate(STEP_LOW, slew);
+        $display("figure slew_fall_v_per_us %.9g", slew);
+
+        // DAC at the trim input, no mismatch
+        vin = TRIM_INPUT;
+        #1;
+        $display("figure lsb_mv %.9g", (dut.offset_at(5'd31) - dut.offset_at(5'd0)) / 31.0 * 1.0e3);
+        $display("figure range_low_mv %.9g", dut.offset_at(5'd0) * 1.0e3);
+        $display("figure range_high_mv %.9g", dut.offset_at(5'd31) * 1.0e3);
+
+        // a grid across the range and both sides of every decision level in it
+        for (real at = -RANGE_MV; at <= RANGE_MV + 1.0e-9; at += GRID_MV)
+            offsets.push_back(at * 1.0e-3);
+        for (int value = 1; value < 32; value++) begin
+            boundary = -dut.trial_offset(5'(value));
+            if (boundary * 1.0e3 > -RANGE_MV && boundary * 1.0e3 < RANGE_MV) begin
+                offsets.push_back(boundary - BESIDE_MV * 1.0e-3);
+                offsets.push_back(boundary + BESIDE_MV * 1.0e-3);
+            end
+        end
+
+        worst = 0.0;
+        foreach (offsets[index]) begin
+            trim(offsets[index], residual);
+            $display("trim %.6f mV code %0d residual %.6f mV", offsets[index] * 1.0e3, code, residual * 1.0e3);
+            if ((residual < 0.0 ? -residual : residual) > worst)
+                worst = residual < 0.0 ? -residual : residual;
+        end
+        $display("figure trims %0d", offsets.size());
+        $display("figure residual_mv %.9g", worst * 1.0e3);
+        $finish;
+    end
+
+endmodule
