@@ -12,6 +12,7 @@ all: cosim
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 # ------------------------------------------------------------------------
 # Tests

@@ -40,8 +40,8 @@ BUS_LOW_HZ      = 100.0
 INPUT_BAND      = (1e4, 2e7)
 MILLER_BAND     = (1e4, 1e8)
 N1_BAND         = (1e3, 2e7)
-HOLD_BAND       = (1e4, 1e7)
-N3_BAND         = (1e5, 3e7)
+HOLD_BAND       = (1e3, 1e8)
+N3_BAND         = (1e4, 3e7)
 N2_BAND         = (1e3, 3e7)
 BUS_BAND        = (3e5, 3e6)
 FIT_ERROR_MAX   = 0.15
@@ -52,7 +52,7 @@ PARAMETERS = (
     "gm1", "i_tail", "f_fold", "f_mirror", "q_mirror",
     "g_n1", "c_n1", "c_n1_s2", "tau_n1_s2", "c_n1_cascode", "tau_n1_cascode",
     "c_miller", "tau_x1", "c_n1_bus",
-    "gm_f1", "gm_s2", "g_n2", "c_n2", "c_n2h", "r_hold", "gm_n2h", "tau_n3",
+    "gm_f1", "gm_s2", "g_n2", "c_n2", "c_n2h", "r_hold", "c_hold", "gm_n2h", "tau_n3",
     "g_bus", "c_bus", "i_source_max", "i_sink_max",
     "offset_reset", "bit_weight_0", "bit_weight_1", "bit_weight_2", "bit_weight_3", "bit_weight_4",
     "offset_extra", "cmp_delay", "unit_sigma", "offset_sigma",
@@ -279,7 +279,7 @@ COMPARATOR_EDGES = (4e-6, 9e-6)
 # ------------------------------------------------------------------------
 
 LOG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-                       r"no such command|Unable to open input file|^Undefined parameter|"
+                       r"no such command|Unable to open input file|^Undefined parameter|is not available|"
                        r"^Too (few|many) parameters for subcircuit", re.M)
 
 
@@ -380,7 +380,7 @@ def nelder_mead(function, start, step=0.3, iterations=1500):
     return points[best]
 
 
-def fit_lag(freq, values, limits, dc=None):
+def fit_lag(freq, values, limits, dc=None, name="single-pole"):
     """dc / (1 + s tau) through a sweep: returns dc and tau."""
     inside = band(freq, limits)
     s = 2j * np.pi * freq[inside]
@@ -396,7 +396,7 @@ def fit_lag(freq, values, limits, dc=None):
         tau = float(taus[int(np.argmin(errors))])
     if tau <= 0:
         raise MeasureError("a single-pole fit found no pole")
-    check_fit("single-pole", dc / (1 + s * tau), values[inside])
+    check_fit(name, dc / (1 + s * tau), values[inside])
     return dc, tau
 
 
@@ -478,24 +478,67 @@ def fit_n1(freq, admittance):
     return result
 
 
+def hold_shape(s, tau_zero, tau_pole):
+    return (1 + s * tau_zero) / (1 + s * tau_pole)
+
+
+def fit_hold(freq, ratio):
+    """n2h over n2 through the hold gate: its resistance against the n2h
+    capacitance, with the gate overlap passing a small share above the pole,
+    (1 + s tau_zero) / (1 + s tau_pole)."""
+    inside = band(freq, HOLD_BAND)
+    s = 2j * np.pi * freq[inside]
+    (tau_pole, tau_zero), _ = least_squares([s * ratio[inside], -s], 1 - ratio[inside], 1 / np.abs(ratio[inside]))
+    if not 0 < tau_zero < tau_pole:
+        raise MeasureError("the hold-gate fit found no pole above its zero")
+
+    # The linear start leans on the high frequencies, so the time constants
+    # are refined on the relative error.
+    def distance(point):
+        model = hold_shape(s, 10 ** point[0], 10 ** point[1])
+        return float(np.sum(np.abs(model - ratio[inside]) ** 2 / np.abs(ratio[inside]) ** 2))
+
+    point = nelder_mead(distance, [math.log10(tau_zero), math.log10(tau_pole)], step=0.1)
+    tau_zero, tau_pole = 10 ** point[0], 10 ** point[1]
+    check_fit("hold-gate", hold_shape(s, tau_zero, tau_pole), ratio[inside])
+    return tau_zero, tau_pole
+
+
 def fit_n2(freq, v_n2, v_n2h, i_bus):
     """n2 chain from a unit current into n2: conductance and capacitance of
     n2, the hold gate into n2h, and the transconductance from n2h to the bus
     behind the n3 pole."""
-    _, tau_hold = fit_lag(freq, v_n2h / v_n2, HOLD_BAND, dc=1.0)
+    ratio = v_n2h / v_n2
+    tau_zero, tau_pole = fit_hold(freq, ratio)
     gm_n2h = value_at(freq, i_bus / v_n2h, LOW_HZ).real
     if gm_n2h <= 0:
         raise MeasureError("n2h does not drive the bus")
-    _, tau_n3 = fit_lag(freq, i_bus / v_n2h, N3_BAND, dc=gm_n2h)
+
+    # n3 pole, read where n2h moves well above the share that the gate
+    # overlap passes; beyond that the bus current per volt on n2h is
+    # coupling through other paths.
+    driven = np.abs(ratio) > 10 * tau_zero / tau_pole
+    top = min(N3_BAND[1], float(np.max(freq[driven & (freq >= N3_BAND[0])], initial=N3_BAND[0])))
+    inside = band(freq, (N3_BAND[0], top))
+    s = 2j * np.pi * freq[inside]
+    measured = i_bus[inside] / v_n2h[inside]
+    taus = np.logspace(-11, -5, 1201)
+    errors = [np.sum(np.abs(gm_n2h / (1 + s * tau) - measured) ** 2 / np.abs(measured) ** 2) for tau in taus]
+    tau_n3 = float(taus[int(np.argmin(errors))])
+    check_fit("n3", gm_n2h / (1 + s * tau_n3), measured)
+
     admittance = 1 / v_n2
     g_n2 = value_at(freq, admittance, BUS_LOW_HZ).real
     inside = band(freq, N2_BAND)
     s = 2j * np.pi * freq[inside]
-    (c_n2, c_n2h), _ = least_squares([s, s / (1 + s * tau_hold)], admittance[inside] - g_n2, 1 / np.abs(admittance[inside]))
+    (c_n2, c_n2h), _ = least_squares([s, s * hold_shape(s, tau_zero, tau_pole)], admittance[inside] - g_n2,
+                                     1 / np.abs(admittance[inside]))
     if c_n2h <= 0 or g_n2 <= 0:
         raise MeasureError("the n2 fit found no hold-gate branch")
-    check_fit("n2", g_n2 + s * c_n2 + s * c_n2h / (1 + s * tau_hold), admittance[inside])
-    return {"g_n2": g_n2, "c_n2": c_n2, "c_n2h": c_n2h, "r_hold": tau_hold / c_n2h, "gm_n2h": gm_n2h, "tau_n3": tau_n3}
+    check_fit("n2", g_n2 + s * c_n2 + s * c_n2h * hold_shape(s, tau_zero, tau_pole), admittance[inside])
+    r_hold = (tau_pole - tau_zero) / c_n2h
+    return {"g_n2": g_n2, "c_n2": c_n2, "c_n2h": c_n2h, "r_hold": r_hold, "c_hold": tau_zero / r_hold,
+            "gm_n2h": gm_n2h, "tau_n3": tau_n3}
 
 
 # ------------------------------------------------------------------------
@@ -614,10 +657,10 @@ def comparator_delay(time, cmp, supply):
 def comparator_bits(vdd):
     lines = []
     for bit in range(5):
-        points = ["0", str(vdd * (COMPARATOR_LOW >> bit & 1))]
+        points = ["0", f"{vdd * (COMPARATOR_LOW >> bit & 1):g}"]
         for level, at in COMPARATOR_CODE_STEPS[1:]:
             code = COMPARATOR_HIGH if level == "high" else COMPARATOR_LOW
-            points += [f"{at * 1e6:g}u", points[-1], f"{at * 1e6 + 0.01:g}u", str(vdd * (code >> bit & 1))]
+            points += [f"{at * 1e6:g}u", points[-1], f"{at * 1e6 + 0.01:g}u", f"{vdd * (code >> bit & 1):g}"]
         lines.append(f"vb{bit} b{bit} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
 

@@ -23,7 +23,7 @@ module arbquad_model #(
 
     // Every entry holds its value at the two working points of the file
     // (inputs of 1.0 V and 1.2 V) and is interpolated linearly in vin.
-    localparam int ENTRIES = 40;
+    localparam int ENTRIES = 41;
 
     string names [0:ENTRIES-1];
     real   table_low  [0:ENTRIES-1];
@@ -45,7 +45,7 @@ module arbquad_model #(
         names[30] = "bit_weight_0";   names[31] = "bit_weight_1";   names[32] = "bit_weight_2";
         names[33] = "bit_weight_3";   names[34] = "bit_weight_4";   names[35] = "offset_extra";
         names[36] = "cmp_delay";      names[37] = "unit_sigma";     names[38] = "offset_sigma";
-        names[39] = "vin";
+        names[39] = "vin";            names[40] = "c_hold";
     end
 
     function automatic int entry(input string name);
@@ -115,7 +115,7 @@ module arbquad_model #(
     real c_miller, tau_x1, c_n1_bus;
 
     // four-stage path: S2 into n2, hold gate into n2h, S3 and S4 to the bus
-    real gm_s2, g_n2, c_n2, c_n2h, r_hold, gm_n2h, tau_n3;
+    real gm_s2, g_n2, c_n2, c_n2h, r_hold, c_hold, gm_n2h, tau_n3;
 
     // bus: XMf1, output conductance, bus capacitance, drive limits
     real gm_f1, g_bus, c_bus, i_source_max, i_sink_max;
@@ -157,6 +157,7 @@ module arbquad_model #(
         c_n2           = at_input("c_n2");
         c_n2h          = at_input("c_n2h");
         r_hold         = at_input("r_hold");
+        c_hold         = at_input("c_hold");
         gm_n2h         = at_input("gm_n2h");
         tau_n3         = at_input("tau_n3");
         g_bus          = at_input("g_bus");
@@ -281,10 +282,12 @@ module arbquad_model #(
         g_matrix[N2][N2]                   = g_n2 + 1.0 / r_hold;
         g_matrix[N2][N2H]                  = -1.0 / r_hold;
         g_matrix[N2][N1]                   = gm_s2;
-        c_matrix[N2][N2]                   = c_n2;
+        c_matrix[N2][N2]                   = c_n2 + c_hold;
+        c_matrix[N2][N2H]                  = -c_hold;
         g_matrix[N2H][N2H]                 = 1.0 / r_hold;
         g_matrix[N2H][N2]                  = -1.0 / r_hold;
-        c_matrix[N2H][N2H]                 = c_n2h;
+        c_matrix[N2H][N2H]                 = c_n2h + c_hold;
+        c_matrix[N2H][N2]                  = -c_hold;
         c_matrix[N3][N3]                   = tau_n3;
         g_matrix[N3][N3]                   = 1.0;
         g_matrix[N3][N2H]                  = -1.0;

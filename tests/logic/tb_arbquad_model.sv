@@ -1,0 +1,251 @@
+// ------------------------------------------------------------------------
+// tb_arbquad_model.sv      trim logic around the real-number model
+// ------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_arbquad_model;
+
+    // ------------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------------
+
+    localparam realtime CLOCK_PERIOD = 5000ns;
+    localparam real     TRIM_INPUT   = 1.1;
+
+    // synchroniser and start edge, the wait, five trials, one settling cycle
+    localparam int CYCLES_RESET   = 3 + 6 + 5 * 3 + 1;
+    localparam int CYCLES_RESTART = 3 + 2 + 5 * 3 + 1;
+    localparam int TIMEOUT        = 100;
+
+    // offsets in mV: a grid beyond the range, and points beside each
+    // decision level
+    localparam real GRID_MV   = 1.0;
+    localparam real REACH_MV  = 20.0;
+    localparam real FAR_MV    = 30.0;
+    localparam real BESIDE_MV = 0.005;
+
+    // the settled bus must match the model's offset at the final code
+    localparam real SETTLE_NS   = 30000.0;
+    localparam real RESIDUAL_MV = 0.01;
+
+    // ------------------------------------------------------------------------
+    // Buffer and trim logic
+    // ------------------------------------------------------------------------
+
+    real        vin = TRIM_INPUT;
+    real        vout;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       trim_start = 1'b0;
+    logic [4:0] code;
+    logic       trim_en, park, trim_done, cmp;
+
+    arbquad_model dut (
+        .vin     (vin),
+        .vout    (vout),
+        .code    (code),
+        .trim_en (trim_en),
+        .park    (park),
+        .cmp     (cmp)
+    );
+
+    arbquad_trim logic_block (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .trim_start (trim_start),
+        .cmp        (cmp),
+        .code       (code),
+        .trim_en    (trim_en),
+        .park       (park),
+        .trim_done  (trim_done)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Predictions from the model's parameters
+    // ------------------------------------------------------------------------
+
+    // The search keeps a trial bit unless the comparator calls the offset,
+    // less the extra unit's half step, positive.
+    function automatic logic [4:0] predicted_code;
+        logic [4:0] value;
+
+        value = 5'd0;
+        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+            value[bit_index] = 1'b1;
+            if (dut.trial_offset(value) > 0.0)
+                value[bit_index] = 1'b0;
+        end
+        return value;
+    endfunction
+
+    // Half of the largest step between neighbouring codes
+    function automatic real half_step;
+        real largest, step;
+
+        largest = 0.0;
+        for (int value = 0; value < 31; value++) begin
+            step = dut.offset_at(5'(value + 1)) - dut.offset_at(5'(value));
+            if (step > largest)
+                largest = step;
+        end
+        return largest / 2.0;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    int checks   = 0;
+    int failures = 0;
+    real offset_now = 0.0;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s (offset %.4f mV, code %0d, trim_en %b, park %b, trim_done %b)",
+                     what, offset_now * 1.0e3, code, trim_en, park, trim_done);
+        end
+    endtask
+
+    task automatic set_offset(input real offset);
+        offset_now       = offset;
+        dut.input_offset = offset;
+        dut.update_trim();
+    endtask
+
+    // Counts rising clock edges from the next one until trim_done rises, and
+    // checks the sequence of trim_en, park and trim_done on the way.
+    task automatic follow_search(input int expected_cycles, input string label);
+        int         cycles, park_cycles, normal_cycles;
+        logic [4:0] last_code;
+        bit         running, enable_held, park_last, park_inside, cmp_normal;
+
+        cycles      = 0;
+        park_cycles = 0;
+        running     = 1'b0;
+        enable_held = 1'b1;
+        park_last   = 1'b0;
+        park_inside = 1'b1;
+        cmp_normal  = 1'b1;
+        last_code   = code;
+        normal_cycles = 0;
+        do begin
+            @(posedge clk);
+            #1;
+            cycles++;
+            if (!trim_done) begin
+                running   = 1'b1;
+                last_code = code;
+                park_last = park;
+                if (park)
+                    park_cycles++;
+                if (cycles > 2 && !trim_en)
+                    enable_held = 1'b0;
+                if (park && !trim_en)
+                    park_inside = 1'b0;
+            end
+            // the sense chain returns to its normal-mode level within a cycle
+            normal_cycles = trim_en ? 0 : normal_cycles + 1;
+            if (normal_cycles > 1 && cmp !== 1'b1)
+                cmp_normal = 1'b0;
+        end while (!(running && trim_done) && cycles < TIMEOUT);
+
+        check(cycles == expected_cycles, $sformatf("%s took %0d cycles, expected %0d", label, cycles, expected_cycles));
+        check(trim_done && !trim_en && !park, $sformatf("%s end flags", label));
+        check(park_cycles == 1 && park_last, $sformatf("%s park high for %0d cycles, expected the last one", label, park_cycles));
+        check(park_inside, $sformatf("%s park high with trim_en low", label));
+        check(enable_held, $sformatf("%s trim_en dropped early", label));
+        check(last_code == code, $sformatf("%s final code not held before trim_done", label));
+        check(cmp_normal, $sformatf("%s cmp not high in normal mode", label));
+    endtask
+
+    // Final code and settled bus against the model's own prediction
+    task automatic check_result(input string label);
+        logic [4:0] expected;
+        real        residual, predicted;
+
+        expected  = predicted_code();
+        predicted = dut.offset_at(expected);
+        #(SETTLE_NS);
+        residual = vout - vin;
+        check(code == expected, $sformatf("%s ended at code %0d, expected %0d", label, code, expected));
+        check((residual - predicted) * 1.0e3 < RESIDUAL_MV && (predicted - residual) * 1.0e3 < RESIDUAL_MV,
+              $sformatf("%s residual %.4f mV, expected %.4f mV", label, residual * 1.0e3, predicted * 1.0e3));
+        if (expected != 5'd0 && expected != 5'd31)
+            check(predicted < half_step() && -predicted < half_step(),
+                  $sformatf("%s residual %.4f mV beyond half a step", label, predicted * 1.0e3));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequences
+    // ------------------------------------------------------------------------
+
+    // Reset is released on a falling clock edge with trim_start already high.
+    task automatic trim_from_reset(input real offset);
+        @(negedge clk);
+        rst_n      = 1'b0;
+        trim_start = 1'b1;
+        set_offset(offset);
+        #1;
+        check(code == 5'b10000 && !trim_en && !park && !trim_done, "reset state");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        follow_search(CYCLES_RESET, "reset trim");
+        check_result("reset trim");
+    endtask
+
+    task automatic trim_from_edge(input real offset);
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (4) @(negedge clk);
+        set_offset(offset);
+        trim_start = 1'b1;
+        follow_search(CYCLES_RESTART, "restart trim");
+        check_result("restart trim");
+    endtask
+
+    real offsets [$];
+    real boundary;
+
+    initial begin
+        #10;
+        for (real at = -REACH_MV; at <= REACH_MV + 1.0e-9; at += GRID_MV)
+            offsets.push_back(at * 1.0e-3);
+        offsets.push_back(-FAR_MV * 1.0e-3);
+        offsets.push_back(FAR_MV * 1.0e-3);
+        for (int value = 1; value < 32; value++) begin
+            boundary = -dut.trial_offset(5'(value));
+            offsets.push_back(boundary - BESIDE_MV * 1.0e-3);
+            offsets.push_back(boundary + BESIDE_MV * 1.0e-3);
+        end
+
+        foreach (offsets[index]) begin
+            trim_from_reset(offsets[index]);
+            trim_from_edge(offsets[offsets.size() - 1 - index]);
+        end
+
+        // an edge during a search restarts it with the short wait
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (2) @(negedge clk);
+        set_offset(5.3e-3);
+        trim_start = 1'b1;
+        repeat (10) @(negedge clk);
+        trim_start = 1'b0;
+        repeat (2) @(negedge clk);
+        set_offset(-4.1e-3);
+        trim_start = 1'b1;
+        follow_search(CYCLES_RESTART, "interrupted trim");
+        check_result("interrupted trim");
+
+        $display("trims = %0d", 2 * offsets.size() + 1);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,372 @@
+# ------------------------------------------------------------------------
+# test_model.py            known-answer tests of the model benches
+# ------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import logic  # noqa: E402
+import model  # noqa: E402
+import model_blocks as blocks  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+KNOWN = os.path.join(CASES, "model_params.txt")
+FREQ = np.logspace(1, 9, 161)
+S = 2j * np.pi * FREQ
+
+
+# ------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------
+
+def write_named(path, values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} = {value:.9e}\n")
+
+
+def write_wrdata(path, sweep, columns):
+    with open(path, "w") as handle:
+        for index, x in enumerate(sweep):
+            handle.write(" ".join(f"{x:.9e} {column[index]:.9e}" for column in columns) + "\n")
+
+
+# ------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------
+
+def test_value_at_interpolates_on_a_log_scale():
+    values = np.log10(FREQ) + 1j * np.log10(FREQ)
+    assert blocks.value_at(FREQ, values, 1e4) == pytest.approx(4 + 4j)
+
+
+def test_value_at_outside_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        blocks.value_at(FREQ, FREQ + 0j, 1.0)
+
+
+def test_least_squares_recovers_real_coefficients():
+    target = 3e-12 * S + 2e-6 * np.ones(len(S))
+    (capacitance, conductance), _ = blocks.least_squares([S, np.ones(len(S))], target)
+    assert capacitance == pytest.approx(3e-12, rel=1e-9)
+    assert conductance == pytest.approx(2e-6, rel=1e-9)
+
+
+def test_fit_lag_of_a_single_pole():
+    dc, tau = blocks.fit_lag(FREQ, 2.5e-4 / (1 + S * 4e-9), (1e4, 1e8))
+    assert dc == pytest.approx(2.5e-4, rel=1e-6)
+    assert tau == pytest.approx(4e-9, rel=1e-6)
+
+
+def test_fit_lag_of_two_poles_fails():
+    with pytest.raises(MeasureError):
+        blocks.fit_lag(FREQ, 1 / ((1 + S * 1e-7) * (1 + S * 1e-8)) ** 2, (1e4, 1e9))
+
+
+def test_fit_miller_recovers_moscap_pole_and_coupling():
+    admittance = 5e-12 * S / (1 + S * 6.5e-9) + 20e-15 * S
+    fit = blocks.fit_miller(FREQ, admittance)
+    assert fit["c_miller"] == pytest.approx(5e-12, rel=0.01)
+    assert fit["tau_x1"] == pytest.approx(6.5e-9, rel=0.02)
+    assert fit["c_n1_bus"] == pytest.approx(20e-15, rel=0.1)
+
+
+def test_fit_miller_without_capacitance_fails():
+    with pytest.raises(MeasureError):
+        blocks.fit_miller(FREQ, -5e-12 * S / (1 + S * 6.5e-9))
+
+
+def test_fit_input_recovers_fold_and_mirror():
+    shape = blocks.input_shape(S, 6.5e-9, 50e6, 15e6, 0.6)
+    fit = blocks.fit_input(FREQ, 1e-4 * shape, 6.5e-9)
+    assert fit["gm1"] == pytest.approx(1e-4, rel=1e-3)
+    assert fit["f_mirror"] == pytest.approx(15e6, rel=0.02)
+    assert fit["q_mirror"] == pytest.approx(0.6, rel=0.02)
+    assert fit["f_fold"] == pytest.approx(50e6, rel=0.1)
+
+
+def test_fit_input_of_a_negative_pair_fails():
+    with pytest.raises(MeasureError):
+        blocks.fit_input(FREQ, -1e-4 * blocks.input_shape(S, 6.5e-9, 50e6, 15e6, 0.6), 6.5e-9)
+
+
+def test_fit_n1_names_the_slow_lag_after_s2():
+    parameters = {"g_n1": 8e-8, "c_n1": 2e-12, "c_n1_s2": 1e-12, "tau_n1_s2": 2e-6,
+                  "c_n1_cascode": -0.5e-12, "tau_n1_cascode": 1.5e-7}
+    fit = blocks.fit_n1(FREQ, blocks.n1_shape(S, **parameters))
+    for name, value in parameters.items():
+        assert fit[name] == pytest.approx(value, rel=0.02), name
+
+
+def test_fit_n2_recovers_hold_gate_and_n3():
+    g_n2, c_n2, c_n2h, r_hold, c_hold, gm_n2h, tau_n3 = 4.5e-7, 6e-14, 9e-13, 1.35e5, 4e-15, 2.4e-4, 4e-9
+    tau_zero, tau_pole = r_hold * c_hold, r_hold * (c_hold + c_n2h)
+    hold = blocks.hold_shape(S, tau_zero, tau_pole)
+    v_n2 = 1 / (g_n2 + S * c_n2 + S * c_n2h * hold)
+    v_n2h = v_n2 * hold
+    i_bus = gm_n2h * v_n2h / (1 + S * tau_n3)
+    fit = blocks.fit_n2(FREQ, v_n2, v_n2h, i_bus)
+    expected = {"g_n2": g_n2, "c_n2": c_n2, "c_n2h": c_n2h, "r_hold": r_hold, "c_hold": c_hold, "gm_n2h": gm_n2h,
+                "tau_n3": tau_n3}
+    for name, value in expected.items():
+        assert fit[name] == pytest.approx(value, rel=0.03), name
+
+
+def test_fit_n2_without_a_hold_pole_fails():
+    v_n2 = 1 / (4.5e-7 + S * 1e-12)
+    with pytest.raises(MeasureError):
+        blocks.fit_n2(FREQ, v_n2, v_n2, 2.4e-4 * v_n2)
+
+
+def test_nelder_mead_finds_a_known_minimum():
+    point = blocks.nelder_mead(lambda x: (x[0] - 1.5) ** 2 + 3 * (x[1] + 0.5) ** 2, [0.0, 0.0])
+    assert point == pytest.approx([1.5, -0.5], abs=1e-4)
+
+
+# ------------------------------------------------------------------------
+# Drive, DAC, comparator and units
+# ------------------------------------------------------------------------
+
+def test_drive_limits_against_the_working_level():
+    level = np.linspace(0, 1.8, 181)
+    current = 4e-3 * (0.6 - level)
+    limits = blocks.drive_limits(level, current, 0.6)
+    assert limits["i_source_max"] == pytest.approx(2.4e-3)
+    assert limits["i_sink_max"] == pytest.approx(4.8e-3)
+
+
+def test_drive_limits_of_a_dead_bus_fail():
+    level = np.linspace(0, 1.8, 181)
+    with pytest.raises(MeasureError):
+        blocks.drive_limits(level, np.zeros_like(level), 0.6)
+
+
+def write_dac(folder, unit=45e-9, extra=45e-9, swap=False):
+    """Sink currents of an ideal DAC of 31 units and a half-step unit."""
+    for name, code, trim in blocks.DAC_CASES:
+        on_a = code * unit
+        on_b = (31 - code) * unit + (extra if trim else 0)
+        if swap:
+            on_a, on_b = on_b, on_a
+        write_named(os.path.join(folder, f"dac_{name}.txt"), {"sink_a": on_a, "sink_b": on_b, "unit_gate": 0.45})
+
+
+def test_dac_weights_of_an_ideal_dac(tmp_path):
+    write_dac(tmp_path)
+    weights, span, gate = blocks.dac_weights(tmp_path, 1e-4)
+    for bit in range(5):
+        assert weights[f"bit_weight_{bit}"] == pytest.approx(2 * 45e-9 * 2 ** bit / 1e-4)
+    assert weights["offset_extra"] == pytest.approx(-45e-9 / 1e-4)
+    assert span == pytest.approx(31 * 2 * 45e-9 / 1e-4)
+    assert gate == pytest.approx(0.45)
+
+
+def test_dac_weights_with_swapped_sides_fail(tmp_path):
+    write_dac(tmp_path, swap=True)
+    with pytest.raises(MeasureError):
+        blocks.dac_weights(tmp_path, 1e-4)
+
+
+def test_dac_weights_with_a_missing_case_fail(tmp_path):
+    write_dac(tmp_path)
+    os.remove(os.path.join(tmp_path, "dac_bit3.txt"))
+    with pytest.raises(MeasureError):
+        blocks.dac_weights(tmp_path, 1e-4)
+
+
+def comparator_wave(rise, fall, supply=1.8):
+    time = np.arange(0, 14e-6, 10e-9)
+    high = (time >= blocks.COMPARATOR_EDGES[0] + rise) & (time < blocks.COMPARATOR_EDGES[1] + fall)
+    return time, np.where(high, supply, 0.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3e-6, 1.5e-6), (1.5e-6, 0.3e-6)])
+def test_comparator_delays_in_both_orders(rise, fall):
+    time, cmp = comparator_wave(rise, fall)
+    delays = blocks.comparator_delay(time, cmp, 1.8)
+    assert delays == pytest.approx([rise, fall], abs=20e-9)
+    assert max(delays) == pytest.approx(1.5e-6, abs=20e-9)
+
+
+def test_comparator_high_before_its_step_fails():
+    time, cmp = comparator_wave(0.3e-6, 1.5e-6)
+    cmp[:] = 1.8
+    with pytest.raises(MeasureError):
+        blocks.comparator_delay(time, cmp, 1.8)
+
+
+def test_comparator_that_never_falls_fails():
+    time, cmp = comparator_wave(0.3e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        blocks.comparator_delay(time, cmp, 1.8)
+
+
+def test_comparator_bits_follow_the_codes():
+    lines = blocks.comparator_bits(1.8).splitlines()
+    assert len(lines) == 5
+    # bit 1: code 14 has it, code 18 has it too; bit 2: 14 has it, 18 does not
+    assert lines[2].startswith("vb2 b2 0 pwl(0 1.8 4u 1.8 4.01u 0")
+    assert lines[4].startswith("vb4 b4 0 pwl(0 0 4u 0 4.01u 1.8")
+
+
+def test_unit_sigma_of_known_currents(tmp_path):
+    currents = 45e-9 * (1 + 0.02 * np.where(np.arange(blocks.UNITS) % 2, 1.0, -1.0))
+    write_named(os.path.join(tmp_path, "units.txt"), {f"i(vu{index})": -value for index, value in enumerate(currents)})
+    expected = np.std(currents, ddof=1) / np.mean(currents)
+    assert blocks.unit_sigma(tmp_path) == pytest.approx(expected)
+    assert expected == pytest.approx(0.02, rel=0.01)
+
+
+def test_unit_sigma_with_a_dead_unit_fails(tmp_path):
+    values = {f"i(vu{index})": -45e-9 for index in range(blocks.UNITS)}
+    values["i(vu7)"] = 0.0
+    write_named(os.path.join(tmp_path, "units.txt"), values)
+    with pytest.raises(MeasureError):
+        blocks.unit_sigma(tmp_path)
+
+
+# ------------------------------------------------------------------------
+# Parameter file and figures
+# ------------------------------------------------------------------------
+
+def test_parameter_file_round_trip(tmp_path):
+    table = {name: (index * 1.5e-3, -index * 2.5e-3) for index, name in enumerate(blocks.PARAMETERS)}
+    path = os.path.join(tmp_path, "params.txt")
+    blocks.write_parameters(path, table, "test")
+    read = blocks.read_parameters(path)
+    for name, (low, high) in table.items():
+        assert read[name] == pytest.approx((low, high))
+
+
+def test_parameter_file_missing_entry_fails(tmp_path):
+    path = os.path.join(tmp_path, "params.txt")
+    with open(KNOWN) as source, open(path, "w") as handle:
+        handle.writelines(line for line in source if not line.startswith("gm_f1"))
+    with pytest.raises(MeasureError):
+        blocks.read_parameters(path)
+
+
+def test_parameter_file_garbled_line_fails(tmp_path):
+    path = os.path.join(tmp_path, "params.txt")
+    shutil.copy(KNOWN, path)
+    with open(path, "a") as handle:
+        handle.write("gm1 one two\n")
+    with pytest.raises(MeasureError):
+        blocks.read_parameters(path)
+
+
+def test_parse_figures_reads_named_values():
+    figures = blocks.parse_figures("figure gain_db_1p0 121.5\nother line\nfigure lsb_mv 0.885\n", ["gain_db_1p0", "lsb_mv"])
+    assert figures == {"gain_db_1p0": 121.5, "lsb_mv": 0.885}
+
+
+@pytest.mark.parametrize("text", ["figure lsb_mv\n", "figure lsb_mv one\n", "figure lsb_mv nan\n", "figure gain_db 1\n"])
+def test_parse_figures_garbled_or_missing_fails(text):
+    with pytest.raises(MeasureError):
+        blocks.parse_figures(text, ["lsb_mv"])
+
+
+def loop_set(ugf_low, ugf_high):
+    return {1.0: {"ugf_hz": ugf_low * 1e6, "pm_deg": 70.0}, 1.2: {"ugf_hz": ugf_high * 1e6, "pm_deg": 73.0}}
+
+
+def model_set(ugf_low, ugf_high, gain_low, gain_high):
+    figures = {"ugf_mhz_1p0": ugf_low, "ugf_mhz_1p2": ugf_high, "gain_db_1p0": gain_low, "gain_db_1p2": gain_high,
+               "pm_deg_1p0": 71.0, "pm_deg_1p2": 75.0}
+    figures.update({name: 1.0 for name in model.TRIM_FIGURES})
+    return figures
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compare_takes_the_worst_input_in_either_order(order):
+    checks = {1.0: {"dac_span_mv": 27.27, "transistor_span_mv": 27.0}, 1.2: {"dac_span_mv": 27.0, "transistor_span_mv": 27.0}}
+    if order:
+        figures = model.compare(model_set(3.0, 3.3, 110.0, 121.0), loop_set(3.0, 3.0), checks)
+    else:
+        figures = model.compare(model_set(3.3, 3.0, 121.0, 110.0), loop_set(3.0, 3.0), checks)
+    assert figures["ugf_error_pct"] == pytest.approx(10.0)
+    assert figures["model_ugf_mhz"] == pytest.approx(3.0)
+    assert figures["model_gain_db"] == pytest.approx(110.0)
+    assert figures["model_pm_deg"] == pytest.approx(71.0)
+    assert figures["pm_error_deg"] == pytest.approx(2.0)
+    assert figures["dac_span_error_pct"] == pytest.approx(1.0)
+
+
+def test_compare_counts_a_model_below_the_transistors():
+    figures = model.compare(model_set(2.85, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), {1.0: {"dac_span_mv": 1, "transistor_span_mv": 1}})
+    assert figures["ugf_error_pct"] == pytest.approx(5.0)
+
+
+def test_logic_count_reads_one_line():
+    assert logic.count("checks = 12\nfailures = 3\n", "failures", "test") == 3
+
+
+@pytest.mark.parametrize("text", ["checks = 12\n", "failures = 3\nfailures = 0\n", "failures = x\n"])
+def test_logic_count_missing_or_doubled_fails(text):
+    with pytest.raises(MeasureError):
+        logic.count(text, "failures", "test")
+
+
+# ------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", [model, logic])
+def test_bench_without_environment_fails(bench, monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(MeasureError):
+        bench.run(str(tmp_path))
+
+
+def test_run_deck_without_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError, match="not installed"):
+        blocks.run_deck(str(tmp_path), "empty", "* empty\n.end\n")
+
+
+def test_run_deck_with_an_error_in_its_log_fails(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    with pytest.raises(MeasureError):
+        blocks.run_deck(str(tmp_path), "broken", "Broken deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
+
+
+def test_run_icarus_without_iverilog_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError, match="not installed"):
+        blocks.run_icarus(str(tmp_path), "none", [blocks.MODEL])
+
+
+def test_model_with_a_missing_parameter_fails(tmp_path):
+    path = os.path.join(tmp_path, "params.txt")
+    with open(KNOWN) as source, open(path, "w") as handle:
+        handle.writelines(line for line in source if not line.startswith("c_miller"))
+    with pytest.raises(MeasureError):
+        model.model_figures(str(tmp_path), path)
+
+
+def test_model_figures_of_a_known_integrator(tmp_path):
+    figures = model.model_figures(str(tmp_path), KNOWN)
+    for tag in ("1p0", "1p2"):
+        assert figures[f"gain_db_{tag}"] == pytest.approx(20 * math.log10(1e-4 / 1e-7 * 5e-3 / 4e-5), abs=0.01)
+        assert figures[f"ugf_mhz_{tag}"] == pytest.approx(1e-4 / (2 * math.pi * 5e-12) / 1e6, rel=0.01)
+        assert figures[f"pm_deg_{tag}"] == pytest.approx(89.5, abs=1.0)
+
+    # Miller slew through a tanh pair: t80 - t20 = (c / gm1) ln(sinh 1.6 / sinh 0.4)
+    expected = 0.12 / (5e-12 / 1e-4 * math.log(math.sinh(1.6) / math.sinh(0.4))) / 1e6
+    assert figures["slew_rise_v_per_us"] == pytest.approx(expected, rel=0.03)
+    assert figures["slew_fall_v_per_us"] == pytest.approx(expected, rel=0.03)
+    assert figures["lsb_mv"] == pytest.approx(1.0)
+    assert figures["range_low_mv"] == pytest.approx(-16.0)
+    assert figures["range_high_mv"] == pytest.approx(15.0)
+    assert figures["residual_mv"] == pytest.approx(0.5, abs=0.006)
