@@ -44,6 +44,7 @@ HOLD_BAND       = (1e3, 1e8)
 N3_BAND         = (1e4, 3e7)
 N2_BAND         = (1e3, 3e7)
 BUS_BAND        = (3e5, 3e6)
+LOOP_BAND       = (1e5, 1e8)
 FIT_ERROR_MAX   = 0.15
 
 # order of the parameter file, which rtl/model/arbquad_model.sv reads
@@ -53,7 +54,7 @@ PARAMETERS = (
     "g_n1", "c_n1", "c_n1_s2", "tau_n1_s2", "c_n1_cascode", "tau_n1_cascode",
     "c_miller", "tau_x1", "c_n1_bus",
     "gm_f1", "gm_s2", "g_n2", "c_n2", "c_n2h", "r_hold", "c_hold", "gm_n2h", "tau_n3",
-    "g_bus", "c_bus", "i_source_max", "i_sink_max",
+    "g_bus", "c_bus", "i_source_max", "i_sink_max", "tau_loop",
     "offset_reset", "bit_weight_0", "bit_weight_1", "bit_weight_2", "bit_weight_3", "bit_weight_4",
     "offset_extra", "cmp_delay", "unit_sigma", "offset_sigma",
 )
@@ -565,17 +566,23 @@ def core_figures(folder, vin):
     _, (n2_n2, n2_n2h, n2_bus) = read_wrdata(os.path.join(folder, "n2_drive.txt"), 3, complex_values=True)
 
     # Each sense source carries the current that the circuit pushes out of
-    # its node. With the bus driven, inn follows through the loop gate, so
-    # the pair's share is taken out with the inn run.
-    miller = fit_miller(freq, bus_n1 - inn_n1 * bus_loop)
-    pair = fit_input(freq, inn_n1, miller["tau_x1"])
+    # its node. The series source at inn drives the pair gate through the
+    # loop gate, so inn moves by the source plus the drop across that gate,
+    # and the pair is taken per volt on inn. With the bus driven, inn follows
+    # through the loop gate, so the pair's share is taken out of that run.
+    _, (_, _, inn_loop) = read_wrdata(os.path.join(folder, "inn_drive.txt"), 3, complex_values=True)
+    pair_n1 = inn_n1 / (1 + inn_loop)
+    pair_bus = inn_bus / (1 + inn_loop)
+    _, tau_loop = fit_lag(freq, bus_loop, LOOP_BAND, dc=1.0, name="loop-gate")
+    miller = fit_miller(freq, bus_n1 - pair_n1 * bus_loop)
+    pair = fit_input(freq, pair_n1, miller["tau_x1"])
     n1 = fit_n1(freq, -n1_n1)
     n2 = fit_n2(freq, n2_n2, n2_n2h, n2_bus)
     gm_f1 = -value_at(freq, f1_bus, LOW_HZ).real
     four_stage = -value_at(freq, n1_bus, LOW_HZ).real - gm_f1
     if gm_f1 <= 0 or four_stage <= 0:
         raise MeasureError("n1 does not drive the bus through XMf1 and the n2 chain")
-    bus = -(bus_bus - inn_bus * bus_loop)
+    bus = -(bus_bus - pair_bus * bus_loop)
     g_bus = value_at(freq, bus, BUS_LOW_HZ).real
     inside = band(freq, BUS_BAND)
     c_bus_total = float(np.mean((bus[inside] / (2j * np.pi * freq[inside])).real))
@@ -588,7 +595,7 @@ def core_figures(folder, vin):
         "c_n1_cascode": n1["c_n1_cascode"], "tau_n1_cascode": n1["tau_n1_cascode"],
         "gm_f1": gm_f1, "gm_s2": four_stage * n2["g_n2"] / n2["gm_n2h"],
         "g_bus": g_bus, "c_bus": c_bus_total - miller["c_n1_bus"],
-        "offset_reset": offset_mid,
+        "offset_reset": offset_mid, "tau_loop": tau_loop,
     }
     levels = {"v_bus": v_bus, "v_trima": v_trima, "v_trimb": v_trimb, "offset_low": offset_low, "offset_high": offset_high}
     return parameters, levels, loop

@@ -23,7 +23,7 @@ module arbquad_model #(
 
     // Every entry holds its value at the two working points of the file
     // (inputs of 1.0 V and 1.2 V) and is interpolated linearly in vin.
-    localparam int ENTRIES = 41;
+    localparam int ENTRIES = 42;
 
     string names [0:ENTRIES-1];
     real   table_low  [0:ENTRIES-1];
@@ -45,7 +45,7 @@ module arbquad_model #(
         names[30] = "bit_weight_0";   names[31] = "bit_weight_1";   names[32] = "bit_weight_2";
         names[33] = "bit_weight_3";   names[34] = "bit_weight_4";   names[35] = "offset_extra";
         names[36] = "cmp_delay";      names[37] = "unit_sigma";     names[38] = "offset_sigma";
-        names[39] = "vin";            names[40] = "c_hold";
+        names[39] = "vin";            names[40] = "c_hold";         names[41] = "tau_loop";
     end
 
     function automatic int entry(input string name);
@@ -117,8 +117,9 @@ module arbquad_model #(
     // four-stage path: S2 into n2, hold gate into n2h, S3 and S4 to the bus
     real gm_s2, g_n2, c_n2, c_n2h, r_hold, c_hold, gm_n2h, tau_n3;
 
-    // bus: XMf1, output conductance, bus capacitance, drive limits
-    real gm_f1, g_bus, c_bus, i_source_max, i_sink_max;
+    // bus: XMf1, output conductance, bus capacitance, drive limits, and the
+    // loop gate into the pair gate at inn
+    real gm_f1, g_bus, c_bus, i_source_max, i_sink_max, tau_loop;
 
     // trim: offset at the reset code, bit weights, extra unit, comparator
     real offset_reset, bit_weight [0:4], offset_extra, cmp_delay;
@@ -164,6 +165,7 @@ module arbquad_model #(
         c_bus          = at_input("c_bus");
         i_source_max   = at_input("i_source_max");
         i_sink_max     = at_input("i_sink_max");
+        tau_loop       = at_input("tau_loop");
         offset_reset   = at_input("offset_reset");
         bit_weight[0]  = at_input("bit_weight_0");
         bit_weight[1]  = at_input("bit_weight_1");
@@ -224,7 +226,8 @@ module arbquad_model #(
     localparam int MILLER      = 9;   // bus voltage lagged by the x1 pole (V)
     localparam int N1_S2       = 10;  // n1 lagged by the n2 pole (V)
     localparam int N1_CASCODE  = 11;  // n1 lagged by the cascode-bias pole (V)
-    localparam int STATES      = 12;
+    localparam int INN         = 12;  // inn, the bus through the loop gate (V)
+    localparam int STATES      = 13;
 
     real g_matrix [0:STATES-1][0:STATES-1];
     real c_matrix [0:STATES-1][0:STATES-1];
@@ -239,17 +242,22 @@ module arbquad_model #(
             end
         w_mirror = 2.0 * PI * f_mirror;
 
-        // input pair, i = gm1 (vout - vin - offset) into n1
+        // loop gate into the pair gate
+        c_matrix[INN][INN]                 = tau_loop;
+        g_matrix[INN][INN]                 = 1.0;
+        g_matrix[INN][BUS]                 = -1.0;
+
+        // input pair, i = gm1 (inn - vin - offset) into n1
         c_matrix[FOLD][FOLD]               = 1.0 / (2.0 * PI * f_fold);
         g_matrix[FOLD][FOLD]               = 1.0;
-        g_matrix[FOLD][BUS]                = -gm1 / 2.0;
+        g_matrix[FOLD][INN]                = -gm1 / 2.0;
 
         c_matrix[MIRROR][MIRROR]           = 1.0 / w_mirror;
         g_matrix[MIRROR][MIRROR_RATE]      = -1.0;
         c_matrix[MIRROR_RATE][MIRROR_RATE] = 1.0 / w_mirror;
         g_matrix[MIRROR_RATE][MIRROR_RATE] = 1.0 / q_mirror;
         g_matrix[MIRROR_RATE][MIRROR]      = 1.0;
-        g_matrix[MIRROR_RATE][BUS]         = -gm1 / 2.0;
+        g_matrix[MIRROR_RATE][INN]         = -gm1 / 2.0;
 
         c_matrix[X1][X1]                   = tau_x1;
         g_matrix[X1][X1]                   = 1.0;
@@ -369,8 +377,9 @@ module arbquad_model #(
     // Follower loop gain
     // ------------------------------------------------------------------------
 
-    // Return ratio with the loop broken at inn: a unit signal on inn drives
-    // the pair, and the loop gain is minus the bus voltage that returns.
+    // Return ratio with the loop broken at the pair gate: a unit signal
+    // there drives the pair, and the loop gain is minus the voltage that
+    // returns to inn.
     task automatic loop_gain(input real frequency, output real gain_real, output real gain_imag);
         real omega;
 
@@ -383,13 +392,13 @@ module arbquad_model #(
             b_real[row] = 0.0;
             b_imag[row] = 0.0;
         end
-        a_real[FOLD][BUS]        = 0.0;
-        a_real[MIRROR_RATE][BUS] = 0.0;
+        a_real[FOLD][INN]        = 0.0;
+        a_real[MIRROR_RATE][INN] = 0.0;
         b_real[FOLD]             = gm1 / 2.0;
         b_real[MIRROR_RATE]      = gm1 / 2.0;
         solve_network();
-        gain_real = -x_real[BUS];
-        gain_imag = -x_imag[BUS];
+        gain_real = -x_real[INN];
+        gain_imag = -x_imag[INN];
     endtask
 
     // ------------------------------------------------------------------------
@@ -493,7 +502,7 @@ module arbquad_model #(
             factor(level);
 
         // large-signal corrections from the last step
-        pair_linear   = gm1 * state[BUS];
+        pair_linear   = gm1 * state[INN];
         pair_current  = i_tail * tanh_of(pair_linear / i_tail);
         drive_linear  = -gm_f1 * state[N1] + gm_n2h * state[N3];
         drive_current = limit(drive_linear, -i_sink_max, i_source_max);
@@ -566,7 +575,7 @@ module arbquad_model #(
     // ------------------------------------------------------------------------
 
     // A new target keeps the bus where it is and moves its deviation, and
-    // the lagged bus voltage of the Miller path with it.
+    // the lagged bus voltages of the Miller path and of inn with it.
     task automatic retarget;
         real moved;
 
@@ -575,6 +584,7 @@ module arbquad_model #(
         if (!trim_en) begin
             state[BUS]    -= moved;
             state[MILLER] -= moved;
+            state[INN]    -= moved;
             level      = 0;
             settled    = 1'b0;
         end
@@ -639,6 +649,7 @@ module arbquad_model #(
                 clear_states();
                 state[BUS]    = held_bus - target;
                 state[MILLER] = state[BUS];
+                state[INN]    = state[BUS];
                 level         = 0;
                 settled       = 1'b0;
             end
