@@ -65,7 +65,7 @@ module trim_yield;
             $fatal(1, "trim_yield: cannot open %s", path);
         #10;
         draws = 0;
-        while ($fgets(line, handle)) begin
+        while ($fgets(line, handle) != 0) begin
             if (line.substr(0, 0) == "#")
                 continue;
             count = $sscanf(line, "%f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f",

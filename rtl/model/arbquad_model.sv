@@ -79,7 +79,7 @@ module arbquad_model #(
         handle = $fopen(path, "r");
         if (handle == 0)
             $fatal(1, "arbquad_model: cannot open %s", path);
-        while ($fgets(line, handle)) begin
+        while ($fgets(line, handle) != 0) begin
             count = $sscanf(line, "%s %f %f", name, low, high);
             if (count <= 0 || name.substr(0, 0) == "#")
                 continue;

@@ -64,7 +64,7 @@ The figures below come from one run of `.ci/run` on a clean clone of the reposit
 | Bus dip at the end of trim | at most 20 mV | 14.9 mV | fast_hot, sample 5 | extracted core, trim bench |
 | Bus step at the start of trim | at most 20 mV | 4.9 mV | fast_hot, sample 4 | extracted core, trim bench |
 
-The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 48 sample runs, read from their logs, is 56.6 deg at slow_cold with a 1.2 V input (sample 3), with a gain margin of 23.8 dB at least. The real-number model, its rows and the routed logic are not built yet and stand in signoff/pending.
+The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 48 sample runs, read from their logs, is 56.6 deg at slow_cold with a 1.2 V input (sample 3), with a gain margin of 23.8 dB at least. That run predates the real-number model and its rows, which doc/model.md and doc/trim-yield.md describe with the runs that made their figures. The routed logic is not built yet and stands in signoff/pending.
 
 The untrimmed offset at the reset code has a sigma of 2.06 mV at tt and 2.23 mV at slow_cold over 200 mismatch samples with the extracted core (`make offset-mc`, doc/offset-mc.md). That is above the budget of 1.6 mV of doc/architecture.md and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md; every row was met there, the project rows by reading their figures in the logs. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 
@@ -91,6 +91,7 @@ The commands below run the follower step at the typical corner, draw the core, r
 | `make layout` | draws the amplifier core into build/layout/arbquad_core.gds |
 | `make offset-mc` | untrimmed offset on 200 mismatch samples at tt and slow_cold, outside CI |
 | `make -j6 crossings` | block benches at the crossing corners of runs/crossings.toml, outside CI, logs in build/crossings/ |
+| `make trim-yield` | model bench at tt, slow_cold, slow_hot and fast_hot, then 10,000 trims of mismatch draws around the real-number model at each, outside CI, summary in build/trim-yield/ |
 | `make test` | builds the d_cosim library, runs the measurement and logic tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 
 The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, Magic, Netgen, KLayout with its Python module (for the picture of the layout), and signoff. `.ci/run` installs the Debian and Python packages and checks that the rest is present.
@@ -102,11 +103,11 @@ signoff is a required tool and is not part of this repository. Its last line dec
 | Folder | Content |
 |---|---|
 | cells/ | hand-written SPICE of the analog blocks and the top netlist |
-| rtl/ | trim logic and its d_cosim wrapper |
+| rtl/ | trim logic, its d_cosim wrapper, and the real-number model in rtl/model/ |
 | layout/ | Magic script of the amplifier core and its picture script |
-| benches/ | ngspice decks of the sign-off rows and their measurement scripts |
+| benches/ | ngspice decks of the sign-off rows, their measurement scripts, and the model, logic and trim-yield benches |
 | benches/blocks/ | block benches of the bias and the trim DAC, run by hand at each corner |
 | runs/ | configuration of the crossing corners, run outside CI |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | measurement tests, logic testbenches and their inputs |
-| doc/ | architecture as built, design review, offset spread, crossing runs, picture of the layout and design notes |
+| doc/ | architecture as built, design review, offset spread, crossing runs, real-number model, trim yield, picture of the layout and design notes |
