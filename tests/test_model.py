@@ -370,3 +370,29 @@ def test_model_figures_of_a_known_integrator(tmp_path):
     assert figures["range_low_mv"] == pytest.approx(-16.0)
     assert figures["range_high_mv"] == pytest.approx(15.0)
     assert figures["residual_mv"] == pytest.approx(0.5, abs=0.006)
+
+
+def fake_reset_test(folder, output):
+    path = os.path.join(folder, "reset_test")
+    with open(path, "w") as handle:
+        handle.write(f"#!/bin/sh\nprintf '{output}'\n")
+    os.chmod(path, 0o755)
+    return path
+
+
+def test_reset_unknowns_reads_the_count(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "RESET_TEST", fake_reset_test(tmp_path, "reset_unknowns = 2\\n"))
+    assert logic.reset_unknowns(str(tmp_path)) == 2
+
+
+@pytest.mark.parametrize("output", ["", "reset_unknowns = \\n", "unknown output at 5\\n"])
+def test_reset_test_without_its_count_fails(monkeypatch, tmp_path, output):
+    monkeypatch.setattr(logic, "RESET_TEST", fake_reset_test(tmp_path, output))
+    with pytest.raises(MeasureError):
+        logic.reset_unknowns(str(tmp_path))
+
+
+def test_missing_reset_test_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "RESET_TEST", os.path.join(tmp_path, "missing"))
+    with pytest.raises(MeasureError):
+        logic.reset_unknowns(str(tmp_path))

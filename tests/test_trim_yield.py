@@ -89,3 +89,9 @@ def test_histogram_keeps_outliers_in_the_outer_bins():
 def test_unknown_corner_is_refused(capsys):
     assert trim_yield.main(["trim_yield.py", "nokit_corner"]) == 2
     assert "no seed" in capsys.readouterr().err
+
+
+def test_model_bench_without_signoff_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError, match="not installed"):
+        trim_yield.model_parameters("tt", os.path.join(tmp_path, "model"))
