@@ -26,7 +26,6 @@ REPLICA = os.path.join(ROOT, "benches", "replica.spice")
 
 INPUTS          = (1.0, 1.2)
 TRIM_INPUT      = 1.1
-RESET_CODE      = 16
 COMPARATOR_LOW  = 14
 COMPARATOR_HIGH = 18
 UNITS           = 200
@@ -546,7 +545,7 @@ def fit_n2(freq, v_n2, v_n2h, i_bus):
 # Block figures
 # ------------------------------------------------------------------------
 
-def core_figures(folder, vin):
+def core_figures(folder):
     """Small-signal parameters of the core at one input, from the port runs,
     and the transistor follower loop from the Tian probe."""
     (offset_mid, v_n1, v_n2, v_bus, v_trima, v_trimb, i_tail) = read_named(
@@ -602,13 +601,14 @@ def core_figures(folder, vin):
 
 
 def drive_figures(folder):
-    """Largest current the drivers source into and sink from the bus, as
-    deviations from the current at the working level of n1."""
+    """Bus current against the level of n1, from the drive sweep."""
     level, (current,) = read_wrdata(os.path.join(folder, "drive.txt"), 1)
     return level, current
 
 
 def drive_limits(level, current, v_n1):
+    """Largest current the drivers source into and sink from the bus, as
+    deviations from the current at the working level of n1."""
     working = float(np.interp(v_n1, level, current))
     source, sink = float(np.max(current)) - working, working - float(np.min(current))
     if source <= 0 or sink <= 0:
@@ -696,7 +696,7 @@ def measure_blocks(folder, header, netlist, vdd, corner):
         place = os.path.join(folder, f"vin_{tag}")
         os.makedirs(place, exist_ok=True)
         run_deck(place, "core", CORE.format(vin=vin, loop_sweep="dec 50 1m 1g", port_sweep="dec 20 10 1g", **common))
-        parameters, levels, loop = core_figures(place, vin)
+        parameters, levels, loop = core_figures(place)
         loops[vin] = loop
 
         run_deck(place, "drive", DRIVE.format(vin=vin, bus=levels["v_bus"], n1=parameters["v_n1"], **common))

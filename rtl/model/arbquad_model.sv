@@ -423,8 +423,8 @@ module arbquad_model #(
     bit  settled = 1'b1;
     bit  ready   = 1'b0;
 
-    real lu     [0:STEP_LEVELS-1][0:STATES-1][0:STATES-1];
-    int  order  [0:STEP_LEVELS-1][0:STATES-1];
+    real lu       [0:STEP_LEVELS-1][0:STATES-1][0:STATES-1];
+    int  order    [0:STEP_LEVELS-1][0:STATES-1];
     bit  factored [0:STEP_LEVELS-1];
 
     function automatic real step_of(input int value);
