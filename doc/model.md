@@ -1,0 +1,200 @@
+# Arbquad real-number model
+
+## 1. Design
+
+The real-number model rtl/model/arbquad_model.sv stands in for the analog top cells/arbquad.spice in logic simulation. It is a nodal small-signal network of the follower around its working point, with the large-signal limits of the input pair and the bus drivers, the offset and five-bit trim DAC, and the comparator of trim mode. Its parameters come from block benches at one corner and are read from a parameter file at time zero, so the same model serves every corner. It runs in Icarus Verilog (`iverilog -g2012`); Verilator lints it (`verilator --lint-only --timing`) with warnings and no errors, and it has not been run there.
+
+The pins follow the analog top, as listed below.
+
+| Pin | Direction | Type | Function |
+|---|---|---|---|
+| vin | input | real | reference input (V) |
+| vout | output | real | reference bus (V) |
+| code[4:0] | input | logic | trim DAC code |
+| trim_en | input | logic | trim mode: bus drivers off, amplifier as comparator |
+| park | input | logic | parks n1 in the last cycle of a trim |
+| cmp | output | logic | comparator, high when the trial code is too high |
+
+The parameter file is given by the module parameter PARAMETERS or by `+arbquad_params=FILE`. Each line holds a name and its values at inputs of 1.0 V and 1.2 V, and the model interpolates linearly in vin between them and holds the end values outside. A missing or unreadable entry stops the simulation.
+
+## 2. Equations
+
+### 2.1 Network
+
+The network is written as C dx/dt + G x = u on the 13 states listed below. Every state is a deviation from the working point, and the bus, its lag on the Miller path and inn are counted from the target vin + offset(code).
+
+| State | Quantity |
+|---|---|
+| N1 | n1 |
+| BUS | vout |
+| INN | inn, the bus through the loop gate |
+| FOLD | direct half of the pair current, into n1 |
+| MIRROR, MIRROR_RATE | mirrored half of the pair current and its rate |
+| X1 | mirrored half through the x1 pole, into n1 |
+| MILLER | bus voltage behind the x1 pole |
+| N1_S2, N1_CASCODE | n1 behind the n2 pole and behind the cascode-bias pole |
+| N2, N2H, N3 | n2, n2h and the n3 lag |
+
+In the Laplace domain the network reads as below, with vd = vin + offset - v_inn.
+
+    v_inn = v_bus / (1 + s tau_loop)
+
+    i_pair = -gm1 vd [ 1/2 / (1 + s / w_fold)
+                     + 1/2 / ((1 + s / (w_mirror q_mirror) + s^2 / w_mirror^2) (1 + s tau_x1)) ]
+
+    (g_n1 + s c_n1 + s c_n1_s2 / (1 + s tau_n1_s2) + s c_n1_cascode / (1 + s tau_n1_cascode)) v_n1
+        = i_pair + s c_miller v_bus / (1 + s tau_x1) + s c_n1_bus (v_bus - v_n1)
+
+    (g_n2 + s c_n2) v_n2 + (v_n2 - v_n2h) (1 / r_hold + s c_hold) = -gm_s2 v_n1
+    s c_n2h v_n2h = (v_n2 - v_n2h) (1 / r_hold + s c_hold)
+    v_n3 = v_n2h / (1 + s tau_n3)
+
+    (g_bus + s c_bus) v_bus + s c_n1_bus (v_bus - v_n1) = -gm_f1 v_n1 + gm_n2h v_n3
+
+The first line of i_pair is the side of the pair that folds straight into n1 through XMpc1, the second the side that passes the NMOS mirror and enters x1, where the current buffer XMcb1 carries it into n1 with the x1 pole. The MOSCAP current reaches n1 through the same buffer, so it carries the same pole. c_n1_s2 is the Miller capacitance of S2, which falls away above the n2 pole, and c_n1_cascode is the coupling of n1 through the cascode bias vcb, whose gate capacitance follows x1 and x2 above its own pole. The four-stage path runs from n1 through S2 into n2, through the hold gate into n2h, and through S3, S4 and the n2 branch of the DCB onto the bus, so at low frequency the bus current per volt on n1 is gm_f1 + gm_s2 gm_n2h / g_n2, and above the n2 and n2h poles it falls towards gm_f1 alone, which gives the doublet of doc/architecture.md. c_bus holds the 100 pF load, the bus side of the MOSCAP and the wiring.
+
+### 2.2 Loop figures
+
+The follower loop is broken at the pair gate: a unit signal there drives i_pair, the network is solved at s = j 2 pi f in complex arithmetic, and the loop gain is minus the voltage that returns to inn. The DC gain is the loop gain at f = 0, which is gm1 (gm_f1 + gm_s2 gm_n2h / g_n2) / (g_n1 g_bus). The unity-gain frequency is the first fall of the magnitude through 1 on a sweep of 40 points a decade from 10 mHz to 1 GHz, and the phase margin is 180 degrees plus the unwrapped phase there. Near the crossing the loop is the Miller integrator gm1 / (s c_miller), shaped by the bus pole near gm_f1 / c_bus, the x1 pole 1 / tau_x1 and the doublet.
+
+### 2.3 Normal mode
+
+In normal mode the network is integrated by backward Euler. The step is 0.1 ns times a power of two up to 0.82 us, doubled while the bus moves by less than 0.125 mV a step and halved above 0.5 mV, and the LU factors of G + C / step are kept for each step size until the working point moves. The pair current saturates as i_tail tanh(gm1 vd / i_tail), the bus drive -gm_f1 v_n1 + gm_n2h v_n3 is held between -i_sink_max and i_source_max, and n1, n2, n2h and n3 are held between the rails; these corrections are taken from the last step. Once the step has reached its largest size, the bus moves by less than 10 nV a step and lies within 0.1 uV of its target, the states are cleared and stepping stops until vin, the code, trim_en or the mismatch changes. The slew rates of section 4 therefore follow from the tail current into the MOSCAP against the drive limits.
+
+### 2.4 Offset and trim
+
+The offset (vout - vin) at a code is
+
+    offset(code) = offset_reset + input_offset + sum over k of (b_k - r_k) bit_weight_k (1 + e_k)
+
+where b_k are the code bits, r_k those of the reset code 10000, and e_k the mean relative error of the 2^k units of bit k. input_offset and the 32 unit errors (31 steered units and the extra unit) are zero unless a testbench sets them and calls update_trim(). The settled bus is vin + offset(code).
+
+### 2.5 Trim mode
+
+When trim_en rises the bus drivers are off and the bus holds its charge. The comparator decides on
+
+    trial_offset(code) = offset(code) + offset_extra (1 + e_extra)
+
+and cmp follows (trial_offset > 0) after cmp_delay, with every change of code, vin or mismatch scheduled as a transport delay. The extra unit's offset_extra is negative, about half a step, so each trial compares half a step below its code and the search rounds. While park is high in trim mode n1 sits at its working level, the sense chain is at its threshold and cmp is unknown. In normal mode cmp is high, as the sense chain holds it. When trim_en falls the drivers return on parked and held gates, so every internal state starts at its working level and the bus settles from its held charge to the new target. The trim mode costs one event per code change, and settle() puts the bus at its target at once for studies of the trimmed offset alone.
+
+## 3. Parameters
+
+### 3.1 Block benches
+
+The model bench (`signoff sim signoff/arbquad.toml model --corner X`, benches/model.py with benches/model_blocks.py) runs the block benches below at the corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the amplifier core as its extraction. Every probe is on a labelled net or a replica device. A node is held at AC ground by 1 F to a 0 V sense source, which leaves its level alone.
+
+| Bench | Circuit | Reading | Parameters |
+|---|---|---|---|
+| core, port n1 | follower at 1.0 V and 1.2 V, code 10000; n1 driven, bus held | n1 admittance; bus current | g_n1, c_n1, c_n1_s2, tau_n1_s2, c_n1_cascode, tau_n1_cascode; four-stage DC transconductance |
+| core, port bus | bus driven, n1 held, inn following through the loop gate | current into n1 less the pair's share; bus admittance; inn over vout | c_miller, tau_x1, c_n1_bus; g_bus, c_bus; tau_loop |
+| core, port inn | series source between loop and inn, n1 and bus held | current into n1 per volt on inn | gm1, f_fold, f_mirror, q_mirror |
+| core, XMf1 | n1 driven, n2 and bus held | bus current | gm_f1 |
+| core, n2 | current into n2, n1 and bus held | n2 and n2h voltages, bus current | g_n2, c_n2, c_n2h, r_hold, c_hold, gm_n2h, tau_n3; gm_s2 with the four-stage transconductance |
+| core, operating point | follower, codes 10000, 00000, 11111 | offsets, n1 and n2 levels, tail replica | offset_reset, v_n1, v_n2, i_tail |
+| core, follower loop | Tian probe at inn, as the loop bench | return ratio | transistor unity-gain frequency, margin and gain |
+| drive | bus held at its level, n1g swept from 0 V to vdd | bus current against its value at the n1 level | i_source_max, i_sink_max |
+| trim DAC | bias and DAC alone, trima and trimb held at their follower levels | sink currents at codes 0, 1, 2, 4, 8, 16 and 31 and with trim_en | bit_weight_0 to bit_weight_4, offset_extra, each over gm1 |
+| comparator | whole buffer at 1.1 V in trim mode, code 14, then 18 at 4 us, 14 at 9 us | delay of cmp after each code step | cmp_delay, the longer of the two |
+| unit matching | 200 unit cells at the DAC's unit_gate and trim levels, kit mismatch on | spread of the unit currents | unit_sigma |
+
+Each port is driven with the other two held, so the three port runs together describe the linear core exactly; rebuilt from the raw port data, the follower loop lies within 0.1 % of the Tian probe at every corner (1.0 V input). The fits use a least-squares solve for the coefficients that enter linearly and a simplex search for the time constants, and a fit that leaves more than 15 % rms relative error stops the bench. A unit moved onto trima acts as the inp device carrying more current, so each bit weight is its change of differential sink current over gm1; the sum of the weights agrees with the transistor follower's offsets at codes 00000 and 11111 within 0.26 % at every corner. offset_sigma is the spread of the untrimmed offset at the reset code from doc/offset-mc.md, 2.06 mV at tt and 2.23 mV at slow_cold; slow_hot and fast_hot have no run of their own and take 2.23 mV.
+
+The bench writes arbquad_params.txt in its run folder and never reads one back. Parameter files are not committed.
+
+### 3.2 Values per corner
+
+The values below are from the four runs of section 5. For each corner the first column is the 1.0 V input and the second the 1.2 V input.
+
+| Parameter | Unit | tt 1.0 V | tt 1.2 V | slow_cold 1.0 V | slow_cold 1.2 V | slow_hot 1.0 V | slow_hot 1.2 V | fast_hot 1.0 V | fast_hot 1.2 V |
+|---|---|---|---|---|---|---|---|---|---|
+| gm1 | uS | 98.87 | 101.2 | 83.46 | 85.62 | 82.71 | 84.65 | 115 | 117.5 |
+| i_tail | uA | 10.65 | 10.83 | 7.514 | 7.671 | 11.16 | 11.33 | 15.81 | 16.07 |
+| f_fold | MHz | 50.48 | 51.11 | 36.61 | 37.09 | 40.75 | 41.54 | 57.47 | 58.73 |
+| f_mirror | MHz | 15.21 | 14.85 | 12.39 | 12.19 | 13.37 | 13.04 | 18.18 | 17.71 |
+| q_mirror |  | 0.599 | 0.6095 | 0.6271 | 0.6346 | 0.5962 | 0.6093 | 0.5521 | 0.5644 |
+| g_n1 | nS | 78.82 | 78.9 | 75.44 | 75.4 | 110.6 | 110.8 | 204.3 | 205.2 |
+| c_n1 | pF | 1.989 | 2.03 | 0.7764 | 0.7818 | 2.056 | 2.098 | 2.529 | 2.645 |
+| c_n1_s2 | pF | 1.068 | 1.072 | 0.3082 | 0.4252 | 1.013 | 0.999 | 1.015 | 1.03 |
+| tau_n1_s2 | us | 2.071 | 2.068 | 0.6665 | 7.076 | 2.307 | 2.249 | 1.494 | 1.456 |
+| c_n1_cascode | pF | -0.4924 | -0.5262 | 1.461 | 1.49 | -0.5554 | -0.6069 | -0.8968 | -1.015 |
+| tau_n1_cascode | ns | 154.3 | 157.3 | 6.333 | 6.484 | 187.1 | 192.6 | 134.8 | 138.5 |
+| c_miller | pF | 5.066 | 5.58 | 5.407 | 5.759 | 4.737 | 5.368 | 4.516 | 5.255 |
+| tau_x1 | ns | 6.484 | 6.947 | 8.257 | 8.646 | 7.028 | 7.795 | 4.59 | 5.21 |
+| c_n1_bus | fF | 15.86 | 6.869 | -53 | -56.3 | -8.703 | -5.545 | 45.27 | 47.83 |
+| gm_f1 | mS | 4.347 | 4.429 | 3.765 | 3.848 | 3.461 | 3.504 | 4.846 | 4.919 |
+| gm_s2 | uS | 54.36 | 54.33 | 46.57 | 46.67 | 43.29 | 43.23 | 61.07 | 61.02 |
+| g_n2 | nS | 452.5 | 452 | 371.2 | 371.2 | 399.4 | 409.9 | 576 | 576.4 |
+| c_n2 | fF | 61.62 | 61.84 | 60.63 | 60.48 | 60.87 | 58.01 | 63.48 | 63.33 |
+| c_n2h | pF | 0.9074 | 0.9152 | 1.025 | 1.055 | 0.9478 | 0.9737 | 0.8948 | 0.8989 |
+| r_hold | kohm | 134.1 | 135.9 | 8958 | 5322 | 30.62 | 24.67 | 15.24 | 15.33 |
+| c_hold | fF | 4.283 | 4.225 | 4.52 | 4.672 | 6.332 | 8.296 | 3.616 | 3.743 |
+| gm_n2h | uS | 237.9 | 243.9 | 239.4 | 233.6 | 158.3 | 151.6 | 211.2 | 216.6 |
+| tau_n3 | ns | 4.416 | 4.266 | 7.328 | 6.839 | 6.166 | 6.31 | 4.786 | 4.624 |
+| g_bus | uS | 36.22 | 37.22 | 29.92 | 32.17 | 30.25 | 35.82 | 45.77 | 46.1 |
+| c_bus | pF | 105.8 | 106.2 | 106.9 | 107.3 | 105.7 | 106.3 | 105.2 | 105.9 |
+| tau_loop | ns | 0.1365 | 0.05821 | 2.042 | 0.1072 | 0.1012 | 0.0507 | 0.02692 | 0.03311 |
+| i_source_max | uA | 370.6 | 369.1 | 240.2 | 240.6 | 293.3 | 291.1 | 483.2 | 481 |
+| i_sink_max | mA | 24.48 | 24.68 | 13.85 | 13.94 | 13.15 | 13.24 | 27.82 | 28.43 |
+| offset_reset | mV | 0.394 | 0.3849 | 0.3339 | 0.3253 | 0.5534 | 0.5401 | 0.5264 | 0.5144 |
+| bit_weight_0 | mV | 0.8962 | 0.8758 | 0.7337 | 0.7152 | 1.076 | 1.051 | 1.174 | 1.149 |
+| bit_weight_4 | mV | 14.34 | 14.01 | 11.74 | 11.44 | 17.21 | 16.82 | 18.78 | 18.39 |
+| offset_extra | mV | -0.4481 | -0.4379 | -0.3669 | -0.3576 | -0.5379 | -0.5255 | -0.5871 | -0.5748 |
+| cmp_delay | us | 1.539 | 1.539 | 1.933 | 1.933 | 1.582 | 1.582 | 1.155 | 1.155 |
+| unit_sigma | % | 2.187 | 2.187 | 2.757 | 2.757 | 1.672 | 1.672 | 1.656 | 1.656 |
+| offset_sigma | mV | 2.06 | 2.06 | 2.23 | 2.23 | 2.23 | 2.23 | 2.23 | 2.23 |
+
+At slow_cold the hold gate is about 9 Mohm, so the n2h pole falls to 17 kHz, and the n1 admittance fits there with its second lag near 25 MHz rather than 1 MHz. The model then reproduces the loop as well as at the other corners, but its n1 lags at 1.1 V are an interpolation between two different fits.
+
+## 4. Figures
+
+The model bench prints the figures below. The loop figures are the worst of the 1.0 V and 1.2 V inputs, the slew rates are the 20 % to 80 % slopes of a step between 1.0 V and 1.2 V at code 10000, and the trim figures are at 1.1 V without mismatch. model_residual_mv is the worst offset after a trim by rtl/arbquad_trim.sv around the model, from reset, over input offsets from -8 mV to 8 mV in steps of 0.5 mV and 5 uV either side of every decision level in that span. Each row of signoff/arbquad.toml holds its figure at every corner.
+
+| Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| ugf_error_pct | model_ugf | at most 15 % | 0.76 | 1.51 | 1.15 | 0.57 |
+| model_gain_db | model_gain | at least 100 dB | 121.1 | 121.4 | 112.4 | 110.5 |
+| model_ugf_mhz | model_ugf_min | at least 2 MHz | 2.933 | 2.338 | 2.547 | 3.588 |
+| model_pm_deg | model_phase_margin | at least 55 deg | 71.0 | 70.9 | 68.1 | 62.1 |
+| model_slew_rise_v_per_us |  |  | 1.51 | 1.10 | 1.50 | 2.21 |
+| model_slew_fall_v_per_us |  |  | 1.66 | 1.16 | 1.73 | 2.57 |
+| model_lsb_mv |  |  | 0.886 | 0.724 | 1.063 | 1.162 |
+| model_range_low_mv | model_range_low | at most -8 mV | -13.79 | -11.26 | -16.47 | -18.07 |
+| model_range_high_mv | model_range_high | at least 8 mV | 13.68 | 11.20 | 16.50 | 17.95 |
+| model_residual_mv | model_residual | within 1.0 mV | 0.438 | 0.360 | 0.527 | 0.576 |
+| transistor_ugf_mhz |  |  | 2.954 | 2.372 | 2.577 | 3.608 |
+| pm_error_deg |  |  | 0.57 | 0.02 | 0.88 | 1.00 |
+| dac_span_error_pct |  |  | 0.05 | 0.25 | 0.25 | 0.09 |
+| cmp_delay_us |  |  | 1.54 | 1.93 | 1.58 | 1.15 |
+| unit_sigma_pct |  |  | 2.19 | 2.76 | 1.67 | 1.66 |
+
+## 5. Agreement with the transistors
+
+The model's unity-gain frequency is compared with the transistor follower loop of the same run at each input; ugf_error_pct is the worst of the two, with a locked limit of 15 % and an expected agreement of 5 %. The runs were made with `signoff sim signoff/arbquad.toml model --corner X --out /tmp/model-X -j 1` on commit 3a466f3, on 2026-12-25 from 03:58:03 UTC to 04:02:56 UTC, and took 59.1 s at tt, 84.1 s at slow_cold, 63.9 s at slow_hot and 85.6 s at fast_hot.
+
+| Corner | Input | Model UGF (MHz) | Transistor UGF (MHz) | Error (%) | Model PM (deg) | Transistor PM (deg) | Model gain (dB) | Transistor gain (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.0 V | 3.146 | 3.170 | -0.76 | 71.0 | 70.4 | 121.1 | 121.2 |
+| tt | 1.2 V | 2.933 | 2.954 | -0.73 | 73.6 | 73.1 | 121.3 | 121.3 |
+| slow_cold | 1.0 V | 2.412 | 2.449 | -1.51 | 70.9 | 70.9 | 121.9 | 122.0 |
+| slow_cold | 1.2 V | 2.338 | 2.372 | -1.44 | 73.8 | 73.8 | 121.4 | 121.4 |
+| slow_hot | 1.0 V | 2.814 | 2.840 | -0.93 | 68.1 | 67.2 | 114.1 | 114.2 |
+| slow_hot | 1.2 V | 2.547 | 2.577 | -1.15 | 71.9 | 71.1 | 112.4 | 112.4 |
+| fast_hot | 1.0 V | 4.027 | 4.036 | -0.23 | 62.1 | 61.1 | 110.5 | 110.5 |
+| fast_hot | 1.2 V | 3.588 | 3.608 | -0.57 | 67.4 | 66.4 | 110.8 | 110.8 |
+
+The characteristic frequencies below follow from the parameters at the 1.0 V input. The crossing of the four-stage path is where its bus current per volt on n1 falls to gm_f1; the raw port data at tt put it between 0.45 MHz and 0.50 MHz as well. doc/architecture.md places that crossing near 1.5 MHz, and these runs put it lower at every corner. The x1 pole lies below gm(XMcb1) / Cc because x1 carries capacitance of its own besides the MOSCAP, and the bus pole lies below gm(XMf1) / 100 pF because c_bus also holds the bus side of the MOSCAP and the wiring.
+
+| Corner | gm1 / (2 pi c_miller) (MHz) | Bus pole gm_f1 / (2 pi c_bus) (MHz) | x1 pole (MHz) | Four-stage path below XMf1 (MHz) | n2h pole (MHz) | DC gain (dB) |
+|---|---|---|---|---|---|---|
+| tt | 3.11 | 6.54 | 24.5 | 0.46 | 1.3 | 121.1 |
+| slow_cold | 2.46 | 5.60 | 19.3 | 0.10 | 0.017 | 121.9 |
+| slow_hot | 2.78 | 5.21 | 22.6 | 0.30 | 5.45 | 114.1 |
+| fast_hot | 4.05 | 7.33 | 34.7 | 0.43 | 11.6 | 110.5 |
+
+The model lies 0.2 % to 1.5 % below the transistors in unity-gain frequency and within 1 degree in phase margin at every corner. At tt the transistor step bench gives 1.71 V/us rising and 1.41 V/us falling (`signoff sim signoff/arbquad.toml step --corner tt`), against 1.51 V/us and 1.66 V/us from the model; the model takes the parameters of the new input at once, so the falling step sees the smaller MOSCAP capacitance of the 1.0 V input. The trim step and range agree with the trim_range bench of the README (0.722 mV to 1.160 mV and -11.23 mV at slow_cold there, 0.724 mV to 1.162 mV and -11.26 mV here).
+
+The logic bench (`signoff sim signoff/arbquad.toml logic --out /tmp/logic-run -j 1`, same commit, from 04:02:56 UTC for 65.8 s) simulated the blocks at tt and ran tests/logic/tb_arbquad_model.sv around the model: 211 trims from reset, from trim_start edges and restarted mid-search, 2179 checks, failures = 0, and reset_unknowns = 0 from the reset test.
+
+## 6. Limits of the model
+
+The parameters are fitted at two inputs and interpolated between them. The comparator delay is the one measured at about two steps of overdrive and is used for every decision, whereas a smaller overdrive is slower in the transistors. The bus disturbance on entering and leaving trim mode (trim bench, up to 14.9 mV) is not modelled. Leakage of the held bus in trim mode is not modelled either. The model has no mismatch of its own beyond the input offset and the DAC units that a testbench sets.
