@@ -124,15 +124,15 @@ module tb_arbquad_model;
         logic [4:0] last_code;
         bit         running, enable_held, park_last, park_inside, cmp_normal;
 
-        cycles      = 0;
-        park_cycles = 0;
-        running     = 1'b0;
-        enable_held = 1'b1;
-        park_last   = 1'b0;
-        park_inside = 1'b1;
-        cmp_normal  = 1'b1;
-        last_code   = code;
+        cycles        = 0;
+        park_cycles   = 0;
         normal_cycles = 0;
+        running       = 1'b0;
+        enable_held   = 1'b1;
+        park_last     = 1'b0;
+        park_inside   = 1'b1;
+        cmp_normal    = 1'b1;
+        last_code     = code;
         do begin
             @(posedge clk);
             #1;
