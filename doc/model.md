@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The real-number model rtl/model/arbquad_model.sv stands in for the analog top cells/arbquad.spice in logic simulation. It is a nodal small-signal network of the follower around its working point, with the large-signal limits of the input pair and the bus drivers, the offset and five-bit trim DAC, and the comparator of trim mode. Its parameters come from block benches at one corner and are read from a parameter file at time zero, so the same model serves every corner. It runs in Icarus Verilog (`iverilog -g2012`); Verilator lints it (`verilator --lint-only --timing`) with warnings and no errors, and it has not been run there.
+The real-number model rtl/model/arbquad_model.sv stands in for the analog top cells/arbquad.spice in logic simulation. It is a nodal small-signal network of the follower around its working point, with the large-signal limits of the input pair and the bus drivers, the offset and five-bit trim DAC, and the comparator of trim mode. Its parameters come from block benches at one corner and are read from a parameter file at time zero, so the same model serves every corner. It runs in Icarus Verilog (`iverilog -g2012`); Verilator lints it (`verilator --lint-only --timing -Wall`) with seven warnings and no errors, and it has not been run there.
 
 The pins follow the analog top, as listed below.
 
