@@ -13,6 +13,7 @@ all: cosim
 include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 
 # ------------------------------------------------------------------------
 # Tests
