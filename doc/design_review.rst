@@ -1,7 +1,7 @@
 Arbquad design review
 =====================
 
-The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, all of which are closed. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone on 2026-12-25 (02:41:49 UTC to 02:45:58 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics; the offset spread comes from ``make offset-mc`` on the same day (doc/offset-mc.md).
+The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, all of which are closed. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone at commit bf10b16 on 2026-12-25 (04:32:10 UTC to 04:39:39 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics; the offset spread comes from ``make offset-mc`` on the same day (doc/offset-mc.md).
 
 .. list-table::
    :header-rows: 1

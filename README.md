@@ -35,7 +35,7 @@ The blocks are listed below.
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the repository at commit 913ae7f, on 2026-12-25 from 02:41:49 UTC to 02:45:58 UTC, whose `signoff run signoff/arbquad.toml` ended in SIGNOFF OPEN, with every open row on the pending list. Every row ran with the amplifier core as its capacitance-only extraction from the drawn layout and with the bias, trim DAC and trim switches as schematics. The sign-off tool therefore writes "met on the schematic" for each row, since not every block is drawn. The rows ran at tt, slow_cold, slow_hot and fast_hot, with six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given.
+The figures below come from one run of `.ci/run` on a clean clone of the repository at commit bf10b16, on 2026-12-25 from 04:32:10 UTC to 04:39:39 UTC, whose `signoff run` ended in SIGNOFF PASS on both configurations. Every transistor row ran with the amplifier core as its capacitance-only extraction from the drawn layout and with the bias, trim DAC and trim switches as schematics. The sign-off tool therefore writes "met on the schematic" for each row, since not every block is drawn. The rows ran at tt, slow_cold, slow_hot and fast_hot, with six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given. The datasheet, doc/datasheet.md, gives the least, typical and greatest value of every row, the changes from the original design, the trim, the model and the layout.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -63,8 +63,18 @@ The figures below come from one run of `.ci/run` on a clean clone of the reposit
 | Trim step | 0.62 mV to 1.5 mV | 0.722 mV to 1.160 mV | slow_cold, fast_hot | extracted core, trim_range bench |
 | Bus dip at the end of trim | at most 20 mV | 14.9 mV | fast_hot, sample 5 | extracted core, trim bench |
 | Bus step at the start of trim | at most 20 mV | 4.9 mV | fast_hot, sample 4 | extracted core, trim bench |
+| Model unity-gain frequency against the transistors | at most 15 % | 1.51 % | slow_cold | model, parameters from block benches of the extracted core |
+| Model open-loop DC gain | at least 100 dB | 110.5 dB | fast_hot | model |
+| Model unity-gain frequency | at least 2 MHz | 2.34 MHz | slow_cold | model |
+| Model phase margin | at least 55 deg | 62.1 deg | fast_hot | model |
+| Model offset after trim | within 1.0 mV | 0.58 mV | fast_hot | model with the trim logic in Icarus |
+| Model trim range | at most -8 mV, at least 8 mV | -11.26 mV, 11.20 mV | slow_cold | model |
+| Failed checks of the logic bench around the model | 0 | 0 of 2179 | tt | Icarus, logic bench |
+| Setup slack, slow corner, 5 % derate | at least 0 ns | 3998 ns | | OpenROAD flow, sky130_fd_sc_hd |
+| Hold slack, fast corner, 5 % derate | at least 0 ns | 0.112 ns | | OpenROAD flow |
+| Detailed-route violations | 0 | 0 | | OpenROAD flow |
 
-The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 48 sample runs, read from their logs, is 56.6 deg at slow_cold with a 1.2 V input (sample 3), with a gain margin of 23.8 dB at least. That run predates the real-number model and its rows, which doc/model.md and doc/trim-yield.md describe with the runs that made their figures. The routed logic is not built yet and stands in signoff/pending.
+The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 48 sample runs, read from their logs, is 56.6 deg at slow_cold with a 1.2 V input (sample 3), with a gain margin of 23.8 dB at least. The real-number model and the trim yield are described in doc/model.md and doc/trim-yield.md with the runs that made their figures.
 
 The untrimmed offset at the reset code has a sigma of 2.06 mV at tt and 2.23 mV at slow_cold over 200 mismatch samples with the extracted core (`make offset-mc`, doc/offset-mc.md). That is above the budget of 1.6 mV of doc/architecture.md and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md; every row was met there, the project rows by reading their figures in the logs. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 

@@ -182,7 +182,7 @@ The model's unity-gain frequency is compared with the transistor follower loop o
 | fast_hot | 1.0 V | 4.027 | 4.036 | -0.23 | 62.1 | 61.1 | 110.5 | 110.5 |
 | fast_hot | 1.2 V | 3.588 | 3.608 | -0.57 | 67.4 | 66.4 | 110.8 | 110.8 |
 
-The characteristic frequencies below follow from the parameters at the 1.0 V input. The crossing of the four-stage path is where its bus current per volt on n1 falls to gm_f1; the raw port data at tt put it between 0.45 MHz and 0.50 MHz as well. doc/architecture.md places that crossing near 1.5 MHz, and these runs put it lower at every corner. The x1 pole lies below gm(XMcb1) / Cc because x1 carries capacitance of its own besides the MOSCAP, and the bus pole lies below gm(XMf1) / 100 pF because c_bus also holds the bus side of the MOSCAP and the wiring.
+The characteristic frequencies below follow from the parameters at the 1.0 V input. The crossing of the four-stage path is where its bus current per volt on n1 falls to gm_f1; the raw port data at tt put it between 0.45 MHz and 0.50 MHz as well. An earlier estimate placed that crossing near 1.5 MHz; these runs put it lower at every corner, and doc/architecture.md now gives their figures. The x1 pole lies below gm(XMcb1) / Cc because x1 carries capacitance of its own besides the MOSCAP, and the bus pole lies below gm(XMf1) / 100 pF because c_bus also holds the bus side of the MOSCAP and the wiring.
 
 | Corner | gm1 / (2 pi c_miller) (MHz) | Bus pole gm_f1 / (2 pi c_bus) (MHz) | x1 pole (MHz) | Four-stage path below XMf1 (MHz) | n2h pole (MHz) | DC gain (dB) |
 |---|---|---|---|---|---|---|
