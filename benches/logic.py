@@ -18,7 +18,6 @@ from measure import MeasureError, report  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "tests", "logic", "tb_arbquad_model.sv")
 RESET_TEST = os.path.join(ROOT, "tests", "logic", "reset_test")
-PARAMETER_FILE = "arbquad_params.txt"
 RESET_MINUTES = 10
 
 
@@ -47,17 +46,8 @@ def reset_unknowns(folder):
 
 
 def run(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    supply = os.environ.get("SIGNOFF_VDD")
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not (header and netlist and supply and corner):
-        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
-    table, _, _ = model_blocks.measure_blocks(folder, header, netlist, float(supply), corner)
-    parameters = os.path.join(folder, PARAMETER_FILE)
-    model_blocks.write_parameters(parameters, table, f"logic bench at {corner} in {folder}")
-    text = model_blocks.run_icarus(folder, "tb_arbquad_model", [model_blocks.MODEL, model_blocks.TRIM_LOGIC, TESTBENCH],
-                                   [f"+arbquad_params={parameters}"])
+    parameters = model_blocks.parameters_at_corner(folder, "logic")[3]
+    text = model_blocks.run_model_testbench(folder, "tb_arbquad_model", TESTBENCH, [f"+arbquad_params={parameters}"])
     return {
         "failures": count(text, "failures", "the model testbench"),
         "checks": count(text, "checks", "the model testbench"),

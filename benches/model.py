@@ -15,7 +15,6 @@ from measure import MeasureError, report  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "benches", "model_figures.sv")
-PARAMETER_FILE = "arbquad_params.txt"
 
 LOOP_FIGURES = ("gain_db", "ugf_mhz", "pm_deg")
 TRIM_FIGURES = ("slew_rise_v_per_us", "slew_fall_v_per_us", "lsb_mv", "range_low_mv", "range_high_mv", "residual_mv")
@@ -48,22 +47,13 @@ def compare(model, loops, checks):
 
 
 def model_figures(folder, parameters):
-    text = model_blocks.run_icarus(folder, "model_figures", [model_blocks.MODEL, model_blocks.TRIM_LOGIC, TESTBENCH],
-                                   [f"+arbquad_params={parameters}"])
+    text = model_blocks.run_model_testbench(folder, "model_figures", TESTBENCH, [f"+arbquad_params={parameters}"])
     names = [f"{name}_{tag(vin)}" for vin in model_blocks.INPUTS for name in LOOP_FIGURES] + list(TRIM_FIGURES)
     return model_blocks.parse_figures(text, names)
 
 
 def run(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    supply = os.environ.get("SIGNOFF_VDD")
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not (header and netlist and supply and corner):
-        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
-    table, loops, checks = model_blocks.measure_blocks(folder, header, netlist, float(supply), corner)
-    parameters = os.path.join(folder, PARAMETER_FILE)
-    model_blocks.write_parameters(parameters, table, f"model bench at {corner} in {folder}")
+    table, loops, checks, parameters = model_blocks.parameters_at_corner(folder, "model")
     figures = compare(model_figures(folder, parameters), loops, checks)
     figures["cmp_delay_us"] = table["cmp_delay"][0] * 1e6
     figures["unit_sigma_pct"] = table["unit_sigma"][0] * 100

@@ -744,6 +744,22 @@ def measure_blocks(folder, header, netlist, vdd, corner):
 # Parameter file
 # ------------------------------------------------------------------------
 
+def parameters_at_corner(folder, bench):
+    """Runs the block benches at the corner that signoff gives and writes
+    the parameter file; returns the table, the transistor loops, the DAC
+    checks and the file's path."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    supply = os.environ.get("SIGNOFF_VDD")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (header and netlist and supply and corner):
+        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
+    table, loops, checks = measure_blocks(folder, header, netlist, float(supply), corner)
+    parameters = os.path.join(folder, PARAMETER_FILE)
+    write_parameters(parameters, table, f"{bench} bench at {corner} in {folder}")
+    return table, loops, checks, parameters
+
+
 def write_parameters(path, table, run):
     with open(path, "w") as handle:
         handle.write("# arbquad model parameters, written by benches/model.py from block benches; do not edit\n")
@@ -779,6 +795,8 @@ def read_parameters(path):
 
 MODEL = os.path.join(ROOT, "rtl", "model", "arbquad_model.sv")
 TRIM_LOGIC = os.path.join(ROOT, "rtl", "arbquad_trim.sv")
+HARNESS = os.path.join(ROOT, "benches", "model_harness.sv")
+PARAMETER_FILE = "arbquad_params.txt"
 ICARUS_MINUTES = 30
 FIGURE = re.compile(r"^figure (\w+) (\S+)$")
 
@@ -807,6 +825,11 @@ def run_icarus(folder, name, sources, plusargs=()):
     if done.returncode != 0 or "FATAL" in text or "VVP ERROR" in text:
         raise MeasureError(f"{name} ended with status {done.returncode}; see {log}")
     return text
+
+
+def run_model_testbench(folder, name, testbench, plusargs=()):
+    """Runs a testbench around the model and the trim logic; returns its log."""
+    return run_icarus(folder, name, [MODEL, TRIM_LOGIC, HARNESS, testbench], plusargs)
 
 
 def parse_figures(text, names):

@@ -10,7 +10,6 @@ module model_figures;
     // Settings
     // ------------------------------------------------------------------------
 
-    localparam realtime CLOCK_PERIOD = 5000ns;
     localparam real     TRIM_INPUT   = 1.1;
     localparam real     STEP_LOW     = 1.0;
     localparam real     STEP_HIGH    = 1.2;
@@ -30,33 +29,24 @@ module model_figures;
 
     real        vin = STEP_LOW;
     real        vout;
-    logic       clk = 1'b0;
+    logic       clk;
     logic       rst_n = 1'b0;
     logic       trim_start = 1'b0;
     logic [4:0] code;
     logic       trim_en, park, trim_done, cmp;
 
-    arbquad_model dut (
-        .vin     (vin),
-        .vout    (vout),
-        .code    (code),
-        .trim_en (trim_en),
-        .park    (park),
-        .cmp     (cmp)
-    );
-
-    arbquad_trim logic_block (
-        .clk        (clk),
+    model_harness bench (
+        .vin        (vin),
+        .vout       (vout),
         .rst_n      (rst_n),
         .trim_start (trim_start),
-        .cmp        (cmp),
+        .clk        (clk),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
-        .trim_done  (trim_done)
+        .trim_done  (trim_done),
+        .cmp        (cmp)
     );
-
-    always #(CLOCK_PERIOD / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------
     // Loop
@@ -67,7 +57,7 @@ module model_figures;
 
         vin = level;
         #1;
-        dut.loop_gain(0.0, gain_real, gain_imag);
+        bench.dut.loop_gain(0.0, gain_real, gain_imag);
         gain_db        = 20.0 * $log10($sqrt(gain_real * gain_real + gain_imag * gain_imag));
         ugf_hz         = 0.0;
         pm_deg         = 0.0;
@@ -76,7 +66,7 @@ module model_figures;
         last_frequency = 0.0;
         for (int point = 0; point <= $rtoi($log10(SWEEP_HIGH / SWEEP_LOW) * PER_DECADE); point++) begin
             frequency = SWEEP_LOW * 10.0 ** (real'(point) / PER_DECADE);
-            dut.loop_gain(frequency, gain_real, gain_imag);
+            bench.dut.loop_gain(frequency, gain_real, gain_imag);
             magnitude = $sqrt(gain_real * gain_real + gain_imag * gain_imag);
             phase     = $atan2(gain_imag, gain_real) * 180.0 / 3.14159265358979;
             while (phase - last_phase > 180.0) phase -= 360.0;
@@ -133,8 +123,8 @@ module model_figures;
     task automatic trim(input real offset, output real residual);
         int cycles;
 
-        dut.input_offset = offset;
-        dut.update_trim();
+        bench.dut.input_offset = offset;
+        bench.dut.update_trim();
         @(negedge clk);
         rst_n      = 1'b0;
         trim_start = 1'b1;
@@ -182,15 +172,15 @@ module model_figures;
         // DAC at the trim input, no mismatch
         vin = TRIM_INPUT;
         #1;
-        $display("figure lsb_mv %.9g", (dut.offset_at(5'd31) - dut.offset_at(5'd0)) / 31.0 * 1.0e3);
-        $display("figure range_low_mv %.9g", dut.offset_at(5'd0) * 1.0e3);
-        $display("figure range_high_mv %.9g", dut.offset_at(5'd31) * 1.0e3);
+        $display("figure lsb_mv %.9g", (bench.dut.offset_at(5'd31) - bench.dut.offset_at(5'd0)) / 31.0 * 1.0e3);
+        $display("figure range_low_mv %.9g", bench.dut.offset_at(5'd0) * 1.0e3);
+        $display("figure range_high_mv %.9g", bench.dut.offset_at(5'd31) * 1.0e3);
 
         // a grid across the range and both sides of every decision level in it
         for (real at = -RANGE_MV; at <= RANGE_MV + 1.0e-9; at += GRID_MV)
             offsets.push_back(at * 1.0e-3);
         for (int value = 1; value < 32; value++) begin
-            boundary = -dut.trial_offset(5'(value));
+            boundary = -bench.dut.trial_offset(5'(value));
             if (boundary * 1.0e3 > -RANGE_MV && boundary * 1.0e3 < RANGE_MV) begin
                 offsets.push_back(boundary - BESIDE_MV * 1.0e-3);
                 offsets.push_back(boundary + BESIDE_MV * 1.0e-3);

@@ -114,7 +114,7 @@ def model_parameters(corner, folder):
         raise MeasureError(f"the model bench at {corner} ran longer than {SIGNOFF_MINUTES} minutes") from None
     if done.returncode != 0:
         raise MeasureError(f"the model bench at {corner} failed; see {log}")
-    path = os.path.join(folder, "spec", "model", corner, "arbquad_params.txt")
+    path = os.path.join(folder, "spec", "model", corner, model_blocks.PARAMETER_FILE)
     if not os.path.isfile(path):
         raise MeasureError(f"the model bench at {corner} wrote no {path}; see {log}")
     return path
@@ -128,13 +128,14 @@ def trim_corner(corner, folder, count):
     draws = os.path.join(folder, "draws.txt")
     write_draws(draws, offsets, errors, f"{count} draws at {corner}, seed {SEEDS[corner]}, offset sigma "
                                         f"{offset_sigma * 1e3:.3f} mV, unit sigma {unit_sigma * 100:.3f} %")
-    text = model_blocks.run_icarus(folder, "trim_yield", [model_blocks.MODEL, model_blocks.TRIM_LOGIC, TESTBENCH],
-                                   [f"+arbquad_params={parameters}", f"+draws={draws}"])
-    result = summarize(*read_results(text, count))
+    text = model_blocks.run_model_testbench(folder, "trim_yield", TESTBENCH,
+                                            [f"+arbquad_params={parameters}", f"+draws={draws}"])
+    results = read_results(text, count)
+    result = summarize(*results)
     result.update({"corner": corner, "seed": SEEDS[corner], "offset_sigma_mv": offset_sigma * 1e3,
                    "unit_sigma_pct": unit_sigma * 100, "parameters": parameters,
                    "lsb_mv": (sum(table[f"bit_weight_{bit}"][0] + table[f"bit_weight_{bit}"][1] for bit in range(5)) / 2 / 31 * 1e3)})
-    result["histogram"] = histogram(read_results(text, count)[2])
+    result["histogram"] = histogram(results[2])
     return result
 
 

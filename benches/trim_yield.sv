@@ -6,7 +6,6 @@
 
 module trim_yield;
 
-    localparam realtime CLOCK_PERIOD = 5000ns;
     localparam real     TRIM_INPUT   = 1.1;
     localparam int      TIMEOUT      = 40;
 
@@ -16,33 +15,24 @@ module trim_yield;
 
     real        vin = TRIM_INPUT;
     real        vout;
-    logic       clk = 1'b0;
+    logic       clk;
     logic       rst_n = 1'b0;
     logic       trim_start = 1'b0;
     logic [4:0] code;
     logic       trim_en, park, trim_done, cmp;
 
-    arbquad_model dut (
-        .vin     (vin),
-        .vout    (vout),
-        .code    (code),
-        .trim_en (trim_en),
-        .park    (park),
-        .cmp     (cmp)
-    );
-
-    arbquad_trim logic_block (
-        .clk        (clk),
+    model_harness bench (
+        .vin        (vin),
+        .vout       (vout),
         .rst_n      (rst_n),
         .trim_start (trim_start),
-        .cmp        (cmp),
+        .clk        (clk),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
-        .trim_done  (trim_done)
+        .trim_done  (trim_done),
+        .cmp        (cmp)
     );
-
-    always #(CLOCK_PERIOD / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------
     // Draws
@@ -80,10 +70,10 @@ module trim_yield;
             rst_n      = 1'b0;
             trim_start = 1'b1;
             for (int unit = 0; unit < 32; unit++)
-                dut.unit_error[unit] = error[unit];
-            dut.input_offset = offset;
-            dut.update_trim();
-            dut.settle();
+                bench.dut.unit_error[unit] = error[unit];
+            bench.dut.input_offset = offset;
+            bench.dut.update_trim();
+            bench.dut.settle();
             repeat (2) @(negedge clk);
             rst_n  = 1'b1;
             cycles = 0;
@@ -94,7 +84,7 @@ module trim_yield;
             end
             if (!trim_done)
                 $fatal(1, "trim_yield: draw %0d never ended its trim", draws);
-            dut.settle();
+            bench.dut.settle();
             residual = vout - vin;
             $display("draw %0d offset %.6f code %0d residual %.6f", draws, offset * 1.0e3, code, residual * 1.0e3);
             draws++;

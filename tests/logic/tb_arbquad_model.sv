@@ -10,7 +10,6 @@ module tb_arbquad_model;
     // Settings
     // ------------------------------------------------------------------------
 
-    localparam realtime CLOCK_PERIOD = 5000ns;
     localparam real     TRIM_INPUT   = 1.1;
 
     // synchroniser and start edge, the wait, five trials, one settling cycle
@@ -35,33 +34,24 @@ module tb_arbquad_model;
 
     real        vin = TRIM_INPUT;
     real        vout;
-    logic       clk = 1'b0;
+    logic       clk;
     logic       rst_n = 1'b0;
     logic       trim_start = 1'b0;
     logic [4:0] code;
     logic       trim_en, park, trim_done, cmp;
 
-    arbquad_model dut (
-        .vin     (vin),
-        .vout    (vout),
-        .code    (code),
-        .trim_en (trim_en),
-        .park    (park),
-        .cmp     (cmp)
-    );
-
-    arbquad_trim logic_block (
-        .clk        (clk),
+    model_harness bench (
+        .vin        (vin),
+        .vout       (vout),
         .rst_n      (rst_n),
         .trim_start (trim_start),
-        .cmp        (cmp),
+        .clk        (clk),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
-        .trim_done  (trim_done)
+        .trim_done  (trim_done),
+        .cmp        (cmp)
     );
-
-    always #(CLOCK_PERIOD / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------
     // Predictions from the model's parameters
@@ -75,7 +65,7 @@ module tb_arbquad_model;
         value = 5'd0;
         for (int bit_index = 4; bit_index >= 0; bit_index--) begin
             value[bit_index] = 1'b1;
-            if (dut.trial_offset(value) > 0.0)
+            if (bench.dut.trial_offset(value) > 0.0)
                 value[bit_index] = 1'b0;
         end
         return value;
@@ -87,7 +77,7 @@ module tb_arbquad_model;
 
         largest = 0.0;
         for (int value = 0; value < 31; value++) begin
-            step = dut.offset_at(5'(value + 1)) - dut.offset_at(5'(value));
+            step = bench.dut.offset_at(5'(value + 1)) - bench.dut.offset_at(5'(value));
             if (step > largest)
                 largest = step;
         end
@@ -113,8 +103,8 @@ module tb_arbquad_model;
 
     task automatic set_offset(input real offset);
         offset_now       = offset;
-        dut.input_offset = offset;
-        dut.update_trim();
+        bench.dut.input_offset = offset;
+        bench.dut.update_trim();
     endtask
 
     // Counts rising clock edges from the next one until trim_done rises, and
@@ -169,7 +159,7 @@ module tb_arbquad_model;
         real        residual, predicted;
 
         expected  = predicted_code();
-        predicted = dut.offset_at(expected);
+        predicted = bench.dut.offset_at(expected);
         #(SETTLE_NS);
         residual = vout - vin;
         check(code == expected, $sformatf("%s ended at code %0d, expected %0d", label, code, expected));
@@ -218,7 +208,7 @@ module tb_arbquad_model;
         offsets.push_back(-FAR_MV * 1.0e-3);
         offsets.push_back(FAR_MV * 1.0e-3);
         for (int value = 1; value < 32; value++) begin
-            boundary = -dut.trial_offset(5'(value));
+            boundary = -bench.dut.trial_offset(5'(value));
             offsets.push_back(boundary - BESIDE_MV * 1.0e-3);
             offsets.push_back(boundary + BESIDE_MV * 1.0e-3);
         end

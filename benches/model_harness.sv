@@ -1,0 +1,45 @@
+// ------------------------------------------------------------------------
+// model_harness.sv         model and trim logic on a 200 kHz clock
+// ------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module model_harness (
+    input  real        vin,
+    output real        vout,
+    input  logic       rst_n,
+    input  logic       trim_start,
+    output logic       clk,
+    output logic [4:0] code,
+    output logic       trim_en,
+    output logic       park,
+    output logic       trim_done,
+    output logic       cmp
+);
+
+    localparam realtime CLOCK_PERIOD = 5000ns;
+
+    arbquad_model dut (
+        .vin     (vin),
+        .vout    (vout),
+        .code    (code),
+        .trim_en (trim_en),
+        .park    (park),
+        .cmp     (cmp)
+    );
+
+    arbquad_trim logic_block (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .trim_start (trim_start),
+        .cmp        (cmp),
+        .code       (code),
+        .trim_en    (trim_en),
+        .park       (park),
+        .trim_done  (trim_done)
+    );
+
+    initial clk = 1'b0;
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+endmodule
