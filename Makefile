@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit-test signoff follower offset-mc crossings plots clean
+.PHONY: all test unit-test signoff follower offset-mc crossings n1-uncoupled plots clean
 
 all: cosim
 
@@ -67,6 +67,21 @@ crossings-%: all layout
 			|| { status=1; echo "$* $$bench: signoff sim ended with an error, see $$log"; }; \
 		grep -E "^($$bench|row) " $$log | sed "s/^/$* /"; \
 	done; exit $$status
+
+# Return ratio at n1 on the extracted core with its n1 to n2 wire couplings
+# moved to ground, outside CI, at the five corners and three bus loads.
+# doc/notes/n1-margin.md records the figures.
+UNCOUPLED_CORNERS := tt slow_cold slow_hot fast_hot fast_hot_low
+
+n1-uncoupled: all layout
+	@mkdir -p build/n1-uncoupled
+	$(SIGNOFF) extract signoff/arbquad_core.toml arbquad_core
+	$(PYTHON) runs/uncouple.py build/extracted/arbquad_core.spice build/n1-uncoupled/arbquad_core.spice
+	@for corner in $(UNCOUPLED_CORNERS); do \
+		$(SIGNOFF) sim runs/n1_uncoupled.toml loop --corner $$corner --samples 0 -j 2 \
+			--out build/n1-uncoupled/$$corner > build/n1-uncoupled/$$corner.log 2>&1 || exit 1; \
+		grep -E "^(loop|row) " build/n1-uncoupled/$$corner.log; \
+	done
 
 clean: logic-clean layout-clean flow-clean
 	rm -rf build/signoff

@@ -6,8 +6,10 @@ Arbquad follower loop gain and return ratio at n1
 .include cells/arbquad.spice
 .include benches/replica.spice
 
-* Bus load: MIM area follows the capacitor corner, so the bus is 100 pF
-.param cbus_side = {sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
+* Bus load: MIM area follows the capacitor corner, so the bus is cbus
+* (100 pF unless a row sets it)
+.param cbus      = 100e-12
+.param cbus_side = {sqrt(cbus/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
 
 vdd   vdd  0   {vdd}
 vsrc  src  0   {vin}
@@ -24,11 +26,11 @@ XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 
 * Bus drivers and S2, for the bus balance in the log
-xf1   vout          xdut.xcore.n1f xdut.xcore.f1s     replica_nfet w=400 l=0.5
-xbs   vout          xdut.vbp       xdut.xcore.bss vdd replica_pfet w=288 l=2
-xs4   vout          xdut.xcore.n3  xdut.xcore.s4s vdd replica_pfet w=40  l=1
-xm2   vout          xdut.xcore.m2d xdut.xcore.m2s vdd replica_pfet w=10  l=1
-xs2   xdut.n2       xdut.xcore.n1g xdut.xcore.s2s     replica_nfet w=5   l=0.5
+xf1   vout          xdut.xcore.n1f xdut.xcore.f1s     replica_nfet w=5  l=0.5 fingers=80
+xbs   vout          xdut.vbp       xdut.xcore.bss vdd replica_pfet w=18 l=2   fingers=16
+xs4   vout          xdut.xcore.n3  xdut.xcore.s4s vdd replica_pfet w=10 l=1   fingers=4
+xm2   vout          xdut.xcore.m2d xdut.xcore.m2s vdd replica_pfet w=5  l=1   fingers=2
+xs2   xdut.n2       xdut.xcore.n1g xdut.xcore.s2s     replica_nfet w=5  l=0.5
 
 * Tian probes: series source forward to return, shunt current into forward
 vfol  xdut.inn        xdut.loop     dc 0 ac 0

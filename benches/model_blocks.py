@@ -91,7 +91,7 @@ Ccmp  cmp  0 5f
 
 CORE = """Arbquad core ports and follower loop at {vin} V
 """ + FOLLOWER + """
-xtail xdut.xcore.tail xdut.vbn 0 replica_nfet w=8 l=2
+xtail xdut.xcore.tail xdut.vbn 0 replica_nfet w=4 l=2 fingers=2
 
 * Holds: 1 F to a sense source grounds a node for AC and leaves its level.
 * They start open and are closed for the port runs.

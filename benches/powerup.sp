@@ -24,7 +24,7 @@ XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 
 * MOSCAP XMcc, for its threshold
-xcc   xdut.xcore.x1 vout xdut.xcore.x1 replica_nfet w=360 l=2
+xcc   xdut.xcore.x1 vout xdut.xcore.x1 replica_nfet w=22.5 l=2 fingers=16
 
 .control
 set num_threads=1

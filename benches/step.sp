@@ -23,7 +23,7 @@ XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 
 * n1 current buffer XMcb1
-xbuf  xdut.xcore.n1 xdut.xcore.vcb xdut.xcore.x1 replica_nfet w=320 l=1
+xbuf  xdut.xcore.n1 xdut.xcore.vcb xdut.xcore.x1 replica_nfet w=20 l=1 fingers=16
 
 .control
 set num_threads=1

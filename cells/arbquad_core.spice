@@ -4,50 +4,57 @@
 
 .subckt arbquad_core vdd vss inp inn vout n2 trima trimb vbn vbp en en_b park
 
+* Every device is written as its drawn fingers (w per finger, m fingers),
+* because the kit's models depend on finger width. mult = m keeps one
+* mismatch draw per device, with its sigma set by the whole area.
+
 * ------------------------------------------------------------------------
 * S1: NMOS pair folded into an NMOS cascode mirror
 * ------------------------------------------------------------------------
 * The pair drains sit near vdd, so the pair keeps its headroom at a 1.2 V
 * input on the fast hot corner, where n1 falls to 0.55 V.
 
-XMtail tail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 10 uA, two bias units
-XM1    trima inp tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
-XM2    trimb inn tail  vss sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58   $ 40 um2 for offset
-XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=704 l=8   ad=204.16 as=204.16 pd=1408.58 ps=1408.58 $ 110 uA fold, L = 8 for gain and 5632 um2 of matching area
-XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=704 l=8   ad=204.16 as=204.16 pd=1408.58 ps=1408.58 $ 110 uA fold, L = 8 for gain and 5632 um2 of matching area
+XMtail tail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ 10 uA, two bias units
+XM1    trima inp tail  vss sky130_fd_pr__nfet_01v8 w=5    l=2    m=4  mult=4  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ 40 um2 for offset
+XM2    trimb inn tail  vss sky130_fd_pr__nfet_01v8 w=5    l=2    m=4  mult=4  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ 40 um2 for offset
+XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=88   l=8    m=8  mult=8  ad=19.14  as=19.14  pd=132.4 ps=132.4 $ 110 uA fold, L = 8 for gain and 5632 um2 of matching area
+XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=88   l=8    m=8  mult=8  ad=19.14  as=19.14  pd=132.4 ps=132.4 $ 110 uA fold, L = 8 for gain and 5632 um2 of matching area
 
 * PMOS cascodes with their gates on vss, because this kit's PMOS threshold
 * alone leaves the fold sources 0.3 V at 1.62 V and -40 C.
-XMpc1  n1    vss trima trima sky130_fd_pr__pfet_01v8 w=32 l=1  ad=9.28  as=9.28  pd=64.58 ps=64.58   $ sets trima near one VSG
-XMpc2  d2    vss trimb trimb sky130_fd_pr__pfet_01v8 w=32 l=1  ad=9.28  as=9.28  pd=64.58 ps=64.58   $ sets trimb near one VSG
+XMpc1  n1    vss trima trima sky130_fd_pr__pfet_01v8 w=8    l=1    m=4  mult=4  ad=1.45   as=1.45   pd=10.36 ps=10.36 $ sets trima near one VSG
+XMpc2  d2    vss trimb trimb sky130_fd_pr__pfet_01v8 w=8    l=1    m=4  mult=4  ad=1.45   as=1.45   pd=10.36 ps=10.36 $ sets trimb near one VSG
 
 * NMOS cascode mirror. The cascode sources x1 and x2 are the current
 * buffers. The x1 pole is their transconductance over the MOSCAP, and the
 * n1 margin rests on its ratio to the pair's, so they carry about 105 uA, ten
 * times the tail (doc/notes/n1-margin.md).
-XMcb1  n1    vcb x1    vss sky130_fd_pr__nfet_01v8 w=320 l=1   ad=92.8  as=92.8  pd=640.58 ps=640.58 $ 105 uA buffer in weak inversion, same density as XMcbd
-XMcb2  d2    vcb x2    vss sky130_fd_pr__nfet_01v8 w=320 l=1   ad=92.8  as=92.8  pd=640.58 ps=640.58 $ 105 uA buffer in weak inversion, same density as XMcbd
-XMn4   x1    d2  vss   vss sky130_fd_pr__nfet_01v8 w=188 l=7   ad=54.52 as=54.52 pd=376.58 ps=376.58 $ low gm/Id, 1316 um2 for offset
-XMn3   x2    d2  vss   vss sky130_fd_pr__nfet_01v8 w=188 l=7   ad=54.52 as=54.52 pd=376.58 ps=376.58 $ low gm/Id, 1316 um2 for offset
+XMcb1  n1    vcb x1    vss sky130_fd_pr__nfet_01v8 w=20   l=1    m=16 mult=16 ad=3.081  as=3.081  pd=21.56 ps=21.56 $ 105 uA buffer in weak inversion, same density as XMcbd
+XMcb2  d2    vcb x2    vss sky130_fd_pr__nfet_01v8 w=20   l=1    m=16 mult=16 ad=3.081  as=3.081  pd=21.56 ps=21.56 $ 105 uA buffer in weak inversion, same density as XMcbd
+XMn4   x1    d2  vss   vss sky130_fd_pr__nfet_01v8 w=47   l=7    m=4  mult=4  ad=10.22  as=10.22  pd=70.94 ps=70.94 $ low gm/Id, 1316 um2 for offset
+XMn3   x2    d2  vss   vss sky130_fd_pr__nfet_01v8 w=47   l=7    m=4  mult=4  ad=10.22  as=10.22  pd=70.94 ps=70.94 $ low gm/Id, 1316 um2 for offset
 
 * Cascode bias: x1 sits at the resistor drop, 0.3 V, which keeps XMn4
 * saturated for gain and leaves the MOSCAP 0.1 V above threshold
-XMpcb  vcb   vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 5 uA, one bias unit
+XMpcb  vcb   vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=8    l=2                 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 5 uA, one bias unit
 XRcb   vcb   cbd vss sky130_fd_pr__res_high_po_0p35 l=63.5                                           $ about 60 kohm
-XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=16  l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58   $ XMcb density at one bias unit
+XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=8    l=1    m=2  mult=2  ad=1.74   as=1.74   pd=12.43 ps=12.43 $ XMcb density at one bias unit
 
 * Probe link on n1: the return-ratio bench injects across it
 XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5                                         $ one square, about 50 ohm
 
 * XMf1 gate switch. In trim mode it takes the 1.2 pF gate of XMf1 off n1,
 * so the comparator moves n1 five times faster, and leaves that gate at its
-* last working level for the return to normal mode.
-XMfg   n1f   en  n1g   vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 300 ohm, pole far above 100 MHz
+* last working level for the return to normal mode. At L = 0.15 it leaked
+* 0.43 nA onto the held gate at ff and 125 C, and at L = 0.5 it leaks about
+* half as much, much of it through its junction. Two 4 um fingers keep
+* its resistance near 0.5 kohm.
+XMfg   n1f   en  n1g   vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ gate pole near 250 MHz
 
 * Park switch. In the last cycle of a trim it diode-connects S2, which
 * takes n1 off the comparator rail to the level at which XMs2 carries its
 * load, close to its working level, before XMfg closes onto it.
-XMpk   n2    park n1g  vss sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ long for low leakage onto n1 when hot
+XMpk   n2    park n1g  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5               ad=0.29   as=0.29   pd=2.58  ps=2.58  $ long for low leakage onto n1 when hot
 
 * ------------------------------------------------------------------------
 * Compensation MOSCAP
@@ -55,7 +62,7 @@ XMpk   n2    park n1g  vss sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29 
 * Gate on the bus and channel on x1 at 0.3 V, so it sees 0.7 V or more and
 * stays at least 88 mV above its threshold at every corner (powerup bench).
 
-XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=360 l=2   ad=104.4 as=104.4 pd=720.58 ps=720.58  $ 6 pF sets the unity-gain frequency
+XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=22.5 l=2    m=16 mult=16 ad=3.466  as=3.466  pd=24.21 ps=24.21 $ 6 pF sets the unity-gain frequency
 
 * ------------------------------------------------------------------------
 * S2 and S3
@@ -66,19 +73,19 @@ XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=360 l=2   ad=104.4 as=104.4
 * n2 near 1.1 V, close to the bus, so XMs2 copies XMf1 at a similar drain
 * voltage and the bus current ratio holds.
 
-XMs2   n2    n1g s2s   vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ 1/80 of XMf1, drain near the bus level
-XMs2f  s2s   vdd vss   vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5  ad=0.725 as=0.725 pd=5.58 ps=5.58    $ copies the drop of the XMf1 footer
-XMs2l  n2    vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 2.5 uA, half a bias unit
+XMs2   n2    n1g s2s   vss sky130_fd_pr__nfet_01v8 w=5    l=0.5               ad=1.45   as=1.45   pd=10.58 ps=10.58 $ 1/80 of XMf1, drain near the bus level
+XMs2f  s2s   vdd vss   vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.5               ad=0.725  as=0.725  pd=5.58  ps=5.58  $ copies the drop of the XMf1 footer
+XMs2l  n2    vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=2                 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 2.5 uA, half a bias unit
 
 * Hold gate. It opens in trim mode and keeps the XMs3 and XMf2 gates (n2h)
 * at their last working level while n2 swings as the comparator output, so
 * S4 and the n2 branch return at their working currents. At 0.15 um its
 * leakage at 125 C drove n2h to the rail during a trim.
-XMhn   n2h   en   n2   vss sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ on in normal mode
-XMhp   n2h   en_b n2   vdd sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58    $ twice the NMOS
+XMhn   n2h   en   n2   vss sky130_fd_pr__nfet_01v8 w=1    l=0.5               ad=0.29   as=0.29   pd=2.58  ps=2.58  $ on in normal mode
+XMhp   n2h   en_b n2   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5               ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twice the NMOS
 
-XMs3   n3    n2h vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ low gm/Id, gate area slows n2
-XMd3   n3    n3  vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ diode load, gain near one
+XMs3   n3    n2h vss   vss sky130_fd_pr__nfet_01v8 w=6    l=12                ad=1.74   as=1.74   pd=12.58 ps=12.58 $ low gm/Id, gate area slows n2
+XMd3   n3    n3  vdd   vdd sky130_fd_pr__pfet_01v8 w=10   l=1                 ad=2.9    as=2.9    pd=20.58 ps=20.58 $ diode load, gain near one
 
 * ------------------------------------------------------------------------
 * Bus drivers
@@ -89,21 +96,21 @@ XMd3   n3    n3  vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9  
 * the undriven bus by 0.7 V during a trim.
 
 * DCB n1 branch: fast path
-XMf1   vout  n1f f1s   vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116   as=116   pd=800.58 ps=800.58  $ 80 times XMs2, about 240 uA
-XMf1f  f1s   en  vss   vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ footer, 12 mV drop
+XMf1   vout  n1f f1s   vss sky130_fd_pr__nfet_01v8 w=5    l=0.5  m=80 mult=80 ad=0.7341 as=0.7341 pd=5.356 ps=5.356 $ 80 times XMs2, about 240 uA
+XMf1f  f1s   en  vss   vss sky130_fd_pr__nfet_01v8 w=5    l=0.5  m=40 mult=40 ad=0.7431 as=0.7431 pd=5.422 ps=5.422 $ footer, 12 mV drop
 
 * DCB n2 branch: NMOS into a PMOS mirror that sources into the bus
-XMf2   m2d   n2h vss   vss sky130_fd_pr__nfet_01v8 w=6   l=12  ad=1.74  as=1.74  pd=12.58 ps=12.58   $ same as XMs3
-XMm1   m2d   m2d vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ mirror diode
-XMm2   vout  m2d m2s   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ 1:1 into the bus
-XMm2h  m2s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58   $ header
+XMf2   m2d   n2h vss   vss sky130_fd_pr__nfet_01v8 w=6    l=12                ad=1.74   as=1.74   pd=12.58 ps=12.58 $ same as XMs3
+XMm1   m2d   m2d vdd   vdd sky130_fd_pr__pfet_01v8 w=5    l=1    m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ mirror diode
+XMm2   vout  m2d m2s   vdd sky130_fd_pr__pfet_01v8 w=5    l=1    m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ 1:1 into the bus
+XMm2h  m2s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=5    l=0.5  m=4  mult=4  ad=0.9062 as=0.9062 pd=6.612 ps=6.612 $ header
 
 * S4: PMOS output stage, four times the S3 current
-XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6  as=11.6  pd=80.58 ps=80.58   $ 4:1 to XMd3
-XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=80  l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ header
+XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=10   l=1    m=4  mult=4  ad=1.812  as=1.812  pd=12.86 ps=12.86 $ 4:1 to XMd3
+XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5  m=8  mult=8  ad=1.631  as=1.631  pd=11.58 ps=11.58 $ header
 
 * Bus current source
-XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=288 l=2   ad=83.52 as=83.52 pd=576.58 ps=576.58  $ 36 bias units, about 150 uA at the bus level
-XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58    as=58    pd=400.58 ps=400.58  $ header, 15 mV drop
+XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=18   l=2    m=16 mult=16 ad=2.773  as=2.773  pd=19.43 ps=19.43 $ 36 bias units, about 150 uA at the bus level
+XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5  m=20 mult=20 ad=1.522  as=1.522  pd=10.8  ps=10.8  $ header, 15 mV drop
 
 .ends arbquad_core

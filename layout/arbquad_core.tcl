@@ -32,7 +32,7 @@ set sizes {
     XRcb    0.35   63.5   1    1
     XMcbd   16     1      2    1
     XRn1    0.5    0.5    1    1
-    XMfg    4      0.15   1    1
+    XMfg    8      0.5    2    1
     XMcc    360    2      16   1
     XMs2    5      0.5    1    1
     XMs2f   2.5    0.5    1    1
@@ -92,10 +92,20 @@ while {[gets $netlist line] >= 0} {
     if {[regexp {^\.subckt\s+arbquad_core\s+(.*)$} $line -> ports]} continue
     if {![regexp {^(X\S+)\s+(.*)$} $line -> name rest]} continue
     set nets {}
+    set model ""
+    dict set devices $name fingers 1
     foreach token $rest {
+        if {$token eq "\$"} break
+        if {$model ne ""} {
+            if {[regexp {^(w|m)=(\S+)$} $token -> key value]} {
+                dict set devices $name [expr {$key eq "w" ? "finger" : "fingers"}] $value
+            }
+            continue
+        }
         if {[string match sky130_fd_pr__* $token]} {
+            set model $token
             dict set devices $name model $token
-            break
+            continue
         }
         lappend nets $token
     }
@@ -109,6 +119,15 @@ foreach {name w l nf units} $sizes {
     dict set devices $name l $l
     dict set devices $name nf $nf
     dict set devices $name units $units
+
+    # The schematic gives the drawn fingers, so both must agree
+    if {[string match *fet* [dict get $devices $name model]]} {
+        set fingers [expr {$nf * $units}]
+        set finger [dict get $devices $name finger]
+        if {$fingers != [dict get $devices $name fingers] || abs($finger * $fingers - $w) > 1e-6} {
+            error "$name is drawn as $fingers fingers of [expr {double($w) / $fingers}] um, not as in the schematic"
+        }
+    }
 }
 
 # Devices and nets left out of the floorplan

@@ -31,3 +31,27 @@ Further attempts, each from the loop bench at slow_cold, 1.2 V, with the drawn-c
 The eleventh is kept. The row is met at every corner on the schematic. Its figures on the extracted core are in the README.
 
 On the extracted core the margin is higher than on the schematic with estimated wire loads, at every corner. When the park switch and the hold gate were added and drawn, the extracted margin at slow_cold with 1.2 V rose from 51.7 to 57.5 degrees, while the schematic moved from 47.2 to 47.5 degrees (loop bench, `signoff sim signoff/arbquad.toml loop --corner slow_cold`, once before and once after). The cause of that rise has not been found: the park switch adds only its small junction on n1g, which joins n1 through XMfg, the hold gate is on n2, and the extracted wire loads on n1 (78 fF) and x1 (178 fF) are larger than the estimates. The two extractions were compared net by net (`signoff run signoff/arbquad_core.toml --only pex` on the layout script before and after, wire capacitance summed over each net's coupling capacitors). n1 kept 78 fF and x1 moved from 176.1 fF to 177.7 fF, so the wire load on the n1 crossing and the x1 pole did not change. The large changes are on the four-stage path: n2 fell from 56.4 fF to 46.2 fF, the new node n2h (gates of XMs3 and XMf2 behind the hold gate) has 39.3 fF, and n1g rose from 17.6 fF to 28.8 fF. The rise is therefore likely to come through the S3 and n2 branch path behind the hold gate, but this has not been shown by a run. The row is judged on the extracted core, so it stands; a layout change near n1, n1g or x1 should be followed by the loop bench at slow_cold.
+
+## Without the n1 to n2 coupling
+
+The extraction couples n1, n1g and n1f to n2 and n2h by 12.3 fF (8.2 fF of it between the adjacent n1g and n2 tracks of the routing band). That coupling acts as a small Miller capacitor around S2 and adds about 3 degrees to the n1 margin. It is not drawn on purpose and is not in the schematic, so the margin is defended without it. `make n1-uncoupled` moves every coupling capacitor between the two groups to ground at both ends (runs/uncouple.py) and runs the loop bench on that netlist at the five corners of the lock, with buses of 80 pF, 100 pF and 120 pF. The table gives the least n1 margin over the 1.0 V and 1.2 V inputs (run of 2026-12-25, after XMfg was lengthened to L = 0.5 um).
+
+| Corner | 80 pF | 100 pF | 120 pF |
+|---|---|---|---|
+| tt | 55.2 | 57.0 | 57.3 |
+| slow_cold | 52.4 | 55.2 | 56.5 |
+| slow_hot | 57.0 | 57.4 | 55.6 |
+| fast_hot | 62.2 | 58.7 | 54.8 |
+| fast_hot_low | 61.5 | 59.0 | 55.6 |
+
+The least is 52.4 degrees, at slow_cold on an 80 pF bus with a 1.2 V input, against the 45 degrees of the row. With the coupling in place the same point gives 50.1 degrees on the schematic and the signed-off rows run on the whole extraction.
+
+With every device written as its drawn fingers, the schematic and the extraction have the same operating point, and the loop bench gives these figures at 100 pF, worst of the two inputs (`signoff sim signoff/arbquad.toml loop --samples 0`, with and without `--schematic`, 2026-12-25).
+
+| Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold |
+|---|---|---|---|---|
+| Unity-gain frequency (MHz) | 2.98 | 2.96 | 2.43 | 2.37 |
+| Follower phase margin (deg) | 72.2 | 70.2 | 72.4 | 70.8 |
+| Return ratio at n1, phase margin (deg) | 54.5 | 58.3 | 53.2 | 58.3 |
+
+The unity-gain frequency and the follower margin agree within 3 %. The n1 margin is 4 to 5 degrees higher on the extraction, of which about 3 degrees come from the coupling above and the rest from the other wire loads, which the schematic of a drawn block does not carry.
