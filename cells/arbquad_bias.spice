@@ -28,9 +28,23 @@ XRSET    res_top vss        vss           sky130_fd_pr__res_high_po_0p69       l
 * Trim DAC current
 * ------------------------------------------------------------------------
 
-* L = 4 keeps the ratio within 5 % of IREF/4 over corners. A 2 um wide
-* L = 2 copy runs up to 55 % high from the narrow-width threshold shift.
-XMPDAC   idac    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=4.5   l=4   ad=1.305   as=1.305   pd=9.58    ps=9.58    $ 0.3 IREF, sets the 0.62 mV LSB at the cold corner
+* The trim step is a unit current over gm1, and gm1 follows IREF/(n UT),
+* so a plain copy of IREF gives a step that grows with absolute
+* temperature. IDAC is the XMPDAC copy less a third of the XMNCT diode
+* current, which is IREF less the XRCT current: a PTAT part plus a third of
+* Vgs(XMNCT) over XRCT, which falls with temperature. XRCT is the kind of
+* XRSET, so the resistor corner cancels in the step.
+
+* CTAT branch, XRCT across the diode
+XMPCT    ctat    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=8     l=2   ad=2.32    as=2.32    pd=16.58   ps=16.58   $ copy of XMPREF, one IREF
+XMNCT1   ctat    ctat       vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ diode unit, same as XMNREF
+XMNCT2   ctat    ctat       vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ diode unit, same as XMNREF
+XMNCT3   ctat    ctat       vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ diode unit, same as XMNREF
+XRCT     ctat    vss        vss           sky130_fd_pr__res_high_po_0p69       l=340                                       $ 3.45 uA of the 5 uA at tt, sets the CTAT share
+
+* Output into the DAC reference diode
+XMNSUB   idac    ctat       vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ one diode unit, a third of the diode current
+XMPDAC   idac    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=6.8   l=4   ad=1.972   as=1.972   pd=14.18   ps=14.18   $ 0.4 IREF, L = 4 holds the ratio over corners
 
 * ------------------------------------------------------------------------
 * Start-up
@@ -49,6 +63,7 @@ CWVBN    vbn     vss        4f
 CWVBP    vbp     vss        5f
 CWIDAC   idac    vss        3f
 CWRES    res_top vss        2f
+CWCTAT   ctat    vss        4f
 CWSTART  start   vss        1f
 
 .ends arbquad_bias

@@ -38,7 +38,8 @@ set num_threads=1
 op
 
 let iref_ua = @m.xbias.xmnref.msky130_fd_pr__nfet_01v8[id] * 1e6
-let idac_ua = @m.xbias.xmpdac.msky130_fd_pr__pfet_01v8[id] * 1e6
+let idac_ua = @m.xmdac.msky130_fd_pr__nfet_01v8[id] * 1e6
+let ctat_v  = v(xbias.ctat)
 let idd_ua  = -i(Vdd) * 1e6
 let vbn_v   = v(vbn)
 let vbp_v   = v(vbp)
@@ -52,15 +53,22 @@ let margin_nk1  = abs(@m.xbias.xmnk1.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xb
 let margin_nk2  = abs(@m.xbias.xmnk2.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xbias.xmnk2.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_nk3  = abs(@m.xbias.xmnk3.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xbias.xmnk3.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_nk4  = abs(@m.xbias.xmnk4.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xbias.xmnk4.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_pct  = abs(@m.xbias.xmpct.msky130_fd_pr__pfet_01v8[vds])  - abs(@m.xbias.xmpct.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_nsub = abs(@m.xbias.xmnsub.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnsub.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_pdac = abs(@m.xbias.xmpdac.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpdac.msky130_fd_pr__pfet_01v8[vdsat])
-compose margins values margin_nref margin_pref margin_pmir margin_nk1 margin_nk2 margin_nk3 margin_nk4 margin_pdac
+compose margins values margin_nref margin_pref margin_pmir margin_nk1 margin_nk2 margin_nk3 margin_nk4 margin_pct margin_nsub margin_pdac
 let sat_margin_mv = 1e3 * vecmin(margins)
 
-let idac_1v0_ua = @m.xcheck.xmpdac.msky130_fd_pr__pfet_01v8[id] * 1e6
-let idac_margin_mv = 1e3 * (abs(@m.xcheck.xmpdac.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xmpdac.msky130_fd_pr__pfet_01v8[vdsat]))
+* The pin carries the XMPDAC source less the XMNSUB sink, and both must
+* stay saturated with the pin at 1.0 V.
+let idac_1v0_ua = i(Vpin) * 1e6
+let pin_margin_p = abs(@m.xcheck.xmpdac.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xmpdac.msky130_fd_pr__pfet_01v8[vdsat])
+let pin_margin_n = abs(@m.xcheck.xmnsub.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcheck.xmnsub.msky130_fd_pr__nfet_01v8[vdsat])
+let idac_margin_mv = 1e3 * min(pin_margin_p, pin_margin_n)
 
 print iref_ua
 print idac_ua
+print ctat_v
 print idd_ua
 print vbn_v
 print vbp_v
@@ -69,9 +77,9 @@ print idac_1v0_ua
 print idac_margin_mv
 
 * idac pin swept over its working range
-save @m.xcheck.xmpdac.msky130_fd_pr__pfet_01v8[id]
+save Vpin#branch
 dc Vpin 0.3 1.0 0.05
-let idac_sweep = @m.xcheck.xmpdac.msky130_fd_pr__pfet_01v8[id]
+let idac_sweep = i(Vpin)
 let idac_span_pct = 100 * (vecmax(idac_sweep) - vecmin(idac_sweep)) / idac_sweep[length(idac_sweep) - 1]
 print idac_span_pct
 .endc
