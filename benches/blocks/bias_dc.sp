@@ -40,6 +40,7 @@ op
 let iref_ua = @m.xbias.xmnref.msky130_fd_pr__nfet_01v8[id] * 1e6
 let idac_ua = @m.xmdac.msky130_fd_pr__nfet_01v8[id] * 1e6
 let ctat_v  = v(xbias.ctat)
+let isub_ua = @m.xbias.xmnsub.msky130_fd_pr__nfet_01v8[id] * 1e6
 let idd_ua  = -i(Vdd) * 1e6
 let vbn_v   = v(vbn)
 let vbp_v   = v(vbp)
@@ -69,6 +70,7 @@ let idac_margin_mv = 1e3 * min(pin_margin_p, pin_margin_n)
 print iref_ua
 print idac_ua
 print ctat_v
+print isub_ua
 print idd_ua
 print vbn_v
 print vbp_v

@@ -25,3 +25,7 @@ The series stack matches best, but its upper devices work in triode, and every d
 ## 4. Later change
 
 The trim range bench then gave a step of 0.568 mV at slow_cold, below the 0.62 mV that a 9.5 mV range needs. The output device was widened to W = 4.5 um at the same L, about 0.3 IREF, which gave 0.643 mV at slow_cold and 1.10 mV at fast_hot.
+
+## 5. Temperature
+
+A fixed share of IREF gives a trim step that grows with absolute temperature, which breaks a trim made once on the tester. idac is now the XMPDAC copy less a third of a diode current that XRCT sets, and XMPDAC is W = 6.8 um at L = 4 (doc/notes/trim-temperature.md).
