@@ -25,7 +25,9 @@ OPEN_OHM     = 1e12
 
 # The 27 C read of the held code must give the offset that the transient
 # left after the trim. A larger gap means that the hold did not keep the
-# trimmed state or the run drew its mismatch again.
+# trimmed state or the run drew its mismatch again. Magnitudes are
+# compared, because two levels of nearly equal and opposite offset can
+# trade places as the worst.
 HOLD_AGREE_MV = 0.1
 
 PINS = ("b4", "b3", "b2", "b1", "b0", "trim_en", "park")
@@ -174,11 +176,11 @@ def tester_figures(reads, resets, trimmed, code):
         figures[f"tester_{tag}_signed_mv"] = worst_at[temp] * 1e3
     figures["tester_offset_mv"] = max(abs(value) for value in worst_at.values()) * 1e3
 
-    room = worst_at[TRIM_TEMP] * 1e3
-    figures["hold_gap_mv"] = room - trimmed["offset_after_signed_mv"]
+    room = abs(worst_at[TRIM_TEMP]) * 1e3
+    figures["hold_gap_mv"] = room - trimmed["offset_after_mv"]
     if abs(figures["hold_gap_mv"]) > HOLD_AGREE_MV:
         raise MeasureError(f"the held code reads {room:.3f} mV at {TRIM_TEMP} C, the transient "
-                           f"{trimmed['offset_after_signed_mv']:.3f} mV after the trim")
+                           f"{trimmed['offset_after_mv']:.3f} mV after the trim")
 
     # correction of the held code against the reset code, at one level
     correction = {temp: reads[temp, RESET_LEVEL] - resets[temp] for temp in TEMPERATURES}

@@ -141,11 +141,16 @@ def test_tester_figures_other_code_fails():
                                    trimmed(), 20)
 
 
-def test_hold_gap_sign():
-    room = (TRANSIENT[1] - 0.05e-3, TRANSIENT[0], TRANSIENT[2])
+@pytest.mark.parametrize("room, gap", [
+    ((TRANSIENT[1] - 0.05e-3, TRANSIENT[0], TRANSIENT[2]), 0.05),
+    ((TRANSIENT[1] + 0.05e-3, TRANSIENT[0], TRANSIENT[2]), -0.05),
+    ((0.4e-3, TRANSIENT[0], TRANSIENT[2]), 0.0),
+])
+def test_hold_gap(room, gap):
+    # the last case trades the -0.4 mV worst for +0.4 mV, which is no gap
     figures = tester_trim.tester_figures(held_reads((0, 0, 0), room, (0, 0, 0)), {-40: 0.0, 27: 0.0, 125: 0.0},
                                          trimmed(), 21)
-    assert figures["hold_gap_mv"] == pytest.approx(-0.05)
+    assert figures["hold_gap_mv"] == pytest.approx(gap)
 
 
 def test_tester_figures_hold_that_moves_the_offset_fails():
