@@ -116,19 +116,26 @@ def read_name(temp, level, reset=False):
 
 def read_lines(supply):
     """Held code at every temperature and level, then the reset code at one
-    level. The reset code is applied last, since it overwrites the hold."""
+    level. The reset code is applied last, since it overwrites the hold.
+
+    Each operating point starts from the const plot. An op that fails then
+    leaves no v(vout) to read and an empty file, rather than the vectors of
+    the read before it."""
+    def read(name):
+        return ["setplot const", "op", "let offset = v(vout) - v(vin)", f"print offset > {name}.txt"]
+
     lines = []
     for temp in TEMPERATURES:
         lines.append(f"option temp={temp}")
         for level in LEVELS:
-            lines += [f"alter vlevel dc = {level:g}", "op", "let offset = v(vout) - v(vin)",
-                      f"print offset > {read_name(temp, level)}.txt"]
+            lines.append(f"alter vlevel dc = {level:g}")
+            lines += read(read_name(temp, level))
     for bit in BITS:
         lines.append(f"alter vh_{bit} dc = {supply if RESET_CODE >> (4 - BITS.index(bit)) & 1 else 0:g}")
     lines.append(f"alter vlevel dc = {RESET_LEVEL:g}")
     for temp in TEMPERATURES:
-        lines += [f"option temp={temp}", "op", "let offset = v(vout) - v(vin)",
-                  f"print offset > {read_name(temp, RESET_LEVEL, reset=True)}.txt"]
+        lines.append(f"option temp={temp}")
+        lines += read(read_name(temp, RESET_LEVEL, reset=True))
     return "\n".join(lines)
 
 
