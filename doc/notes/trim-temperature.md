@@ -4,7 +4,7 @@
 
 A tester trims the buffer once, at 27 C, and the part then runs from -40 C to 125 C on that code. The tester trim bench (benches/tester_trim.py) trims through the trim logic in d_cosim at 27 C, holds the code that the search left and reads the follower offset at -40 C, 27 C and 125 C, each the worst of 1.0 V, 1.1 V and 1.2 V inputs, all in one ngspice run and so on one mismatch draw. The failing case is row S1 of the design review.
 
-With the first DAC current, a copy of IREF by XMPDAC alone, the bench missed the 1.0 mV limit on two of eight tt samples. The table gives every sample (`signoff sim signoff/arbquad.toml tester_trim --corner tt --samples 8 -j 2`, 2026-12-25 at about 06:53 UTC, on a copy of this tree with cells/arbquad_bias.spice and benches/blocks/bias_dc.sp as at commit 0d2786b, extracted core). The correction is the offset at the held code less that at code 10000, at 1.1 V and 27 C, and its drift is the worse change of it at -40 C and 125 C.
+With the first DAC current, a copy of IREF by XMPDAC alone, the bench missed the 1.0 mV limit on two of eight tt samples. The table gives every sample (`signoff sim signoff/arbquad.toml tester_trim --corner tt --samples 8 -j 2`, 2026-12-25 at about 06:50 UTC, on a copy of this tree with cells/arbquad_bias.spice and benches/blocks/bias_dc.sp as at commit 0d2786b, extracted core). The correction is the offset at the held code less that at code 10000, at 1.1 V and 27 C, and its drift is the worse change of it at -40 C and 125 C.
 
 | Sample | Untrimmed (mV) | Code | -40 C (mV) | 27 C (mV) | 125 C (mV) | Correction (mV) | Drift (mV) |
 |---|---|---|---|---|---|---|---|
@@ -17,7 +17,7 @@ With the first DAC current, a copy of IREF by XMPDAC alone, the bench missed the
 | 7 | 0.920 | 15 | 0.241 | 0.140 | 0.099 | -0.783 | -0.225 |
 | 8 | 0.397 | 16 | -0.497 | -0.403 | -0.207 | 0 | 0 |
 
-The untrimmed column is the magnitude. The drift is 0.22 to 0.26 of the correction on every sample that moved the code, while the offset at the reset code moved by 0.10 mV to 0.23 mV.
+The untrimmed column is the magnitude. The drift is 0.22 to 0.29 of the correction on every sample that moved the code, while the offset at the reset code moved by 0.10 mV to 0.23 mV.
 
 ## 2. Cause
 
@@ -27,7 +27,7 @@ The correction is the steered unit current over gm1. The units and the input pai
 
 The DAC current now comes from a temperature-flat voltage over a resistor of the kind that sets gm1. A copy of IREF (XMPCT) feeds three diode units of XMNREF (XMNCT1 to XMNCT3) with the res_high_po resistor XRCT across them. XMNSUB, a fourth diode unit, sinks a third of the diode current from the XMPDAC source at the idac pin. The diode current is IREF less Vgs(XMNCT) over XRCT, so idac is a PTAT part (XMPDAC less a third of IREF) plus a third of Vgs(XMNCT) over XRCT, which falls with temperature. XRCT and XRSET are the same res_high_po, so the resistor corner and its temperature coefficient cancel in the step. The block keeps its ports, the trim DAC is unchanged, and the new branch needs no start-up of its own, because it runs from vbp.
 
-The currents of the bias block with the DAC reference diode as its load are given below (`signoff sim runs/crossings.toml bias_dc --corner C`, 2026-12-25 at about 07:20 UTC).
+The currents of the bias block with the DAC reference diode as its load are given below (`signoff sim runs/crossings.toml bias_dc --corner C`, 2026-12-25 at about 07:19 UTC).
 
 | Corner | IREF (uA) | idac (uA) | XMNSUB (uA) | Vgs(XMNCT) (V) | Bias supply (uA) | Least saturation margin (mV) |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The currents of the bias block with the DAC reference diode as its load are give
 | fast_hot | 7.678 | 1.725 | 1.392 | 0.537 | 27.1 | 472 |
 | fast_hot_low | 7.406 | 1.699 | 1.310 | 0.533 | 25.8 | 293 |
 
-The bias block draws 5.6 uA more than before at tt. When cold, XRCT takes nearly all of the XMPCT current and the diode carries only about 0.23 uA at slow_cold. The XMNSUB share of idac is then 6 %, so a diode current driven to zero by mismatch would raise the cold step by 6 % at most. XMNSUB is an L = 2 device with its drain on the idac pin, so the pin current now falls by 3.9 % at tt and up to 6.0 % at fast_hot_low over the 0.3 V to 1.0 V sweep of bias_dc (idac_span_pct), against 0.4 % before. The pin sits at the Vgs of the DAC reference diode, so this moves the step by a fixed amount that is included in every figure below.
+The bias block draws 5.6 uA more than before at tt. When cold, XRCT takes nearly all of the XMPCT current and the diode carries only about 0.23 uA at slow_cold. The XMNSUB share of idac is then 6 %, so a diode current driven to zero by mismatch would raise the cold step by 6 % at most. XMNSUB is an L = 2 device with its drain on the idac pin, so the pin current now falls by 3.9 % at tt and up to 6.0 % at fast_hot_low over the 0.3 V to 1.0 V sweep of bias_dc (idac_span_pct), against 0.4 % to 0.5 % before. The pin sits at the Vgs of the DAC reference diode, so this moves the step by a fixed amount that is included in every figure below.
 
 ## 4. Attempts
 
@@ -56,7 +56,7 @@ Attempt 1 had too small a CTAT share, and attempt 2 too large a one and 17 % mor
 
 ## 5. Results
 
-All the runs below took the amplifier core as its capacitance-only extraction and the other blocks as schematics, on 2026-12-25 between 06:40 UTC and 07:20 UTC. The step over temperature of the kept design is given below (`signoff sim runs/crossings.toml trim_step_temp --corner C`).
+All the runs below took the amplifier core as its capacitance-only extraction and the other blocks as schematics, on 2026-12-25 between 06:35 UTC and 07:35 UTC; the tester trim runs used the bench as at commit 44e42c7. The step over temperature of the kept design is given below (`signoff sim runs/crossings.toml trim_step_temp --corner C`).
 
 | Corner | Step at -40 C (mV) | Step at 27 C (mV) | Step at 125 C (mV) | Drift, -40 C | Drift, 125 C |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The tester trim bench gave the figures below. The added bias devices take their 
 | slow_cold | 6 | 14 to 17 | 1.656 | 0.540 | sample 3 | 3.5 % |
 | fast_hot | 6 | 14 to 17 | 1.600 | 0.618 | sample 2 | 2.2 % |
 
-On the three tt samples with the largest corrections the drift was -0.001 mV of -3.882 mV (sample 15), -0.039 mV of -4.552 mV (sample 18) and 0.039 mV of 2.749 mV (sample 19). Sample 19 reads -0.725 mV at 27 C, set by the step and the spread between the three inputs, and -0.845 mV at -40 C. The 27 C read of the held code agreed with the transient after the trim within 0.0001 mV on every sample (hold_gap_mv). One run of the bench takes about 45 s (42 s at tt without mismatch, six samples in 2 min 13 s with two jobs).
+On the three tt samples with the largest corrections the drift was -0.001 mV of -3.882 mV (sample 15), -0.039 mV of -4.552 mV (sample 18) and 0.039 mV of 2.749 mV (sample 19). Sample 19 reads -0.725 mV at 27 C, set by the step and the spread between the three inputs, and -0.845 mV at -40 C. The 27 C read of the held code agreed with the transient after the trim within 0.00001 mV on every sample (hold_gap_mv). The row offset_tester takes samples 1 to 6, whose worst at tt is 0.544 mV (sample 2). One run of the bench takes about 42 s (42 s at tt without mismatch, six samples in 2 min 4 s to 2 min 7 s and 20 samples in 6 min 59 s with two jobs).
 
 The rows of the trim and power-up benches stayed met. At tt the trim bench on six samples gave offset_trimmed 0.055 mV to 0.541 mV, trim_exit 2.97 mV to 5.20 mV and trim_entry 3.53 mV to 4.38 mV, and at slow_cold 0.100 mV to 0.480 mV, 1.86 mV to 4.37 mV and 2.83 mV to 3.64 mV (`signoff sim signoff/arbquad.toml trim --corner C -j 2`). The supply current at tt is 458 uA (powerup bench), 6 uA more than before. The model bench, whose block benches read the DAC weights through the bias block, ran at tt with model_lsb_mv = 0.908, dac_span_error_pct = 0.023 and model_residual_mv = 0.451 (`signoff sim signoff/arbquad.toml model --corner tt`).
 
