@@ -91,8 +91,10 @@ The tester trim bench gave the figures below. The added bias devices take their 
 
 On the three tt samples with the largest corrections the drift was -0.001 mV of -3.882 mV (sample 15), -0.039 mV of -4.552 mV (sample 18) and 0.039 mV of 2.749 mV (sample 19). Sample 19 reads -0.725 mV at 27 C, set by the step and the spread between the three inputs, and -0.845 mV at -40 C. The 27 C read of the held code agreed with the transient after the trim within 0.00001 mV on every sample (hold_gap_mv). The row offset_tester takes samples 1 to 6, whose worst at tt is 0.544 mV (sample 2). One run of the bench takes about 42 s (42 s at tt without mismatch, six samples in 2 min 4 s to 2 min 7 s and 20 samples in 6 min 59 s with two jobs).
 
-The rows of the trim and power-up benches stayed met. At tt the trim bench on six samples gave offset_trimmed 0.055 mV to 0.541 mV, trim_exit 2.97 mV to 5.20 mV and trim_entry 3.53 mV to 4.38 mV, and at slow_cold 0.100 mV to 0.480 mV, 1.86 mV to 4.37 mV and 2.83 mV to 3.64 mV (`signoff sim signoff/arbquad.toml trim --corner C -j 2`). The supply current at tt is 458 uA (powerup bench), 6 uA more than before. The model bench, whose block benches read the DAC weights through the bias block, ran at tt with model_lsb_mv = 0.908, dac_span_error_pct = 0.023 and model_residual_mv = 0.451 (`signoff sim signoff/arbquad.toml model --corner tt`).
+The rows of the trim and power-up benches stayed met. At tt the trim bench on six samples gave offset_trimmed 0.055 mV to 0.541 mV, trim_exit 2.97 mV to 5.20 mV and trim_entry 3.53 mV to 4.38 mV, and at slow_cold 0.100 mV to 0.480 mV, 1.86 mV to 4.37 mV and 2.83 mV to 3.64 mV (`signoff sim signoff/arbquad.toml trim --corner C`, with one job at tt and two at slow_cold). The supply current at tt is 458 uA (powerup bench), against 452 uA in the CI run that the README quotes. The model bench, whose block benches read the DAC weights through the bias block, ran at tt with model_lsb_mv = 0.908, dac_span_error_pct = 0.023 and model_residual_mv = 0.451 (`signoff sim signoff/arbquad.toml model --corner tt`).
+
+The new devices reshuffle the mismatch draws of every sample row, not only those of the trim. The loop bench at fast_hot_low, for one, misses gain_mismatch on 3 of 12 sample runs both before (98.84 dB at least, on the copy of section 1) and after (96.92 dB at least) the change (`signoff sim signoff/arbquad.toml loop --corner fast_hot_low`, 2026-12-25 at about 07:37 UTC). That row concerns the gain of the core and is not moved by the DAC current, whose devices carry no signal.
 
 ## 6. Planted fault
 
-The fault tests/faults/bias_dac_mirror.patch doubles the width of XMPDAC. Because XMNSUB still sinks the same current, idac and the step rise by more than two. Applied to a copy of this tree, trim_range gave lsb_mv = 2.120 at tt and 1.830 at slow_cold, above the 1.5 mV of trim_lsb_high (`signoff sim signoff/arbquad.toml trim_range --corner C` in the copy, 2026-12-25 at about 06:58 UTC). The trim DAC is unchanged, so tests/faults/dac_bit3_wiring.patch applies as before, and in a patched copy the model bench at tt gave model_residual_mv = 4.082 against the 1.0 mV of model_residual.
+The fault tests/faults/bias_dac_mirror.patch doubles the width of XMPDAC. Because XMNSUB still sinks the same current, idac and the step rise by more than a factor of two. Applied to a copy of this tree, trim_range gave lsb_mv = 2.120 at tt and 1.830 at slow_cold, above the 1.5 mV of trim_lsb_high (`signoff sim signoff/arbquad.toml trim_range --corner C` in the copy, 2026-12-25 at about 06:58 UTC). The trim DAC is unchanged, so tests/faults/dac_bit3_wiring.patch applies as before, and in a patched copy the model bench at tt gave model_residual_mv = 4.082 against the 1.0 mV of model_residual (`signoff sim signoff/arbquad.toml model --corner tt` in the copy, 2026-12-25 at about 07:21 UTC).
