@@ -93,7 +93,7 @@ On the three tt samples with the largest corrections the drift was -0.001 mV of 
 
 The rows of the trim and power-up benches stayed met. At tt the trim bench on six samples gave offset_trimmed 0.055 mV to 0.541 mV, trim_exit 2.97 mV to 5.20 mV and trim_entry 3.53 mV to 4.38 mV, and at slow_cold 0.100 mV to 0.480 mV, 1.86 mV to 4.37 mV and 2.83 mV to 3.64 mV (`signoff sim signoff/arbquad.toml trim --corner C`, with one job at tt and two at slow_cold). The supply current at tt is 458 uA (powerup bench), against 452 uA in the CI run that the README quotes. The model bench, whose block benches read the DAC weights through the bias block, ran at tt with model_lsb_mv = 0.908, dac_span_error_pct = 0.023 and model_residual_mv = 0.451 (`signoff sim signoff/arbquad.toml model --corner tt`).
 
-The new devices reshuffle the mismatch draws of every sample row, not only those of the trim. The loop bench at fast_hot_low, for one, misses gain_mismatch on 3 of 12 sample runs both before (98.84 dB at least, on the copy of section 1) and after (96.92 dB at least) the change (`signoff sim signoff/arbquad.toml loop --corner fast_hot_low`, 2026-12-25 at about 07:37 UTC). That row concerns the gain of the core and is not moved by the DAC current, whose devices carry no signal.
+The new devices reshuffle the mismatch draws of every sample row, not only those of the trim. The loop bench at fast_hot_low, for one, misses gain_mismatch on 3 of 12 sample runs both before (98.84 dB at least, on the copy of section 1) and after (96.92 dB at least) the change (`signoff sim signoff/arbquad.toml loop --corner fast_hot_low`, 2026-12-25 at about 07:37 UTC). That row concerns the gain of the core, it misses before the change as well, and the DAC current that the change touches moved only from 1.43 uA to 1.47 uA at tt.
 
 ## 6. Planted fault
 
