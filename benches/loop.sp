@@ -26,7 +26,7 @@ Ccmp  cmp  0 5f
 * Bus drivers and S2, for the bus balance in the log
 xf1   vout          xdut.xcore.n1f xdut.xcore.f1s     replica_nfet w=400 l=0.5
 xbs   vout          xdut.vbp       xdut.xcore.bss vdd replica_pfet w=288 l=2
-xs4   vout          xdut.xcore.n3  xdut.xcore.s4s vdd replica_pfet w=40  l=1
+xs4   vout          xdut.xcore.n3  xdut.xcore.s4s vdd replica_pfet w=80  l=1
 xm2   vout          xdut.xcore.m2d xdut.xcore.m2s vdd replica_pfet w=10  l=1
 xs2   xdut.n2       xdut.xcore.n1g xdut.xcore.s2s     replica_nfet w=5   l=0.5
 

@@ -63,7 +63,7 @@ XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=360 l=2   ad=104.4 as=104.4
 * n2 is the only slow node of the four-stage path. XMs3 runs at low gm/Id
 * into a diode, so the path through S4 falls below the XMf1 path near
 * 1.5 MHz and leaves one pole-zero doublet there. Its gate drive also holds
-* n2 near 1.1 V, close to the bus, so XMs2 copies XMf1 at a similar drain
+* n2 near 1.0 V, close to the bus, so XMs2 copies XMf1 at a similar drain
 * voltage and the bus current ratio holds.
 
 XMs2   n2    n1g s2s   vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ 1/80 of XMf1, drain near the bus level
@@ -98,8 +98,10 @@ XMm1   m2d   m2d vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9  
 XMm2   vout  m2d m2s   vdd sky130_fd_pr__pfet_01v8 w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58   $ 1:1 into the bus
 XMm2h  m2s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58   $ header
 
-* S4: PMOS output stage, four times the S3 current
-XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6  as=11.6  pd=80.58 ps=80.58   $ 4:1 to XMd3
+* S4: PMOS output stage, eight times the S3 current. At 4:1, S3 carried
+* 22 uA at 1.62 V and 125 C, which drove XMs3 into triode and lifted n2 to
+* 0.35 V under vdd, and the gain fell to 102 dB (doc/notes/fast-hot-low-gain.md).
+XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=80  l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58  $ 8:1 to XMd3
 XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=80  l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ header
 
 * Bus current source

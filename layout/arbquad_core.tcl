@@ -45,7 +45,7 @@ set sizes {
     XMm1    10     1      2    1
     XMm2    10     1      2    1
     XMm2h   20     0.5    4    1
-    XMs4    40     1      4    1
+    XMs4    80     1      8    1
     XMs4h   80     0.5    8    1
     XMbs    288    2      16   1
     XMbsh   200    0.5    20   1
