@@ -226,11 +226,14 @@ def measure_powerup(folder):
         raise MeasureError("the powerup bench needs one rising input step after the supply ramp")
     first_end = segment_end(time, vin, ramp_end + 0.5 * (rising[0] - ramp_end), 1e-4)
     settle = settle_time(time, vout, ramp_end, first_end, 1e-3)
+    settled = float(np.interp(first_end, time, vout))
+    overshoot = float(np.max(vout[time <= first_end])) - settled
     ends = [first_end, float(time[-1])]
     errors = [abs(np.interp(at, time, vout) - np.interp(at, time, vin)) for at in ends]
     quiet = (time <= first_end) & (time >= first_end - 2e-6)
     return {
         "settle_us": settle * 1e6,
+        "overshoot_mv": overshoot * 1e3,
         "error_mv": max(errors) * 1e3,
         "idd_ua": float(np.mean(idd[quiet])) * 1e6,
         "pair_vds_mv": float(np.interp(ends[1], time, pair_vds)) * 1e3,

@@ -49,6 +49,24 @@ XMfg   n1f   en  n1g   vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16
 * load, close to its working level, before XMfg closes onto it.
 XMpk   n2    park n1g  vss sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ long for low leakage onto n1 when hot
 
+* n1 floor clamp. On a large slew the whole tail current pulls n1 to x1,
+* XMcb1 falls into triode, and n1 has to climb back 0.5 V with its 2.7 pF
+* gate on it while the bus runs on, which overshot the bus by 0.3 V at
+* start-up (doc/notes/startup-overshoot.md). Four copies of XMs2 sink all
+* of XMclr, half a bias unit, until n1 sits 40 mV to 60 mV under its
+* working level, where each carries a quarter of the S2 load. Below that
+* the excess is mirrored eight times into n1. In normal operation fsense
+* rests near vss and both mirrors are off, so only the XMcld gates load n1.
+XMclr  fsense  vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ half a bias unit, as XMs2l
+XMcld1 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ copy of XMs2
+XMcld2 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ copy of XMs2
+XMcld3 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ copy of XMs2
+XMcld4 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ copy of XMs2
+XMclk  fsense  fsense vss vss sky130_fd_pr__nfet_01v8 w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58    $ takes the excess
+XMclm  fmirror fsense vss vss sky130_fd_pr__nfet_01v8 w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 4:1 to XMclk
+XMclp  fmirror fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ mirror diode
+XMclo  n1      fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 2:1 to XMclp, up to 16 uA into n1
+
 * ------------------------------------------------------------------------
 * Compensation MOSCAP
 * ------------------------------------------------------------------------

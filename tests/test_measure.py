@@ -256,6 +256,62 @@ def test_powerup_figures(tmp_path):
     assert figures["pair_vds_mv"] == pytest.approx(600.0)
     assert figures["moscap_vov_mv"] == pytest.approx(200.0)
     assert figures["settle_us"] == pytest.approx(math.log(100), rel=0.02)
+    assert figures["overshoot_mv"] == pytest.approx(100.0, rel=0.01)
+
+
+def powerup_columns(time, vout):
+    supply = np.clip((time - 1e-6) / 2e-6, 0, 1) * 1.62
+    vin = np.where(time < 45e-6, np.clip((time - 1e-6) / 2e-6, 0, 1) * 1.0, 1.2)
+    flat = np.ones_like(time)
+    return [supply, vin, vout, 350e-6 * flat, 0.8 * flat, 0.2 * flat]
+
+
+def bump(time, at, height, width=0.3e-6):
+    return height * np.exp(-(((time - at) / width) ** 2))
+
+
+@pytest.mark.parametrize("first, second", [(60e-3, 25e-3), (25e-3, 60e-3)])
+def test_powerup_overshoot_is_the_highest_bump_in_either_order(tmp_path, first, second):
+    time = np.linspace(0, 70e-6, 70001)
+    vout = np.where(time < 45e-6, 1.0, 1.2) + bump(time, 5e-6, first) + bump(time, 12e-6, second)
+    write_wrdata(tmp_path / "powerup.txt", time, powerup_columns(time, vout))
+    figures = measure.measure_powerup(str(tmp_path))
+    assert figures["overshoot_mv"] == pytest.approx(60.0, rel=0.01)
+
+
+def test_powerup_overshoot_counts_the_ramp_itself(tmp_path):
+    # 0.9 V on the ramp plus a 0.3 V bump is 200 mV above the settled 1.0 V
+    time = np.linspace(0, 70e-6, 70001)
+    vout = np.where(time < 45e-6, np.clip((time - 1e-6) / 2e-6, 0, 1), 1.2) + bump(time, 2.8e-6, 0.3, 0.05e-6)
+    write_wrdata(tmp_path / "powerup.txt", time, powerup_columns(time, vout))
+    figures = measure.measure_powerup(str(tmp_path))
+    assert figures["overshoot_mv"] == pytest.approx(200.0, rel=0.02)
+
+
+def test_powerup_overshoot_ignores_the_later_input_step(tmp_path):
+    # a bus that rises from below has no overshoot, and the 1.2 V step is not one
+    time = np.linspace(0, 70e-6, 70001)
+    vout = np.where(time < 45e-6, 1.0 - 0.3 * np.exp(-np.clip(time - 3e-6, 0, None) / 1e-6), 1.2)
+    vout[time < 3e-6] = 0.7 * np.clip((time[time < 3e-6] - 1e-6) / 2e-6, 0, 1)
+    write_wrdata(tmp_path / "powerup.txt", time, powerup_columns(time, vout))
+    figures = measure.measure_powerup(str(tmp_path))
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_powerup_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.measure_powerup(str(tmp_path))
+
+
+def test_powerup_garbled_file_fails(tmp_path):
+    time = np.linspace(0, 70e-6, 7001)
+    vout = np.where(time < 45e-6, 1.0, 1.2)
+    write_wrdata(tmp_path / "powerup.txt", time, powerup_columns(time, vout))
+    lines = (tmp_path / "powerup.txt").read_text().split("\n")
+    lines[300] = lines[300].replace("e", "x", 3)
+    (tmp_path / "powerup.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        measure.measure_powerup(str(tmp_path))
 
 
 def test_powerup_without_input_step_fails(tmp_path):
