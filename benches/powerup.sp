@@ -8,7 +8,8 @@ Arbquad start-up from a supply ramp
 
 .param cbus_side = {sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
 
-* Supply and reference ramp together, over 10 us unless a row sets ramp
+* Supply and reference ramp together over ramp microseconds, 10 unless a
+* row sets it
 .param ramp = 10
 vdd   vdd  0   pwl(0 0 1u 0 {1u + ramp*1u} {vdd})
 vsrc  src  0   pwl(0 0 1u 0 {1u + ramp*1u} 1.0 45u 1.0 45.01u 1.2)

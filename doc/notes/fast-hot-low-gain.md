@@ -37,4 +37,19 @@ The figures of attempt 1 below are from `signoff sim signoff/arbquad.toml loop -
 | fast_hot | 112.9 dB | 111.7 dB | 3.65 MHz | 61.0 deg | 20.4 dB | 59.5 deg | 33.3 dB |
 | fast_hot_low | 109.0 dB | 107.0 dB | 3.49 MHz | 62.0 deg | 19.4 dB | 59.6 deg | 31.8 dB |
 
-At fast_hot_low the six samples gave 108.6 dB to 109.9 dB with a 1.2 V input and 108.8 dB to 111.2 dB with a 1.0 V input. The follower phase margin on the samples, which no row judges, fell to 56.6 deg at fast_hot with a 1.0 V input. The step and powerup benches at the five corners (`signoff sim signoff/arbquad.toml step powerup -j 2`, extracted core, 2026-12-25 from 06:35 UTC to 06:36 UTC) kept every row: settling 0.71 us at slow_cold at worst, start-up 4.09 us at slow_hot, function within 0.56 mV, supply current 445 uA at tt.
+At fast_hot_low the six samples gave 107.0 dB to 109.9 dB with a 1.2 V input and 108.8 dB to 111.2 dB with a 1.0 V input. The follower phase margin on the samples, which no row judges, is 56.6 deg at its least (fast_hot, 1.0 V input). The step and powerup benches at the five corners (`signoff sim signoff/arbquad.toml step powerup -j 2`, extracted core, 2026-12-25 from 06:35 UTC to 06:36 UTC) kept every row: settling 0.71 us at slow_cold at worst, start-up 4.09 us at slow_hot, function within 0.56 mV, supply current 445 uA at tt.
+
+## 4. With the n1 floor clamp
+
+The n1 floor clamp of doc/notes/startup-overshoot.md adds four XMs2 replicas to the n1 load. The same loop run on the extracted core with the clamp (`signoff sim signoff/arbquad.toml loop --samples 6 -j 2`, 2026-12-25 from 07:17 UTC to 07:20 UTC) gave the figures below, worst of 1.0 V and 1.2 V.
+
+| Corner | Gain | Gain on samples | Unity-gain frequency | Phase margin | Gain margin | n1 phase margin | n1 gain margin |
+|---|---|---|---|---|---|---|---|
+| tt | 123.4 dB | 123.1 dB | 2.98 MHz | 70.1 deg | 25.7 dB | 56.9 deg | 29.4 dB |
+| slow_cold | 124.7 dB | 124.4 dB | 2.36 MHz | 69.5 deg | 19.9 dB | 57.4 deg | 24.0 dB |
+| slow_hot | 116.7 dB | 116.4 dB | 2.62 MHz | 65.8 deg | 20.0 dB | 57.9 deg | 29.7 dB |
+| fast_hot | 112.8 dB | 111.8 dB | 3.64 MHz | 60.2 deg | 19.6 dB | 58.6 deg | 33.8 dB |
+| fast_hot_low | 109.0 dB | 106.5 dB | 3.49 MHz | 61.2 deg | 18.7 dB | 58.7 deg | 32.1 dB |
+
+At fast_hot_low the six samples gave 106.5 dB to 109.5 dB with a 1.2 V input and 108.6 dB to 111.0 dB with a 1.0 V input, every one above 103 dB.
+
