@@ -65,7 +65,7 @@ XMcld4 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.
 XMclk  fsense  fsense vss vss sky130_fd_pr__nfet_01v8 w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58    $ takes the excess
 XMclm  fmirror fsense vss vss sky130_fd_pr__nfet_01v8 w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 4:1 to XMclk
 XMclp  fmirror fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58    $ mirror diode
-XMclo  n1      fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 2:1 to XMclp, up to 16 uA into n1
+XMclo  n1      fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 2:1 to XMclp, 16 uA to 32 uA at most
 
 * ------------------------------------------------------------------------
 * Compensation MOSCAP

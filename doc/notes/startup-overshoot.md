@@ -72,3 +72,22 @@ The figures below come from `signoff sim signoff/arbquad.toml powerup step -j 2`
 | supply_current | at most 600 uA | 445 uA | 448 uA (tt) |
 | settling | at most 1.5 us | 0.71 us | 0.72 us (slow_cold) |
 | settling_fall | at most 1.5 us | 0.72 us | 0.74 us (slow_cold) |
+
+The overshoot with the floor is given below for every corner of the specification (same run) and every crossing. fs_cold_low comes from `make crossings-fs_cold_low`, which runs every block bench there, the powerup bench with this row among them (2026-12-25, 07:39 UTC to 07:42 UTC), and the other crossings from `signoff sim runs/crossings.toml powerup --corner ss_cold_low,ff_hot_low,sf_cold_low,ss_cold_passives_low,ff_hot_passives_high -j 2` (07:42 UTC to 07:44 UTC), all on the extracted core.
+
+| Corner | 2 us ramp | 10 us ramp |
+|---|---|---|
+| tt | 0.07 mV | 0.59 mV |
+| slow_cold | 0.00 mV | 0.30 mV |
+| slow_hot | 0.52 mV | 1.47 mV |
+| fast_hot | 0.57 mV | 1.11 mV |
+| fast_hot_low | 0.66 mV | 1.28 mV |
+| ss_cold_low | 0.00 mV | 0.36 mV |
+| ff_hot_low | 0.62 mV | 1.52 mV |
+| sf_cold_low | 0.00 mV | 0.42 mV |
+| fs_cold_low | 0.00 mV | 0.33 mV |
+| ss_cold_passives_low | 0.14 mV | 0.44 mV |
+| ff_hot_passives_high | 0.41 mV | 1.32 mV |
+
+A figure of 0.00 mV means that the bus approached its level from below. Ramps of 1 us, 3 us, 5 us and 20 us at fs_cold_low and slow_cold gave 0.46 mV at most (`signoff sim runs/crossings.toml powerup --corner fs_cold_low,slow_cold --at ramp=1,3,5,20 -j 2`, 07:45 UTC). The bench holds its input step at 45 us, so it cannot take ramps much longer than 40 us, and the 1 ms ramp was not run.
+
