@@ -21,7 +21,7 @@ The operating point of every core device was read from the schematic core at fas
 | n3 to bus | 16.6 | 17.0 |
 | whole loop | 112.1 dB | 101.5 dB |
 
-S2 and S3 lose 10 dB between them. S3 carried 22 uA (a quarter of S4 and the n2 branch), and XMs3 at W = 6 um and L = 12 um needs a vdsat of 0.72 V for that current. Its drain n3 sits one diode drop of XMd3 (1.12 V) under the supply, 0.50 V at 1.62 V, so XMs3 left saturation (gm/gds of 1.7) and its gain fell. In triode it needs more gate drive, which lifted n2 to 1.27 V. That left XMs2l, the load of S2, with 0.35 V across it and a vdsat of 0.25 V, and its output conductance rose sixfold (0.60 uS against 0.10 uS at fast_hot), which halved the gain of S2. XMf2 shares the gate of XMs3 and its size, so the n2 branch of the DCB lost the same way. The mismatch samples move the bus balance and with it the S3 current, and near the edge of saturation each shift costs gain, so the samples spread by 2.6 dB (sigma).
+S2 and S3 lose 10 dB between them. S3 carried 22 uA, about a quarter of the S4 current, and XMs3 at W = 6 um and L = 12 um had a vdsat of 0.72 V at that current. Its drain n3 sits one diode drop of XMd3 (1.12 V) under the supply, 0.50 V at 1.62 V, so XMs3 left saturation (gm/gds of 1.7) and its gain fell. In triode it needs more gate drive, which lifted n2 to 1.27 V. That left XMs2l, the load of S2, with 0.35 V across it and a vdsat of 0.25 V, and its output conductance rose sixfold (0.60 uS against 0.10 uS at fast_hot), which halved the gain of S2. XMf2 shares the gate of XMs3 and its size, so the n2 branch of the DCB lost the same way. The mismatch samples move the bus balance and with it the S3 current, and near the edge of saturation each shift costs gain, so the samples spread by 2.6 dB (sigma).
 
 ## 3. Attempts
 
