@@ -91,3 +91,5 @@ The overshoot with the floor is given below for every corner of the specificatio
 
 A figure of 0.00 mV means that the bus approached its level from below. Ramps of 1 us, 3 us, 5 us and 20 us at fs_cold_low and slow_cold gave 0.46 mV at most (`signoff sim runs/crossings.toml powerup --corner fs_cold_low,slow_cold --at ramp=1,3,5,20 -j 2`, 07:45 UTC). The bench holds its input step at 45 us, so it cannot take ramps much longer than 40 us, and the 1 ms ramp was not run.
 
+
+Every block bench was also run at the other five crossings with the floor in place (`make -j2 crossings-ss_cold_low crossings-ff_hot_low crossings-sf_cold_low crossings-ss_cold_passives_low crossings-ff_hot_passives_high`, 2026-12-25, 07:51 UTC to 07:59 UTC), and every row that runs/crossings.toml judges there was met. Read from the same logs, the least n1 phase margin over the six crossings is 54.4 deg (fs_cold_low, 1.2 V input) and the slowest step settling 0.67 us (ff_hot_passives_high).
