@@ -56,6 +56,24 @@ XMfg   n1f   en  n1g   vss sky130_fd_pr__nfet_01v8 w=4    l=0.5  m=2  mult=2  ad
 * load, close to its working level, before XMfg closes onto it.
 XMpk   n2    park n1g  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5               ad=0.29   as=0.29   pd=2.58  ps=2.58  $ long for low leakage onto n1 when hot
 
+* n1 floor clamp. On a large slew the whole tail current pulls n1 to x1,
+* XMcb1 falls into triode, and n1 has to climb back 0.5 V with its 2.7 pF
+* gate on it while the bus runs on, which overshot the bus by 0.3 V at
+* start-up (doc/notes/startup-overshoot.md). Four copies of XMs2 sink all
+* of XMclr, half a bias unit, until n1 sits 40 mV to 60 mV under its
+* working level, where each carries a quarter of the S2 load. Below that
+* the excess is mirrored eight times into n1. In normal operation fsense
+* rests near vss and both mirrors are off, so only the XMcld gates load n1.
+XMclr  fsense  vbp    vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=2                 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ half a bias unit, as XMs2l
+XMcld1 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5    l=0.5               ad=1.45   as=1.45   pd=10.58 ps=10.58 $ copy of XMs2
+XMcld2 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5    l=0.5               ad=1.45   as=1.45   pd=10.58 ps=10.58 $ copy of XMs2
+XMcld3 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5    l=0.5               ad=1.45   as=1.45   pd=10.58 ps=10.58 $ copy of XMs2
+XMcld4 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5    l=0.5               ad=1.45   as=1.45   pd=10.58 ps=10.58 $ copy of XMs2
+XMclk  fsense  fsense vss vss sky130_fd_pr__nfet_01v8 w=2    l=1                 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ takes the excess
+XMclm  fmirror fsense vss vss sky130_fd_pr__nfet_01v8 w=2    l=1    m=4  mult=4  ad=0.3625 as=0.3625 pd=2.862 ps=2.862 $ 4:1 to XMclk
+XMclp  fmirror fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=1                 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ mirror diode
+XMclo  n1      fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=1    m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ 2:1 to XMclp, 16 uA to 32 uA at most
+
 * ------------------------------------------------------------------------
 * Compensation MOSCAP
 * ------------------------------------------------------------------------
@@ -70,7 +88,7 @@ XMcc   x1    vout x1   vss sky130_fd_pr__nfet_01v8 w=22.5 l=2    m=16 mult=16 ad
 * n2 is the only slow node of the four-stage path. XMs3 runs at low gm/Id
 * into a diode, so the path through S4 falls below the XMf1 path near
 * 1.5 MHz and leaves one pole-zero doublet there. Its gate drive also holds
-* n2 near 1.1 V, close to the bus, so XMs2 copies XMf1 at a similar drain
+* n2 near 1.0 V, close to the bus, so XMs2 copies XMf1 at a similar drain
 * voltage and the bus current ratio holds.
 
 XMs2   n2    n1g s2s   vss sky130_fd_pr__nfet_01v8 w=5    l=0.5               ad=1.45   as=1.45   pd=10.58 ps=10.58 $ 1/80 of XMf1, drain near the bus level
@@ -105,8 +123,10 @@ XMm1   m2d   m2d vdd   vdd sky130_fd_pr__pfet_01v8 w=5    l=1    m=2  mult=2  ad
 XMm2   vout  m2d m2s   vdd sky130_fd_pr__pfet_01v8 w=5    l=1    m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ 1:1 into the bus
 XMm2h  m2s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=5    l=0.5  m=4  mult=4  ad=0.9062 as=0.9062 pd=6.612 ps=6.612 $ header
 
-* S4: PMOS output stage, four times the S3 current
-XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=10   l=1    m=4  mult=4  ad=1.812  as=1.812  pd=12.86 ps=12.86 $ 4:1 to XMd3
+* S4: PMOS output stage, eight times the S3 current. At 4:1, S3 carried
+* 22 uA at 1.62 V and 125 C, which drove XMs3 into triode and lifted n2 to
+* 0.35 V under vdd, and the gain fell to 102 dB (doc/notes/fast-hot-low-gain.md).
+XMs4   vout  n3  s4s   vdd sky130_fd_pr__pfet_01v8 w=10   l=1    m=8  mult=8  ad=1.812  as=1.812  pd=12.86 ps=12.86 $ 8:1 to XMd3
 XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5  m=8  mult=8  ad=1.631  as=1.631  pd=11.58 ps=11.58 $ header
 
 * Bus current source

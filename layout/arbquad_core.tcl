@@ -45,13 +45,22 @@ set sizes {
     XMm1    10     1      2    1
     XMm2    10     1      2    1
     XMm2h   20     0.5    4    1
-    XMs4    40     1      4    1
+    XMs4    80     1      8    1
     XMs4h   80     0.5    8    1
     XMbs    288    2      16   1
     XMbsh   200    0.5    20   1
     XMpk    1      0.5    1    1
     XMhn    1      0.5    1    1
     XMhp    2      0.5    1    1
+    XMclr   4      2      1    1
+    XMcld1  5      0.5    1    1
+    XMcld2  5      0.5    1    1
+    XMcld3  5      0.5    1    1
+    XMcld4  5      0.5    1    1
+    XMclk   2      1      1    1
+    XMclm   8      1      4    1
+    XMclp   4      1      1    1
+    XMclo   8      1      2    1
 }
 
 # ------------------------------------------------------------------------
@@ -64,10 +73,10 @@ set sizes {
 set rows_below {
     {{array XMn4 XMn3} XMcc}
     {{array XM1 XM2} XMtail XMcb1 XMcb2 XMcbd}
-    {XMf1f XMf1 XMs2 XMs2f XMfg XRn1 XMs3 XMf2}
+    {XMf1f XMf1 XMs2 XMcld1 XMcld2 XMcld3 XMcld4 XMs2f XMfg XRn1 XMclk XMclm XMs3 XMf2}
 }
 set rows_above {
-    {XMpc1 XMpc2 XMpcb XMs2l XMd3 XMm1 XMm2 XMm2h XMs4 XMs4h XMbsh XMbs}
+    {XMpc1 XMpc2 XMpcb XMs2l XMclr XMclp XMclo XMd3 XMm1 XMm2 XMm2h XMs4 XMs4h XMbsh XMbs}
     {{array XMpf1 XMpf2}}
 }
 set left_column XRcb
