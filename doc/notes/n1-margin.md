@@ -34,24 +34,24 @@ On the extracted core the margin is higher than on the schematic with estimated 
 
 ## Without the n1 to n2 coupling
 
-The extraction couples n1, n1g and n1f to n2 and n2h by 12.3 fF (8.2 fF of it between the adjacent n1g and n2 tracks of the routing band). That coupling acts as a small Miller capacitor around S2 and adds about 3 degrees to the n1 margin. It is not drawn on purpose and is not in the schematic, so the margin is defended without it. `make n1-uncoupled` moves every coupling capacitor between the two groups to ground at both ends (runs/uncouple.py) and runs the loop bench on that netlist at the five corners of the lock, with buses of 80 pF, 100 pF and 120 pF. The table gives the least n1 margin over the 1.0 V and 1.2 V inputs (run of 2026-12-25, after XMfg was lengthened to L = 0.5 um).
+The extraction couples n1, n1g and n1f to n2 and n2h by about 12 fF (8.2 fF of it between the adjacent n1g and n2 tracks of the routing band). That coupling acts as a small Miller capacitor around S2 and adds about 3 degrees to the n1 margin. It is not drawn on purpose and is not in the schematic, so the margin is defended without it. `make n1-uncoupled` moves every coupling capacitor between the two groups to ground at both ends (runs/uncouple.py) and runs the loop bench on that netlist at the five corners of the lock, with buses of 80 pF, 100 pF and 120 pF. The table gives the least n1 margin in degrees over the 1.0 V and 1.2 V inputs (run of 2026-12-25 at 08:12 UTC, with S4 at eight times the S3 current, the n1 floor clamp and XMfg at L = 0.5 um).
 
 | Corner | 80 pF | 100 pF | 120 pF |
 |---|---|---|---|
-| tt | 55.2 | 57.0 | 57.3 |
-| slow_cold | 52.4 | 55.2 | 56.5 |
-| slow_hot | 57.0 | 57.4 | 55.6 |
-| fast_hot | 62.2 | 58.7 | 54.8 |
-| fast_hot_low | 61.5 | 59.0 | 55.6 |
+| tt | 54.1 | 55.6 | 55.6 |
+| slow_cold | 52.1 | 54.7 | 56.0 |
+| slow_hot | 56.8 | 56.3 | 53.8 |
+| fast_hot | 61.2 | 57.3 | 53.1 |
+| fast_hot_low | 60.2 | 57.1 | 53.3 |
 
-The least is 52.4 degrees, at slow_cold on an 80 pF bus with a 1.2 V input, against the 45 degrees of the row. With the coupling in place the same point gives 50.1 degrees on the schematic and the signed-off rows run on the whole extraction.
+The least is 52.1 degrees, at slow_cold on an 80 pF bus with a 1.2 V input, against the 45 degrees of the row. With the coupling in place the same point gives 55.2 degrees, and the signed-off rows run on the whole extraction.
 
-With every device written as its drawn fingers, the schematic and the extraction have the same operating point, and the loop bench gives these figures at 100 pF, worst of the two inputs (`signoff sim signoff/arbquad.toml loop --samples 0`, with and without `--schematic`, 2026-12-25).
+With every device written as its drawn fingers, the schematic and the extraction have the same operating point, and the loop bench gives these figures at 100 pF, worst of the two inputs (`signoff sim signoff/arbquad.toml loop --samples 0`, with and without `--schematic`, 2026-12-25 at 08:13 UTC).
 
 | Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold |
 |---|---|---|---|---|
-| Unity-gain frequency (MHz) | 2.98 | 2.96 | 2.43 | 2.37 |
-| Follower phase margin (deg) | 72.2 | 70.2 | 72.4 | 70.8 |
-| Return ratio at n1, phase margin (deg) | 54.5 | 58.3 | 53.2 | 58.3 |
+| Unity-gain frequency (MHz) | 3.02 | 2.99 | 2.45 | 2.36 |
+| Follower phase margin (deg) | 71.9 | 69.9 | 71.6 | 69.4 |
+| Return ratio at n1, phase margin (deg) | 53.8 | 56.1 | 53.1 | 58.3 |
 
-The unity-gain frequency and the follower margin agree within 3 %. The n1 margin is 4 to 5 degrees higher on the extraction, of which about 3 degrees come from the coupling above and the rest from the other wire loads, which the schematic of a drawn block does not carry.
+The unity-gain frequency agrees within 4 % and the follower margin within 3 %. The n1 margin is 2 to 5 degrees higher on the extraction, of which about 3 degrees come from the coupling above and the rest from the other wire loads, which the schematic of a drawn block does not carry.
