@@ -19,8 +19,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Port budgets
-# trim_start and cmp are synchronised and rst_n is an asynchronous reset.
-# Each still gets a budget against clk, so that its first register keeps a
+# trim_start and cmp are synchronised, and rst_n reaches only the two flops
+# of the reset synchroniser, whose output resets the rest from clk. Each
+# input still gets a budget against clk, so that its first register keeps a
 # setup, hold, recovery or removal check.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]

@@ -41,14 +41,33 @@ module arbquad_trim #(
     localparam logic [1:0] SETTLE = 2'd3;
 
     // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+
+    // Reset is asserted at once and released on the second rising edge of
+    // clk after rst_n rises, so every other flop leaves reset on the same
+    // edge and rst_n needs no timing of its own beyond these two flops.
+    logic reset_meta, reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Input synchronisers
     // ------------------------------------------------------------------------
 
     logic start_meta, start_sync, start_last;
     logic cmp_meta, cmp_sync;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             start_meta <= 1'b0;
             start_sync <= 1'b0;
             start_last <= 1'b0;
@@ -77,8 +96,8 @@ module arbquad_trim #(
     logic [4:0]             trial;
     logic                   bias_settled;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state        <= IDLE;
             count        <= '0;
             trial        <= '0;

@@ -12,10 +12,17 @@ module tb_arbquad_model;
 
     localparam real     TRIM_INPUT   = 1.1;
 
-    // synchroniser and start edge, the wait, five trials, one settling cycle
-    localparam int CYCLES_RESET   = 3 + 6 + 5 * 3 + 1;
-    localparam int CYCLES_RESTART = 3 + 2 + 5 * 3 + 1;
+    // reset synchroniser, start synchroniser and edge, the wait, five
+    // trials, one settling cycle
+    localparam int RELEASE_EDGES  = 2;
+    localparam int START_EDGES    = 3;
+    localparam int WAIT_RESET     = 6;
+    localparam int WAIT_RESTART   = 2;
+    localparam int TRIAL_CYCLES   = 3;
+    localparam int CYCLES_RESET   = RELEASE_EDGES + START_EDGES + WAIT_RESET + 5 * TRIAL_CYCLES + 1;
+    localparam int CYCLES_RESTART = START_EDGES + WAIT_RESTART + 5 * TRIAL_CYCLES + 1;
     localparam int TIMEOUT        = 100;
+    localparam int RANDOM_TRIMS   = 24;
 
     // offsets in mV: a grid beyond the range, and points beside each
     // decision level
@@ -52,6 +59,84 @@ module tb_arbquad_model;
         .trim_done  (trim_done),
         .cmp        (cmp)
     );
+
+    // ------------------------------------------------------------------------
+    // Reference sequence
+    // ------------------------------------------------------------------------
+
+    // The sequence of the datasheet, edge by edge. trim_start and cmp are
+    // taken as sampled at each rising edge once reset has been released
+    // through its synchroniser; a sample taken earlier counts as low. A
+    // start is taken two edges after the first high sample of trim_start,
+    // and a decision uses cmp as sampled two edges before it.
+    logic [4:0] expected_code;
+    logic       expected_trim_en, expected_park, expected_done;
+    logic [3:0] start_seen, cmp_seen;
+    int         released, phase, wait_cycles;
+    bit         waited;
+
+    task automatic reference_reset;
+        expected_code    = 5'b10000;
+        expected_trim_en = 1'b0;
+        expected_park    = 1'b0;
+        expected_done    = 1'b0;
+        start_seen       = '0;
+        cmp_seen         = '0;
+        released         = 0;
+        phase            = -1;
+        waited           = 1'b0;
+    endtask
+
+    task automatic reference_edge;
+        int decision, bit_index;
+
+        if (!rst_n) begin
+            reference_reset();
+            return;
+        end
+        released++;
+        if (released <= RELEASE_EDGES)
+            return;
+
+        if (start_seen[1] && !start_seen[2]) begin
+            phase            = 0;
+            wait_cycles      = waited ? WAIT_RESTART : WAIT_RESET;
+            expected_code    = 5'b00000;
+            expected_trim_en = 1'b1;
+            expected_park    = 1'b0;
+            expected_done    = 1'b0;
+        end else if (phase >= 0) begin
+            phase++;
+            decision = (phase - wait_cycles) / TRIAL_CYCLES;
+            if (phase == wait_cycles) begin
+                expected_code = 5'b10000;
+                waited        = 1'b1;
+            end else if (phase > wait_cycles && (phase - wait_cycles) % TRIAL_CYCLES == 0 && decision <= 5) begin
+                bit_index = 5 - decision;
+                if (cmp_seen[1])
+                    expected_code[bit_index] = 1'b0;
+                if (bit_index > 0)
+                    expected_code[bit_index - 1] = 1'b1;
+                else
+                    expected_park = 1'b1;
+            end else if (phase == wait_cycles + 5 * TRIAL_CYCLES + 1) begin
+                expected_trim_en = 1'b0;
+                expected_park    = 1'b0;
+                expected_done    = 1'b1;
+                phase            = -1;
+            end
+        end
+        start_seen = {start_seen[2:0], trim_start};
+        cmp_seen   = {cmp_seen[2:0], bench.logic_block.cmp};
+    endtask
+
+    initial reference_reset();
+
+    always @(negedge rst_n)
+        reference_reset();
+
+    always @(posedge clk)
+        reference_edge();
 
     // ------------------------------------------------------------------------
     // Predictions from the model's parameters
@@ -101,6 +186,18 @@ module tb_arbquad_model;
         end
     endtask
 
+    // Outputs against the reference a nanosecond after every clock edge
+    bit trace_on = 1'b0;
+
+    always @(posedge clk or negedge clk) begin
+        #1;
+        if (trace_on)
+            check(code === expected_code && trim_en === expected_trim_en && park === expected_park
+                  && trim_done === expected_done,
+                  $sformatf("trace at %0t: expected code %0d, trim_en %b, park %b, trim_done %b",
+                            $realtime, expected_code, expected_trim_en, expected_park, expected_done));
+    end
+
     task automatic set_offset(input real offset);
         offset_now       = offset;
         bench.dut.input_offset = offset;
@@ -113,7 +210,10 @@ module tb_arbquad_model;
         int         cycles, park_cycles, normal_cycles;
         logic [4:0] last_code;
         bit         running, enable_held, park_last, park_inside, cmp_normal;
+        int         lead;
 
+        // edges before the start is taken, after which trim_en stays high
+        lead          = (expected_cycles == CYCLES_RESET ? RELEASE_EDGES : 0) + START_EDGES;
         cycles        = 0;
         park_cycles   = 0;
         normal_cycles = 0;
@@ -133,7 +233,7 @@ module tb_arbquad_model;
                 park_last = park;
                 if (park)
                     park_cycles++;
-                if (cycles > 2 && !trim_en)
+                if (cycles >= lead && !trim_en)
                     enable_held = 1'b0;
                 if (park && !trim_en)
                     park_inside = 1'b0;
@@ -198,11 +298,41 @@ module tb_arbquad_model;
         check_result("restart trim");
     endtask
 
+    // The comparator input of the logic is forced to a new random level at
+    // every falling edge, so that the code shows exactly when each decision
+    // samples cmp.
+    logic forced_cmp;
+
+    task automatic trim_with_random_cmp(input int seed);
+        int cycles;
+        bit running;
+
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (4) @(negedge clk);
+        forced_cmp = $urandom(seed) % 2;
+        force bench.logic_block.cmp = forced_cmp;
+        trim_start = 1'b1;
+        cycles     = 0;
+        running    = 1'b0;
+        do begin
+            @(negedge clk);
+            forced_cmp = $urandom(seed) % 2;
+            cycles++;
+            running |= trim_en;
+        end while (!(running && trim_done && !trim_en) && cycles < TIMEOUT);
+        check(cycles == CYCLES_RESTART, $sformatf("random-cmp trim took %0d cycles, expected %0d", cycles, CYCLES_RESTART));
+        release bench.logic_block.cmp;
+        bench.dut.update_trim();
+        repeat (2) @(negedge clk);
+    endtask
+
     real offsets [$];
     real boundary;
 
     initial begin
         #10;
+        trace_on = 1'b1;
         for (real at = -REACH_MV; at <= REACH_MV + 1.0e-9; at += GRID_MV)
             offsets.push_back(at * 1.0e-3);
         offsets.push_back(-FAR_MV * 1.0e-3);
@@ -232,7 +362,40 @@ module tb_arbquad_model;
         follow_search(CYCLES_RESTART, "interrupted trim");
         check_result("interrupted trim");
 
-        $display("trims = %0d", 2 * offsets.size() + 1);
+        // an edge during the first wait after reset keeps the long wait
+        @(negedge clk);
+        rst_n      = 1'b0;
+        trim_start = 1'b1;
+        set_offset(2.2e-3);
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (RELEASE_EDGES + START_EDGES) @(negedge clk);
+        trim_start = 1'b0;
+        @(negedge clk);
+        trim_start = 1'b1;
+        follow_search(START_EDGES + WAIT_RESET + 5 * TRIAL_CYCLES + 1, "trim restarted in its first wait");
+        check_result("trim restarted in its first wait");
+
+        // reset in the middle of a search
+        trim_from_edge(-6.4e-3);
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (2) @(negedge clk);
+        trim_start = 1'b1;
+        repeat (12) @(negedge clk);
+        #1000;
+        rst_n = 1'b0;
+        #1;
+        check(code == 5'b10000 && !trim_en && !park && !trim_done, "reset in a search");
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        follow_search(CYCLES_RESET, "trim after a reset in a search");
+        check_result("trim after a reset in a search");
+
+        for (int index = 0; index < RANDOM_TRIMS; index++)
+            trim_with_random_cmp(index + 1);
+
+        $display("trims = %0d", 2 * offsets.size() + 3 + RANDOM_TRIMS);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -21,9 +21,11 @@ module tb_arbquad_trim;
     localparam int START_WAIT_RESET   = 6;
     localparam int START_WAIT_RESTART = 2;
 
-    // synchroniser and start edge, the wait, five trials, one settling cycle
-    localparam int CYCLES_RESET   = 3 + START_WAIT_RESET + 5 * 3 + 1;
+    // reset synchroniser, start synchroniser and edge, the wait, five
+    // trials, one settling cycle
+    localparam int CYCLES_RESET   = 2 + 3 + START_WAIT_RESET + 5 * 3 + 1;
     localparam int CYCLES_RESTART = 3 + START_WAIT_RESTART + 5 * 3 + 1;
+    localparam int CYCLES_LATE    = 3 + START_WAIT_RESET + 5 * 3 + 1;
     localparam int TIMEOUT        = 100;
 
     // ------------------------------------------------------------------------
@@ -102,6 +104,7 @@ module tb_arbquad_trim;
         logic [4:0] last_code;
         bit         running;
         bit         enable_held;
+        bit         enabled;
         bit         park_last;
         bit         park_inside;
 
@@ -110,6 +113,7 @@ module tb_arbquad_trim;
         last_code   = code;
         running     = 1'b0;
         enable_held = 1'b1;
+        enabled     = 1'b0;
         park_last   = 1'b0;
         park_inside = 1'b1;
         do begin
@@ -122,7 +126,9 @@ module tb_arbquad_trim;
                 park_last = park;
                 if (park)
                     park_cycles++;
-                if (cycles > 2 && !trim_en)
+                if (trim_en)
+                    enabled = 1'b1;
+                else if (enabled)
                     enable_held = 1'b0;
                 if (park && !trim_en)
                     park_inside = 1'b0;
@@ -214,7 +220,7 @@ module tb_arbquad_trim;
         rst_n = 1'b1;
         repeat (6) @(negedge clk);
         trim_start = 1'b1;
-        run_search(CYCLES_RESET, "late first trim");
+        run_search(CYCLES_LATE, "late first trim");
 
         // an edge during a search restarts it with the short wait
         trim_from_edge(3 * STEP);
