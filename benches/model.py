@@ -3,30 +3,31 @@
 # model.py                 real-number model against the transistors
 # ------------------------------------------------------------------------
 """Runs the block benches at one corner, writes the model's parameter file,
-and prints the model's figures beside its unity-gain frequency error
-against the transistor follower loop at the same corner and inputs."""
+and prints the model's figures beside its errors against the transistor
+follower loop, step and mismatch samples of the same run."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_blocks  # noqa: E402
-from measure import MeasureError, report  # noqa: E402
+from measure import MeasureError, loop_margins, read_wrdata, report  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "benches", "model_figures.sv")
 
-LOOP_FIGURES = ("gain_db", "ugf_mhz", "pm_deg")
 TRIM_FIGURES = ("slew_rise_v_per_us", "slew_fall_v_per_us", "lsb_mv", "range_low_mv", "range_high_mv", "residual_mv")
+SLEW_EDGES = ("rise", "fall")
 
 
 def tag(vin):
     return f"{vin:.1f}".replace(".", "p")
 
 
-def compare(model, loops, checks):
+def compare(model, loops, checks, transistors):
     """Figures of the bench from the model's figures at each input, the
-    transistor loops and the DAC checks. Each worst is taken over the inputs."""
+    transistor loops, the DAC checks and the transistor step. Each worst is
+    taken over the inputs."""
     errors = []
     for vin, loop in loops.items():
         transistor = loop["ugf_hz"] / 1e6
@@ -40,23 +41,39 @@ def compare(model, loops, checks):
     for name in TRIM_FIGURES:
         figures[f"model_{name}"] = model[name]
     figures["transistor_ugf_mhz"] = min(loop["ugf_hz"] for loop in loops.values()) / 1e6
+    figures["gain_error_db"] = max(abs(model[f"gain_db_{tag(vin)}"] - loop["gain_db"]) for vin, loop in loops.items())
     figures["pm_error_deg"] = max(abs(model[f"pm_deg_{tag(vin)}"] - loop["pm_deg"]) for vin, loop in loops.items())
+    for edge in SLEW_EDGES:
+        measured = transistors[f"slew_{edge}_v_per_us"]
+        if measured <= 0:
+            raise MeasureError(f"the transistor step has no {edge} slew")
+        figures[f"transistor_slew_{edge}_v_per_us"] = measured
+        figures[f"slew_{edge}_error_pct"] = abs(model[f"slew_{edge}_v_per_us"] - measured) / measured * 100
     figures["dac_span_error_pct"] = max(abs(check["dac_span_mv"] - check["transistor_span_mv"]) / check["transistor_span_mv"] * 100
                                         for check in checks.values())
     return figures
 
 
 def model_figures(folder, parameters):
+    """Figures of the model testbench, with the loop figures of each input
+    taken from its sweep by the transistors' margin function."""
     text = model_blocks.run_model_testbench(folder, "model_figures", TESTBENCH, [f"+arbquad_params={parameters}"])
-    names = [f"{name}_{tag(vin)}" for vin in model_blocks.INPUTS for name in LOOP_FIGURES] + list(TRIM_FIGURES)
-    return model_blocks.parse_figures(text, names)
+    figures = model_blocks.parse_figures(text, list(TRIM_FIGURES))
+    for vin in model_blocks.INPUTS:
+        freq, (ratio,) = read_wrdata(os.path.join(folder, f"model_loop_{tag(vin)}.txt"), 1, complex_values=True)
+        loop = loop_margins(freq, ratio)
+        figures[f"gain_db_{tag(vin)}"] = loop["gain_db"]
+        figures[f"ugf_mhz_{tag(vin)}"] = loop["ugf_hz"] / 1e6
+        figures[f"pm_deg_{tag(vin)}"] = loop["pm_deg"]
+    return figures
 
 
 def run(folder):
-    table, loops, checks, parameters = model_blocks.parameters_at_corner(folder, "model")
-    figures = compare(model_figures(folder, parameters), loops, checks)
+    table, loops, checks, transistors, parameters = model_blocks.parameters_at_corner(folder, "model")
+    figures = compare(model_figures(folder, parameters), loops, checks, transistors)
     figures["cmp_delay_us"] = table["cmp_delay"][0] * 1e6
     figures["unit_sigma_pct"] = table["unit_sigma"][0] * 100
+    figures["offset_sigma_mv"] = table["offset_sigma"][0] * 1e3
     return figures
 
 

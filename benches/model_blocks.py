@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, loop_margins, read_named, read_wrdata, tian_return_ratio  # noqa: E402
+from measure import MeasureError, edge_times, loop_margins, read_named, read_wrdata, tian_return_ratio  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "arbquad.spice")
@@ -29,7 +29,16 @@ TRIM_INPUT      = 1.1
 COMPARATOR_LOW  = 14
 COMPARATOR_HIGH = 18
 UNITS           = 200
+OFFSET_SAMPLES  = 48
 NGSPICE_MINUTES = 10
+
+# follower step of the slew runs: levels, edge times and 20 % to 80 % marks
+STEP_LOW_V      = 1.0
+STEP_HIGH_V     = 1.2
+STEP_RISE_US    = 5.0
+STEP_FALL_US    = 15.0
+STEP_STOP_US    = 25.0
+SLEW_MARKS      = (0.2, 0.8)
 
 # frequencies at which a port function is read as its low-frequency value
 LOW_HZ          = 1e3
@@ -57,11 +66,6 @@ PARAMETERS = (
     "offset_reset", "bit_weight_0", "bit_weight_1", "bit_weight_2", "bit_weight_3", "bit_weight_4",
     "offset_extra", "cmp_delay", "unit_sigma", "offset_sigma",
 )
-
-# Offset sigma at the reset code from the 200-sample runs of doc/offset-mc.md.
-# slow_hot and fast_hot have no run of their own and take the larger figure.
-OFFSET_SIGMA = {"tt": 2.06e-3, "slow_cold": 2.23e-3}
-OFFSET_SIGMA_DEFAULT = 2.23e-3
 
 # ------------------------------------------------------------------------
 # Decks
@@ -266,6 +270,48 @@ vb    b    0 {trimb}
 set num_threads=1
 op
 print {currents} > units.txt
+.endc
+.end
+"""
+
+STEP = """Arbquad follower step for the slew rates
+""" + FOLLOWER.replace("vsrc  src     0   {vin}", "vsrc  src     0   pwl({steps})") + """
+.control
+set num_threads=1
+save src vout
+tran 2n {stop}u 0 5n
+wrdata step.txt v(src) v(vout)
+.endc
+.end
+"""
+
+# the circuit of the trim_range bench at the reset code
+OFFSET = """Arbquad untrimmed offset, mismatch sample {sample}
+.include {header}
+.include {netlist}
+.include {top}
+
+.param cbus_side = {{sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}}
+
+vdd   vdd     0   {vdd}
+vsrc  src     0   {vin}
+rsrc  src     vin 1k
+vb4   b4      0   {vdd}
+vb3   b3      0   0
+vb2   b2      0   0
+vb1   b1      0   0
+vb0   b0      0   0
+vtrim trim_en 0   0
+
+xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en 0 cmp arbquad
+XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
+Ccmp  cmp  0 5f
+
+.control
+set num_threads=1
+op
+let offset = v(vout) - v(vin)
+print offset > offset.txt
 .endc
 .end
 """
@@ -672,6 +718,67 @@ def comparator_bits(vdd):
     return "\n".join(lines)
 
 
+def step_source(low=STEP_LOW_V, high=STEP_HIGH_V):
+    """PWL points of the input step, with 10 ns edges as in the step bench."""
+    points = [(0.0, low), (STEP_RISE_US, low), (STEP_RISE_US + 0.01, high), (STEP_FALL_US, high),
+              (STEP_FALL_US + 0.01, low)]
+    return " ".join(f"{at:g}u {level:g}" for at, level in points)
+
+
+def slew_rates(time, source, vout, marks=SLEW_MARKS):
+    """Bus slopes between the marks of each input step, counted from the
+    bus level at the edge over the step of the source, in V/us. The same
+    rule is used by the model figures."""
+    rising, falling = edge_times(time, source)
+    if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0]:
+        raise MeasureError("the slew run needs one rising and then one falling input edge")
+    rates = []
+    for edge, stop in ((rising[0], falling[0]), (falling[0], float(time[-1]))):
+        before = float(np.interp(edge - 20e-9, time, source))
+        after = float(np.interp(edge + 50e-9, time, source))
+        span = after - before
+        start = float(np.interp(edge - 20e-9, time, vout))
+        inside = (time > edge) & (time < stop)
+        crossings = []
+        for mark in marks:
+            level = start + mark * span
+            beyond = np.nonzero(inside & ((vout >= level) if span > 0 else (vout <= level)))[0]
+            if len(beyond) == 0 or beyond[0] == 0:
+                raise MeasureError(f"the bus never crossed {mark * 100:.0f} % of the step at {edge * 1e6:.2f} us")
+            index = beyond[0]
+            share = (level - vout[index - 1]) / (vout[index] - vout[index - 1])
+            crossings.append(float(time[index - 1] + share * (time[index] - time[index - 1])))
+        rates.append((marks[1] - marks[0]) * abs(span) / (crossings[1] - crossings[0]) / 1e6)
+    return rates[0], rates[1]
+
+
+MISMATCH_OFF = re.compile(r"^\.param MC_MM_SWITCH=0$", re.M)
+SEED = re.compile(r"^\.option seed=\d+", re.M)
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch on and the given seed,
+    as signoff writes it for a mismatch sample. The switch must be set
+    before the kit's files are read, or part of the mismatch stays off."""
+    if not os.path.isfile(header):
+        raise MeasureError(f"{header} is missing")
+    with open(header) as handle:
+        text = handle.read()
+    if len(MISMATCH_OFF.findall(text)) != 1 or len(SEED.findall(text)) != 1:
+        raise MeasureError(f"{header} holds no single mismatch switch and seed")
+    return SEED.sub(f".option seed={seed}", MISMATCH_OFF.sub(".param MC_MM_SWITCH=1", text))
+
+
+def offset_spread(offsets):
+    """Sigma of the untrimmed offsets of the mismatch samples."""
+    values = np.asarray(offsets, dtype=float)
+    if len(values) < 2:
+        raise MeasureError("the offset spread needs at least two samples")
+    if np.ptp(values) == 0:
+        raise MeasureError("every mismatch sample has the same offset, so mismatch is off")
+    return float(np.std(values, ddof=1))
+
+
 def unit_sigma(folder):
     names = [f"i(vu{index})" for index in range(UNITS)]
     values = read_named(os.path.join(folder, "units.txt"), names)
@@ -685,10 +792,11 @@ def unit_sigma(folder):
 # Corner run
 # ------------------------------------------------------------------------
 
-def measure_blocks(folder, header, netlist, vdd, corner):
+def measure_blocks(folder, header, netlist, vdd):
     """Runs every block bench at one corner; returns the parameter table
-    (name: value at each input), the transistor loop at each input, and the
-    checks of the DAC against the transistor end codes."""
+    (name: value at each input), the transistor loop at each input, the
+    checks of the DAC against the transistor end codes, and the transistor
+    slew rates and mismatch offsets."""
     common = {"header": header, "netlist": netlist, "top": TOP, "replica": REPLICA, "vdd": vdd}
     columns, loops, checks = [], {}, {}
     for vin in INPUTS:
@@ -719,6 +827,25 @@ def measure_blocks(folder, header, netlist, vdd, corner):
         parameters["vdd"] = vdd
         columns.append(parameters)
 
+    # transistor slew rates, reset code, the same step as the model's
+    place = os.path.join(folder, "step")
+    os.makedirs(place, exist_ok=True)
+    run_deck(place, "step", STEP.format(vin=STEP_LOW_V, steps=step_source(), stop=STEP_STOP_US, **common))
+    time, (source, vout) = read_wrdata(os.path.join(place, "step.txt"), 2)
+    slew = slew_rates(time, source, vout)
+
+    # untrimmed offset at the reset code, one ngspice run per mismatch sample
+    offsets = []
+    for sample in range(OFFSET_SAMPLES):
+        place = os.path.join(folder, "offset", f"sample_{sample + 1}")
+        os.makedirs(place, exist_ok=True)
+        sample_header = os.path.join(place, "header.spice")
+        with open(sample_header, "w") as handle:
+            handle.write(mismatch_header(header, sample + 1))
+        run_deck(place, "offset", OFFSET.format(sample=sample + 1, vin=TRIM_INPUT, **{**common, "header": sample_header}))
+        offsets.append(read_named(os.path.join(place, "offset.txt"), ["offset"])[0])
+    offset_sigma = offset_spread(offsets)
+
     place = os.path.join(folder, "comparator")
     os.makedirs(place, exist_ok=True)
     run_deck(place, "comparator", COMPARATOR.format(vin=TRIM_INPUT, bits=comparator_bits(vdd), header=header, netlist=netlist,
@@ -733,11 +860,11 @@ def measure_blocks(folder, header, netlist, vdd, corner):
         elif name == "unit_sigma":
             table[name] = (sigma, sigma)
         elif name == "offset_sigma":
-            offset = OFFSET_SIGMA.get(corner, OFFSET_SIGMA_DEFAULT)
-            table[name] = (offset, offset)
+            table[name] = (offset_sigma, offset_sigma)
         else:
             table[name] = tuple(float(column[name]) for column in columns)
-    return table, loops, checks
+    transistors = {"slew_rise_v_per_us": slew[0], "slew_fall_v_per_us": slew[1], "offsets": offsets}
+    return table, loops, checks, transistors
 
 
 # ------------------------------------------------------------------------
@@ -747,17 +874,17 @@ def measure_blocks(folder, header, netlist, vdd, corner):
 def parameters_at_corner(folder, bench):
     """Runs the block benches at the corner that signoff gives and writes
     the parameter file; returns the table, the transistor loops, the DAC
-    checks and the file's path."""
+    checks, the transistor slew and offsets, and the file's path."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     supply = os.environ.get("SIGNOFF_VDD")
     corner = os.environ.get("SIGNOFF_CORNER")
     if not (header and netlist and supply and corner):
         raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
-    table, loops, checks = measure_blocks(folder, header, netlist, float(supply), corner)
+    table, loops, checks, transistors = measure_blocks(folder, header, netlist, float(supply))
     parameters = os.path.join(folder, PARAMETER_FILE)
     write_parameters(parameters, table, f"{bench} bench at {corner} in {folder}")
-    return table, loops, checks, parameters
+    return table, loops, checks, transistors, parameters
 
 
 def write_parameters(path, table, run):

@@ -52,34 +52,24 @@ module model_figures;
     // Loop
     // ------------------------------------------------------------------------
 
-    task automatic loop_figures(input real level, output real gain_db, output real ugf_hz, output real pm_deg);
-        real gain_real, gain_imag, magnitude, phase, last_magnitude, last_phase, last_frequency, frequency, share;
+    // The loop gain is written as a sweep in the column order of ngspice's
+    // wrdata, and the bench takes its margins with the transistors' own
+    // margin function.
+    task automatic write_loop(input real level, input string path);
+        real gain_real, gain_imag, frequency;
+        int  handle;
 
         vin = level;
         #1;
-        bench.dut.loop_gain(0.0, gain_real, gain_imag);
-        gain_db        = 20.0 * $log10($sqrt(gain_real * gain_real + gain_imag * gain_imag));
-        ugf_hz         = 0.0;
-        pm_deg         = 0.0;
-        last_phase     = $atan2(gain_imag, gain_real) * 180.0 / 3.14159265358979;
-        last_magnitude = $sqrt(gain_real * gain_real + gain_imag * gain_imag);
-        last_frequency = 0.0;
+        handle = $fopen(path, "w");
+        if (handle == 0)
+            $fatal(1, "model_figures: cannot write %s", path);
         for (int point = 0; point <= $rtoi($log10(SWEEP_HIGH / SWEEP_LOW) * PER_DECADE); point++) begin
             frequency = SWEEP_LOW * 10.0 ** (real'(point) / PER_DECADE);
             bench.dut.loop_gain(frequency, gain_real, gain_imag);
-            magnitude = $sqrt(gain_real * gain_real + gain_imag * gain_imag);
-            phase     = $atan2(gain_imag, gain_real) * 180.0 / 3.14159265358979;
-            while (phase - last_phase > 180.0) phase -= 360.0;
-            while (phase - last_phase < -180.0) phase += 360.0;
-            if (last_magnitude >= 1.0 && magnitude < 1.0 && ugf_hz == 0.0) begin
-                share  = $ln(last_magnitude) / ($ln(last_magnitude) - $ln(magnitude));
-                ugf_hz = 10.0 ** ($log10(last_frequency) + share * ($log10(frequency) - $log10(last_frequency)));
-                pm_deg = 180.0 + last_phase + share * (phase - last_phase);
-            end
-            last_magnitude = magnitude;
-            last_phase     = phase;
-            last_frequency = frequency;
+            $fdisplay(handle, "%.12e %.12e %.12e", frequency, gain_real, gain_imag);
         end
+        $fclose(handle);
     endtask
 
     // ------------------------------------------------------------------------
@@ -146,19 +136,13 @@ module model_figures;
     // Figures
     // ------------------------------------------------------------------------
 
-    real gain_db, ugf_hz, pm_deg, slew, residual, worst, boundary;
+    real slew, residual, worst, boundary;
     real offsets [$];
 
     initial begin
         #10;
-        loop_figures(STEP_LOW, gain_db, ugf_hz, pm_deg);
-        $display("figure gain_db_1p0 %.9g", gain_db);
-        $display("figure ugf_mhz_1p0 %.9g", ugf_hz / 1.0e6);
-        $display("figure pm_deg_1p0 %.9g", pm_deg);
-        loop_figures(STEP_HIGH, gain_db, ugf_hz, pm_deg);
-        $display("figure gain_db_1p2 %.9g", gain_db);
-        $display("figure ugf_mhz_1p2 %.9g", ugf_hz / 1.0e6);
-        $display("figure pm_deg_1p2 %.9g", pm_deg);
+        write_loop(STEP_LOW, "model_loop_1p0.txt");
+        write_loop(STEP_HIGH, "model_loop_1p2.txt");
 
         // slew, reset code, drivers on
         vin = STEP_LOW;

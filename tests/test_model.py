@@ -6,6 +6,7 @@ import math
 import os
 import shutil
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -275,35 +276,134 @@ def test_parse_figures_garbled_or_missing_fails(text):
         blocks.parse_figures(text, ["lsb_mv"])
 
 
-def loop_set(ugf_low, ugf_high):
-    return {1.0: {"ugf_hz": ugf_low * 1e6, "pm_deg": 70.0}, 1.2: {"ugf_hz": ugf_high * 1e6, "pm_deg": 73.0}}
+def loop_set(ugf_low, ugf_high, gain_low=115.0, gain_high=115.0):
+    return {1.0: {"ugf_hz": ugf_low * 1e6, "pm_deg": 70.0, "gain_db": gain_low},
+            1.2: {"ugf_hz": ugf_high * 1e6, "pm_deg": 73.0, "gain_db": gain_high}}
 
 
 def model_set(ugf_low, ugf_high, gain_low, gain_high):
     figures = {"ugf_mhz_1p0": ugf_low, "ugf_mhz_1p2": ugf_high, "gain_db_1p0": gain_low, "gain_db_1p2": gain_high,
                "pm_deg_1p0": 71.0, "pm_deg_1p2": 75.0}
     figures.update({name: 1.0 for name in model.TRIM_FIGURES})
+    figures.update({"slew_rise_v_per_us": 1.6, "slew_fall_v_per_us": 1.6})
     return figures
+
+
+STEP_SET = {"slew_rise_v_per_us": 2.0, "slew_fall_v_per_us": 1.28}
+CHECKS = {1.0: {"dac_span_mv": 1, "transistor_span_mv": 1}}
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_compare_takes_the_worst_input_in_either_order(order):
     checks = {1.0: {"dac_span_mv": 27.27, "transistor_span_mv": 27.0}, 1.2: {"dac_span_mv": 27.0, "transistor_span_mv": 27.0}}
     if order:
-        figures = model.compare(model_set(3.0, 3.3, 110.0, 121.0), loop_set(3.0, 3.0), checks)
+        figures = model.compare(model_set(3.0, 3.3, 110.0, 121.0), loop_set(3.0, 3.0, 111.0, 121.0), checks, STEP_SET)
     else:
-        figures = model.compare(model_set(3.3, 3.0, 121.0, 110.0), loop_set(3.0, 3.0), checks)
+        figures = model.compare(model_set(3.3, 3.0, 121.0, 110.0), loop_set(3.0, 3.0, 121.0, 111.0), checks, STEP_SET)
     assert figures["ugf_error_pct"] == pytest.approx(10.0)
     assert figures["model_ugf_mhz"] == pytest.approx(3.0)
     assert figures["model_gain_db"] == pytest.approx(110.0)
+    assert figures["gain_error_db"] == pytest.approx(1.0)
     assert figures["model_pm_deg"] == pytest.approx(71.0)
     assert figures["pm_error_deg"] == pytest.approx(2.0)
     assert figures["dac_span_error_pct"] == pytest.approx(1.0)
 
 
 def test_compare_counts_a_model_below_the_transistors():
-    figures = model.compare(model_set(2.85, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), {1.0: {"dac_span_mv": 1, "transistor_span_mv": 1}})
+    figures = model.compare(model_set(2.85, 3.0, 120.0, 120.0), loop_set(3.0, 3.0, 122.0, 120.5), CHECKS, STEP_SET)
     assert figures["ugf_error_pct"] == pytest.approx(5.0)
+    assert figures["gain_error_db"] == pytest.approx(2.0)
+
+
+def test_compare_slew_errors_on_each_edge():
+    figures = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS, STEP_SET)
+    assert figures["transistor_slew_rise_v_per_us"] == pytest.approx(2.0)
+    assert figures["slew_rise_error_pct"] == pytest.approx(20.0)
+    assert figures["slew_fall_error_pct"] == pytest.approx(25.0)
+    swapped = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS,
+                            {"slew_rise_v_per_us": 1.28, "slew_fall_v_per_us": 2.0})
+    assert swapped["slew_rise_error_pct"] == pytest.approx(25.0)
+    assert swapped["slew_fall_error_pct"] == pytest.approx(20.0)
+
+
+def test_compare_without_a_transistor_slew_fails():
+    with pytest.raises(MeasureError):
+        model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS,
+                      {"slew_rise_v_per_us": 1.6, "slew_fall_v_per_us": 0.0})
+
+
+# ------------------------------------------------------------------------
+# Transistor step and mismatch samples
+# ------------------------------------------------------------------------
+
+def step_wave(rise, fall):
+    """Bus ramps of known slope after each input edge, from a level 0.5 mV
+    above the input, then flat."""
+    time = np.arange(0, blocks.STEP_STOP_US * 1e-6, 2e-9)
+    source = np.interp(time * 1e6, *zip(*[(0, 1.0), (5.0, 1.0), (5.01, 1.2), (15.0, 1.2), (15.01, 1.0), (25.0, 1.0)]))
+    up = 1.0005 + np.clip((time - 5.05e-6) * rise * 1e6, 0, 0.2)
+    down = 1.2005 - np.clip((time - 15.05e-6) * fall * 1e6, 0, 0.2)
+    return time, source, np.where(time < 15.05e-6, up, down)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.65, 1.45), (1.45, 1.65)])
+def test_slew_rates_of_known_ramps_in_both_orders(rise, fall):
+    time, source, vout = step_wave(rise, fall)
+    assert blocks.slew_rates(time, source, vout) == pytest.approx((rise, fall), rel=1e-3)
+
+
+def test_slew_of_a_bus_that_stops_short_fails():
+    time, source, vout = step_wave(1.65, 1.45)
+    vout = np.minimum(vout, 1.1)
+    with pytest.raises(MeasureError):
+        blocks.slew_rates(time, source, vout)
+
+
+def test_slew_without_a_falling_step_fails():
+    time, source, vout = step_wave(1.65, 1.45)
+    with pytest.raises(MeasureError):
+        blocks.slew_rates(time, np.where(time > 15e-6, 1.2, source), vout)
+
+
+def test_step_source_matches_the_model_step():
+    assert blocks.step_source() == "0u 1 5u 1 5.01u 1.2 15u 1.2 15.01u 1"
+
+
+def test_offset_spread_of_known_samples():
+    assert blocks.offset_spread([1e-3, -1e-3, 3e-3, -3e-3]) == pytest.approx(np.std([1, -1, 3, -3], ddof=1) * 1e-3)
+
+
+@pytest.mark.parametrize("offsets", [[2e-3], [1e-3, 1e-3, 1e-3]])
+def test_offset_spread_of_one_or_equal_samples_fails(offsets):
+    with pytest.raises(MeasureError):
+        blocks.offset_spread(offsets)
+
+
+HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.include models.spice\n.option seed=1 reltol=1e-4\n"
+
+
+def test_mismatch_header_switches_mismatch_on_with_its_seed(tmp_path):
+    path = os.path.join(tmp_path, "header.spice")
+    with open(path, "w") as handle:
+        handle.write(HEADER)
+    text = blocks.mismatch_header(path, 17)
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=17 reltol=1e-4\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+
+
+@pytest.mark.parametrize("text", [HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), HEADER.replace(".option seed=1", ".option")])
+def test_mismatch_header_without_its_switch_or_seed_fails(tmp_path, text):
+    path = os.path.join(tmp_path, "header.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with pytest.raises(MeasureError):
+        blocks.mismatch_header(path, 2)
+
+
+def test_mismatch_header_that_is_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.mismatch_header(os.path.join(tmp_path, "none.spice"), 2)
 
 
 def test_logic_count_reads_one_line():
@@ -396,3 +496,83 @@ def test_missing_reset_test_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logic, "RESET_TEST", os.path.join(tmp_path, "missing"))
     with pytest.raises(MeasureError):
         logic.reset_unknowns(str(tmp_path))
+
+
+# ------------------------------------------------------------------------
+# Wrong models against the transistors
+# ------------------------------------------------------------------------
+
+TT_PARAMETERS = os.path.join(CASES, "model_params_tt.txt")
+TT_TRANSISTORS = os.path.join(CASES, "model_transistors_tt.txt")
+
+
+def read_case(path):
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                name, value = line.split()
+                values[name] = float(value)
+    return values
+
+
+def model_rows():
+    """Bounds of the rows on the model bench's figures, as the sign-off
+    configuration and its locked limits give them."""
+    rows = {}
+    for name in ("arbquad.toml", "arbquad.limits.toml"):
+        with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec["figure"].startswith("model."):
+                    rows[spec["name"]] = (spec["figure"][len("model."):], spec.get("min"), spec.get("max"))
+    return rows
+
+
+def missed_rows(figures):
+    return [name for name, (figure, low, high) in model_rows().items()
+            if (low is not None and figures[figure] < low) or (high is not None and figures[figure] > high)]
+
+
+def wrong_model(folder, name, change):
+    """The tt case with one entry changed at both inputs."""
+    path = os.path.join(folder, "params.txt")
+    with open(TT_PARAMETERS) as source, open(path, "w") as handle:
+        for line in source:
+            words = line.split()
+            if words and words[0] == name:
+                line = f"{name} {change(float(words[1])):.9e} {change(float(words[2])):.9e}\n"
+            handle.write(line)
+    return path
+
+
+def against_transistors(folder, parameters):
+    measured = read_case(TT_TRANSISTORS)
+    loops = {vin: {key: measured[f"{key}_{model.tag(vin)}"] for key in ("gain_db", "ugf_hz", "pm_deg")}
+             for vin in blocks.INPUTS}
+    transistors = {f"slew_{edge}_v_per_us": measured[f"slew_{edge}_v_per_us"] for edge in model.SLEW_EDGES}
+    return model.compare(model.model_figures(str(folder), parameters), loops, CHECKS, transistors)
+
+
+def test_model_rows_cover_the_errors_against_the_transistors():
+    figures = {figure for figure, _, _ in model_rows().values()}
+    assert {"ugf_error_pct", "gain_error_db", "pm_error_deg", "slew_rise_error_pct", "slew_fall_error_pct"} <= figures
+
+
+def test_committed_tt_model_meets_every_model_row(tmp_path):
+    figures = against_transistors(tmp_path, TT_PARAMETERS)
+    assert missed_rows(figures) == []
+
+
+@pytest.mark.parametrize("name, change, expected", [
+    ("gm_s2", lambda value: 0.0, "model_gain_error"),
+    ("c_bus", lambda value: 1e-15, "model_pm_error"),
+    ("c_miller", lambda value: 1.12 * value, "model_pm_error"),
+], ids=["four-stage path removed", "bus capacitance near zero", "miller capacitance 12 % high"])
+def test_wrong_model_fails_a_row(tmp_path, name, change, expected):
+    figures = against_transistors(tmp_path, wrong_model(str(tmp_path), name, change))
+    assert expected in missed_rows(figures)
+
+
+def test_model_unstable_at_dc_fails(tmp_path):
+    with pytest.raises(MeasureError, match="degrees at"):
+        against_transistors(tmp_path, wrong_model(str(tmp_path), "gm_n2h", lambda value: -value))

@@ -55,15 +55,23 @@ module arbquad_model #(
         return -1;
     endfunction
 
-    function automatic real at_input(input string name);
+    // The network follows the bus level, where the MOSCAP gate sits, and the
+    // offset and trim entries follow vin.
+    real network_level;
+
+    function automatic real at_level(input string name, input real level);
         int  index;
         real share;
 
         index = entry(name);
-        share = (vin_high > vin_low) ? (vin - vin_low) / (vin_high - vin_low) : 0.0;
+        share = (vin_high > vin_low) ? (level - vin_low) / (vin_high - vin_low) : 0.0;
         if (share < 0.0) share = 0.0;
         if (share > 1.0) share = 1.0;
         return table_low[index] + share * (table_high[index] - table_low[index]);
+    endfunction
+
+    function automatic real at_input(input string name);
+        return at_level(name, network_level);
     endfunction
 
     // The file is written by benches/model.py, one "name low high" line per
@@ -135,6 +143,19 @@ module arbquad_model #(
             unit_error[unit] = 0.0;
 
     task automatic update_working_point;
+        network_level  = vin;
+        update_network();
+        offset_reset   = at_level("offset_reset", vin);
+        bit_weight[0]  = at_level("bit_weight_0", vin);
+        bit_weight[1]  = at_level("bit_weight_1", vin);
+        bit_weight[2]  = at_level("bit_weight_2", vin);
+        bit_weight[3]  = at_level("bit_weight_3", vin);
+        bit_weight[4]  = at_level("bit_weight_4", vin);
+        offset_extra   = at_level("offset_extra", vin);
+        cmp_delay      = at_level("cmp_delay", vin);
+    endtask
+
+    task automatic update_network;
         vdd            = at_input("vdd");
         v_n1           = at_input("v_n1");
         v_n2           = at_input("v_n2");
@@ -166,14 +187,6 @@ module arbquad_model #(
         i_source_max   = at_input("i_source_max");
         i_sink_max     = at_input("i_sink_max");
         tau_loop       = at_input("tau_loop");
-        offset_reset   = at_input("offset_reset");
-        bit_weight[0]  = at_input("bit_weight_0");
-        bit_weight[1]  = at_input("bit_weight_1");
-        bit_weight[2]  = at_input("bit_weight_2");
-        bit_weight[3]  = at_input("bit_weight_3");
-        bit_weight[4]  = at_input("bit_weight_4");
-        offset_extra   = at_input("offset_extra");
-        cmp_delay      = at_input("cmp_delay");
         build_network();
     endtask
 
@@ -561,12 +574,20 @@ module arbquad_model #(
         settled = 1'b1;
     endtask
 
+    // The network is rebuilt at the bus level whenever the bus has moved
+    // by LEVEL_STEP in a transient, and at vin once the bus has settled.
+    localparam real LEVEL_STEP = 5.0e-3;
+
     always begin
         wait (ready && !settled && !trim_en);
         #(step_of(level) * 1.0e9);
         if (!trim_en && !settled) begin
             integrate();
             vout = target + state[BUS];
+            if (settled || vout - network_level > LEVEL_STEP || network_level - vout > LEVEL_STEP) begin
+                network_level = settled ? vin : vout;
+                update_network();
+            end
         end
     end
 
