@@ -46,7 +46,7 @@ def reset_unknowns(folder):
 
 
 def run(folder):
-    parameters = model_blocks.parameters_at_corner(folder, "logic")[4]
+    parameters = model_blocks.parameters_at_corner(folder, "logic", statistics=False)[4]
     text = model_blocks.run_model_testbench(folder, "tb_arbquad_model", TESTBENCH, [f"+arbquad_params={parameters}"])
     return {
         "failures": count(text, "failures", "the model testbench"),

@@ -30,6 +30,7 @@ COMPARATOR_LOW  = 14
 COMPARATOR_HIGH = 18
 UNITS           = 200
 OFFSET_SAMPLES  = 48
+CMP_SAMPLES     = 4
 NGSPICE_MINUTES = 10
 
 # follower step of the slew runs: levels, edge times and 20 % to 80 % marks
@@ -39,6 +40,22 @@ STEP_RISE_US    = 5.0
 STEP_FALL_US    = 15.0
 STEP_STOP_US    = 25.0
 SLEW_MARKS      = (0.2, 0.8)
+
+# Comparator threshold sweeps of the probe current out of trimb (A), a
+# coarse one and a fine one across its crossing. A step of 2 nA is about
+# 20 uV at the input. Each point of a trim-mode sweep takes about 0.2 s,
+# since the operating point needs gmin stepping there.
+CMP_PROBE       = 200e-9
+CMP_REACH       = 1.2e-6
+CMP_COARSE      = 40e-9
+CMP_STEP        = 2e-9
+
+# Noise of a decision: the comparator settles for cmp_delay, which weights
+# the input noise by sinc^2(pi f cmp_delay), and noise slower than one trim
+# (trim_en high for 110 us) acts on every decision and the trimmed follower
+# alike, so it is left out.
+TRIM_WINDOW     = 110e-6
+NOISE_SWEEP     = "dec 20 100 100meg"
 
 # frequencies at which a port function is read as its low-frequency value
 LOW_HZ          = 1e3
@@ -65,6 +82,7 @@ PARAMETERS = (
     "g_bus", "c_bus", "i_source_max", "i_sink_max", "tau_loop",
     "offset_reset", "bit_weight_0", "bit_weight_1", "bit_weight_2", "bit_weight_3", "bit_weight_4",
     "offset_extra", "cmp_delay", "unit_sigma", "offset_sigma",
+    "cmp_offset", "cmp_offset_sigma", "cmp_noise",
 )
 
 # ------------------------------------------------------------------------
@@ -312,6 +330,56 @@ set num_threads=1
 op
 let offset = v(vout) - v(vin)
 print offset > offset.txt
+.endc
+.end
+"""
+
+# The held nodes of trim mode (bus, n2h, the XMf1 gate) float at DC, so
+# every node gets a 1 Tohm shunt; n1 itself has about 13 Mohm to ground.
+# The probe sinks from trimb as a DAC unit does.
+CMP_OFFSET = """Arbquad comparator threshold, mismatch sample {sample}
+.include {header}
+.include {netlist}
+.include {top}
+.option rshunt=1e12
+
+vdd   vdd     0   {vdd}
+vsrc  src     0   {vin}
+rsrc  src     vin 1k
+vb4   b4      0   {vdd}
+vb3   b3      0   0
+vb2   b2      0   0
+vb1   b1      0   0
+vb0   b0      0   0
+vtrim trim_en 0   0
+iprobe xdut.trimb 0 dc 0
+
+xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en 0 cmp arbquad
+
+.control
+set num_threads=1
+dc iprobe 0 {probe} {probe_step}
+let offset = v(vout) - v(vin)
+wrdata follower.txt offset
+alter vtrim dc = {vdd}
+dc iprobe -{reach} {reach} {coarse}
+meas dc crossing when v(cmp)={half} fall=1
+let low = crossing - {coarse}
+let high = crossing + {coarse}
+dc iprobe $&low $&high {step}
+wrdata comparator.txt v(cmp)
+.endc
+.end
+"""
+
+NOISE = """Arbquad input-referred noise at {vin} V
+""" + FOLLOWER.replace("vsrc  src     0   {vin}", "vsrc  src     0   dc {vin} ac 1").replace(
+    "rsrc  src     vin 1k", "rsrc  src     vin 1k noisy=0") + """
+.control
+set num_threads=1
+noise v(vout) vsrc {sweep}
+setplot noise1
+wrdata noise.txt inoise_spectrum
 .endc
 .end
 """
@@ -779,6 +847,35 @@ def offset_spread(offsets):
     return float(np.std(values, ddof=1))
 
 
+def comparator_offset(probe, offsets, sweep, cmp, supply, offset_extra):
+    """Threshold of the comparator referred to the follower input: the
+    follower offset at the probe current where cmp falls, plus the extra
+    unit's half step, which an ideal comparator would add."""
+    if len(probe) < 2 or np.ptp(probe) == 0:
+        raise MeasureError("the follower run needs two probe currents or more")
+    slope, intercept = np.polyfit(probe, offsets, 1)
+    if slope >= 0:
+        raise MeasureError("the probe current does not move the follower offset down")
+    half = supply / 2
+    falls = np.nonzero((cmp[:-1] > half) & (cmp[1:] <= half))[0]
+    if len(falls) != 1 or np.any(cmp[:falls[0] + 1] <= half) or np.any(cmp[falls[0] + 1:] > half):
+        raise MeasureError("cmp does not fall once across the sweep")
+    index = falls[0]
+    share = (cmp[index] - half) / (cmp[index] - cmp[index + 1])
+    threshold = sweep[index] + share * (sweep[index + 1] - sweep[index])
+    return float(intercept + slope * threshold + offset_extra)
+
+
+def decision_noise(freq, density, delay, window=TRIM_WINDOW):
+    """Rms input noise of one decision from an input-referred density in
+    V/sqrt(Hz), weighted by sinc^2(pi f delay) above 1 / window."""
+    if delay <= 0 or freq[0] > 1 / window or freq[-1] < 10 / delay:
+        raise MeasureError("the noise sweep does not span the decision band")
+    weight = np.sinc(freq * delay) ** 2 * (freq >= 1 / window)
+    power = density ** 2 * weight
+    return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(freq))))
+
+
 def unit_sigma(folder):
     names = [f"i(vu{index})" for index in range(UNITS)]
     values = read_named(os.path.join(folder, "units.txt"), names)
@@ -792,11 +889,13 @@ def unit_sigma(folder):
 # Corner run
 # ------------------------------------------------------------------------
 
-def measure_blocks(folder, header, netlist, vdd):
+def measure_blocks(folder, header, netlist, vdd, statistics=True):
     """Runs every block bench at one corner; returns the parameter table
     (name: value at each input), the transistor loop at each input, the
     checks of the DAC against the transistor end codes, and the transistor
-    slew rates and mismatch offsets."""
+    slew rates and mismatch offsets. Without statistics the step, the
+    mismatch samples and the noise run are left out and their entries are
+    written as zero, for a bench that uses none of them."""
     common = {"header": header, "netlist": netlist, "top": TOP, "replica": REPLICA, "vdd": vdd}
     columns, loops, checks = [], {}, {}
     for vin in INPUTS:
@@ -827,24 +926,26 @@ def measure_blocks(folder, header, netlist, vdd):
         parameters["vdd"] = vdd
         columns.append(parameters)
 
-    # transistor slew rates, reset code, the same step as the model's
-    place = os.path.join(folder, "step")
-    os.makedirs(place, exist_ok=True)
-    run_deck(place, "step", STEP.format(vin=STEP_LOW_V, steps=step_source(), stop=STEP_STOP_US, **common))
-    time, (source, vout) = read_wrdata(os.path.join(place, "step.txt"), 2)
-    slew = slew_rates(time, source, vout)
-
-    # untrimmed offset at the reset code, one ngspice run per mismatch sample
-    offsets = []
-    for sample in range(OFFSET_SAMPLES):
-        place = os.path.join(folder, "offset", f"sample_{sample + 1}")
+    slew, offsets, offset_sigma = (0.0, 0.0), [], 0.0
+    if statistics:
+        # transistor slew rates, reset code, the same step as the model's
+        place = os.path.join(folder, "step")
         os.makedirs(place, exist_ok=True)
-        sample_header = os.path.join(place, "header.spice")
-        with open(sample_header, "w") as handle:
-            handle.write(mismatch_header(header, sample + 1))
-        run_deck(place, "offset", OFFSET.format(sample=sample + 1, vin=TRIM_INPUT, **{**common, "header": sample_header}))
-        offsets.append(read_named(os.path.join(place, "offset.txt"), ["offset"])[0])
-    offset_sigma = offset_spread(offsets)
+        run_deck(place, "step", STEP.format(vin=STEP_LOW_V, steps=step_source(), stop=STEP_STOP_US, **common))
+        time, (source, vout) = read_wrdata(os.path.join(place, "step.txt"), 2)
+        slew = slew_rates(time, source, vout)
+
+        # untrimmed offset at the reset code, one ngspice run per mismatch sample
+        offsets = []
+        for sample in range(OFFSET_SAMPLES):
+            place = os.path.join(folder, "offset", f"sample_{sample + 1}")
+            os.makedirs(place, exist_ok=True)
+            sample_header = os.path.join(place, "header.spice")
+            with open(sample_header, "w") as handle:
+                handle.write(mismatch_header(header, sample + 1))
+            run_deck(place, "offset", OFFSET.format(sample=sample + 1, vin=TRIM_INPUT, **{**common, "header": sample_header}))
+            offsets.append(read_named(os.path.join(place, "offset.txt"), ["offset"])[0])
+        offset_sigma = offset_spread(offsets)
 
     place = os.path.join(folder, "comparator")
     os.makedirs(place, exist_ok=True)
@@ -852,6 +953,30 @@ def measure_blocks(folder, header, netlist, vdd):
                                                     top=TOP, vdd=vdd))
     time, (cmp,) = read_wrdata(os.path.join(place, "comparator.txt"), 1)
     delay = max(comparator_delay(time, cmp, vdd))
+
+    thresholds, noise = [0.0, 0.0], 0.0
+    if statistics:
+        # comparator threshold on mismatch samples, and the noise of a decision
+        extra = float(np.mean([column["offset_extra"] for column in columns]))
+        thresholds = []
+        for sample in range(CMP_SAMPLES):
+            place = os.path.join(folder, "comparator_offset", f"sample_{sample + 1}")
+            os.makedirs(place, exist_ok=True)
+            sample_header = os.path.join(place, "header.spice")
+            with open(sample_header, "w") as handle:
+                handle.write(mismatch_header(header, sample + 1))
+            deck = CMP_OFFSET.format(sample=sample + 1, vin=TRIM_INPUT, probe=CMP_PROBE, probe_step=CMP_PROBE / 2,
+                                     reach=CMP_REACH, coarse=CMP_COARSE, step=CMP_STEP, half=vdd / 2,
+                                     **{**common, "header": sample_header})
+            run_deck(place, "threshold", deck)
+            probe, (follower,) = read_wrdata(os.path.join(place, "follower.txt"), 1)
+            sweep, (levels,) = read_wrdata(os.path.join(place, "comparator.txt"), 1)
+            thresholds.append(comparator_offset(probe, follower, sweep, levels, vdd, extra))
+        place = os.path.join(folder, "noise")
+        os.makedirs(place, exist_ok=True)
+        run_deck(place, "noise", NOISE.format(vin=TRIM_INPUT, sweep=NOISE_SWEEP, **common))
+        freq, (density,) = read_wrdata(os.path.join(place, "noise.txt"), 1)
+        noise = decision_noise(freq, density, delay)
 
     table = {}
     for name in PARAMETERS:
@@ -861,6 +986,12 @@ def measure_blocks(folder, header, netlist, vdd):
             table[name] = (sigma, sigma)
         elif name == "offset_sigma":
             table[name] = (offset_sigma, offset_sigma)
+        elif name == "cmp_offset":
+            table[name] = (float(np.mean(thresholds)),) * 2
+        elif name == "cmp_offset_sigma":
+            table[name] = (float(np.std(thresholds, ddof=1)),) * 2
+        elif name == "cmp_noise":
+            table[name] = (noise, noise)
         else:
             table[name] = tuple(float(column[name]) for column in columns)
     transistors = {"slew_rise_v_per_us": slew[0], "slew_fall_v_per_us": slew[1], "offsets": offsets}
@@ -871,7 +1002,7 @@ def measure_blocks(folder, header, netlist, vdd):
 # Parameter file
 # ------------------------------------------------------------------------
 
-def parameters_at_corner(folder, bench):
+def parameters_at_corner(folder, bench, statistics=True):
     """Runs the block benches at the corner that signoff gives and writes
     the parameter file; returns the table, the transistor loops, the DAC
     checks, the transistor slew and offsets, and the file's path."""
@@ -881,9 +1012,10 @@ def parameters_at_corner(folder, bench):
     corner = os.environ.get("SIGNOFF_CORNER")
     if not (header and netlist and supply and corner):
         raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
-    table, loops, checks, transistors = measure_blocks(folder, header, netlist, float(supply))
+    table, loops, checks, transistors = measure_blocks(folder, header, netlist, float(supply), statistics)
     parameters = os.path.join(folder, PARAMETER_FILE)
-    write_parameters(parameters, table, f"{bench} bench at {corner} in {folder}")
+    note = "" if statistics else "; offset_sigma, cmp_offset, cmp_offset_sigma and cmp_noise not measured, written as 0"
+    write_parameters(parameters, table, f"{bench} bench at {corner} in {folder}{note}")
     return table, loops, checks, transistors, parameters
 
 

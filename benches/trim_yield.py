@@ -3,8 +3,9 @@
 # trim_yield.py            trim yield over mismatch draws, per corner
 # ------------------------------------------------------------------------
 """Runs the model bench at each corner for its parameters, trims fixed-seed
-draws of input offset and DAC unit mismatch with the trim logic around the
-model, and writes the yield against 1.0 mV with every failure."""
+draws of input offset, DAC unit mismatch, comparator threshold and decision
+noise with the trim logic around the model, and writes the yield against
+1.0 mV at 1.0 V, 1.1 V and 1.2 V with every failure."""
 
 import argparse
 import datetime
@@ -25,42 +26,56 @@ CONFIG = "signoff/arbquad.toml"
 
 LIMIT_MV = 1.0
 UNITS = 32
-SEEDS = {"tt": 1, "slow_cold": 2, "slow_hot": 3, "fast_hot": 4}
+DECISIONS = 5
+INPUTS = (1.0, 1.1, 1.2)
+SEEDS = {"tt": 1, "slow_cold": 2, "slow_hot": 3, "fast_hot": 4, "fast_hot_low": 5}
+CONFIDENCE = 0.95
 PERCENTILES = (50, 90, 99, 99.9)
 BIN_MV = 0.1
 SIGNOFF_MINUTES = 30
 
-DRAW = re.compile(r"^draw (\d+) offset (\S+) code (\d+) residual (\S+)$")
+DRAW = re.compile(r"^draw (\d+) offset (\S+) code (\d+) residual (\S+) (\S+) (\S+)$")
 
 
 # ------------------------------------------------------------------------
 # Draws and results
 # ------------------------------------------------------------------------
 
-def draw_mismatch(seed, count, offset_sigma, unit_sigma):
-    """Input offsets in volts and relative unit errors, one row per draw."""
+def draw_mismatch(seed, count, offset_sigma, unit_sigma, comparator=(0.0, 0.0), noise=0.0):
+    """Input offsets and comparator thresholds in volts, relative unit
+    errors, and the noise of each decision in volts, one row per draw."""
     generator = np.random.default_rng(seed)
     offsets = generator.normal(0.0, offset_sigma, count)
     errors = generator.normal(0.0, unit_sigma, (count, UNITS))
-    return offsets, errors
+    thresholds = generator.normal(comparator[0], comparator[1], count)
+    decisions = generator.normal(0.0, noise, (count, DECISIONS))
+    return offsets, errors, thresholds, decisions
 
 
-def write_draws(path, offsets, errors, note):
+def write_draws(path, offsets, errors, thresholds, decisions, note):
     with open(path, "w") as handle:
         handle.write(f"# {note}\n")
-        for offset, row in zip(offsets, errors):
-            handle.write(f"{offset:.9e} " + " ".join(f"{value:.6e}" for value in row) + "\n")
+        for offset, row, threshold, noise in zip(offsets, errors, thresholds, decisions):
+            handle.write(f"{offset:.9e} " + " ".join(f"{value:.6e}" for value in row)
+                         + f" {threshold:.6e} " + " ".join(f"{value:.6e}" for value in noise) + "\n")
+
+
+def worst_signed(values):
+    """The value of largest magnitude in each row, with its sign."""
+    return values[np.arange(len(values)), np.argmax(np.abs(values), axis=1)]
 
 
 def read_results(text, count):
-    """Offsets, codes and residuals in mV from the testbench log, in draw order."""
+    """Offsets, codes, and residuals at 1.0 V, 1.1 V and 1.2 V in mV from
+    the testbench log, in draw order."""
     rows = []
     for line in text.splitlines():
         if not line.startswith("draw "):
             continue
         found = DRAW.match(line)
         try:
-            rows.append((int(found.group(1)), float(found.group(2)), int(found.group(3)), float(found.group(4))))
+            rows.append((int(found.group(1)), float(found.group(2)), int(found.group(3)),
+                         [float(found.group(index)) for index in (4, 5, 6)]))
         except (AttributeError, ValueError):
             raise MeasureError(f"cannot read the line '{line}'") from None
     if [row[0] for row in rows] != list(range(count)):
@@ -73,7 +88,18 @@ def read_results(text, count):
     return offsets, codes, residuals
 
 
-def summarize(offsets, codes, residuals, limit=LIMIT_MV):
+def failure_bound(draws, failures=0, confidence=CONFIDENCE):
+    """Upper bound on the failure rate at the given confidence, from the
+    binomial distribution (Clopper-Pearson) for no failure in the draws."""
+    if draws < 1 or failures != 0:
+        raise MeasureError("the bound is stated for a run without failures")
+    return 1 - (1 - confidence) ** (1 / draws)
+
+
+def summarize(offsets, codes, readings, limit=LIMIT_MV):
+    """Yield and spread of the worst reading of each draw."""
+    readings = np.asarray(readings, dtype=float).reshape(len(readings), -1)
+    residuals = worst_signed(readings)
     size = np.abs(residuals)
     failed = np.nonzero(size > limit)[0]
     return {
@@ -85,6 +111,9 @@ def summarize(offsets, codes, residuals, limit=LIMIT_MV):
         "percentiles_mv": {point: float(np.percentile(size, point)) for point in PERCENTILES},
         "worst_mv": float(np.max(size)),
         "end_codes": int(np.sum((codes == 0) | (codes == 31))),
+        "worst_by_input_mv": [float(value) for value in np.max(np.abs(readings), axis=0)],
+        "bound_pct": 100 * failure_bound(len(residuals)) if len(failed) == 0 else None,
+        "residuals": residuals,
         "failures": [(int(index), float(offsets[index]), int(codes[index]), float(residuals[index])) for index in failed],
     }
 
@@ -124,32 +153,48 @@ def trim_corner(corner, folder, count):
     parameters = model_parameters(corner, os.path.join(folder, "model"))
     table = model_blocks.read_parameters(parameters)
     offset_sigma, unit_sigma = table["offset_sigma"][0], table["unit_sigma"][0]
-    offsets, errors = draw_mismatch(SEEDS[corner], count, offset_sigma, unit_sigma)
+    comparator = (table["cmp_offset"][0], table["cmp_offset_sigma"][0])
+    noise = table["cmp_noise"][0]
+    drawn = draw_mismatch(SEEDS[corner], count, offset_sigma, unit_sigma, comparator, noise)
     draws = os.path.join(folder, "draws.txt")
-    write_draws(draws, offsets, errors, f"{count} draws at {corner}, seed {SEEDS[corner]}, offset sigma "
-                                        f"{offset_sigma * 1e3:.3f} mV, unit sigma {unit_sigma * 100:.3f} %")
+    write_draws(draws, *drawn, f"{count} draws at {corner}, seed {SEEDS[corner]}, offset sigma "
+                               f"{offset_sigma * 1e3:.3f} mV, unit sigma {unit_sigma * 100:.3f} %, comparator threshold "
+                               f"{comparator[0] * 1e6:.1f} uV with sigma {comparator[1] * 1e6:.1f} uV, decision noise "
+                               f"{noise * 1e6:.1f} uV rms")
     text = model_blocks.run_model_testbench(folder, "trim_yield", TESTBENCH,
                                             [f"+arbquad_params={parameters}", f"+draws={draws}"])
     results = read_results(text, count)
     result = summarize(*results)
     result.update({"corner": corner, "seed": SEEDS[corner], "offset_sigma_mv": offset_sigma * 1e3,
                    "unit_sigma_pct": unit_sigma * 100, "parameters": parameters,
+                   "cmp_offset_uv": comparator[0] * 1e6, "cmp_offset_sigma_uv": comparator[1] * 1e6,
+                   "cmp_noise_uv": noise * 1e6,
                    "lsb_mv": (sum(table[f"bit_weight_{bit}"][0] + table[f"bit_weight_{bit}"][1] for bit in range(5)) / 2 / 31 * 1e3)})
-    result["histogram"] = histogram(results[2])
+    result["histogram"] = histogram(result["residuals"])
     return result
 
 
 def report(results, command, started, finished, folder):
     lines = [f"# Trim yield, {command}", "",
              f"Run from {started} to {finished} UTC, results in {folder}.", ""]
-    lines += ["| Corner | Seed | Offset sigma (mV) | Unit sigma (%) | Draws | Yield (%) | Mean (mV) | Sigma (mV) | "
-              + " | ".join(f"P{point} of magnitude (mV)" for point in PERCENTILES) + " | Worst (mV) | End codes | Failures |",
-              "|" + "---|" * (11 + len(PERCENTILES))]
+    lines += ["| Corner | Seed | Offset sigma (mV) | Unit sigma (%) | Comparator threshold (uV) | Threshold sigma (uV) | "
+              "Decision noise (uV rms) |",
+              "|" + "---|" * 7]
     for result in results:
-        lines.append(f"| {result['corner']} | {result['seed']} | {result['offset_sigma_mv']:.2f} | {result['unit_sigma_pct']:.2f} | "
-                     f"{result['draws']} | {result['yield_pct']:.3f} | {result['mean_mv']:.4f} | {result['sigma_mv']:.4f} | "
-                     + " | ".join(f"{result['percentiles_mv'][point]:.3f}" for point in PERCENTILES)
-                     + f" | {result['worst_mv']:.3f} | {result['end_codes']} | {len(result['failures'])} |")
+        lines.append(f"| {result['corner']} | {result['seed']} | {result['offset_sigma_mv']:.3f} | {result['unit_sigma_pct']:.2f} | "
+                     f"{result['cmp_offset_uv']:.1f} | {result['cmp_offset_sigma_uv']:.1f} | {result['cmp_noise_uv']:.1f} |")
+    lines.append("")
+    lines += ["| Corner | Draws | Yield (%) | Bound at 95 % (%) | Mean (mV) | Sigma (mV) | "
+              + " | ".join(f"P{point} of magnitude (mV)" for point in PERCENTILES)
+              + " | " + " | ".join(f"Worst at {vin:.1f} V (mV)" for vin in INPUTS) + " | End codes | Failures |",
+              "|" + "---|" * (9 + len(PERCENTILES) + len(INPUTS))]
+    for result in results:
+        bound = "" if result["bound_pct"] is None else f"{result['bound_pct']:.3f}"
+        lines.append(f"| {result['corner']} | {result['draws']} | {result['yield_pct']:.3f} | {bound} | "
+                     f"{result['mean_mv']:.4f} | {result['sigma_mv']:.4f} | "
+                     + " | ".join(f"{result['percentiles_mv'][point]:.3f}" for point in PERCENTILES) + " | "
+                     + " | ".join(f"{value:.3f}" for value in result["worst_by_input_mv"])
+                     + f" | {result['end_codes']} | {len(result['failures'])} |")
     lines.append("")
     for result in results:
         edges, counts = result["histogram"]

@@ -576,3 +576,60 @@ def test_wrong_model_fails_a_row(tmp_path, name, change, expected):
 def test_model_unstable_at_dc_fails(tmp_path):
     with pytest.raises(MeasureError, match="degrees at"):
         against_transistors(tmp_path, wrong_model(str(tmp_path), "gm_n2h", lambda value: -value))
+
+
+# ------------------------------------------------------------------------
+# Comparator threshold and decision noise
+# ------------------------------------------------------------------------
+
+def comparator_sweep(threshold, supply=1.8):
+    sweep = np.arange(-1.5e-6, 1.5e-6 + 1e-12, 2e-9)
+    return sweep, np.where(sweep < threshold, supply, 0.0)
+
+
+def test_comparator_offset_of_a_known_threshold():
+    # follower: 1.04 mV at no probe, -10 mV per uA; cmp falls at 55 nA
+    sweep, cmp = comparator_sweep(55e-9)
+    offset = blocks.comparator_offset(np.array([0.0, 200e-9]), np.array([1.04e-3, -0.96e-3]), sweep, cmp, 1.8, -0.44e-3)
+    # the crossing lies half way between the samples at 54 nA and 56 nA
+    assert offset == pytest.approx(1.04e-3 - 10e3 * 55e-9 - 0.44e-3, abs=1e-7)
+
+
+@pytest.mark.parametrize("threshold, expected", [(30e-9, 0.25e-3), (80e-9, -0.25e-3)])
+def test_comparator_offset_follows_its_threshold_in_both_directions(threshold, expected):
+    sweep, cmp = comparator_sweep(threshold)
+    offset = blocks.comparator_offset(np.array([0.0, 200e-9]), np.array([1.04e-3, -0.96e-3]), sweep, cmp, 1.8, -0.44e-3)
+    assert offset == pytest.approx(expected + 0.05e-3, abs=2e-5)
+
+
+def test_comparator_that_never_falls_fails_its_threshold():
+    sweep, _ = comparator_sweep(0.0)
+    with pytest.raises(MeasureError):
+        blocks.comparator_offset(np.array([0.0, 200e-9]), np.array([1e-3, -1e-3]), sweep, np.full(len(sweep), 1.8), 1.8, -0.44e-3)
+
+
+def test_comparator_offset_with_a_rising_follower_fails():
+    sweep, cmp = comparator_sweep(55e-9)
+    with pytest.raises(MeasureError):
+        blocks.comparator_offset(np.array([0.0, 200e-9]), np.array([-1e-3, 1e-3]), sweep, cmp, 1.8, -0.44e-3)
+
+
+def test_decision_noise_of_a_white_density():
+    freq = np.logspace(2, 9, 7001)
+    sigma = blocks.decision_noise(freq, np.full(len(freq), 100e-9), 1.5e-6)
+    # white noise through sinc^2 of T has a bandwidth of 1 / (2 T)
+    assert sigma == pytest.approx(100e-9 * math.sqrt(1 / (2 * 1.5e-6)), rel=0.02)
+    assert blocks.decision_noise(freq, np.full(len(freq), 200e-9), 1.5e-6) == pytest.approx(2 * sigma)
+
+
+def test_decision_noise_leaves_out_noise_slower_than_a_trim():
+    freq = np.logspace(2, 9, 7001)
+    slow = np.where(freq < 1 / blocks.TRIM_WINDOW, 1e-3, 100e-9)
+    white = blocks.decision_noise(freq, np.full(len(freq), 100e-9), 1.5e-6)
+    assert blocks.decision_noise(freq, slow, 1.5e-6) == pytest.approx(white, rel=0.01)
+
+
+def test_decision_noise_of_a_short_sweep_fails():
+    freq = np.logspace(2, 5, 301)
+    with pytest.raises(MeasureError):
+        blocks.decision_noise(freq, np.full(len(freq), 100e-9), 1.5e-6)

@@ -23,7 +23,7 @@ module arbquad_model #(
 
     // Every entry holds its value at the two working points of the file
     // (inputs of 1.0 V and 1.2 V) and is interpolated linearly in vin.
-    localparam int ENTRIES = 42;
+    localparam int ENTRIES = 45;
 
     string names [0:ENTRIES-1];
     real   table_low  [0:ENTRIES-1];
@@ -46,6 +46,7 @@ module arbquad_model #(
         names[33] = "bit_weight_3";   names[34] = "bit_weight_4";   names[35] = "offset_extra";
         names[36] = "cmp_delay";      names[37] = "unit_sigma";     names[38] = "offset_sigma";
         names[39] = "vin";            names[40] = "c_hold";         names[41] = "tau_loop";
+        names[42] = "cmp_offset";     names[43] = "cmp_offset_sigma"; names[44] = "cmp_noise";
     end
 
     function automatic int entry(input string name);
@@ -138,9 +139,25 @@ module arbquad_model #(
     real input_offset = 0.0;
     real unit_error [0:31];
 
-    initial
+    // Comparator error set by a testbench: its threshold referred to the
+    // input, and the noise of the decision on each bit (index 4 is the MSB).
+    real comparator_offset = 0.0;
+    real decision_noise [0:4];
+
+    initial begin
         for (int unit = 0; unit < 32; unit++)
             unit_error[unit] = 0.0;
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            decision_noise[bit_index] = 0.0;
+    end
+
+    // During the search the lowest set bit of the code is the trial bit.
+    function automatic real comparator_error(input logic [4:0] value);
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            if (value[bit_index])
+                return comparator_offset + decision_noise[bit_index];
+        return comparator_offset;
+    endfunction
 
     task automatic update_working_point;
         network_level  = vin;
@@ -621,7 +638,7 @@ module arbquad_model #(
         else if (park)
             decision = 1'bx;
         else
-            decision = trial_offset(code) > 0.0;
+            decision = trial_offset(code) > comparator_error(code);
         cmp <= #(cmp_delay * 1.0e9) decision;
     endtask
 
