@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 MODEL_ROOT         := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
-TRIM_YIELD_CORNERS := tt slow_cold slow_hot fast_hot
+TRIM_YIELD_CORNERS := tt slow_cold slow_hot fast_hot fast_hot_low
 TRIM_YIELD_DRAWS   := 10000
 TRIM_YIELD_OUT     := $(MODEL_ROOT)/build/trim-yield
 
