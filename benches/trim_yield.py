@@ -187,7 +187,7 @@ def report(results, command, started, finished, folder):
     lines += ["| Corner | Draws | Yield (%) | Bound at 95 % (%) | Mean (mV) | Sigma (mV) | "
               + " | ".join(f"P{point} of magnitude (mV)" for point in PERCENTILES)
               + " | " + " | ".join(f"Worst at {vin:.1f} V (mV)" for vin in INPUTS) + " | End codes | Failures |",
-              "|" + "---|" * (9 + len(PERCENTILES) + len(INPUTS))]
+              "|" + "---|" * (8 + len(PERCENTILES) + len(INPUTS))]
     for result in results:
         bound = "" if result["bound_pct"] is None else f"{result['bound_pct']:.3f}"
         lines.append(f"| {result['corner']} | {result['draws']} | {result['yield_pct']:.3f} | {bound} | "

@@ -55,11 +55,13 @@ The first line of i_pair is the side of the pair that folds straight into n1 thr
 
 ### 2.2 Loop figures
 
-The follower loop is broken at the pair gate: a unit signal there drives i_pair, the network is solved at s = j 2 pi f in complex arithmetic, and the loop gain is minus the voltage that returns to inn. The DC gain is the loop gain at f = 0, which is gm1 (gm_f1 + gm_s2 gm_n2h / g_n2) / (g_n1 g_bus). The unity-gain frequency is the first fall of the magnitude through 1 on a sweep of 40 points a decade from 10 mHz to 1 GHz, and the phase margin is 180 degrees plus the unwrapped phase there. Near the crossing the loop is the Miller integrator gm1 / (s c_miller), shaped by the bus pole near gm_f1 / c_bus, the x1 pole 1 / tau_x1 and the doublet.
+The follower loop is broken at the pair gate: a unit signal there drives i_pair, the network is solved at s = j 2 pi f in complex arithmetic, and the loop gain is minus the voltage that returns to inn. At DC it is gm1 (gm_f1 + gm_s2 gm_n2h / g_n2) / (g_n1 g_bus). The testbench benches/model_figures.sv writes the loop gain at each input on a sweep of 40 points a decade from 10 mHz to 1 GHz, in the column order of ngspice's wrdata, and the model bench takes the gain, unity-gain frequency and phase margin from it with loop_margins of benches/measure.py, the function that the loop bench applies to the transistors. That function refuses a loop whose phase at the lowest frequency lies more than 30 degrees from zero, so a model with positive feedback at DC stops the bench instead of printing a margin. Near the crossing the loop is the Miller integrator gm1 / (s c_miller), shaped by the bus pole near gm_f1 / c_bus, the x1 pole 1 / tau_x1 and the doublet.
 
 ### 2.3 Normal mode
 
 In normal mode the network is integrated by backward Euler. The step is 0.1 ns times a power of two up to 0.82 us, doubled while the bus moves by less than 0.125 mV a step and halved above 0.5 mV, and the LU factors of G + C / step are kept for each step size until the working point moves. The pair current saturates as i_tail tanh(gm1 vd / i_tail), the bus drive -gm_f1 v_n1 + gm_n2h v_n3 is held between -i_sink_max and i_source_max, and n1, n2, n2h and n3 are held between the rails; these corrections are taken from the last step. Once the step has reached its largest size, the bus moves by less than 10 nV a step and lies within 0.1 uV of its target, the states are cleared and stepping stops until vin, the code, trim_en or the mismatch changes. The slew rates of section 4 therefore follow from the tail current into the MOSCAP against the drive limits.
+
+During a transient the network entries are interpolated at the bus level rather than at vin, because the MOSCAP gate sits on the bus. The network is rebuilt whenever the bus has moved by 5 mV and returns to vin once the bus has settled. The offset and trim entries always follow vin (doc/notes/model-slew-asymmetry.md).
 
 ### 2.4 Offset and trim
 
@@ -75,7 +77,7 @@ When trim_en rises the bus drivers are off and the bus holds its charge. The com
 
     trial_offset(code) = offset(code) + offset_extra (1 + e_extra)
 
-and cmp follows (trial_offset > 0) after cmp_delay, with every change of code, vin or mismatch scheduled as a transport delay. The extra unit's offset_extra is negative, about half a step, so each trial compares half a step below its code and the search rounds. While park is high in trim mode n1 sits at its working level, the sense chain is at its threshold and cmp is unknown. In normal mode cmp is high, as the sense chain holds it. When trim_en falls the drivers return on parked and held gates, so every internal state starts at its working level and the bus settles from its held charge to the new target. The trim mode costs one event per code change, and settle() puts the bus at its target at once for studies of the trimmed offset alone.
+and cmp follows (trial_offset > c) after cmp_delay, with every change of code, vin or mismatch scheduled as a transport delay. The threshold c is comparator_offset plus decision_noise[k], where k is the lowest set bit of the code, which during the search is the bit under trial. Both are zero unless a testbench sets them; the trim-yield sweep draws them from the comparator bench of section 3.1. The extra unit's offset_extra is negative, about half a step, so each trial compares half a step below its code and the search rounds. While park is high in trim mode n1 sits at its working level, the sense chain is at its threshold and cmp is unknown. In normal mode cmp is high, as the sense chain holds it. When trim_en falls the drivers return on parked and held gates, so every internal state starts at its working level and the bus settles from its held charge to the new target. The trim mode costs one event per code change, and settle() puts the bus at its target at once for studies of the trimmed offset alone.
 
 ## 3. Parameters
 
@@ -96,91 +98,122 @@ The model bench (`signoff sim signoff/arbquad.toml model --corner X`, benches/mo
 | trim DAC | bias and DAC alone, trima and trimb held at their follower levels | sink currents at codes 0, 1, 2, 4, 8, 16 and 31 and with trim_en | bit_weight_0 to bit_weight_4, offset_extra, each over gm1 |
 | comparator | whole buffer at 1.1 V in trim mode, code 14, then 18 at 4 us, 14 at 9 us | delay of cmp after each code step | cmp_delay, the longer of the two |
 | unit matching | 200 unit cells at the DAC's unit_gate and trim levels, kit mismatch on | spread of the unit currents | unit_sigma |
+| step | follower at code 10000, input 1.0 V to 1.2 V at 5 us and back at 15 us through 1 kohm, 10 ns edges | bus slope from 20 % to 80 % of each step | transistor slew rates |
+| offset samples | 48 runs of the follower at 1.1 V, code 10000, kit mismatch on, seeds 1 to 48 | vout - vin of each | offset_sigma |
+| comparator threshold | 4 runs in trim mode at 1.1 V, code 10000, seeds 1 to 4, a probe current out of trimb swept by 40 nA and then by 2 nA across the fall of cmp; the same probe in normal mode at 0, 100 nA and 200 nA | follower offset at the probe current where cmp falls, plus offset_extra | cmp_offset, cmp_offset_sigma |
+| noise | follower at 1.1 V, code 10000, source resistor noiseless, .noise from 100 Hz to 100 MHz | input-referred density, weighted by sinc^2(pi f cmp_delay) above 1 / 110 us | cmp_noise |
 
-Each port is driven with the other two held, so the three port runs together describe the linear core exactly; rebuilt from the raw port data, the follower loop lies within 0.1 % of the Tian probe at every corner (1.0 V input). The fits use a least-squares solve for the coefficients that enter linearly and a simplex search for the time constants, and a fit that leaves more than 15 % rms relative error stops the bench. A unit moved onto trima acts as the inp device carrying more current, so each bit weight is its change of differential sink current over gm1; the sum of the weights agrees with the transistor follower's offsets at codes 00000 and 11111 within 0.26 % at every corner. offset_sigma is the spread of the untrimmed offset at the reset code from doc/offset-mc.md, 2.06 mV at tt and 2.23 mV at slow_cold; slow_hot and fast_hot have no run of their own and take 2.23 mV.
+Each port is driven with the other two held, so the three port runs together describe the linear core exactly; rebuilt from the raw port data, the follower loop lies within 0.1 % of the Tian probe at every corner (1.0 V input). The fits use a least-squares solve for the coefficients that enter linearly and a simplex search for the time constants, and a fit that leaves more than 15 % rms relative error stops the bench. A unit moved onto trima acts as the inp device carrying more current, so each bit weight is its change of differential sink current over gm1; the sum of the weights agrees with the transistor follower's offsets at codes 00000 and 11111 within 0.26 % at every corner. offset_sigma is the spread of the untrimmed offset at the reset code over the 48 offset samples of the same run. Each sample's header is the corner's header with the kit's mismatch switched on and the sample's seed in place, as signoff writes it for a mismatch sample (doc/notes/model-offset-samples.md). The sigma of 48 samples has a relative standard error of about 10 %.
+
+The comparator threshold is referred to the follower input. In trim mode the probe current out of trimb moves the trial offset as a DAC unit does, and cmp falls where the trial offset meets the comparator's threshold; the follower offset at that current, measured with the same probe in normal mode, plus the extra unit's half step gives the threshold that the search actually applies, zero for an ideal comparator. The held nodes of trim mode float at DC, so that deck gives every node a 1 Tohm shunt. The noise of a decision is an estimate from .noise, since ngspice's devices are silent in transient: the comparator settles for cmp_delay after each code step, which weights the input noise by sinc^2(pi f cmp_delay), and noise slower than one trim (110 us with trim_en high) acts on every decision and on the trimmed follower alike and is left out.
+
+The logic bench takes its parameters from the same block benches without the step, the mismatch samples and the noise run, which its testbench does not use, and writes offset_sigma, cmp_offset, cmp_offset_sigma and cmp_noise as zero with a note in the file.
 
 The bench writes arbquad_params.txt in its run folder and never reads one back. Parameter files are not committed.
 
 ### 3.2 Values per corner
 
-The values below are from the four runs of section 5. For each corner the first column is the 1.0 V input and the second the 1.2 V input.
+The values below are from the five model runs of section 5. For each corner the first column is the 1.0 V input and the second the 1.2 V input.
 
-| Parameter | Unit | tt 1.0 V | tt 1.2 V | slow_cold 1.0 V | slow_cold 1.2 V | slow_hot 1.0 V | slow_hot 1.2 V | fast_hot 1.0 V | fast_hot 1.2 V |
-|---|---|---|---|---|---|---|---|---|---|
-| gm1 | uS | 98.87 | 101.2 | 83.46 | 85.62 | 82.71 | 84.65 | 115 | 117.5 |
-| i_tail | uA | 10.65 | 10.83 | 7.514 | 7.671 | 11.16 | 11.33 | 15.81 | 16.07 |
-| f_fold | MHz | 50.48 | 51.11 | 36.61 | 37.09 | 40.75 | 41.54 | 57.47 | 58.73 |
-| f_mirror | MHz | 15.21 | 14.85 | 12.39 | 12.19 | 13.37 | 13.04 | 18.18 | 17.71 |
-| q_mirror |  | 0.599 | 0.6095 | 0.6271 | 0.6346 | 0.5962 | 0.6093 | 0.5521 | 0.5644 |
-| g_n1 | nS | 78.82 | 78.9 | 75.44 | 75.4 | 110.6 | 110.8 | 204.3 | 205.2 |
-| c_n1 | pF | 1.989 | 2.03 | 0.7764 | 0.7818 | 2.056 | 2.098 | 2.529 | 2.645 |
-| c_n1_s2 | pF | 1.068 | 1.072 | 0.3082 | 0.4252 | 1.013 | 0.999 | 1.015 | 1.03 |
-| tau_n1_s2 | us | 2.071 | 2.068 | 0.6665 | 7.076 | 2.307 | 2.249 | 1.494 | 1.456 |
-| c_n1_cascode | pF | -0.4924 | -0.5262 | 1.461 | 1.49 | -0.5554 | -0.6069 | -0.8968 | -1.015 |
-| tau_n1_cascode | ns | 154.3 | 157.3 | 6.333 | 6.484 | 187.1 | 192.6 | 134.8 | 138.5 |
-| c_miller | pF | 5.066 | 5.58 | 5.407 | 5.759 | 4.737 | 5.368 | 4.516 | 5.255 |
-| tau_x1 | ns | 6.484 | 6.947 | 8.257 | 8.646 | 7.028 | 7.795 | 4.59 | 5.21 |
-| c_n1_bus | fF | 15.86 | 6.869 | -53 | -56.3 | -8.703 | -5.545 | 45.27 | 47.83 |
-| gm_f1 | mS | 4.347 | 4.429 | 3.765 | 3.848 | 3.461 | 3.504 | 4.846 | 4.919 |
-| gm_s2 | uS | 54.36 | 54.33 | 46.57 | 46.67 | 43.29 | 43.23 | 61.07 | 61.02 |
-| g_n2 | nS | 452.5 | 452 | 371.2 | 371.2 | 399.4 | 409.9 | 576 | 576.4 |
-| c_n2 | fF | 61.62 | 61.84 | 60.63 | 60.48 | 60.87 | 58.01 | 63.48 | 63.33 |
-| c_n2h | pF | 0.9074 | 0.9152 | 1.025 | 1.055 | 0.9478 | 0.9737 | 0.8948 | 0.8989 |
-| r_hold | kohm | 134.1 | 135.9 | 8958 | 5322 | 30.62 | 24.67 | 15.24 | 15.33 |
-| c_hold | fF | 4.283 | 4.225 | 4.52 | 4.672 | 6.332 | 8.296 | 3.616 | 3.743 |
-| gm_n2h | uS | 237.9 | 243.9 | 239.4 | 233.6 | 158.3 | 151.6 | 211.2 | 216.6 |
-| tau_n3 | ns | 4.416 | 4.266 | 7.328 | 6.839 | 6.166 | 6.31 | 4.786 | 4.624 |
-| g_bus | uS | 36.22 | 37.22 | 29.92 | 32.17 | 30.25 | 35.82 | 45.77 | 46.1 |
-| c_bus | pF | 105.8 | 106.2 | 106.9 | 107.3 | 105.7 | 106.3 | 105.2 | 105.9 |
-| tau_loop | ns | 0.1365 | 0.05821 | 2.042 | 0.1072 | 0.1012 | 0.0507 | 0.02692 | 0.03311 |
-| i_source_max | uA | 370.6 | 369.1 | 240.2 | 240.6 | 293.3 | 291.1 | 483.2 | 481 |
-| i_sink_max | mA | 24.48 | 24.68 | 13.85 | 13.94 | 13.15 | 13.24 | 27.82 | 28.43 |
-| offset_reset | mV | 0.394 | 0.3849 | 0.3339 | 0.3253 | 0.5534 | 0.5401 | 0.5264 | 0.5144 |
-| bit_weight_0 | mV | 0.8962 | 0.8758 | 0.7337 | 0.7152 | 1.076 | 1.051 | 1.174 | 1.149 |
-| bit_weight_4 | mV | 14.34 | 14.01 | 11.74 | 11.44 | 17.21 | 16.82 | 18.78 | 18.39 |
-| offset_extra | mV | -0.4481 | -0.4379 | -0.3669 | -0.3576 | -0.5379 | -0.5255 | -0.5871 | -0.5748 |
-| cmp_delay | us | 1.539 | 1.539 | 1.933 | 1.933 | 1.582 | 1.582 | 1.155 | 1.155 |
-| unit_sigma | % | 2.187 | 2.187 | 2.757 | 2.757 | 1.672 | 1.672 | 1.656 | 1.656 |
-| offset_sigma | mV | 2.06 | 2.06 | 2.23 | 2.23 | 2.23 | 2.23 | 2.23 | 2.23 |
+| Parameter | Unit | tt 1.0 V | tt 1.2 V | slow_cold 1.0 V | slow_cold 1.2 V | slow_hot 1.0 V | slow_hot 1.2 V | fast_hot 1.0 V | fast_hot 1.2 V | fast_hot_low 1.0 V | fast_hot_low 1.2 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gm1 | uS | 98.87 | 101.2 | 83.46 | 85.62 | 82.71 | 84.65 | 115 | 117.5 | 111.2 | 113.6 |
+| i_tail | uA | 10.65 | 10.83 | 7.514 | 7.671 | 11.16 | 11.33 | 15.81 | 16.07 | 15.27 | 15.51 |
+| f_fold | MHz | 50.48 | 51.11 | 36.61 | 37.09 | 40.75 | 41.54 | 57.47 | 58.73 | 47.44 | 48.38 |
+| f_mirror | MHz | 15.21 | 14.85 | 12.39 | 12.19 | 13.37 | 13.04 | 18.18 | 17.71 | 16.96 | 16.53 |
+| q_mirror |  | 0.599 | 0.6095 | 0.6271 | 0.6346 | 0.5962 | 0.6093 | 0.5521 | 0.5644 | 0.564 | 0.5759 |
+| g_n1 | nS | 78.82 | 78.9 | 75.44 | 75.4 | 110.6 | 110.8 | 204.3 | 205.2 | 215.9 | 217 |
+| c_n1 | pF | 1.989 | 2.03 | 0.7764 | 0.7818 | 2.056 | 2.098 | 2.529 | 2.645 | 2.416 | 2.508 |
+| c_n1_s2 | pF | 1.068 | 1.072 | 0.3082 | 0.4252 | 1.013 | 0.999 | 1.015 | 1.03 | 0.7933 | 0.7375 |
+| tau_n1_s2 | us | 2.071 | 2.068 | 0.6665 | 7.076 | 2.307 | 2.249 | 1.494 | 1.456 | 1.279 | 1.053 |
+| c_n1_cascode | pF | -0.4924 | -0.5262 | 1.461 | 1.49 | -0.5554 | -0.6069 | -0.8968 | -1.015 | -0.832 | -0.9565 |
+| tau_n1_cascode | ns | 154.3 | 157.3 | 6.333 | 6.484 | 187.1 | 192.6 | 134.8 | 138.5 | 140.1 | 147 |
+| c_miller | pF | 5.066 | 5.58 | 5.407 | 5.759 | 4.737 | 5.368 | 4.516 | 5.255 | 4.628 | 5.314 |
+| tau_x1 | ns | 6.484 | 6.947 | 8.257 | 8.646 | 7.028 | 7.795 | 4.59 | 5.21 | 4.862 | 5.455 |
+| c_n1_bus | fF | 15.86 | 6.869 | -53 | -56.3 | -8.703 | -5.545 | 45.27 | 47.83 | 14.85 | 19.18 |
+| gm_f1 | mS | 4.347 | 4.429 | 3.765 | 3.848 | 3.461 | 3.504 | 4.846 | 4.919 | 4.583 | 4.633 |
+| gm_s2 | uS | 54.36 | 54.33 | 46.57 | 46.67 | 43.29 | 43.23 | 61.07 | 61.02 | 57.98 | 57.78 |
+| g_n2 | nS | 452.5 | 452 | 371.2 | 371.2 | 399.4 | 409.9 | 576 | 576.4 | 727.6 | 840 |
+| c_n2 | fF | 61.62 | 61.84 | 60.63 | 60.48 | 60.87 | 58.01 | 63.48 | 63.33 | 46.02 | 37.11 |
+| c_n2h | pF | 0.9074 | 0.9152 | 1.025 | 1.055 | 0.9478 | 0.9737 | 0.8948 | 0.8989 | 1.032 | 1.074 |
+| r_hold | kohm | 134.1 | 135.9 | 8958 | 5322 | 30.62 | 24.67 | 15.24 | 15.33 | 14.65 | 12.13 |
+| c_hold | fF | 4.283 | 4.225 | 4.52 | 4.672 | 6.332 | 8.296 | 3.616 | 3.743 | 15.43 | 21.29 |
+| gm_n2h | uS | 237.9 | 243.9 | 239.4 | 233.6 | 158.3 | 151.6 | 211.2 | 216.6 | 150.6 | 138.6 |
+| tau_n3 | ns | 4.416 | 4.266 | 7.328 | 6.839 | 6.166 | 6.31 | 4.786 | 4.624 | 6.31 | 6.607 |
+| g_bus | uS | 36.22 | 37.22 | 29.92 | 32.17 | 30.25 | 35.82 | 45.77 | 46.1 | 47.3 | 57.71 |
+| c_bus | pF | 105.8 | 106.2 | 106.9 | 107.3 | 105.7 | 106.3 | 105.2 | 105.9 | 105.6 | 106.2 |
+| tau_loop | ns | 0.1365 | 0.05821 | 2.042 | 0.1072 | 0.1012 | 0.0507 | 0.02692 | 0.03311 | 0.05821 | 0.03631 |
+| i_source_max | uA | 370.6 | 369.1 | 240.2 | 240.6 | 293.3 | 291.1 | 483.2 | 481 | 366.5 | 360.9 |
+| i_sink_max | mA | 24.48 | 24.68 | 13.85 | 13.94 | 13.15 | 13.24 | 27.82 | 28.43 | 16.91 | 17.07 |
+| offset_reset | mV | 0.394 | 0.3849 | 0.3339 | 0.3253 | 0.5534 | 0.5401 | 0.5264 | 0.5144 | 0.4793 | 0.4678 |
+| bit_weight_0 | mV | 0.8962 | 0.8758 | 0.7337 | 0.7152 | 1.076 | 1.051 | 1.174 | 1.149 | 1.144 | 1.12 |
+| bit_weight_4 | mV | 14.34 | 14.01 | 11.74 | 11.44 | 17.21 | 16.82 | 18.78 | 18.39 | 18.3 | 17.91 |
+| offset_extra | mV | -0.4481 | -0.4379 | -0.3669 | -0.3576 | -0.5379 | -0.5255 | -0.5871 | -0.5748 | -0.5718 | -0.5598 |
+| cmp_delay | us | 1.539 | 1.539 | 1.933 | 1.933 | 1.582 | 1.582 | 1.155 | 1.155 | 1.124 | 1.124 |
+| unit_sigma | % | 2.187 | 2.187 | 2.757 | 2.757 | 1.672 | 1.672 | 1.656 | 1.656 | 1.657 | 1.657 |
+| offset_sigma | mV | 2.208 | 2.208 | 2.394 | 2.394 | 2.269 | 2.269 | 2.066 | 2.066 | 2.078 | 2.078 |
+| cmp_offset | uV | 11.79 | 11.79 | 13.75 | 13.75 | 9.005 | 9.005 | 6.759 | 6.759 | -0.2783 | -0.2783 |
+| cmp_offset_sigma | uV | 21.87 | 21.87 | 27.03 | 27.03 | 26.6 | 26.6 | 22.61 | 22.61 | 18.62 | 18.62 |
+| cmp_noise | uV | 66.7 | 66.7 | 58.45 | 58.45 | 82.78 | 82.78 | 80.05 | 80.05 | 81.96 | 81.96 |
 
 At slow_cold the hold gate is about 9 Mohm, so the n2h pole falls to 17 kHz, and the n1 admittance fits there with its second lag near 25 MHz rather than 1 MHz. The model then reproduces the loop as well as at the other corners, but its n1 lags at 1.1 V are an interpolation between two different fits.
 
 ## 4. Figures
 
-The model bench prints the figures below. The loop figures are the worst of the 1.0 V and 1.2 V inputs, the slew rates are the 20 % to 80 % slopes of a step between 1.0 V and 1.2 V at code 10000, and the trim figures are at 1.1 V without mismatch. model_residual_mv is the worst offset after a trim by rtl/arbquad_trim.sv around the model, from reset, over input offsets from -8 mV to 8 mV in steps of 0.5 mV and 5 uV either side of every decision level in that span. Each row of signoff/arbquad.toml holds its figure at every corner.
+The model bench prints the figures below. The loop figures are the worst of the 1.0 V and 1.2 V inputs, taken from the model's loop sweep by the transistors' margin function. The slew rates are the 20 % to 80 % slopes of a step between 1.0 V and 1.2 V at code 10000, counted from the bus level at the edge over the 0.2 V input step, by the same rule in the model and on the transistor step of the same run. The trim figures are at 1.1 V without mismatch. model_residual_mv is the worst offset after a trim by rtl/arbquad_trim.sv around the model, from reset, over input offsets from -8 mV to 8 mV in steps of 0.5 mV and 5 uV either side of every decision level in that span. Each row of signoff/arbquad.toml holds its figure at every corner; model_ugf is a locked row, and the other rows named in the table are the project's own.
 
-| Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|---|
-| ugf_error_pct | model_ugf | at most 15 % | 0.76 | 1.51 | 1.15 | 0.57 |
-| model_gain_db | model_gain | at least 100 dB | 121.1 | 121.4 | 112.4 | 110.5 |
-| model_ugf_mhz | model_ugf_min | at least 2 MHz | 2.933 | 2.338 | 2.547 | 3.588 |
-| model_pm_deg | model_phase_margin | at least 55 deg | 71.0 | 70.9 | 68.1 | 62.1 |
-| model_slew_rise_v_per_us |  |  | 1.51 | 1.10 | 1.50 | 2.21 |
-| model_slew_fall_v_per_us |  |  | 1.66 | 1.16 | 1.73 | 2.57 |
-| model_lsb_mv |  |  | 0.886 | 0.724 | 1.063 | 1.162 |
-| model_range_low_mv | model_range_low | at most -8 mV | -13.79 | -11.26 | -16.47 | -18.07 |
-| model_range_high_mv | model_range_high | at least 8 mV | 13.68 | 11.20 | 16.50 | 17.95 |
-| model_residual_mv | model_residual | within 1.0 mV | 0.438 | 0.360 | 0.527 | 0.576 |
-| transistor_ugf_mhz |  |  | 2.954 | 2.372 | 2.577 | 3.608 |
-| pm_error_deg |  |  | 0.57 | 0.02 | 0.88 | 1.00 |
-| dac_span_error_pct |  |  | 0.05 | 0.25 | 0.25 | 0.09 |
-| cmp_delay_us |  |  | 1.54 | 1.93 | 1.58 | 1.15 |
-| unit_sigma_pct |  |  | 2.19 | 2.76 | 1.67 | 1.66 |
+| Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_hot_low |
+|---|---|---|---|---|---|---|---|
+| ugf_error_pct | model_ugf | at most 15 % | 0.74 | 1.47 | 1.12 | 0.54 | 0.74 |
+| gain_error_db | model_gain_error | at most 1 dB | 0.011 | 0.057 | 0.009 | 0.003 | 0.026 |
+| pm_error_deg | model_pm_error | at most 3 deg | 0.56 | 0.02 | 0.88 | 0.99 | 0.94 |
+| slew_rise_error_pct | model_slew_rise_error | at most 15 % | 4.0 | 2.0 | 0.5 | 5.9 | 6.5 |
+| slew_fall_error_pct | model_slew_fall_error | at most 15 % | 9.1 | 9.6 | 8.8 | 6.9 | 6.2 |
+| model_gain_db | model_gain | at least 100 dB | 121.1 | 121.4 | 112.4 | 110.5 | 102.2 |
+| model_ugf_mhz | model_ugf_min | at least 2 MHz | 2.934 | 2.339 | 2.548 | 3.589 | 3.404 |
+| model_pm_deg | model_phase_margin | at least 55 deg | 71.0 | 70.9 | 68.1 | 62.1 | 63.3 |
+| model_slew_rise_v_per_us |  |  | 1.587 | 1.127 | 1.616 | 2.412 | 2.268 |
+| model_slew_fall_v_per_us |  |  | 1.581 | 1.127 | 1.599 | 2.352 | 2.221 |
+| transistor_slew_rise_v_per_us |  |  | 1.654 | 1.151 | 1.624 | 2.276 | 2.129 |
+| transistor_slew_fall_v_per_us |  |  | 1.449 | 1.028 | 1.470 | 2.201 | 2.092 |
+| model_lsb_mv |  |  | 0.886 | 0.724 | 1.063 | 1.162 | 1.132 |
+| model_range_low_mv | model_range_low | at most -8 mV | -13.79 | -11.26 | -16.47 | -18.07 | -17.63 |
+| model_range_high_mv | model_range_high | at least 8 mV | 13.68 | 11.20 | 16.50 | 17.95 | 17.45 |
+| model_residual_mv | model_residual | within 1.0 mV | 0.438 | 0.360 | 0.527 | 0.576 | 0.561 |
+| transistor_ugf_mhz |  |  | 2.954 | 2.372 | 2.577 | 3.608 | 3.429 |
+| dac_span_error_pct |  |  | 0.05 | 0.25 | 0.25 | 0.09 | 0.55 |
+| cmp_delay_us |  |  | 1.54 | 1.93 | 1.58 | 1.15 | 1.12 |
+| unit_sigma_pct |  |  | 2.19 | 2.76 | 1.67 | 1.66 | 1.66 |
+| offset_sigma_mv |  |  | 2.21 | 2.39 | 2.27 | 2.07 | 2.08 |
 
 ## 5. Agreement with the transistors
 
-The model's unity-gain frequency is compared with the transistor follower loop of the same run at each input; ugf_error_pct is the worst of the two, with a locked limit of 15 % and an expected agreement of 5 %. The runs were made with `signoff sim signoff/arbquad.toml model --corner X --out /tmp/model-X -j 1` on commit 3a466f3, on 2026-12-25 from 03:58:03 UTC to 04:02:56 UTC, and took 59.1 s at tt, 84.1 s at slow_cold, 63.9 s at slow_hot and 85.6 s at fast_hot.
+The model's unity-gain frequency, DC gain and follower phase margin are compared with the transistor follower loop of the same run at each input, and its slew on each edge with the transistor step of the same run; each error is the worse of the two inputs. The runs were the model benches of `make trim-yield` on commit 1606618, on 2026-12-25 (doc/trim-yield.md), with the extracted core and the other blocks as schematics. The bench took 221 s at tt, 232 s at slow_cold, 254 s at slow_hot, 233 s at fast_hot and 248 s at fast_hot_low, counted from the run's header to the end of its log, of which the 48 offset samples take about 70 s and the four comparator samples about 75 s.
 
 | Corner | Input | Model UGF (MHz) | Transistor UGF (MHz) | Error (%) | Model PM (deg) | Transistor PM (deg) | Model gain (dB) | Transistor gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.0 V | 3.146 | 3.170 | -0.76 | 71.0 | 70.4 | 121.1 | 121.2 |
-| tt | 1.2 V | 2.933 | 2.954 | -0.73 | 73.6 | 73.1 | 121.3 | 121.3 |
-| slow_cold | 1.0 V | 2.412 | 2.449 | -1.51 | 70.9 | 70.9 | 121.9 | 122.0 |
-| slow_cold | 1.2 V | 2.338 | 2.372 | -1.44 | 73.8 | 73.8 | 121.4 | 121.4 |
-| slow_hot | 1.0 V | 2.814 | 2.840 | -0.93 | 68.1 | 67.2 | 114.1 | 114.2 |
-| slow_hot | 1.2 V | 2.547 | 2.577 | -1.15 | 71.9 | 71.1 | 112.4 | 112.4 |
-| fast_hot | 1.0 V | 4.027 | 4.036 | -0.23 | 62.1 | 61.1 | 110.5 | 110.5 |
-| fast_hot | 1.2 V | 3.588 | 3.608 | -0.57 | 67.4 | 66.4 | 110.8 | 110.8 |
+| tt | 1.0 V | 3.146 | 3.170 | -0.74 | 71.0 | 70.4 | 121.1 | 121.2 |
+| tt | 1.2 V | 2.934 | 2.954 | -0.69 | 73.6 | 73.1 | 121.3 | 121.3 |
+| slow_cold | 1.0 V | 2.412 | 2.449 | -1.47 | 70.9 | 70.9 | 121.9 | 122.0 |
+| slow_cold | 1.2 V | 2.339 | 2.372 | -1.41 | 73.8 | 73.8 | 121.4 | 121.4 |
+| slow_hot | 1.0 V | 2.814 | 2.840 | -0.92 | 68.1 | 67.2 | 114.1 | 114.2 |
+| slow_hot | 1.2 V | 2.548 | 2.577 | -1.12 | 71.9 | 71.1 | 112.4 | 112.4 |
+| fast_hot | 1.0 V | 4.028 | 4.036 | -0.20 | 62.1 | 61.1 | 110.5 | 110.5 |
+| fast_hot | 1.2 V | 3.589 | 3.608 | -0.54 | 67.4 | 66.4 | 110.8 | 110.8 |
+| fast_hot_low | 1.0 V | 3.794 | 3.810 | -0.42 | 63.3 | 62.3 | 105.1 | 105.1 |
+| fast_hot_low | 1.2 V | 3.404 | 3.429 | -0.74 | 68.0 | 67.0 | 102.2 | 102.2 |
+
+The table below gives the slew on each edge.
+
+| Corner | Model rise (V/us) | Transistor rise (V/us) | Error (%) | Model fall (V/us) | Transistor fall (V/us) | Error (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.587 | 1.654 | 4.0 | 1.581 | 1.449 | 9.1 |
+| slow_cold | 1.127 | 1.151 | 2.0 | 1.127 | 1.028 | 9.6 |
+| slow_hot | 1.616 | 1.624 | 0.5 | 1.599 | 1.470 | 8.8 |
+| fast_hot | 2.412 | 2.276 | 5.9 | 2.352 | 2.201 | 6.9 |
+| fast_hot_low | 2.268 | 2.129 | 6.5 | 2.221 | 2.092 | 6.2 |
+
+The transistors slew faster on the rising edge than on the falling one, by 10 % to 14 % at tt, slow_cold and slow_hot and by 2 % to 3 % at the fast corners, while the model is within 3 % of symmetric everywhere. The falling edge therefore carries the larger error at the slow corners and at tt. That lean of the transistors is not explained yet (doc/notes/model-slew-asymmetry.md).
 
 The characteristic frequencies below follow from the parameters at the 1.0 V input. The crossing of the four-stage path is where its bus current per volt on n1 falls to gm_f1; the raw port data at tt put it between 0.45 MHz and 0.50 MHz as well. An earlier estimate placed that crossing near 1.5 MHz; these runs put it lower at every corner, and doc/architecture.md now gives their figures. The x1 pole lies below gm(XMcb1) / Cc because x1 carries capacitance of its own besides the MOSCAP, and the bus pole lies below gm(XMf1) / 100 pF because c_bus also holds the bus side of the MOSCAP and the wiring.
 
@@ -191,10 +224,43 @@ The characteristic frequencies below follow from the parameters at the 1.0 V inp
 | slow_hot | 2.78 | 5.21 | 22.6 | 0.30 | 5.45 | 114.1 |
 | fast_hot | 4.05 | 7.33 | 34.7 | 0.43 | 11.6 | 110.5 |
 
-The model lies 0.2 % to 1.5 % below the transistors in unity-gain frequency and within 1 degree in phase margin at every corner. At tt the transistor step bench gives 1.71 V/us rising and 1.41 V/us falling (`signoff sim signoff/arbquad.toml step --corner tt`), against 1.51 V/us and 1.66 V/us from the model; the model takes the parameters of the new input at once, so the falling step sees the smaller MOSCAP capacitance of the 1.0 V input. The trim step and range agree with the trim_range bench of the README (0.722 mV to 1.160 mV and -11.23 mV at slow_cold there, 0.724 mV to 1.162 mV and -11.26 mV here).
+These frequencies were taken from the parameters of the runs of commit 3a466f3, which the runs of this section reproduce at those four corners.
 
-The logic bench (`signoff sim signoff/arbquad.toml logic --out /tmp/logic-run -j 1`, same commit, from 04:02:56 UTC for 65.8 s) simulated the blocks at tt and ran tests/logic/tb_arbquad_model.sv around the model: 211 trims from reset, from trim_start edges and restarted mid-search, 2179 checks, failures = 0, and reset_unknowns = 0 from the reset test.
+The statistical entries of the same runs are given below.
 
-## 6. Limits of the model
+| Corner | Offset sigma, 48 samples (mV) | Comparator threshold mean (uV) | Comparator threshold sigma, 4 samples (uV) | Decision noise (uV rms) |
+|---|---|---|---|---|
+| tt | 2.21 | 11.8 | 21.9 | 66.7 |
+| slow_cold | 2.39 | 13.8 | 27.0 | 58.5 |
+| slow_hot | 2.27 | 9.0 | 26.6 | 82.8 |
+| fast_hot | 2.07 | 6.8 | 22.6 | 80.0 |
+| fast_hot_low | 2.08 | -0.3 | 18.6 | 82.0 |
 
-The parameters are fitted at two inputs and interpolated between them. The comparator delay is the one measured at about two steps of overdrive and is used for every decision, whereas a smaller overdrive is slower in the transistors. The bus disturbance on entering and leaving trim mode (trim bench, up to 14.9 mV) is not modelled. Leakage of the held bus in trim mode is not modelled either. The model has no mismatch of its own beyond the input offset and the DAC units that a testbench sets.
+The offset sigma of 48 samples is compared once with `make offset-mc`, which took 200 samples of the trim_range bench with the same extracted core (doc/offset-mc.md): 2.06 mV there against 2.21 mV here at tt, and 2.23 mV against 2.39 mV at slow_cold. The sigma of 48 samples has a relative standard error of about 10 % and that of 200 samples about 5 %, so the two agree within their spread; the samples of the two runs are different draws. The comparator threshold lies within 41 uV of the follower's trial offset on each of the 20 samples (4 at each corner), as the gain of the first stage and S2 (about 100 dB) leaves the sense-chain threshold at a few microvolts. What remains is of the size of the 2 nA step of the sweep (about 20 uV) and of the extra unit's own mismatch (about 10 uV), which each draw of the trim yield also takes from the unit sigma.
+
+The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/wtm/logic-tt -j 1`, commit 1606618, on 2026-12-25 from 07:27:34 UTC for 68.5 s) simulated the blocks at tt and ran tests/logic/tb_arbquad_model.sv around the model: 237 trims from reset, from trim_start edges, restarted in the first wait, restarted and reset in the middle of a search, and 24 with a random cmp, 17967 checks, failures = 0, and reset_unknowns = 0 from the reset test. A reference of the sequence in the testbench predicts code, trim_en, park and trim_done at every clock edge from trim_start and cmp as sampled at each rising edge, and the outputs are compared with it a nanosecond after every clock edge. In the random-cmp trims the comparator input of the logic is forced to a new level at every falling edge, so that the code shows which edge each decision samples. Three sequence slips are kept as patches in tests/logic/slips/ and tests/test_logic_slips.py applies each to a copy and runs the testbench on tests/cases/model_params.txt, where each must fail it. The table gives the failed checks of each, against 0 of 17973 for the unpatched logic on that case.
+
+| Patch | Slip | Failed checks |
+|---|---|---|
+| wait_code.patch | code 10000 during the wait instead of 00000 | 1824 |
+| restart_keeps_code.patch | a restart keeps the old code during its wait | 492 |
+| cmp_one_flop.patch | cmp through one flop instead of two | 943 |
+| tests/faults/trim_decision_sense.patch | the decision of every bit inverted | 11296 |
+
+## 6. Wrong models
+
+The tests of tests/test_model.py run the model on the parameters of the tt run (tests/cases/model_params_tt.txt) with one entry changed at both inputs, and compare it with the transistor figures of the same run (tests/cases/model_transistors_tt.txt) against the model rows of signoff/arbquad.toml. Each wrong model must miss a row. The table gives the figures of those cases, printed on 2026-12-25 by the functions that the tests call; the unchanged model is in the first line.
+
+| Model | UGF error (%) | Gain error (dB) | Margin error (deg) | Slew rise error (%) | Slew fall error (%) | Rows missed |
+|---|---|---|---|---|---|---|
+| as measured | 0.74 | 0.01 | 0.56 | 4.0 | 9.1 | none |
+| gm_s2 = 0, four-stage path removed | 3.40 | 17.65 | 1.21 | 6.6 | 6.4 | model_gain_error |
+| c_bus = 1 fF | 4.95 | 0.01 | 11.76 | 16.4 | 3.5 | model_pm_error, model_slew_rise_error |
+| c_miller 12 % high | 11.37 | 0.01 | 3.78 | 16.7 | 5.0 | model_pm_error, model_slew_rise_error |
+| gm_n2h negated, positive feedback at DC | | | | | | the bench stops: loop phase -180 deg at 10 mHz |
+
+With gm_s2 = 0 the model gain is 103.6 dB against 121.2 dB on the transistors, and the unity-gain frequency row alone would pass it. The c_miller case is caught with little room, 0.8 deg beyond the margin row and 1.7 % beyond the slew row.
+
+## 7. Limits of the model
+
+The parameters are fitted at two inputs and interpolated between them. The comparator delay is the one measured at about two steps of overdrive and is used for every decision, whereas a smaller overdrive is slower in the transistors. The bus disturbance on entering and leaving trim mode (trim bench, up to 14.9 mV) is not modelled. Leakage of the held bus in trim mode is not modelled either, nor is the faster rising slew of the transistors. The model has no mismatch of its own beyond the input offset, the DAC units, the comparator threshold and the decision noise that a testbench sets.
