@@ -23,7 +23,7 @@ module arbquad_model #(
 
     // Every entry holds its value at the two working points of the file
     // (inputs of 1.0 V and 1.2 V) and is interpolated linearly in vin.
-    localparam int ENTRIES = 42;
+    localparam int ENTRIES = 45;
 
     string names [0:ENTRIES-1];
     real   table_low  [0:ENTRIES-1];
@@ -46,6 +46,7 @@ module arbquad_model #(
         names[33] = "bit_weight_3";   names[34] = "bit_weight_4";   names[35] = "offset_extra";
         names[36] = "cmp_delay";      names[37] = "unit_sigma";     names[38] = "offset_sigma";
         names[39] = "vin";            names[40] = "c_hold";         names[41] = "tau_loop";
+        names[42] = "cmp_offset";     names[43] = "cmp_offset_sigma"; names[44] = "cmp_noise";
     end
 
     function automatic int entry(input string name);
@@ -55,15 +56,23 @@ module arbquad_model #(
         return -1;
     endfunction
 
-    function automatic real at_input(input string name);
+    // The network follows the bus level, where the MOSCAP gate sits, and the
+    // offset and trim entries follow vin.
+    real network_level;
+
+    function automatic real at_level(input string name, input real level);
         int  index;
         real share;
 
         index = entry(name);
-        share = (vin_high > vin_low) ? (vin - vin_low) / (vin_high - vin_low) : 0.0;
+        share = (vin_high > vin_low) ? (level - vin_low) / (vin_high - vin_low) : 0.0;
         if (share < 0.0) share = 0.0;
         if (share > 1.0) share = 1.0;
         return table_low[index] + share * (table_high[index] - table_low[index]);
+    endfunction
+
+    function automatic real at_input(input string name);
+        return at_level(name, network_level);
     endfunction
 
     // The file is written by benches/model.py, one "name low high" line per
@@ -130,11 +139,40 @@ module arbquad_model #(
     real input_offset = 0.0;
     real unit_error [0:31];
 
-    initial
+    // Comparator error set by a testbench: its threshold referred to the
+    // input, and the noise of the decision on each bit (index 4 is the MSB).
+    real comparator_offset = 0.0;
+    real decision_noise [0:4];
+
+    initial begin
         for (int unit = 0; unit < 32; unit++)
             unit_error[unit] = 0.0;
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            decision_noise[bit_index] = 0.0;
+    end
+
+    // During the search the lowest set bit of the code is the trial bit.
+    function automatic real comparator_error(input logic [4:0] value);
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            if (value[bit_index])
+                return comparator_offset + decision_noise[bit_index];
+        return comparator_offset;
+    endfunction
 
     task automatic update_working_point;
+        network_level  = vin;
+        update_network();
+        offset_reset   = at_level("offset_reset", vin);
+        bit_weight[0]  = at_level("bit_weight_0", vin);
+        bit_weight[1]  = at_level("bit_weight_1", vin);
+        bit_weight[2]  = at_level("bit_weight_2", vin);
+        bit_weight[3]  = at_level("bit_weight_3", vin);
+        bit_weight[4]  = at_level("bit_weight_4", vin);
+        offset_extra   = at_level("offset_extra", vin);
+        cmp_delay      = at_level("cmp_delay", vin);
+    endtask
+
+    task automatic update_network;
         vdd            = at_input("vdd");
         v_n1           = at_input("v_n1");
         v_n2           = at_input("v_n2");
@@ -166,14 +204,6 @@ module arbquad_model #(
         i_source_max   = at_input("i_source_max");
         i_sink_max     = at_input("i_sink_max");
         tau_loop       = at_input("tau_loop");
-        offset_reset   = at_input("offset_reset");
-        bit_weight[0]  = at_input("bit_weight_0");
-        bit_weight[1]  = at_input("bit_weight_1");
-        bit_weight[2]  = at_input("bit_weight_2");
-        bit_weight[3]  = at_input("bit_weight_3");
-        bit_weight[4]  = at_input("bit_weight_4");
-        offset_extra   = at_input("offset_extra");
-        cmp_delay      = at_input("cmp_delay");
         build_network();
     endtask
 
@@ -561,12 +591,20 @@ module arbquad_model #(
         settled = 1'b1;
     endtask
 
+    // The network is rebuilt at the bus level whenever the bus has moved
+    // by LEVEL_STEP in a transient, and at vin once the bus has settled.
+    localparam real LEVEL_STEP = 5.0e-3;
+
     always begin
         wait (ready && !settled && !trim_en);
         #(step_of(level) * 1.0e9);
         if (!trim_en && !settled) begin
             integrate();
             vout = target + state[BUS];
+            if (settled || vout - network_level > LEVEL_STEP || network_level - vout > LEVEL_STEP) begin
+                network_level = settled ? vin : vout;
+                update_network();
+            end
         end
     end
 
@@ -600,7 +638,7 @@ module arbquad_model #(
         else if (park)
             decision = 1'bx;
         else
-            decision = trial_offset(code) > 0.0;
+            decision = trial_offset(code) > comparator_error(code);
         cmp <= #(cmp_delay * 1.0e9) decision;
     endtask
 
