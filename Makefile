@@ -52,7 +52,7 @@ offset-mc: all layout
 # Crossing corners of the block benches, outside CI. Each log ends with the
 # rows judged at its corner; doc/crossings.md records the figures.
 CROSSINGS        := ss_cold_low ff_hot_low sf_cold_low fs_cold_low ss_cold_passives_low ff_hot_passives_high
-CROSSING_BENCHES := bias_dc bias_startup trimdac_dc loop step powerup trim_range trim
+CROSSING_BENCHES := bias_dc bias_startup trimdac_dc trim_step_temp loop step powerup trim_range trim
 
 crossings: $(addprefix crossings-,$(CROSSINGS))
 
