@@ -27,9 +27,9 @@ RESET_US      = 30.0
 INPUT_V       = 1.1
 LOW_V         = 1.0
 HIGH_V        = 1.2
-STEP_LOW_US   = 180.0
-STEP_HIGH_US  = 200.0
-STOP_US       = 220.0
+STEP_LOW_US   = 200.0
+STEP_HIGH_US  = 220.0
+STOP_US       = 240.0
 EDGE_NS       = 10.0
 
 # ------------------------------------------------------------------------

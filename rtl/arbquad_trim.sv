@@ -23,8 +23,8 @@ module arbquad_trim #(
     localparam logic [4:0] CODE_RESET = 5'b10000;
     localparam logic [4:0] CODE_MSB   = 5'b10000;
 
-    // one cycle for the comparator, two for its synchroniser
-    localparam int TRIAL_CYCLES = 3;
+    // one cycle parked, one for the comparator, two for its synchroniser
+    localparam int TRIAL_CYCLES = 4;
 
     localparam int COUNT_MAX   = (START_WAIT_RESET > START_WAIT_RESTART)
                                ? START_WAIT_RESET : START_WAIT_RESTART;
@@ -124,22 +124,26 @@ module arbquad_trim #(
                         count        <= LOAD_TRIAL;
                         trial        <= CODE_MSB;
                         code         <= CODE_MSB;
+                        park         <= 1'b1;
                         bias_settled <= 1'b1;
                     end
                 end
 
-                // decide the trial bit and raise the next one in the same cycle
+                // Each trial starts with S2 parked for one cycle, so n1 starts
+                // its decision from its working level and not from the rail
+                // that the last decision left. From a rail a decision near the
+                // threshold did not finish within its cycle.
                 SEARCH: begin
                     if (count != '0) begin
                         count <= count - 1'b1;
+                        park  <= 1'b0;
                     end else begin
                         code  <= (cmp_sync ? code & ~trial : code) | (trial >> 1);
                         trial <= trial >> 1;
                         count <= LOAD_TRIAL;
-                        if (trial[0]) begin
+                        park  <= 1'b1;
+                        if (trial[0])
                             state <= SETTLE;
-                            park  <= 1'b1;
-                        end
                     end
                 end
 

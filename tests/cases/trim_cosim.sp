@@ -59,7 +59,7 @@ Bcmp   cmp        0  v = {vdd} * 0.5 * (1 + tanh(20 * (v(level_rc) - 0.5 - {targ
 
 .control
 set num_threads=1
-tran 50n 140u
+tran 50n 200u
 let bits = vector(5)
 let bits[0] = v(code0)[length(time) - 1]
 let bits[1] = v(code1)[length(time) - 1]

@@ -18,7 +18,8 @@ module tb_arbquad_model;
     localparam int START_EDGES    = 3;
     localparam int WAIT_RESET     = 6;
     localparam int WAIT_RESTART   = 2;
-    localparam int TRIAL_CYCLES   = 3;
+    localparam int TRIAL_CYCLES   = 4;
+    localparam int PARK_CYCLES    = 5 + 1;
     localparam int CYCLES_RESET   = RELEASE_EDGES + START_EDGES + WAIT_RESET + 5 * TRIAL_CYCLES + 1;
     localparam int CYCLES_RESTART = START_EDGES + WAIT_RESTART + 5 * TRIAL_CYCLES + 1;
     localparam int TIMEOUT        = 100;
@@ -107,9 +108,11 @@ module tb_arbquad_model;
             expected_done    = 1'b0;
         end else if (phase >= 0) begin
             phase++;
-            decision = (phase - wait_cycles) / TRIAL_CYCLES;
+            decision      = (phase - wait_cycles) / TRIAL_CYCLES;
+            expected_park = 1'b0;
             if (phase == wait_cycles) begin
                 expected_code = 5'b10000;
+                expected_park = 1'b1;
                 waited        = 1'b1;
             end else if (phase > wait_cycles && (phase - wait_cycles) % TRIAL_CYCLES == 0 && decision <= 5) begin
                 bit_index = 5 - decision;
@@ -117,8 +120,7 @@ module tb_arbquad_model;
                     expected_code[bit_index] = 1'b0;
                 if (bit_index > 0)
                     expected_code[bit_index - 1] = 1'b1;
-                else
-                    expected_park = 1'b1;
+                expected_park = 1'b1;
             end else if (phase == wait_cycles + 5 * TRIAL_CYCLES + 1) begin
                 expected_trim_en = 1'b0;
                 expected_park    = 1'b0;
@@ -231,6 +233,10 @@ module tb_arbquad_model;
                 running   = 1'b1;
                 last_code = code;
                 park_last = park;
+                // code 00000 is the wait of the search being followed, so a
+                // search that it interrupted leaves no park cycles behind
+                if (trim_en && !park && code == 5'b00000)
+                    park_cycles = 0;
                 if (park)
                     park_cycles++;
                 if (cycles >= lead && !trim_en)
@@ -246,7 +252,8 @@ module tb_arbquad_model;
 
         check(cycles == expected_cycles, $sformatf("%s took %0d cycles, expected %0d", label, cycles, expected_cycles));
         check(trim_done && !trim_en && !park, $sformatf("%s end flags", label));
-        check(park_cycles == 1 && park_last, $sformatf("%s park high for %0d cycles, expected the last one", label, park_cycles));
+        check(park_cycles == PARK_CYCLES && park_last,
+              $sformatf("%s park high for %0d cycles, expected the first of each trial and the last one", label, park_cycles));
         check(park_inside, $sformatf("%s park high with trim_en low", label));
         check(enable_held, $sformatf("%s trim_en dropped early", label));
         check(last_code == code, $sformatf("%s final code not held before trim_done", label));

@@ -23,9 +23,11 @@ module tb_arbquad_trim;
 
     // reset synchroniser, start synchroniser and edge, the wait, five
     // trials, one settling cycle
-    localparam int CYCLES_RESET   = 2 + 3 + START_WAIT_RESET + 5 * 3 + 1;
-    localparam int CYCLES_RESTART = 3 + START_WAIT_RESTART + 5 * 3 + 1;
-    localparam int CYCLES_LATE    = 3 + START_WAIT_RESET + 5 * 3 + 1;
+    localparam int TRIAL_CYCLES   = 4;
+    localparam int CYCLES_RESET   = 2 + 3 + START_WAIT_RESET + 5 * TRIAL_CYCLES + 1;
+    localparam int CYCLES_RESTART = 3 + START_WAIT_RESTART + 5 * TRIAL_CYCLES + 1;
+    localparam int CYCLES_LATE    = 3 + START_WAIT_RESET + 5 * TRIAL_CYCLES + 1;
+    localparam int PARK_CYCLES    = 5 + 1;
     localparam int TIMEOUT        = 100;
 
     // ------------------------------------------------------------------------
@@ -97,7 +99,8 @@ module tb_arbquad_trim;
 
     // Counts rising clock edges from the next one until trim_done rises again,
     // and checks that trim_en stays high, that the final code is held one
-    // cycle before trim_done, and that park is high in that cycle alone.
+    // cycle before trim_done, and that park is high in that cycle and in the
+    // first cycle of each trial alone.
     task automatic run_search(input int expected_cycles, input string label);
         int         cycles;
         int         park_cycles;
@@ -124,6 +127,10 @@ module tb_arbquad_trim;
                 running   = 1'b1;
                 last_code = code;
                 park_last = park;
+                // code 00000 is the wait of the search being counted, so a
+                // search that it interrupted leaves no park cycles behind
+                if (trim_en && !park && code == 5'b00000)
+                    park_cycles = 0;
                 if (park)
                     park_cycles++;
                 if (trim_en)
@@ -140,8 +147,9 @@ module tb_arbquad_trim;
         check(code == nearest_code(target),
               $sformatf("%s ended at code %0d, expected %0d", label, code, nearest_code(target)));
         check(trim_done && !trim_en && !park, $sformatf("%s end flags", label));
-        check(park_cycles == 1 && park_last,
-              $sformatf("%s park high for %0d cycles, expected the last one", label, park_cycles));
+        check(park_cycles == PARK_CYCLES && park_last,
+              $sformatf("%s park high for %0d cycles, expected the first of each trial and the last one",
+                        label, park_cycles));
         check(park_inside, $sformatf("%s park high with trim_en low", label));
         check(enable_held, $sformatf("%s trim_en dropped early", label));
         check(last_code == code, $sformatf("%s final code not held before trim_done", label));
