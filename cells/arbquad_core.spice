@@ -72,7 +72,12 @@ XMcld4 fsense  n1g    vss vss sky130_fd_pr__nfet_01v8 w=5    l=0.5              
 XMclk  fsense  fsense vss vss sky130_fd_pr__nfet_01v8 w=2    l=1                 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ takes the excess
 XMclm  fmirror fsense vss vss sky130_fd_pr__nfet_01v8 w=2    l=1    m=4  mult=4  ad=0.3625 as=0.3625 pd=2.862 ps=2.862 $ 4:1 to XMclk
 XMclp  fmirror fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=1                 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ mirror diode
-XMclo  n1      fmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=1    m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ 2:1 to XMclp, 16 uA to 32 uA at most
+XMclo  n1      fmirror clos vdd sky130_fd_pr__pfet_01v8 w=4   l=1    m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ 2:1 to XMclp, 16 uA to 32 uA at most
+
+* In trim mode the clamp is off, because near the comparator threshold its
+* current into n1 overshot the threshold and set n1 and n2 oscillating at
+* about 3 us, so a decision read whichever half it caught.
+XMclh  clos    en_b    vdd vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5               ad=1.16   as=1.16   pd=8.58  ps=8.58  $ header, as the driver headers
 
 * ------------------------------------------------------------------------
 * Compensation MOSCAP

@@ -61,6 +61,7 @@ set sizes {
     XMclm   8      1      4    1
     XMclp   4      1      1    1
     XMclo   8      1      2    1
+    XMclh   4      0.5    1    1
 }
 
 # ------------------------------------------------------------------------
@@ -76,7 +77,7 @@ set rows_below {
     {XMf1f XMf1 XMs2 XMcld1 XMcld2 XMcld3 XMcld4 XMs2f XMfg XRn1 XMclk XMclm XMs3 XMf2}
 }
 set rows_above {
-    {XMpc1 XMpc2 XMpcb XMs2l XMclr XMclp XMclo XMd3 XMm1 XMm2 XMm2h XMs4 XMs4h XMbsh XMbs}
+    {XMpc1 XMpc2 XMpcb XMs2l XMclr XMclp XMclo XMclh XMd3 XMm1 XMm2 XMm2h XMs4 XMs4h XMbsh XMbs}
     {{array XMpf1 XMpf2}}
 }
 set left_column XRcb

@@ -93,3 +93,5 @@ A figure of 0.00 mV means that the bus approached its level from below. Ramps of
 
 
 Every block bench was also run at the other five crossings with the floor in place (`make -j2 crossings-ss_cold_low crossings-ff_hot_low crossings-sf_cold_low crossings-ss_cold_passives_low crossings-ff_hot_passives_high`, 2026-12-25, 07:51 UTC to 07:59 UTC), and every row that runs/crossings.toml judges there was met. Read from the same logs, the least n1 phase margin over the six crossings is 54.4 deg (fs_cold_low, 1.2 V input) and the slowest step settling 0.67 us (ff_hot_passives_high).
+
+In trim mode the clamp set the comparator oscillating near its threshold, so its output device now has a header on en_b (XMclh) and the clamp acts in normal mode only (doc/notes/trim-comparator-speed.md). The start-up ramp runs in normal mode, so the figures above are not affected by the header; the sign-off run quoted in the README repeats them at the five corners.
