@@ -1,7 +1,7 @@
 Arbquad design review
 =====================
 
-The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, all of which are closed. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone at commit bf10b16 on 2026-12-25 (04:32:10 UTC to 04:39:39 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics; the offset spread comes from ``make offset-mc`` on the same day (doc/offset-mc.md).
+The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, all of which are closed. A review of the signed-off buffer gave S1 to S10, and a review of the plan for the modes and the drawn macro gave Q1 to Q8. S1 to S8 and Q6 are closed here; S9, S10 and the other Q rows belong to the modes and the drawn macro and are not yet built. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures of rows R1 to P5 come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone at commit bf10b16 on 2026-12-25 (04:32:10 UTC to 04:39:39 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics, and the offset spread from ``make offset-mc`` on the same day (doc/offset-mc.md). The figures of rows S1 to S8 and Q6 come from the ``.ci/run`` on a clean clone at commit 7e76e4f on 2026-12-25 (09:29:41 UTC to 10:09:48 UTC), under the same conditions with five corners.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,57 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - The logic bench has a cell list, runs the block benches at tt in its own run, and keeps the Icarus reset test's figure in the same bench.
      - logic bench rows logic_bench and logic_reset; the fault tests/faults/trim_decision_sense.patch
      - failures 0 over 2179 checks and 211 trims, reset_unknowns 0; with the decision sense inverted, 422 failures
+   * - S1
+     - A trim on the tester does not hold over temperature. Trimmed at 27 C and held, two of eight tt samples reached 1.63 mV and 1.10 mV at 125 C, because the correction (DAC current over gm1, with gm1 = I/(n UT)) grew with absolute temperature while the threshold mismatch that it cancels does not.
+     - serious
+     - The DAC current is a PTAT copy of IREF less a third of a diode current that carries Vgs over a res_high_po resistor of the kind of XRSET, so the step drifts by under 2 % from -40 C to 125 C at every corner (doc/notes/trim-temperature.md). A trial now starts with S2 parked and the n1 clamp is off in trim mode, so the kept code is centred (doc/notes/trim-comparator-speed.md).
+     - tester_trim bench, row offset_tester, six samples at tt, slow_cold and fast_hot, trimmed at 27 C and read at -40 C, 27 C and 125 C in one run
+     - offset_tester at most 0.673 mV (slow_cold, sample 1, read at -40 C) over 18 samples; the held correction moved by at most 0.133 mV, 2.3 % of a 5.8 mV correction; offset_trimmed at most 0.539 mV over 30 samples
+   * - S2
+     - At fast_hot_low with a 1.2 V input the gain was 102.2 dB, and 98.8 dB to 99.6 dB on three of six samples. S3 carried 22 uA, XMs3 fell into triode and n2 rose to 0.35 V under vdd, where the S2 load lost its output resistance.
+     - serious
+     - S4 runs at eight times the S3 current, so S3 carries 12 uA to 14 uA and n2 sits near 1.0 V (doc/notes/fast-hot-low-gain.md).
+     - loop bench, rows gain and gain_mismatch at five corners
+     - gain at least 109.0 dB (fast_hot_low, 1.2 V); gain_mismatch at least 106.9 dB (fast_hot_low, sample 6)
+   * - S3
+     - On a 2 us supply ramp the bus overshot to 1.10 V to 1.32 V against a 1.0 V input. The bias starts late in a fast ramp, the tail current pulls n1 onto x1, and the bus source and S4 drive the bus on while n1 climbs back.
+     - serious
+     - An n1 floor clamp (a replica of S2 whose shortfall is mirrored into n1) holds n1 within about 50 mV of its working level in normal mode (doc/notes/startup-overshoot.md).
+     - powerup bench, row startup_overshoot on 2 us and 10 us ramps at five corners, and the same row in runs/crossings.toml
+     - startup_overshoot at most 1.67 mV (slow_hot, 10 us ramp); at most 1.52 mV at the six crossings (doc/crossings.md)
+   * - S4
+     - The model check passed wrong models (gm_s2 = 0, c_bus near zero, c_miller 12 % high), printed 432.6 deg for a model unstable at DC, compared no slew, and typed its offset sigma in.
+     - serious
+     - The model's margins come from the transistors' margin function, which refuses a phase at DC away from zero. The model bench prints its gain, margin and slew errors against a transistor run at the same corner, and measures the offset sigma on 48 fixed-seed samples in the run. The four wrong models are tests in tests/test_model.py (doc/model.md).
+     - model bench rows model_gain_error, model_pm_error, model_slew_rise_error, model_slew_fall_error; unit tests
+     - gain error at most 0.053 dB, margin error at most 1.13 deg, slew error at most 12.9 % rising (slow_cold) and 4.5 % falling; offset sigma 1.90 mV to 2.13 mV in the run; each wrong model fails its test
+   * - S5
+     - The logic bench checked where a search ended, not its sequence, so three slips passed. Reset was released with no synchroniser.
+     - minor
+     - The model testbench compares code, trim_en, park and trim_done with a reference sequence at every clock edge, and the slips are patches that tests/test_logic_slips.py applies to a copy. Reset is released through two flops (doc/notes/reset-release.md).
+     - logic bench, unit tests, flow bench
+     - logic_bench 0 failures in 20347 checks; each of the three slips fails the bench in tests/test_logic_slips.py; flow setup slack 3998 ns, hold slack 0.112 ns, no route violation
+   * - S6
+     - The trim-yield sweep read the residual at 1.1 V only and drew no comparator offset or noise.
+     - minor
+     - The sweep reads 1.0 V, 1.1 V and 1.2 V and draws the comparator's threshold and decision noise from benches in the model bench's run (doc/trim-yield.md).
+     - ``make trim-yield``, outside CI
+     - no failure in 10,000 draws at any of the five corners, which bounds the failure rate at 0.03 % (95 %); run before the park cycle was added to each trial (doc/trim-yield.md)
+   * - S7
+     - The schematic wrote wide devices where the layout draws fingers, and the kit's models depend on finger width: XMf1 to XMs2 was 95.7 on the schematic against 82.5 drawn.
+     - minor
+     - Every core device is written as its drawn fingers (w per finger, m = mult = finger count, one mismatch draw over the whole area), and so are the replicas. The layout script stops if the schematic and its size table differ (doc/notes/schematic-fingers.md).
+     - loop bench with and without ``--schematic`` at tt and slow_cold
+     - schematic against extracted at 100 pF: unity-gain frequency within 4 %, follower margin within 3 % at tt and slow_cold (doc/notes/n1-margin.md)
+   * - S8
+     - The extracted n1 margin rested on about 12 fF of accidental n1 to n2 coupling, the bus load range was not stated, and XMfg at L = 0.15 um leaked onto the held XMf1 gate.
+     - minor
+     - The margin is defended without the coupling (``make n1-uncoupled``). Loop rows at 80 pF and 120 pF were added. XMfg is two 4 um fingers at L = 0.5 um.
+     - loop bench rows phase_margin_load, gain_margin_load, n1_phase_margin_load, n1_gain_margin_load; ``make n1-uncoupled``
+     - follower margin at least 56.2 deg (fast_hot, 120 pF), n1 margin at least 53.4 deg (fast_hot, 120 pF); n1 margin without the coupling at least 52.1 deg (slow_cold, 80 pF)
+   * - Q6
+     - The start-up overshoot is worst at fs, -40 C, 1.62 V, which no locked corner covers.
+     - minor
+     - runs/crossings.toml carries row startup_overshoot, so ``make crossings`` judges it at fs_cold_low and the other crossings.
+     - ``make crossings``
+     - at most 1.52 mV at the six crossings on 2 us and 10 us ramps

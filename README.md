@@ -27,69 +27,75 @@ The blocks are listed below.
 
 | Block | File | Content |
 |---|---|---|
-| arbquad_bias | cells/arbquad_bias.spice | beta-multiplier with one res_high_po resistor and a start-up branch |
-| arbquad_core | cells/arbquad_core.spice | folded NMOS pair, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate |
+| arbquad_bias | cells/arbquad_bias.spice | beta-multiplier with one res_high_po resistor and a start-up branch, DAC current with a PTAT and a CTAT part |
+| arbquad_core | cells/arbquad_core.spice | folded NMOS pair, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate, n1 floor clamp |
 | arbquad_trimdac | cells/arbquad_trimdac.spice | 31 steered units, half-step unit active during the search, input inverters |
 | arbquad_trimsw | cells/arbquad_trimsw.spice | loop and short gates, driver enables, park gate, gated sense chain |
 | arbquad_trim | rtl/arbquad_trim.sv | search controller with two-flop synchronisers, wrapped for d_cosim |
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the repository at commit bf10b16, on 2026-12-25 from 04:32:10 UTC to 04:39:39 UTC, whose `signoff run` ended in SIGNOFF PASS on both configurations. Every transistor row ran with the amplifier core as its capacitance-only extraction from the drawn layout and with the bias, trim DAC and trim switches as schematics. The sign-off tool therefore writes "met on the schematic" for each row, since not every block is drawn. The rows ran at tt, slow_cold, slow_hot and fast_hot, with six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given. The datasheet, doc/datasheet.md, gives the least, typical and greatest value of every row, the changes from the original design, the trim, the model and the layout.
+The figures below come from one run of `.ci/run` on a clean clone of the repository at commit 7e76e4f, on 2026-12-25 from 09:29:41 UTC to 10:09:48 UTC, whose `signoff run` ended in SIGNOFF PASS on both configurations. Every transistor row ran with the amplifier core as its capacitance-only extraction from the drawn layout and with the bias, trim DAC and trim switches as schematics. The sign-off tool therefore writes "met on the schematic" for each row, since not every block is drawn. The rows ran at tt, slow_cold, slow_hot, fast_hot and fast_hot_low, with six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given. The datasheet, doc/datasheet.md, gives the least, typical and greatest value of every row, the changes from the original design, the trim, the model and the layout.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Open-loop DC gain | at least 100 dB | 110.5 dB | fast_hot, 1.0 V | extracted core, loop bench |
-| Unity-gain frequency | at least 2 MHz | 2.37 MHz | slow_cold, 1.2 V | extracted core, loop bench |
-| Follower phase margin | at least 55 deg | 61.1 deg | fast_hot, 1.0 V | extracted core, loop bench |
-| Follower gain margin | at least 10 dB | 20.3 dB | fast_hot, 1.0 V | extracted core, loop bench |
-| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.62 us | slow_cold | extracted core, step bench |
-| Settling, 1.2 V to 1.0 V | at most 1.5 us | 0.69 us | slow_cold | extracted core, step bench |
-| Start-up after the supply ramp | at most 20 us | 4.05 us | slow_hot | extracted core, powerup bench |
-| Buffer error at the reset code, tt | at most 2 mV | 0.39 mV | tt | extracted core, powerup bench |
-| Buffer error at the reset code | at most 2 mV | 0.55 mV | slow_hot | extracted core, powerup bench |
-| Supply current | at most 600 uA | 452 uA | tt | extracted core, powerup bench |
-| Supply rejection at 10 kHz (stretch) | at least 60 dB | 81.6 dB | tt | extracted core, psrr bench |
-| Trim range, low end | at most -8 mV | -11.23 mV | slow_cold | extracted core, trim_range bench |
-| Trim range, high end | at least 8 mV | 11.15 mV | slow_cold | extracted core, trim_range bench |
-| Offset after trim, worst of 1.0 V, 1.1 V and 1.2 V | within 1.0 mV | 0.72 mV | slow_hot, sample 5 | extracted core, trim bench with d_cosim |
+| Open-loop DC gain | at least 100 dB | 109.0 dB | fast_hot_low, 1.2 V | extracted core, loop bench |
+| Unity-gain frequency | at least 2 MHz | 2.36 MHz | slow_cold, 1.2 V | extracted core, loop bench |
+| Follower phase margin | at least 55 deg | 60.0 deg | fast_hot, 1.0 V | extracted core, loop bench |
+| Follower gain margin | at least 10 dB | 18.0 dB | fast_hot_low, 1.0 V | extracted core, loop bench |
+| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.73 us | slow_cold | extracted core, step bench |
+| Settling, 1.2 V to 1.0 V | at most 1.5 us | 0.75 us | slow_cold | extracted core, step bench |
+| Start-up after the supply ramp | at most 20 us | 4.48 us | slow_hot | extracted core, powerup bench |
+| Start-up overshoot, 2 us and 10 us ramps | at most 50 mV | 1.67 mV | slow_hot, 10 us | extracted core, powerup bench |
+| Buffer error at the reset code, tt | at most 2 mV | 0.40 mV | tt | extracted core, powerup bench |
+| Buffer error at the reset code | at most 2 mV | 0.48 mV | slow_hot | extracted core, powerup bench |
+| Supply current | at most 600 uA | 454 uA | tt | extracted core, powerup bench |
+| Supply rejection at 10 kHz (stretch) | at least 60 dB | 88.0 dB | tt | extracted core, psrr bench |
+| Trim range, low end | at most -8 mV | -14.01 mV | fast_hot_low | extracted core, trim_range bench |
+| Trim range, high end | at least 8 mV | 13.81 mV | fast_hot_low | extracted core, trim_range bench |
+| Offset after trim, worst of 1.0 V, 1.1 V and 1.2 V | within 1.0 mV | 0.54 mV | slow_hot, sample 2 | extracted core, trim bench with d_cosim |
+| Offset after a tester trim at 27 C, read at -40 C, 27 C and 125 C | within 1.0 mV | 0.67 mV | slow_cold, sample 1, -40 C | extracted core, tester_trim bench with d_cosim |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, logic bench |
-| Return ratio at n1, phase margin | at least 45 deg | 57.5 deg | slow_cold, 1.2 V | extracted core, loop bench |
-| Return ratio at n1, gain margin | at least 10 dB | 24.5 dB | slow_cold, 1.2 V | extracted core, loop bench |
-| Open-loop DC gain on mismatch samples | at least 100 dB | 109.9 dB | fast_hot, 1.0 V, sample 6 | extracted core, loop bench |
-| Least buffer current in the step | at least 2 uA | 54.9 uA | slow_cold | extracted core, step bench |
-| Input device drain-source voltage | at least 100 mV | 654 mV | slow_hot | extracted core, powerup bench |
-| MOSCAP gate-to-channel voltage above threshold | at least 50 mV | 92.7 mV | fast_hot | extracted core, powerup bench |
-| Trim step | 0.62 mV to 1.5 mV | 0.722 mV to 1.160 mV | slow_cold, fast_hot | extracted core, trim_range bench |
-| Bus dip at the end of trim | at most 20 mV | 14.9 mV | fast_hot, sample 5 | extracted core, trim bench |
-| Bus step at the start of trim | at most 20 mV | 4.9 mV | fast_hot, sample 4 | extracted core, trim bench |
-| Model unity-gain frequency against the transistors | at most 15 % | 1.51 % | slow_cold | model, parameters from block benches of the extracted core |
-| Model open-loop DC gain | at least 100 dB | 110.5 dB | fast_hot | model |
+| Return ratio at n1, phase margin | at least 45 deg | 56.1 deg | tt, 1.2 V | extracted core, loop bench |
+| Return ratio at n1, gain margin | at least 10 dB | 24.8 dB | slow_cold, 1.2 V | extracted core, loop bench |
+| Follower phase margin, 80 pF and 120 pF | at least 55 deg | 56.2 deg | fast_hot, 120 pF, 1.0 V | extracted core, loop bench |
+| Follower gain margin, 80 pF and 120 pF | at least 10 dB | 16.4 dB | fast_hot_low, 120 pF, 1.0 V | extracted core, loop bench |
+| Return ratio at n1, phase margin, 80 pF and 120 pF | at least 45 deg | 53.4 deg | fast_hot, 120 pF, 1.0 V | extracted core, loop bench |
+| Return ratio at n1, gain margin, 80 pF and 120 pF | at least 10 dB | 22.7 dB | slow_cold, 80 pF, 1.2 V | extracted core, loop bench |
+| Open-loop DC gain on mismatch samples | at least 100 dB | 106.9 dB | fast_hot_low, 1.2 V, sample 6 | extracted core, loop bench |
+| Least buffer current in the step | at least 2 uA | 53.6 uA | slow_cold | extracted core, step bench |
+| Input device drain-source voltage | at least 100 mV | 655 mV | slow_hot | extracted core, powerup bench |
+| MOSCAP gate-to-channel voltage above threshold | at least 50 mV | 92.6 mV | fast_hot | extracted core, powerup bench |
+| Trim step | 0.62 mV to 1.5 mV | 0.897 mV to 0.913 mV | fast_hot_low, slow_hot | extracted core, trim_range bench |
+| Bus dip at the end of trim | at most 20 mV | 15.4 mV | fast_hot, sample 6 | extracted core, trim bench |
+| Bus step at the start of trim | at most 20 mV | 5.9 mV | fast_hot, sample 4 | extracted core, trim bench |
+| Model unity-gain frequency against the transistors | at most 15 % | 1.18 % | slow_cold | model, parameters from block benches of the extracted core |
+| Model open-loop DC gain against the transistors | at most 1 dB | 0.053 dB | fast_hot_low | model |
+| Model follower margin against the transistors | at most 3 deg | 1.13 deg | fast_hot | model |
+| Model slew rate against the transistors, rising and falling | at most 15 % | 12.9 %, 4.5 % | slow_cold, slow_hot | model and transistor step in the same run |
+| Model open-loop DC gain | at least 100 dB | 108.9 dB | fast_hot_low | model |
 | Model unity-gain frequency | at least 2 MHz | 2.34 MHz | slow_cold | model |
-| Model phase margin | at least 55 deg | 62.1 deg | fast_hot | model |
-| Model offset after trim | within 1.0 mV | 0.58 mV | fast_hot | model with the trim logic in Icarus |
-| Model trim range | at most -8 mV, at least 8 mV | -11.26 mV, 11.20 mV | slow_cold | model |
-| Failed checks of the logic bench around the model | 0 | 0 of 2179 | tt | Icarus, logic bench |
+| Model phase margin | at least 55 deg | 61.1 deg | fast_hot | model |
+| Model offset after trim | within 1.0 mV | 0.45 mV | slow_hot | model with the trim logic in Icarus |
+| Model trim range | at most -8 mV, at least 8 mV | -14.12 mV, 13.94 mV | fast_hot_low | model |
+| Failed checks of the logic bench around the model | 0 | 0 of 20347 | tt | Icarus, logic bench |
 | Setup slack, slow corner, 5 % derate | at least 0 ns | 3998 ns | | OpenROAD flow, sky130_fd_sc_hd |
 | Hold slack, fast corner, 5 % derate | at least 0 ns | 0.112 ns | | OpenROAD flow |
 | Detailed-route violations | 0 | 0 | | OpenROAD flow |
 
-The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 48 sample runs, read from their logs, is 56.6 deg at slow_cold with a 1.2 V input (sample 3), with a gain margin of 23.8 dB at least. The real-number model and the trim yield are described in doc/model.md and doc/trim-yield.md with the runs that made their figures.
+The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 60 sample runs, read from their logs, is 55.2 deg at fast_hot with a 1.0 V input (sample 6), with a gain margin of 23.8 dB at least. The tester trim holds the correction that the code applies within 0.133 mV from -40 C to 125 C, 2.3 % of a 5.8 mV correction (doc/notes/trim-temperature.md). The real-number model and the trim yield are described in doc/model.md and doc/trim-yield.md with the runs that made their figures.
 
-The untrimmed offset at the reset code has a sigma of 2.06 mV at tt and 2.23 mV at slow_cold over 200 mismatch samples with the extracted core (`make offset-mc`, doc/offset-mc.md). That is above the budget of 1.6 mV of doc/architecture.md and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md; every row was met there, the project rows by reading their figures in the logs. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
+The untrimmed offset at the reset code has a sigma of 2.00 mV at tt and 2.13 mV at slow_cold over the 48 fixed-seed samples that the model bench of the same CI run draws at each corner. That is above the budget of 1.6 mV of doc/architecture.md and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md with the run that made them. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 
-The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). It measures 167.8 um by 236.5 um, or 39,688 um2 (figure of the core's sign-off), and `signoff run signoff/arbquad_core.toml` in the same CI run found it clean in DRC (KLayout and Magic) and LVS and met its row core_gain, with SIGNOFF PASS. The table below compares the loop bench at three corners on the schematic, with the wire loads estimated before drawing, and on the extraction (`signoff sim signoff/arbquad.toml loop --corner X`, run once each way after the park switch and hold gate were drawn, worst over the 1.0 V and 1.2 V inputs).
+The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). It measures 198.2 um by 239.5 um, or 47,463 um2 (figure of the core's sign-off), and `signoff run signoff/arbquad_core.toml` in the same CI run found it clean in DRC (KLayout and Magic) and LVS and met its row core_gain, with SIGNOFF PASS. Every core device is written in cells/arbquad_core.spice as its drawn fingers, so the schematic and the extraction share their operating point. The table below compares the loop bench on the schematic and on the extraction at 100 pF, worst over the 1.0 V and 1.2 V inputs (`signoff sim signoff/arbquad.toml loop --samples 0`, with and without `--schematic`, 2026-12-25 at 08:13 UTC, before the clamp's trim-mode header was added, which is off the signal path in normal mode).
 
-| Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold | Schematic, fast_hot | Extracted, fast_hot |
-|---|---|---|---|---|---|---|
-| Open-loop DC gain (dB) | 121.6 | 121.2 | 117.9 | 121.4 | 111.3 | 110.5 |
-| Unity-gain frequency (MHz) | 3.21 | 2.95 | 2.73 | 2.37 | 3.82 | 3.61 |
-| Follower phase margin (deg) | 70.5 | 70.4 | 71.1 | 70.9 | 60.0 | 61.1 |
-| Follower gain margin (dB) | 31.3 | 32.3 | 22.4 | 20.7 | 20.3 | 20.3 |
-| Return ratio at n1, phase margin (deg) | 53.0 | 58.9 | 47.5 | 57.5 | 57.6 | 59.9 |
-| Return ratio at n1, gain margin (dB) | 25.9 | 29.2 | 20.5 | 24.5 | 31.7 | 33.8 |
+| Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold |
+|---|---|---|---|---|
+| Unity-gain frequency (MHz) | 3.02 | 2.99 | 2.45 | 2.36 |
+| Follower phase margin (deg) | 71.9 | 69.9 | 71.6 | 69.4 |
+| Return ratio at n1, phase margin (deg) | 53.8 | 56.1 | 53.1 | 58.3 |
 
-The extracted columns agree with the CI run above. The unity-gain frequency falls by 5 % to 13 % on extraction, and the n1 margin rises; the cause of that rise is not yet found (doc/notes/n1-margin.md).
+The unity-gain frequency and the follower margin agree within 4 %. The n1 margin is higher on the extraction, partly from about 12 fF of wire coupling between n1 and n2. With that coupling moved to ground the n1 margin is still 52.1 deg at least over the five corners and buses of 80 pF to 120 pF (`make n1-uncoupled`, doc/notes/n1-margin.md).
 
 ## 3. Use
 
@@ -102,7 +108,8 @@ The commands below run the follower step at the typical corner, draw the core, r
 | `make flow` | runs the trim logic through the OpenROAD flow to routing in build/flow/ and prints the setup slack, hold slack and route violations of the flow bench |
 | `make offset-mc` | untrimmed offset on 200 mismatch samples at tt and slow_cold, outside CI |
 | `make -j6 crossings` | block benches at the crossing corners of runs/crossings.toml, outside CI, logs in build/crossings/ |
-| `make trim-yield` | model bench at tt, slow_cold, slow_hot and fast_hot, then 10,000 trims of mismatch draws around the real-number model at each, outside CI, summary in build/trim-yield/ |
+| `make n1-uncoupled` | loop bench on the extracted core with its n1 to n2 wire coupling moved to ground, at the five corners and three bus loads, outside CI |
+| `make trim-yield` | model bench at tt, slow_cold, slow_hot, fast_hot and fast_hot_low, then 10,000 trims of mismatch draws around the real-number model at each, outside CI, summary in build/trim-yield/ |
 | `make test` | builds the d_cosim library, runs the measurement and logic tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 
 The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, Magic, Netgen, KLayout with its Python module (for the picture of the layout), OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME and Yosys (for the flow of the trim logic), matplotlib (for the datasheet curves, outside CI), and signoff. `.ci/run` installs the Debian and Python packages and checks that the rest is present.
@@ -118,7 +125,7 @@ signoff is a required tool and is not part of this repository. Its last line dec
 | layout/ | Magic script of the amplifier core and its picture script |
 | benches/ | ngspice decks of the sign-off rows, their measurement scripts, and the model, logic and trim-yield benches |
 | benches/blocks/ | block benches of the bias and the trim DAC, run by hand at each corner |
-| runs/ | configuration of the crossing corners, run outside CI |
+| runs/ | configurations of the crossing corners and of the n1 check without coupling, and its netlist script, run outside CI |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | measurement tests, logic testbenches and their inputs |
+| tests/ | measurement tests, logic testbenches, logic slips and their inputs |
 | doc/ | architecture as built, design review, offset spread, crossing runs, real-number model, trim yield, picture of the layout and design notes |

@@ -41,12 +41,12 @@ The pins of the trim logic arbquad_trim are listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | clk | input | 200 kHz clock |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | reset, active low, asserted at once and released on the second rising clock edge after rst_n rises |
 | trim_start | input | a rising edge, or a level held high through reset, starts a trim |
 | cmp | input | comparator output of the buffer, synchronised inside |
 | code[4:0] | output | DAC code |
 | trim_en | output | trim mode |
-| park | output | high in the last cycle of a trim |
+| park | output | high in the first cycle of each trial and in the last cycle of a trim |
 | trim_done | output | high from the end of a trim until the next start |
 
 ## 2. Conditions
@@ -59,64 +59,75 @@ Every figure of section 3 was taken under the conditions below. The input is fed
 | slow_cold | ss | 1.62 V | -40 C | high |
 | slow_hot | ss | 1.62 V | 125 C | high |
 | fast_hot | ff | 1.98 V | 125 C | low |
+| fast_hot_low | ff | 1.62 V | 125 C | low |
 
-Where a row asks for mismatch, six fixed-seed samples are run at every corner. The loop rows are taken at inputs of 1.0 V and 1.2 V. Crossing corners (ss and ff at 1.62 V, sf and fs at -40 C, and passives against transistors) were run once outside CI and are recorded in doc/crossings.md.
+Where a row asks for mismatch, six fixed-seed samples are run at every corner. The loop rows are taken at inputs of 1.0 V and 1.2 V, and the load rows on buses of 80 pF and 120 pF as well. The start-up rows are taken on supply ramps of 2 us and 10 us. The tester-trim bench sets its own temperatures (section 5). Crossing corners (ss and ff at 1.62 V, sf and fs at -40 C, and passives against transistors) were run once outside CI and are recorded in doc/crossings.md.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone at commit bf10b16, on 2026-12-25 from 04:32:10 UTC to 04:39:39 UTC, whose `signoff run signoff/arbquad.toml` ended in SIGNOFF PASS. The table was typed out by doc/results_table.py from that run's values (build/signoff/arbquad/spec/values.csv). Least and greatest are over the four corners and both inputs without mismatch, typical is the worse input at tt, and worst sample is over the six mismatch samples at every corner. Each row holds at every corner, except function_tt, supply_current, psrr, logic_bench, logic_reset and the three flow rows, which are taken at one point as the specification states.
+The figures below come from one run of `.ci/run` on a clean clone at commit 7e76e4f, on 2026-12-25 from 09:29:41 UTC to 10:09:48 UTC, whose `signoff run signoff/arbquad.toml` ended in SIGNOFF PASS. The table was typed out by doc/results_table.py from that run's values (build/signoff/arbquad/spec/values.csv). Least and greatest are over the five corners and all inputs, bus loads and ramps without mismatch, typical is the worst case at tt, and worst sample is over the six mismatch samples at every corner that the row names. Each row holds at every corner, except function_tt, supply_current, psrr, logic_bench, logic_reset and the three flow rows, which are taken at one point as the specification states, and offset_tester, which runs at tt, slow_cold and fast_hot and sets its own temperatures.
 
 | Row | Limit | Unit | Least | Typical | Greatest | Worst sample |
 |---|---|---|---|---|---|---|
-| gain | at least 100 | dB | 110.5 | 121.2 | 122 |  |
-| ugf | at least 2 | MHz | 2.372 | 2.954 | 4.035 |  |
-| phase_margin | at least 55 | deg | 61.14 | 70.43 | 73.82 |  |
-| gain_margin | at least 10 | dB | 20.3 | 32.34 | 33.33 |  |
-| settling | at most 1.5 | us | 0.5053 | 0.5427 | 0.6204 |  |
-| startup | at most 20 | us | 0.1181 | 0.1181 | 4.05 |  |
-| function_tt | at most 2 | mV | 0.394 | 0.394 | 0.394 |  |
-| function | at most 2 | mV | 0.3339 | 0.394 | 0.5534 |  |
-| supply_current | at most 600 | uA | 452.4 | 452.4 | 452.4 |  |
-| psrr (stretch) | at least 60 | dB | 81.61 | 81.61 | 81.61 |  |
-| trim_range_low | at most -8 | mV | -18.05 | -13.78 | -11.23 |  |
-| trim_range_high | at least 8 | mV | 11.15 | 13.65 | 17.9 |  |
-| offset_trimmed | at most 1 | mV |  |  |  | 0.7234 |
-| model_ugf | at most 15 | % | 0.5658 | 0.7581 | 1.507 |  |
+| gain | at least 100 | dB | 109 | 123.4 | 124.8 |  |
+| ugf | at least 2 | MHz | 2.359 | 2.987 | 4.082 |  |
+| phase_margin | at least 55 | deg | 60 | 69.93 | 73.09 |  |
+| gain_margin | at least 10 | dB | 17.97 | 23.98 | 32.04 |  |
+| settling | at most 1.5 | us | 0.5105 | 0.5528 | 0.7258 |  |
+| startup | at most 20 | us | 0.11 | 0.11 | 4.475 |  |
+| function_tt | at most 2 | mV | 0.4044 | 0.4044 | 0.4044 |  |
+| function | at most 2 | mV | 0.366 | 0.4044 | 0.4788 |  |
+| supply_current | at most 600 | uA | 453.6 | 453.6 | 453.6 |  |
+| psrr (stretch) | at least 60 | dB | 87.99 | 87.99 | 87.99 |  |
+| trim_range_low | at most -8 | mV | -14.15 | -14.12 | -14.01 |  |
+| trim_range_high | at least 8 | mV | 13.81 | 14 | 14.16 |  |
+| offset_trimmed | at most 1 | mV |  |  |  | 0.5387 |
+| model_ugf | at most 15 | % | 0.6382 | 0.8156 | 1.183 |  |
 | logic_bench | at most 0 |  | 0 | 0 | 0 |  |
 | logic_reset | at most 0 |  | 0 | 0 | 0 |  |
 | flow_setup | at least 0 | ns | 3998 | 3998 | 3998 |  |
 | flow_hold | at least 0 | ns | 0.112 | 0.112 | 0.112 |  |
 | flow_violations | at most 0 |  | 0 | 0 | 0 |  |
-| n1_phase_margin | at least 45 | deg | 57.52 | 58.86 | 62.59 |  |
-| n1_gain_margin | at least 10 | dB | 24.46 | 29.25 | 34.84 |  |
-| gain_mismatch | at least 100 | dB |  |  |  | 109.9 |
-| settling_fall | at most 1.5 | us | 0.4574 | 0.5309 | 0.6898 |  |
-| buffer_current | at least 2 | uA | 54.88 | 79.62 | 123.7 |  |
-| pair_headroom | at least 100 | mV | 654.2 | 781 | 867.8 |  |
-| moscap_inversion | at least 50 | mV | 92.71 | 119.9 | 132.4 |  |
-| trim_lsb_low | at least 0.62 | mV | 0.7221 | 0.8849 | 1.16 |  |
-| trim_lsb_high | at most 1.5 | mV | 0.7221 | 0.8849 | 1.16 |  |
-| trim_exit | at most 20 | mV |  |  |  | 14.91 |
-| trim_entry | at most 20 | mV |  |  |  | 4.9 |
-| model_gain | at least 100 | dB | 110.5 | 121.1 | 121.4 |  |
-| model_ugf_min | at least 2 | MHz | 2.338 | 2.933 | 3.588 |  |
-| model_phase_margin | at least 55 | deg | 62.11 | 71 | 71 |  |
-| model_residual | at most 1 | mV | 0.3604 | 0.438 | 0.5759 |  |
-| model_range_low | at most -8 | mV | -18.07 | -13.79 | -11.26 |  |
-| model_range_high | at least 8 | mV | 11.2 | 13.68 | 17.95 |  |
+| n1_phase_margin | at least 45 | deg | 56.12 | 56.12 | 60.59 |  |
+| n1_gain_margin | at least 10 | dB | 24.79 | 27.94 | 32.49 |  |
+| phase_margin_load | at least 55 | deg | 56.21 | 67.41 | 74.96 |  |
+| gain_margin_load | at least 10 | dB | 16.38 | 20.41 | 34.48 |  |
+| n1_phase_margin_load | at least 45 | deg | 53.42 | 54.68 | 62.6 |  |
+| n1_gain_margin_load | at least 10 | dB | 22.71 | 25.87 | 34.2 |  |
+| gain_mismatch | at least 100 | dB |  |  |  | 106.9 |
+| settling_fall | at most 1.5 | us | 0.4827 | 0.5671 | 0.7497 |  |
+| buffer_current | at least 2 | uA | 53.55 | 78.75 | 124.1 |  |
+| startup_overshoot | at most 50 | mV | 0 | 0.7752 | 1.666 |  |
+| pair_headroom | at least 100 | mV | 654.5 | 781 | 867.5 |  |
+| moscap_inversion | at least 50 | mV | 92.57 | 119.6 | 132 |  |
+| trim_lsb_low | at least 0.62 | mV | 0.8974 | 0.9073 | 0.9133 |  |
+| trim_lsb_high | at most 1.5 | mV | 0.8974 | 0.9073 | 0.9133 |  |
+| trim_exit | at most 20 | mV |  |  |  | 15.44 |
+| trim_entry | at most 20 | mV |  |  |  | 5.921 |
+| offset_tester | at most 1 | mV |  |  |  | 0.673 |
+| model_gain | at least 100 | dB | 108.9 | 123.4 | 124.7 |  |
+| model_ugf_min | at least 2 | MHz | 2.336 | 2.963 | 3.627 |  |
+| model_phase_margin | at least 55 | deg | 61.11 | 70.44 | 70.44 |  |
+| model_gain_error | at most 1 | dB | 7.232e-05 | 0.001653 | 0.05337 |  |
+| model_pm_error | at most 3 | deg | 0.4385 | 0.5099 | 1.125 |  |
+| model_slew_rise_error | at most 15 | % | 1.279 | 10.1 | 12.89 |  |
+| model_slew_fall_error | at most 15 | % | 0.23 | 3.577 | 4.514 |  |
+| model_residual | at most 1 | mV | 0.4474 | 0.4522 | 0.4538 |  |
+| model_range_low | at most -8 | mV | -14.21 | -14.13 | -14.12 |  |
+| model_range_high | at least 8 | mV | 13.94 | 14.02 | 14.24 |  |
 
 The source of each group of rows is listed below.
 
 | Rows | Source |
 |---|---|
-| gain to function, psrr, n1 to moscap_inversion | transistors, with the extracted amplifier core and the other blocks as schematics |
+| gain to function, psrr, n1 to moscap_inversion, the load rows, startup_overshoot | transistors, with the extracted amplifier core and the other blocks as schematics |
 | trim_range_low, trim_range_high, trim_lsb_low, trim_lsb_high | transistors, trim_range bench, extracted core |
-| offset_trimmed, trim_exit, trim_entry | transistors with the trim logic through d_cosim and Verilator, extracted core |
-| model_ugf and the model rows | the real-number model, with parameters from block benches of the extracted core at the same corner (section 6) |
+| offset_trimmed, trim_exit, trim_entry, offset_tester | transistors with the trim logic through d_cosim and Verilator, extracted core |
+| model_ugf and the model rows | the real-number model, with parameters from block benches of the extracted core at the same corner, and its error rows against the transistor loop and step of the same run (section 6) |
 | logic_bench, logic_reset | the trim logic in Icarus around the model at tt, and the reset test |
 | flow_setup, flow_hold, flow_violations | the trim logic routed by the OpenROAD flow on sky130_fd_sc_hd, slow and fast corners with a 5 % derate |
 
-The core's own sign-off (`signoff run signoff/arbquad_core.toml`, same run) found the drawn core clean in DRC and LVS and met its row core_gain with SIGNOFF PASS. Four planted faults were each caught in the same run: the DAC reference leg of the bias drawn twice as wide (trim_lsb_high, 2.26 mV at fast_hot), half of the bit 3 DAC units wired to bit 2 (model_residual, 5.22 mV at fast_hot), the search's decision sense inverted (logic_bench, 422 failures), and a layout script that leaves the last finger of each device open (LVS).
+The core's own sign-off (`signoff run signoff/arbquad_core.toml`, same run) found the drawn core clean in DRC and LVS and met its row core_gain (108.97 dB) with SIGNOFF PASS. Four planted faults were each caught in the same run: the DAC reference leg of the bias drawn twice as wide (trim_lsb_high, 2.59 mV at fast_hot), half of the bit 3 DAC units wired to bit 2 (model_residual, 4.12 mV at slow_hot), the search's decision sense inverted (logic_bench, 13196 failures), and a layout script that leaves the last finger of each device open (LVS). The three slips of the search sequence (code 10000 during the wait, a restart that keeps the old code, and a one-flop synchroniser on cmp) are patches that the unit tests apply to a copy of the trim logic, and each fails the logic bench there.
 
 The figures below show the follower loop gain at three points and the response to a 1.0 V to 1.2 V input step at three corners, from the loop and step runs of the same CI run.
 
@@ -124,7 +135,23 @@ The figures below show the follower loop gain at three points and the response t
 
 ![Follower step response](plots/step.png)
 
-The untrimmed offset at the reset code has a sigma of 2.06 mV at tt and 2.23 mV at slow_cold over 200 mismatch samples (doc/offset-mc.md), above the budget of 1.6 mV that the design set itself; every sample can still be trimmed, and the figure stands on the pending list.
+The untrimmed offset at the reset code has a sigma of 2.00 mV at tt and 2.13 mV at slow_cold over the 48 fixed-seed samples that the model bench draws at each corner in the same run, above the budget of 1.6 mV that the design set itself; every sample can still be trimmed, and the figure stands on the pending list.
+
+### 3.1 Start-up
+
+The bus rises with the supply and settles within 4.5 us of the end of a 10 us supply ramp at every corner (slow_hot is the slowest). It does not overshoot its settled level by more than 1.7 mV on supply ramps of 2 us or 10 us at any of the five corners (row startup_overshoot, slow_hot with the 10 us ramp), nor by more than 1.6 mV at the crossing corners (doc/crossings.md). An n1 floor clamp in the core keeps the first stage from pulling n1 onto x1 while the bias starts late in a fast ramp, which without it let the bus overshoot a 1.0 V input by up to 0.3 V (doc/notes/startup-overshoot.md). Ramps longer than about 40 us were not run, because the power-up bench steps its input at 45 us.
+
+### 3.2 Bus load
+
+The bus is specified at 100 pF, and the follower also holds its margins on buses of 80 pF and 120 pF, the load range of this datasheet. The table gives the least figures over the five corners and both inputs (CI run of section 3).
+
+| Bus | Follower phase margin | Follower gain margin | n1 phase margin | n1 gain margin |
+|---|---|---|---|---|
+| 80 pF | 63.9 deg | 20.5 dB | 54.7 deg | 22.7 dB |
+| 100 pF | 60.0 deg | 18.0 dB | 56.1 deg | 24.8 dB |
+| 120 pF | 56.2 deg | 16.4 dB | 53.4 deg | 26.6 dB |
+
+Outside the range the margins fall further. On the circuit before S4 was doubled, a 50 pF bus left 45.6 deg of n1 margin at slow_cold and a 200 pF bus 45 deg of follower margin at fast_hot (doc/design_review.rst, row S8), so loads outside 80 pF to 120 pF are not supported.
 
 ## 4. Changes from the original design
 
@@ -132,47 +159,60 @@ The amplifier follows the four-stage transconductance amplifier with a single MO
 
 | Change | Reason | Figure that shows it |
 |---|---|---|
-| Supply of 1.62 V to 1.98 V rather than 1.8 V | the chip's supply range | every row holds at 1.62 V (slow_cold, slow_hot) and 1.98 V (fast_hot) |
-| Gate lengths of 0.5 um (XMf1) to 8 um (fold sources), against 0.18 um to 1.8 um in the original (Table 2) | gain at 125 C, and the matching of the fold sources (5632 um2 each) and of the NMOS mirror (1316 um2 each) | gain at least 110.5 dB (fast_hot, 1.0 V); untrimmed offset sigma 2.06 mV at tt (doc/offset-mc.md) |
-| An NMOS input pair folded through PMOS sources into an NMOS cascode mirror, in place of the original's pair with its drains on the first gain node (Section 2, Figure 2) | with the drains on n1 the input device kept Vgs(XMf1) + Vgs(M1) - vin, below zero at fast_hot with a 1.2 V input | input device drain-source voltage at least 654 mV (slow_hot) |
-| A MOSCAP of 360 um by 2 um (about 6 pF in strong inversion) with its gate on the bus and its channel on x1, the source of a current buffer held near 0.3 V, in place of a 7.8 um by 1.44 um device with drain and source tied (Section 2) | the bus sits at 1.0 V to 1.2 V, so the gate stays well above x1 and the device is in inversion at every corner; the larger capacitance sets a unity-gain frequency near 3 MHz that the return ratio at n1 can follow with margin | MOSCAP gate-to-channel voltage at least 92.7 mV above threshold (fast_hot); n1 phase margin at least 57.5 deg |
-| A five-bit current DAC into the folding nodes, trim switches and a successive-approximation search | the untrimmed offset of a few millivolts is far above the 1.0 mV that the bus needs | offset after trim at most 0.72 mV over 24 mismatch trims |
+| Supply of 1.62 V to 1.98 V rather than 1.8 V | the chip's supply range | every row holds at 1.62 V (slow_cold, slow_hot, fast_hot_low) and 1.98 V (fast_hot) |
+| Gate lengths of 0.5 um (XMf1) to 8 um (fold sources), against 0.18 um to 1.8 um in the original (Table 2) | gain at 125 C, and the matching of the fold sources (5632 um2 each) and of the NMOS mirror (1316 um2 each) | gain at least 109.0 dB (fast_hot_low, 1.2 V); untrimmed offset sigma 2.00 mV at tt |
+| An NMOS input pair folded through PMOS sources into an NMOS cascode mirror, in place of the original's pair with its drains on the first gain node (Section 2, Figure 2) | with the drains on n1 the input device kept Vgs(XMf1) + Vgs(M1) - vin, below zero at fast_hot with a 1.2 V input | input device drain-source voltage at least 655 mV (slow_hot) |
+| A MOSCAP of 360 um by 2 um (about 6 pF in strong inversion) with its gate on the bus and its channel on x1, the source of a current buffer held near 0.3 V, in place of a 7.8 um by 1.44 um device with drain and source tied (Section 2) | the bus sits at 1.0 V to 1.2 V, so the gate stays well above x1 and the device is in inversion at every corner; the larger capacitance sets a unity-gain frequency near 3 MHz that the return ratio at n1 can follow with margin | MOSCAP gate-to-channel voltage at least 92.6 mV above threshold (fast_hot); n1 phase margin at least 56.1 deg |
+| A five-bit current DAC into the folding nodes, trim switches and a successive-approximation search | the untrimmed offset of a few millivolts is far above the 1.0 mV that the bus needs | offset after trim at most 0.54 mV over 30 mismatch trims, and at most 0.67 mV over 18 tester trims read from -40 C to 125 C |
 
-The price of the lower supply and the wider corners is speed and margin. The unity-gain frequency is 2.37 MHz to 4.04 MHz, the worst follower margin 61.1 deg (fast_hot, 1.0 V), and the supply current 452 uA at tt, 814 uW at 1.8 V. The drawn core measures 167.8 um by 236.5 um (39,688 um2) without the bias, DAC, trim switches or bus capacitor.
+The price of the lower supply and the wider corners is speed and margin. The unity-gain frequency is 2.36 MHz to 4.08 MHz, the worst follower margin 60.0 deg (fast_hot, 1.0 V), and the supply current 454 uA at tt, 817 uW at 1.8 V. The drawn core measures 47,463 um2 without the bias, DAC, trim switches or bus capacitor.
 
 ## 5. Trim
 
-The trim cancels the input offset through the DAC code. The DAC steers 31 binary-weighted unit currents between trima and trimb, the two folding nodes of the first stage, so a code step moves the input offset by two units over the pair transconductance (0.885 mV at tt, 0.722 mV at slow_cold, 1.160 mV at fast_hot, trim_range bench). One extra unit sinks from trimb while trim_en is high, so each trial compares the offset half a step below its code, and the kept code rounds the offset to the nearest step.
+The trim cancels the input offset through the DAC code. The DAC steers 31 binary-weighted unit currents between trima and trimb, the two folding nodes of the first stage, so a code step moves the input offset by two units over the pair transconductance (0.907 mV at tt, 0.897 mV to 0.913 mV over the five corners, trim_range bench). One extra unit sinks from trimb while trim_en is high, so each trial compares the offset half a step below its code, and the kept code rounds the offset to the nearest step.
 
-In trim mode the loop gate from the bus to the inverting input opens, a short gate ties that input to vin, and the bus drivers are switched off at their sources, so the bus holds its charge. The first stage and S2 then form an open-loop comparator, and an inverter chain on n2 gives cmp, high when the trial code is too high. The search takes one bit at a time from the MSB, and each bit takes three clock cycles: one for the comparator to settle and two for the synchroniser. The table gives its timing at 200 kHz.
+In trim mode the loop gate from the bus to the inverting input opens, a short gate ties that input to vin, and the bus drivers are switched off at their sources, so the bus holds its charge. The first stage and S2 then form an open-loop comparator, and an inverter chain on n2 gives cmp, high when the trial code is too high. The search takes one bit at a time from the MSB, and each bit takes four clock cycles: one with S2 parked, so that the comparator starts at its threshold, one for the comparator to decide, and two for the synchroniser. Reset is released on the second rising clock edge after rst_n rises. The table gives the timing at 200 kHz.
 
 | Start | Wait before the first trial | trim_en high | Trim time |
 |---|---|---|---|
-| reset released with trim_start high | 6 cycles, for the bias | 22 cycles | 110 us |
-| rising edge of trim_start after a trim | 2 cycles | 18 cycles | 90 us |
+| reset released with trim_start high | 6 cycles, for the bias | 27 cycles | 135 us, 160 us from reset release |
+| rising edge of trim_start after a trim | 2 cycles | 23 cycles | 115 us |
 
-The code is 10000 from reset, 00000 during the wait, and the MSB trial value once the search begins. In the last cycle park is high, which diode-connects S2 so that n1 returns to its working level before the drivers return. trim_en then falls and trim_done rises. The figure below shows a trim at tt (mismatch sample 5 of the CI run of section 3), with an offset of -3.87 mV before it and code 20 after it; the offset is drawn only while the bus is driven.
+The code is 10000 from reset, 00000 during the wait, and the MSB trial value once the search begins. park is high in the first cycle of each trial and in the last cycle, and it diode-connects S2 so that n1 returns to its working level, at the start of a decision and before the drivers return. trim_en then falls and trim_done rises. The figure below shows a trim at tt (mismatch sample 5 of the CI run of section 3), with an offset of 1.22 mV before it and code 15 after it; the offset is drawn only while the bus is driven.
 
 ![Trim search at tt](plots/trim.png)
 
-The bus moves by at most 14.9 mV when the drivers return at the end of trim (fast_hot, sample 5) and by at most 4.9 mV when trim starts (fast_hot, sample 4), against 20 mV allowed for each.
+The bus moves by at most 15.4 mV when the drivers return at the end of trim (fast_hot, sample 6) and by at most 5.9 mV when trim starts (fast_hot, sample 4), against 20 mV allowed for each.
+
+### 5.1 Trim on the tester
+
+A trim made once on the tester at its own temperature must hold over the whole range. The pair runs in weak inversion, so its transconductance follows absolute temperature, and the DAC current is shaped to follow it: a PTAT copy of the bias current less a share of a diode voltage over a resistor of the same kind as the bias resistor. The trim step then moves by less than 2 % from -40 C to 125 C. The tester_trim bench trims at 27 C through the trim logic, holds the code, and reads the follower offset at -40 C, 27 C and 125 C in one ngspice run, so the trim and the reads share one mismatch draw. The table gives the worst offset over 1.0 V, 1.1 V and 1.2 V inputs and six mismatch samples (CI run of section 3).
+
+| Process corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt, 1.80 V | 0.52 mV | 0.42 mV | 0.42 mV |
+| slow_cold process and supply (ss, 1.62 V) | 0.67 mV | 0.59 mV | 0.54 mV |
+| fast_hot process and supply (ff, 1.98 V) | 0.46 mV | 0.40 mV | 0.49 mV |
+
+The correction that the held code applies moved by at most 0.133 mV over the range, 2.3 % of a 5.8 mV correction. The offset at the reset code itself moves by up to 0.23 mV from 27 C to the ends of the range, a drift of the untrimmed circuit that a single code cannot follow.
 
 ## 6. Model
 
 The real-number model rtl/model/arbquad_model.sv stands in for the analog top in logic simulation. It is a nodal small-signal network of the follower around its working point (the input pair with its fold and mirror poles, n1 with the Miller current through the x1 pole, the four-stage path through n2, the hold gate, n2h and n3, and the bus), with the tail-current limit of the pair, the drive limits of the bus, the offset, the five bit weights and the extra half step of the DAC, and the comparator of trim mode with its measured delay. Near the crossing its loop gain is the Miller integrator gm1 / (s c_miller), shaped by the bus pole gm_f1 / c_bus, the x1 pole and the doublet of the four-stage path. Its equations and parameters are given in doc/model.md.
 
-The model bench takes every parameter from block benches of the extracted core, the trim DAC and the bias at the corner it is given, writes them to a parameter file in its run folder, and runs the transistor follower loop in the same run for comparison. The table gives the agreement and the model's own figures from the CI run of section 3.
+The model bench takes every parameter from block benches of the extracted core, the trim DAC and the bias at the corner it is given, writes them to a parameter file in its run folder, and runs the transistor follower loop and a transistor step in the same run for comparison. The model's gain, unity-gain frequency and margins come from the same margin function as the transistors', which refuses a phase at DC away from zero. The table gives the agreement and the model's own figures from the CI run of section 3.
 
-| Corner | Transistor UGF (MHz) | Model UGF (MHz) | UGF error (%) | Model margin (deg) | Margin error (deg) | Model gain (dB) | Slew rise / fall (V/us) | Model step (mV) | Model residual (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.954 | 2.933 | 0.76 | 71.0 | 0.57 | 121.1 | 1.51 / 1.66 | 0.886 | 0.438 |
-| slow_cold | 2.372 | 2.338 | 1.51 | 70.9 | 0.02 | 121.4 | 1.10 / 1.16 | 0.724 | 0.360 |
-| slow_hot | 2.577 | 2.547 | 1.15 | 68.1 | 0.88 | 112.4 | 1.50 / 1.73 | 1.063 | 0.527 |
-| fast_hot | 3.608 | 3.588 | 0.57 | 62.1 | 1.00 | 110.5 | 2.21 / 2.57 | 1.162 | 0.576 |
+| Corner | Transistor UGF (MHz) | Model UGF (MHz) | UGF error (%) | Gain error (dB) | Model margin (deg) | Margin error (deg) | Model gain (dB) | Model slew rise / fall (V/us) | Slew error rise / fall (%) | Model step (mV) | Model residual (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.988 | 2.963 | 0.82 | 0.002 | 70.4 | 0.51 | 123.4 | 1.52 / 1.51 | 10.1 / 3.6 | 0.908 | 0.452 |
+| slow_cold | 2.360 | 2.336 | 1.18 | 0.018 | 69.3 | 0.44 | 124.7 | 1.04 / 1.04 | 12.9 / 0.2 | 0.909 | 0.449 |
+| slow_hot | 2.619 | 2.589 | 1.16 | 0.003 | 66.6 | 1.00 | 116.6 | 1.58 / 1.56 | 6.1 / 4.5 | 0.918 | 0.454 |
+| fast_hot | 3.650 | 3.627 | 0.64 | 0.000 | 61.1 | 1.13 | 112.8 | 2.38 / 2.32 | 1.8 / 4.2 | 0.910 | 0.450 |
+| fast_hot_low | 3.495 | 3.460 | 1.02 | 0.053 | 62.0 | 1.12 | 108.9 | 2.25 / 2.20 | 1.3 / 3.2 | 0.905 | 0.447 |
 
-The unity-gain frequencies and margins are the worse of the 1.0 V and 1.2 V inputs, and the error is the larger of the two. The residual is the worst offset after a trim by rtl/arbquad_trim.sv around the model, over input offsets from -8 mV to 8 mV and either side of every decision level. The model does not cover the bus disturbance on entering and leaving trim, the leakage of the held bus, or a comparator slower than its measured delay at small overdrive.
+The unity-gain frequencies and margins are the worse of the 1.0 V and 1.2 V inputs, and each error is the larger of the two. The residual is the worst offset after a trim by rtl/arbquad_trim.sv around the model, over input offsets from -8 mV to 8 mV and either side of every decision level. Four wrong models (the four-stage path removed, the bus capacitance near zero, the Miller capacitance 12 % high, and a model unstable at DC) are kept as unit tests that must fail these comparisons (doc/model.md). The model does not cover the bus disturbance on entering and leaving trim or the leakage of the held bus.
 
-The trim yield was taken on the model with `make trim-yield` (commit 3a466f3, 2026-12-25, 03:58 UTC to 04:11 UTC). At each corner 10,000 fixed-seed draws of input offset (sigma 2.06 mV at tt, 2.23 mV elsewhere) and of DAC unit error (1.7 % to 2.8 %, from the kit's mismatch models of the unit cell) were each trimmed by the SystemVerilog logic around the model. Every draw ended within 1.0 mV, so the yield is 100 % at every corner, and the worst residuals are 0.76 mV (tt), 0.64 mV (slow_cold), 0.72 mV (slow_hot) and 0.88 mV (fast_hot). doc/trim-yield.md gives the distributions.
+The trim yield was taken on the model with `make trim-yield` (commit 1606618, 2026-12-25, 07:27 UTC to 08:04 UTC), before S4 was doubled, the clamp was added and each trial was given its park cycle. At each corner 10,000 fixed-seed draws of input offset, DAC unit error, comparator threshold and decision noise, each with its sigma measured in the same run, were trimmed by the SystemVerilog logic around the model and read at 1.0 V, 1.1 V and 1.2 V. Every draw ended within 1.0 mV at all five corners, which bounds the failure rate at 0.03 % for each corner at 95 % confidence, and the worst reading was 0.98 mV (fast_hot). doc/trim-yield.md gives the distributions.
 
 ## 7. Layout
 
@@ -180,4 +220,4 @@ The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the
 
 ![Drawn amplifier core](layout.png)
 
-The input pair, the fold sources and the NMOS mirror are ABBA arrays with a dummy at each end, so each pair of devices shares a centroid along its row. XMs2 stands beside XMf1 in the same orientation and at the same finger width, so that their 1:80 ratio holds. The devices stand in five rows around a band of metal2 tracks, one for each net, and every port and probed net is labelled in the top cell. The core is clean in DRC (KLayout and Magic) and LVS, and its capacitance-only extraction runs in every row of section 3. Its area, 167.8 um by 236.5 um (39,688 um2), is reported and is not a limit. The bias, the trim DAC, the trim switches and the top-level MIM capacitors are not drawn and run as schematics.
+The input pair, the fold sources and the NMOS mirror are ABBA arrays with a dummy at each end, so each pair of devices shares a centroid along its row. XMs2 stands beside XMf1 in the same orientation and at the same finger width, so that their 1:80 ratio holds, and the four copies of XMs2 in the n1 floor clamp stand beside it. The schematic writes every device as its drawn fingers, and the script stops if the two differ. The devices stand in five rows around a band of metal2 tracks, one for each net, and every port and probed net is labelled in the top cell. The core is clean in DRC (KLayout and Magic) and LVS, and its capacitance-only extraction runs in every row of section 3. Its area, 198.2 um by 239.5 um (47,463 um2), is reported and is not a limit. The bias, the trim DAC, the trim switches and the top-level MIM capacitors are not drawn and run as schematics.

@@ -7,3 +7,5 @@ Cause: the repair doubled the current buffers to about 105 uA, ten times the tai
 Consequence: every one of the 400 samples can still be trimmed, and the range without mismatch covers 6.6 sigma at tt and 5.0 sigma at slow_cold. The row offset_trimmed holds on its six samples at every corner.
 
 Not yet fixed. The shares fall with the square root of the area and with the transconductance over current of the fold sources and the mirror. A longer mirror adds gate capacitance on d2, whose pole is near 10 MHz at tt by hand (0.98 mS over about 15 pF of gate capacitance), and needs more drain voltage than the 0.3 V at x1; longer fold sources need more of the supply at 1.62 V. Each of these moves the n1 margin, the follower margin or the headroom rows, so the fix is a design step of its own. The figure is listed in signoff/pending under offset-spread.
+
+The model bench now measures the spread in every sign-off run, on 48 fixed-seed samples at each corner. In the run that the README quotes it gave 2.00 mV at tt, 2.13 mV at slow_cold, 2.05 mV at slow_hot, 1.90 mV at fast_hot and 1.91 mV at fast_hot_low, after S4 was doubled, the clamp was added and the DAC current was reshaped. `make offset-mc` was not run again on that circuit. The figure stays above the budget and on the pending list.
