@@ -305,26 +305,7 @@ wrdata step.txt v(src) v(vout)
 
 # the circuit of the trim_range bench at the reset code
 OFFSET = """Arbquad untrimmed offset, mismatch sample {sample}
-.include {header}
-.include {netlist}
-.include {top}
-
-.param cbus_side = {{sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}}
-
-vdd   vdd     0   {vdd}
-vsrc  src     0   {vin}
-rsrc  src     vin 1k
-vb4   b4      0   {vdd}
-vb3   b3      0   0
-vb2   b2      0   0
-vb1   b1      0   0
-vb0   b0      0   0
-vtrim trim_en 0   0
-
-xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en 0 cmp arbquad
-XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
-Ccmp  cmp  0 5f
-
+""" + FOLLOWER + """
 .control
 set num_threads=1
 op
