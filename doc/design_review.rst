@@ -198,7 +198,7 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - serious
      - An n1 floor clamp (a replica of S2 whose shortfall is mirrored into n1) holds n1 within about 50 mV of its working level in normal mode (doc/notes/startup-overshoot.md).
      - powerup bench, row startup_overshoot on 2 us and 10 us ramps at five corners, and the same row in runs/crossings.toml
-     - startup_overshoot at most 1.67 mV (slow_hot, 10 us ramp); at most 1.52 mV at the six crossings (doc/crossings.md)
+     - startup_overshoot at most 1.67 mV (slow_hot, 10 us ramp); at most 1.78 mV at the six crossings (make crossings, doc/crossings.md)
    * - S4
      - The model check passed wrong models (gm_s2 = 0, c_bus near zero, c_miller 12 % high), printed 432.6 deg for a model unstable at DC, compared no slew, and typed its offset sigma in.
      - serious
@@ -234,4 +234,4 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - minor
      - runs/crossings.toml carries row startup_overshoot, so ``make crossings`` judges it at fs_cold_low and the other crossings.
      - ``make crossings``
-     - at most 1.52 mV at the six crossings on 2 us and 10 us ramps
+     - at most 1.78 mV at the six crossings on 2 us and 10 us ramps (ff_hot_low, 10 us ramp)

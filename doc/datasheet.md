@@ -139,7 +139,7 @@ The untrimmed offset at the reset code has a sigma of 2.00 mV at tt and 2.13 mV 
 
 ### 3.1 Start-up
 
-The bus rises with the supply and settles within 4.5 us of the end of a 10 us supply ramp at every corner (slow_hot is the slowest). It does not overshoot its settled level by more than 1.7 mV on supply ramps of 2 us or 10 us at any of the five corners (row startup_overshoot, slow_hot with the 10 us ramp), nor by more than 1.6 mV at the crossing corners (doc/crossings.md). An n1 floor clamp in the core keeps the first stage from pulling n1 onto x1 while the bias starts late in a fast ramp, which without it let the bus overshoot a 1.0 V input by up to 0.3 V (doc/notes/startup-overshoot.md). Ramps longer than about 40 us were not run, because the power-up bench steps its input at 45 us.
+The bus rises with the supply and settles within 4.5 us of the end of a 10 us supply ramp at every corner (slow_hot is the slowest). It does not overshoot its settled level by more than 1.7 mV on supply ramps of 2 us or 10 us at any of the five corners (row startup_overshoot, slow_hot with the 10 us ramp), nor by more than 1.8 mV at the crossing corners (doc/crossings.md). An n1 floor clamp in the core keeps the first stage from pulling n1 onto x1 while the bias starts late in a fast ramp, which without it let the bus overshoot a 1.0 V input by up to 0.3 V (doc/notes/startup-overshoot.md). Ramps longer than about 40 us were not run, because the power-up bench steps its input at 45 us.
 
 ### 3.2 Bus load
 
