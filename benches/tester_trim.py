@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -216,34 +215,16 @@ def read_run(folder, supply):
 # ------------------------------------------------------------------------
 
 def run(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and supply):
-        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
-    if not os.path.isfile(trim.LIBRARY):
-        raise MeasureError(f"{trim.LIBRARY} is missing; run make cosim")
-    supply = float(supply)
+    header, netlist, supply = trim.environment()
 
     # a file left from an earlier run must not stand in for a read
     for name in os.listdir(folder):
         if name.endswith(".txt"):
             os.remove(os.path.join(folder, name))
 
-    deck = DECK.format(header=header, netlist=netlist, top=os.path.join(trim.ROOT, "cells", "arbquad.spice"),
-                       vdd=supply, half=supply / 2, input=trim.INPUT_V, library=trim.LIBRARY,
-                       ramp_start=trim.RAMP_START_US, ramp_end=trim.RAMP_END_US, reset=trim.RESET_US,
-                       reset_end=trim.RESET_US + 0.01, low=trim.LOW_V, high=trim.HIGH_V,
-                       step_low=trim.STEP_LOW_US, step_low_end=trim.STEP_LOW_US + trim.EDGE_NS * 1e-3,
-                       step_high=trim.STEP_HIGH_US, step_high_end=trim.STEP_HIGH_US + trim.EDGE_NS * 1e-3,
-                       stop=trim.STOP_US, trim_temp=TRIM_TEMP, selection=selection_lines(),
+    deck = DECK.format(**trim.stimulus(header, netlist, supply), trim_temp=TRIM_TEMP, selection=selection_lines(),
                        hold=hold_lines(supply), reads=read_lines(supply))
-    with open(os.path.join(folder, "tester_trim.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, "tester_trim.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "tester_trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/tester_trim.log")
+    trim.simulate(folder, "tester_trim", deck)
     return read_run(folder, supply)
 
 

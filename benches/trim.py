@@ -159,7 +159,9 @@ def trim_figures(time, vin, vout, trim_en, trim_done, bits, supply, reset):
     }
 
 
-def run(folder):
+def environment():
+    """Header, netlist and supply of the run, and a check that the trim
+    logic library is built."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     supply = os.environ.get("SIGNOFF_VDD")
@@ -167,20 +169,33 @@ def run(folder):
         raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
     if not os.path.isfile(LIBRARY):
         raise MeasureError(f"{LIBRARY} is missing; run make cosim")
-    supply = float(supply)
-    deck = DECK.format(header=header, netlist=netlist, top=os.path.join(ROOT, "cells", "arbquad.spice"),
-                       vdd=supply, half=supply / 2, input=INPUT_V, library=LIBRARY,
-                       ramp_start=RAMP_START_US, ramp_end=RAMP_END_US, reset=RESET_US,
-                       reset_end=RESET_US + 0.01, low=LOW_V, high=HIGH_V,
-                       step_low=STEP_LOW_US, step_low_end=STEP_LOW_US + EDGE_NS * 1e-3,
-                       step_high=STEP_HIGH_US, step_high_end=STEP_HIGH_US + EDGE_NS * 1e-3,
-                       stop=STOP_US)
-    with open(os.path.join(folder, "trim.sp"), "w") as handle:
+    return header, netlist, float(supply)
+
+
+def stimulus(header, netlist, supply):
+    """Values of the deck's stimulus, shared with the tester trim bench."""
+    return dict(header=header, netlist=netlist, top=os.path.join(ROOT, "cells", "arbquad.spice"),
+                vdd=supply, half=supply / 2, input=INPUT_V, library=LIBRARY,
+                ramp_start=RAMP_START_US, ramp_end=RAMP_END_US, reset=RESET_US,
+                reset_end=RESET_US + 0.01, low=LOW_V, high=HIGH_V,
+                step_low=STEP_LOW_US, step_low_end=STEP_LOW_US + EDGE_NS * 1e-3,
+                step_high=STEP_HIGH_US, step_high_end=STEP_HIGH_US + EDGE_NS * 1e-3,
+                stop=STOP_US)
+
+
+def simulate(folder, name, deck):
+    """Writes NAME.sp in the folder and runs it, with its log in NAME.log."""
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
-    with open(os.path.join(folder, "trim.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/trim.log")
+        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
+
+
+def run(folder):
+    header, netlist, supply = environment()
+    simulate(folder, "trim", DECK.format(**stimulus(header, netlist, supply)))
     time, columns = read_wrdata(os.path.join(folder, "trim.txt"), 9)
     vin, vout, trim_en, trim_done = columns[:4]
     return trim_figures(time, vin, vout, trim_en, trim_done, columns[4:], supply, RESET_US * 1e-6)
