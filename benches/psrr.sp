@@ -16,7 +16,7 @@ vb1   b1   0   0
 vb0   b0   0   0
 vtrim trim_en 0 0
 
-xdut  vdd 0 vin vout vdd b3 b2 b1 b0 trim_en 0 cmp arbquad
+xdut  vdd 0 vin vout vdd b3 b2 b1 b0 trim_en 0 cmp vdd 0 0 arbquad
 XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 

@@ -61,7 +61,7 @@ vclk   clk        0  pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
 vrst   rst_n      0  pwl(0 0 {reset}u 0 {reset_end}u {vdd})
 vstart trim_start 0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd})
 
-xdut   vdd 0 vin vout b4 b3 b2 b1 b0 trim_en park cmp arbquad
+xdut   vdd 0 vin vout b4 b3 b2 b1 b0 trim_en park cmp vdd 0 0 arbquad
 XCbus  vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
 
 * Trim logic: din = {{cmp, trim_start, rst_n, clk}}, dout = {{park, trim_done, trim_en, code}}

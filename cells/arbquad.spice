@@ -2,7 +2,7 @@
 * arbquad.spice            top netlist of the reference buffer
 * ------------------------------------------------------------------------
 
-.subckt arbquad vdd vss vin vout b4 b3 b2 b1 b0 trim_en park cmp
+.subckt arbquad vdd vss vin vout b4 b3 b2 b1 b0 trim_en park cmp ena chop chop_clk
 
 xbias vdd vss vbn vbp idac                                           arbquad_bias
 xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b park_on     arbquad_core
