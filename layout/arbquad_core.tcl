@@ -94,6 +94,37 @@ set device_gap 2.5
 set drop_pitch 0.8
 
 # ------------------------------------------------------------------------
+# Kit rules
+# ------------------------------------------------------------------------
+# Terminal positions inside a device cell follow from the rules that the
+# kit's generator draws with: the gate contact row sits one ring spacing
+# and one contact inside the top of the fixed box, the diffusion one gate
+# to poly contact distance below it, and fingers repeat at the gate length
+# plus two gate to diffusion contact distances.
+
+foreach rule {gate_to_diffcont gate_to_polycont diff_gate_space diff_surround contact_size poly_surround} {
+    set $rule [dict get $sky130::ruleset $rule]
+}
+set gate_inset [expr {$diff_gate_space + $diff_surround + $contact_size + $poly_surround}]
+
+# Gate length below which the generator alternates gate contacts (its
+# min_allc for nfet_01v8 and pfet_01v8)
+set min_allc 0.26
+
+# Metal2 bars are a via1 pad high, and two of them need the m2.2 space
+set bar_height  0.34
+set bar_spacing 0.14
+set bar_pitch   [expr {$bar_height + $bar_spacing}]
+
+# A finger too narrow for its drain and source bars inside the diffusion
+# keeps the bars one pitch apart below the gate bar, and its source columns
+# reach down to theirs, past the diffusion where a cell without bottom gate
+# contacts has no metal1.
+proc narrow {w} {
+    return [expr {$w / 2.0 < $::bar_pitch}]
+}
+
+# ------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------
 
@@ -130,6 +161,13 @@ foreach {name w l nf units} $sizes {
     dict set devices $name nf $nf
     dict set devices $name units $units
 
+    # Below 0.26 um the generator alternates the gate contacts of a
+    # multi-finger device between top and bottom, so short switches are
+    # drawn as single-finger units.
+    if {$l < $min_allc && $nf > 1} {
+        error "$name has gates shorter than $min_allc um, so it must be drawn in units of one finger"
+    }
+
     # The schematic gives the drawn fingers, so both must agree
     if {[string match *fet* [dict get $devices $name model]]} {
         set fingers [expr {$nf * $units}]
@@ -140,19 +178,41 @@ foreach {name w l nf units} $sizes {
     }
 }
 
-# Devices and nets left out of the floorplan
-# A device that has a size but no place joins the row next to the routing
-# band, so a small switch needs only its row in the size table.
+# Small switches have no place of their own in the rows. Each is placed
+# right of the device that it serves, in that device's row, and a device
+# with neither a place nor a device to serve stops the script.
+set beside {
+    XMpk   XMs2
+    XMhn   XMs2
+    XMhp   XMs2
+}
+
 set listed [concat $left_column {*}[concat {*}$rows_below {*}$rows_above]]
-dict for {name device} $devices {
-    if {![dict exists $device w]} { error "$name has no size" }
-    if {$name ni $listed} {
-        if {[string match *pfet* [dict get $device model]]} {
-            lset rows_above 0 [list {*}[lindex $rows_above 0] $name]
-        } else {
-            lset rows_below end [list {*}[lindex $rows_below end] $name]
+foreach {name served} $beside {
+    if {$name in $listed} { error "$name has a place in a row and a device to serve" }
+    set found 0
+    foreach side {rows_below rows_above} {
+        set rows [set $side]
+        for {set index 0} {$index < [llength $rows]} {incr index} {
+            set row [lindex $rows $index]
+            set at [lsearch -exact $row $served]
+            if {$at < 0} continue
+            while {$at + 1 < [llength $row] && [dict exists $beside [lindex $row [expr {$at + 1}]]] \
+                    && [dict get $beside [lindex $row [expr {$at + 1}]]] eq $served} {
+                incr at
+            }
+            lset rows $index [linsert $row [expr {$at + 1}] $name]
+            set $side $rows
+            set found 1
         }
     }
+    if {!$found} { error "$name serves $served, which has no place" }
+    lappend listed $name
+}
+
+dict for {name device} $devices {
+    if {![dict exists $device w]} { error "$name has no size" }
+    if {$name ni $listed} { error "$name has no place in the floorplan" }
     foreach net [dict get $device nets] {
         if {$net ni $tracks} { lappend tracks $net }
     }
@@ -190,9 +250,11 @@ proc bar {x1 x2 y} {
 # ------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------
-# The generator puts the fixed box of its cell (guard ring centre lines)
-# at the box origin, and the box read back afterwards is the full cell
-# with its well, 0.265 um larger on each side.
+# The generator records the fixed box of each device cell (its guard ring
+# centre lines) as the cell's abutment box, and puts its lower left corner
+# at the box origin. Magic names a generated cell by a hash of its
+# parameters, and two sizes can hash to one name, so the parameters of
+# every cell are compared with the request.
 
 set placed {}
 
@@ -201,16 +263,21 @@ proc generator {instance model w l nf x y} {
     switch -glob $model {
         *nfet* - *pfet* {
             set options [list w $w l $l nf $nf guard 1 viagt 100]
-            if {$l < 0.3} { lappend options botc 0 }
+            if {$l < 0.3 || [narrow $w]} { lappend options botc 0 }
         }
         *res_high_po* { set options [list l $l guard 1 viagt 100] }
         *res_generic_po* { set options [list w $w l $l lmin $l guard 1 viagt 100] }
     }
     magic::gencell sky130::$model $instance {*}$options
-    lassign [box values] x1 y1 x2 y2
-    set margin 0.265
-    return [list [expr {$x1 / 200.0 + $margin}] [expr {$y1 / 200.0 + $margin}] \
-                 [expr {$x2 / 200.0 - $margin}] [expr {$y2 / 200.0 - $margin}]]
+    set cell [instance list celldef $instance]
+    set built [cellname property $cell parameters]
+    foreach {key value} $options {
+        if {$key in {w l nf} && abs([dict get $built $key] - $value) > 1e-6} {
+            error "$instance was given the generated cell $cell of $key = [dict get $built $key], not $value"
+        }
+    }
+    lassign [instance list abutment $instance] x1 y1 x2 y2
+    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
 proc finger_width {name} {
@@ -268,13 +335,20 @@ proc place_row {items x y} {
             set x [expr {$x + [spacing 10]}]
         } else {
             set nf [dict get $devices $item nf]
-            set instance [string tolower $item]
-            box values [u $x] [u $y] [u $x] [u $y]
-            set fixed [place $instance $item $nf [dict get $devices $item nets] $x $y 0]
-            set width [expr {[lindex $fixed 2] - [lindex $fixed 0]}]
-            lset ::placed end 7 [spacing $width]
-            set x [expr {[lindex $fixed 2] + [spacing $width]}]
-            set top [expr {max($top, [lindex $fixed 3])}]
+            set units [dict get $devices $item units]
+            set left $x
+            for {set unit 0} {$unit < $units} {incr unit} {
+                set instance [string tolower $item]
+                if {$units > 1} { append instance _$unit }
+                set fixed [place $instance $item $nf [dict get $devices $item nets] $x $y 0]
+                set x [lindex $fixed 2]
+                set top [expr {max($top, [lindex $fixed 3])}]
+                if {$units > 1} { lset ::placed end 8 unit }
+            }
+            set gap [spacing [expr {$x - $left}]]
+            lset ::placed end 7 $gap
+            if {$units > 1} { lset ::placed end 8 [list span $left] }
+            set x [expr {$x + $gap}]
         }
     }
     return [list $x $top]
@@ -400,6 +474,10 @@ foreach device $placed {
     set xb [expr {$fr + $gap - 0.3}]
     set ring_b [expr {$fr - 0.3}]
 
+    # The bars of a device drawn in units run across all of them from the
+    # last unit, which also takes the drops.
+    if {[lindex $kind 0] eq "span"} { set xa [expr {[lindex $kind 1] + 0.3}] }
+
     # body on the guard ring, joined to the next unit of an array
     bar $xa $ring_b $ft
     if {$gap == 0} {
@@ -424,10 +502,18 @@ foreach device $placed {
     }
 
     lassign $nets drain gate source body
-    set pitch [expr {$l + 0.29}]
-    set y_gate [expr {$ft - 0.51}]
-    set y_drain [expr {$cy + $w / 4}]
-    set y_source [expr {$cy - $w / 4}]
+    set pitch [expr {$l + 2 * $gate_to_diffcont}]
+    set y_gate [expr {$ft - $gate_inset}]
+    set diffusion_top [expr {$y_gate - $gate_to_polycont}]
+    set diffusion_bottom [expr {$diffusion_top - $w}]
+    set cy [expr {$diffusion_top - $w / 2}]
+    if {[narrow $w]} {
+        set y_drain [expr {$y_gate - $bar_pitch}]
+        set y_source [expr {$y_drain - $bar_pitch}]
+    } else {
+        set y_drain [expr {$cy + $w / 4}]
+        set y_source [expr {$cy - $w / 4}]
+    }
 
     # gate pads joined on metal1
     set first [expr {$cx + (0.5 - $nf / 2.0) * $pitch}]
@@ -440,9 +526,14 @@ foreach device $placed {
     # source and drain columns
     for {set column 0} {$column <= $nf} {incr column} {
         set x [expr {$cx + ($column - $nf / 2.0) * $pitch}]
-        via1 $x [expr {$column % 2 ? $y_drain : $y_source}] v
+        set y [expr {$column % 2 ? $y_drain : $y_source}]
+        via1 $x $y v
+        if {$y < $diffusion_bottom + 0.16} {
+            rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $diffusion_bottom
+        }
     }
 
+    if {$kind eq "unit"} continue
     if {$kind eq "dummy"} {
         foreach y [list $y_gate $y_drain $y_source] { bar $xa $ring_b $y }
         drop $body [list $ft $y_gate $y_drain $y_source] $xa $ring_b
