@@ -235,3 +235,15 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - runs/crossings.toml carries row startup_overshoot, so ``make crossings`` judges it at fs_cold_low and the other crossings.
      - ``make crossings``
      - at most 1.78 mV at the six crossings on 2 us and 10 us ramps (ff_hot_low, 10 us ramp)
+   * - S10
+     - The core's layout script took its offsets from the generators' output (0.265, 0.51, l + 0.29 um), shorted drain to source in fingers under about 1 um, and put devices with no place at a row end, XMpk and XMhn about 155 um from XMs2.
+     - minor
+     - The fixed box comes from the abutment box that the generator records, and the gate row, diffusion edge and finger pitch from the generator's rule set. A narrow finger keeps its bars one pitch apart under the gate bar, with the source columns reaching past the diffusion. Short multi-finger switches are drawn as single-finger units. Small switches are placed right of the device they serve, and a device with no place, or a generated cell whose parameters differ from the request, stops the script (doc/notes/core-script-repairs.md).
+     - ``make layout``, DRC and LVS of ``signoff run signoff/arbquad_core.toml``
+     - clean in DRC and LVS on the core and on a trial copy with a 0.42 um two-finger nfet, a 0.6 um three-finger pfet at l = 0.15 um and a 2 um four-finger nfet at l = 0.15 um; XMpk, XMhn and XMhp now 5 um to 15 um right of XMs2
+   * - Q8
+     - The modes add devices to the drawn core, whose script shorted narrow fingers and placed unlisted devices far away.
+     - minor
+     - The repairs of S10 were made before any device of the modes was added.
+     - as S10
+     - as S10
