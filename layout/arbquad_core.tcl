@@ -179,7 +179,8 @@ foreach {name w l nf units} $sizes {
 }
 
 # Small switches have no place of their own in the rows. Each is placed
-# right of the device that it serves, in that device's row, and a device
+# right of the device that it serves, in that device's row (right of the
+# array that holds it), and a device
 # with neither a place nor a device to serve stops the script.
 set beside {
     XMpk   XMs2
@@ -195,7 +196,13 @@ foreach {name served} $beside {
         set rows [set $side]
         for {set index 0} {$index < [llength $rows]} {incr index} {
             set row [lindex $rows $index]
-            set at [lsearch -exact $row $served]
+            set at -1
+            for {set item 0} {$item < [llength $row]} {incr item} {
+                set entry [lindex $row $item]
+                if {$entry eq $served || ([lindex $entry 0] eq "array" && $served in [lrange $entry 1 end])} {
+                    set at $item
+                }
+            }
             if {$at < 0} continue
             while {$at + 1 < [llength $row] && [dict exists $beside [lindex $row [expr {$at + 1}]]] \
                     && [dict get $beside [lindex $row [expr {$at + 1}]]] eq $served} {
