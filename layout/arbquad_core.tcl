@@ -180,8 +180,8 @@ foreach {name w l nf units} $sizes {
 
 # Small switches have no place of their own in the rows. Each is placed
 # right of the device that it serves, in that device's row (right of the
-# array that holds it), and a device
-# with neither a place nor a device to serve stops the script.
+# array that holds it), and a device with neither a place nor a device to
+# serve stops the script.
 set beside {
     XMpk   XMs2
     XMhn   XMs2
