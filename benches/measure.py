@@ -242,6 +242,48 @@ def measure_powerup(folder):
 
 
 # ------------------------------------------------------------------------
+# Power-down and wake-up
+# ------------------------------------------------------------------------
+
+SLEEP_SETTLE_US = 20.0
+SLEEP_WINDOW_US = 20.0
+WAKE_BAND_V     = 1e-3
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of a signal over a window, by the trapezoid rule, so
+    that uneven time steps weigh as long as they last."""
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
+
+
+def measure_wakeup(folder):
+    """Supply and input current at the end of a power-down, and the bus
+    settling and overshoot after ena rises again."""
+    time, (ena, vout, idd, iin) = read_wrdata(os.path.join(folder, "wakeup.txt"), 4)
+    rising, falling = edge_times(time, ena)
+    falling = [at for at in falling if not rising or at > rising[0]]
+    if len(falling) != 1 or len(rising) != 2 or not falling[0] < rising[1]:
+        raise MeasureError("the wakeup bench needs ena to rise with the supply, fall once and rise once")
+    sleep, wake = falling[0], rising[1]
+    start = wake - SLEEP_WINDOW_US * 1e-6
+    if start < sleep + SLEEP_SETTLE_US * 1e-6:
+        raise MeasureError(f"the power-down lasts {(wake - sleep) * 1e6:.3g} us, "
+                           f"less than {SLEEP_SETTLE_US + SLEEP_WINDOW_US:g} us")
+    final = float(vout[-1])
+    after = time >= wake
+    return {
+        "sleep_idd_na": window_mean(time, idd, start, wake) * 1e9,
+        "sleep_iin_na": window_mean(time, iin, start, wake) * 1e9,
+        "sleep_bus_v": float(np.interp(wake, time, vout)),
+        "wake_us": settle_time(time, vout, wake, float(time[-1]), WAKE_BAND_V) * 1e6,
+        "wake_overshoot_mv": (float(np.max(vout[after])) - final) * 1e3,
+    }
+
+
+# ------------------------------------------------------------------------
 # Trim range and supply rejection
 # ------------------------------------------------------------------------
 
@@ -274,6 +316,7 @@ MEASURES = {
     "powerup": measure_powerup,
     "trim_range": measure_trim_range,
     "psrr": measure_psrr,
+    "wakeup": measure_wakeup,
 }
 
 

@@ -64,9 +64,9 @@ vstart trim_start 0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd})
 xdut   vdd 0 vin vout b4 b3 b2 b1 b0 trim_en park cmp vdd 0 0 arbquad
 XCbus  vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
 
-* Trim logic: din = {{cmp, trim_start, rst_n, clk}}, dout = {{park, trim_done, trim_en, code}}
-Ain    [cmp trim_start rst_n clk] [cmp_d start_d rst_d clk_d] to_logic
-Atrim  [cmp_d start_d rst_d clk_d] [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] trim_logic
+* Trim logic: din = {{ena, cmp, trim_start, rst_n, clk}}, dout = {{park, trim_done, trim_en, code}}
+Ain    [vdd cmp trim_start rst_n clk] [ena_d cmp_d start_d rst_d clk_d] to_logic
+Atrim  [ena_d cmp_d start_d rst_d clk_d] [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] trim_logic
 Aout   [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] [park trim_done trim_en b4 b3 b2 b1 b0] to_analog
 Cdone  trim_done  0  5f
 

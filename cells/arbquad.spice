@@ -4,10 +4,21 @@
 
 .subckt arbquad vdd vss vin vout b4 b3 b2 b1 b0 trim_en park cmp ena chop chop_clk
 
-xbias vdd vss vbn vbp idac                                           arbquad_bias
-xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b park_on     arbquad_core
+xbias vdd vss vbn vbp idac sleep awake                               arbquad_bias_pd
+xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b park_on sleep arbquad_core
 xdac  vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb                arbquad_trimdac
-xsw   vdd vss vin vout loop n2 trim_en park en en_b park_on cmp      arbquad_trimsw
+xsw   vdd vss vin vout loop n2 trim_en park en en_b park_on cmp sleep awake arbquad_trimsw
+
+* ------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------
+
+* sleep is high and awake low while ena is low. The trim DAC needs neither,
+* because its units copy idac, which the bias turns off.
+XMsl1p sleep ena   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ about 0.2 pF of gates
+XMsl1n sleep ena   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMaw1p awake sleep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMaw1n awake sleep vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Probe link between the loop gate and the core input: the loop bench
 * injects across it.
@@ -44,5 +55,8 @@ Cw_trima trima vss 5f
 Cw_trimb trimb vss 5f
 Cw_en    en    vss 8f
 Cw_en_b  en_b  vss 8f
+Cw_ena   ena   vss 5f
+Cw_sleep sleep vss 10f
+Cw_awake awake vss 5f
 
 .ends arbquad

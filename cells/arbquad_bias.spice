@@ -2,7 +2,7 @@
 * arbquad_bias.spice       constant-gm bias with start-up
 * ------------------------------------------------------------------------
 
-.subckt arbquad_bias vdd vss vbn vbp idac
+.subckt arbquad_bias_pd vdd vss vbn vbp idac sleep awake
 
 * ------------------------------------------------------------------------
 * Beta-multiplier core
@@ -50,9 +50,19 @@ XMPDAC   idac    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=6.8   l=4  
 * Start-up
 * ------------------------------------------------------------------------
 
-XMSPULL  start   vss        vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.5   l=20  ad=0.145   as=0.145   pd=1.58    ps=1.58    $ long L keeps the static pull-up below 1 uA
+XMSPULL  start   sleep      vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.5   l=20  ad=0.145   as=0.145   pd=1.58    ps=1.58    $ long L keeps the static pull-up below 1 uA
 XMSSENSE start   vbn        vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ outruns the pull-up once vbn is up
 XMSINJ   vbp     start      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ pulls vbp down against its gate load
+
+* ------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------
+
+* The start-up pull-up is gated too, since with vbn held low it would
+* otherwise turn XMSINJ on against the vbp pull-up.
+XMSOFF   start   sleep      vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5 ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds XMSINJ off
+XMNOFF   vbn     sleep      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5 ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L = 0.5 keeps its leak off the vbn diode
+XMPOFF   vbp     awake      vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.5 ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L = 0.5 keeps its leak off the vbp diode
 
 * ------------------------------------------------------------------------
 * Wire load
@@ -65,5 +75,17 @@ CWIDAC   idac    vss        3f
 CWRES    res_top vss        2f
 CWCTAT   ctat    vss        4f
 CWSTART  start   vss        1f
+CWSLEEP  sleep   vss        2f
+CWAWAKE  awake   vss        1f
 
+.ends arbquad_bias_pd
+
+* ------------------------------------------------------------------------
+* Always-on form
+* ------------------------------------------------------------------------
+
+* The bias with power-down held off, for block benches that drive the bias
+* and the trim DAC alone through the five pins of the first design.
+.subckt arbquad_bias vdd vss vbn vbp idac
+xbias    vdd     vss        vbn      vbp  idac  vss  vdd  arbquad_bias_pd
 .ends arbquad_bias

@@ -2,18 +2,23 @@
 * arbquad_trimsw.spice     trim-mode gates, driver enables, sense chain
 * ------------------------------------------------------------------------
 
-.subckt arbquad_trimsw vdd vss vin vout inn n2 trim_en park en en_b park_on cmp
+.subckt arbquad_trimsw vdd vss vin vout inn n2 trim_en park en en_b park_on cmp sleep awake
 
 * ------------------------------------------------------------------------
 * Enable drivers
 * ------------------------------------------------------------------------
 * en drives 200 um of footers and en_b 300 um of headers in the core. Both
-* come from one inverter on trim_en, so the headers and the footer switch
+* come from one gate on trim_en, so the headers and the footer switch
 * within a nanosecond of each other. On entry the headers
 * turn off slightly first, which keeps the bus step within a few millivolts.
+* The gate is a NOR with sleep, so the drivers are off in power-down as in
+* trim mode. Its series PMOS are twice the width of the inverter it
+* replaced, so the drivers return on the same edge as before.
 
-XMt1p  trim_inv trim_en  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMt1n  trim_inv trim_en  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt1p  trim_nor trim_en  vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMt1q  trim_inv sleep    trim_nor vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMt1n  trim_inv trim_en  vss      vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt1m  trim_inv sleep    vss      vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMt2p  trim_buf trim_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMt2n  trim_buf trim_inv vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -51,14 +56,22 @@ XMsgp  inn   en      vin  vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9
 * Sense chain on n2
 * ------------------------------------------------------------------------
 * n2 sits near the first inverter threshold in normal mode, so that
-* inverter is cut off at both rails unless trim_en is high, and its output
-* is held low.
+* inverter is cut off at both rails unless trim_en is high and the buffer
+* is awake, and its output is held low. In power-down n2 floats with the
+* bias off, so the drivers' enables cannot gate the chain.
 
-XMs1h  s1h   en      vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ header
+XMsap  sense_b trim_en vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMsaq  sense_b awake   vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMsan  sense_b trim_en sense_s  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMsam  sense_s awake   vss      vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMsbp  sense   sense_b vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMsbn  sense   sense_b vss      vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMs1h  s1h   sense_b vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ header
 XMs1p  s1    n2      s1h  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long, limits crowbar current
 XMs1n  s1    n2      s1f  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits crowbar current
-XMs1f  s1f   en_b    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ footer
-XMs1k  s1    en      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds s1 low in normal mode
+XMs1f  s1f   sense   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ footer
+XMs1k  s1    sense_b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds s1 low unless sensing
 
 XMs2p  cmp   s1      vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives the logic input
 XMs2n  cmp   s1      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ half the PMOS width
@@ -70,6 +83,7 @@ XMs2n  cmp   s1      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=
 Cw_vin        vin        vss 2f
 Cw_inn        inn        vss 2f
 Cw_trim_en    trim_en    vss 2f
+Cw_trim_nor   trim_nor   vss 1f
 Cw_trim_inv   trim_inv   vss 2f
 Cw_trim_buf   trim_buf   vss 1f
 Cw_park       park       vss 1f
@@ -78,6 +92,11 @@ Cw_park_stack park_stack vss 1f
 Cw_park_on    park_on    vss 2f
 Cw_en         en         vss 3f
 Cw_en_b       en_b       vss 3f
+Cw_sense_b    sense_b    vss 2f
+Cw_sense_s    sense_s    vss 1f
+Cw_sense      sense      vss 1f
+Cw_sleep      sleep      vss 2f
+Cw_awake      awake      vss 1f
 Cw_s1h        s1h        vss 1f
 Cw_s1         s1         vss 1f
 Cw_s1f        s1f        vss 1f

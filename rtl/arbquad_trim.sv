@@ -10,6 +10,7 @@ module arbquad_trim #(
     input  logic       rst_n,
     input  logic       trim_start,
     input  logic       cmp,
+    input  logic       ena = 1'b1,
     output logic [4:0] code,
     output logic       trim_en,
     output logic       park,
@@ -65,6 +66,7 @@ module arbquad_trim #(
 
     logic start_meta, start_sync, start_last;
     logic cmp_meta, cmp_sync;
+    logic ena_meta, ena_sync;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -73,12 +75,16 @@ module arbquad_trim #(
             start_last <= 1'b0;
             cmp_meta   <= 1'b0;
             cmp_sync   <= 1'b0;
+            ena_meta   <= 1'b0;
+            ena_sync   <= 1'b0;
         end else begin
             start_meta <= trim_start;
             start_sync <= start_meta;
             start_last <= start_sync;
             cmp_meta   <= cmp;
             cmp_sync   <= cmp_meta;
+            ena_meta   <= ena;
+            ena_sync   <= ena_meta;
         end
     end
 
@@ -95,6 +101,7 @@ module arbquad_trim #(
     logic [COUNT_WIDTH-1:0] count;
     logic [4:0]             trial;
     logic                   bias_settled;
+    logic                   pending;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -102,11 +109,27 @@ module arbquad_trim #(
             count        <= '0;
             trial        <= '0;
             bias_settled <= 1'b0;
+            pending      <= 1'b0;
             code         <= CODE_RESET;
             trim_en      <= 1'b0;
             park         <= 1'b0;
             trim_done    <= 1'b0;
-        end else if (start_edge) begin
+
+        // Power-down ends a search at once with the reset code, and keeps
+        // it pending with any start that arrives, so it runs from the
+        // beginning after wake-up. The bias restarts then, so the first
+        // search after a wake-up takes the long wait, as after reset.
+        end else if (!ena_sync) begin
+            state        <= IDLE;
+            bias_settled <= 1'b0;
+            trim_en      <= 1'b0;
+            park         <= 1'b0;
+            if (start_edge || state != IDLE)
+                pending <= 1'b1;
+            if (state != IDLE)
+                code <= CODE_RESET;
+        end else if (start_edge || pending) begin
+            pending   <= 1'b0;
             state     <= WAIT;
             count     <= bias_settled ? LOAD_RESTART : LOAD_RESET;
             trial     <= '0;

@@ -7,7 +7,7 @@
 // the vector MSB.
 
 module arbquad_trim_cosim (
-    input  logic [3:0] din,
+    input  logic [4:0] din,
     output logic [7:0] dout
 );
 
@@ -16,6 +16,7 @@ module arbquad_trim_cosim (
         .rst_n      (din[1]),
         .trim_start (din[2]),
         .cmp        (din[3]),
+        .ena        (din[4]),
         .code       (dout[4:0]),
         .trim_en    (dout[5]),
         .trim_done  (dout[6]),

@@ -18,15 +18,16 @@
 Vclk   clk        0  pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
 Vrst   rst_n      0  pwl(0 0 2u 0 2.01u {vdd})
 Vstart trim_start 0  {vdd}
+Vena   ena        0  {vdd}
 
 * ------------------------------------------------------------------------
 * Trim logic
 * ------------------------------------------------------------------------
 
 * d_cosim maps the first node of each list to the vector MSB:
-* din = {cmp, trim_start, rst_n, clk}, dout = {park, trim_done, trim_en, code}
-Ain   [cmp trim_start rst_n clk] [cmp_d start_d rst_d clk_d] to_logic
-Atrim [cmp_d start_d rst_d clk_d]
+* din = {ena, cmp, trim_start, rst_n, clk}, dout = {park, trim_done, trim_en, code}
+Ain   [ena cmp trim_start rst_n clk] [ena_d cmp_d start_d rst_d clk_d] to_logic
+Atrim [ena_d cmp_d start_d rst_d clk_d]
 +     [park_d done_d en_d code4_d code3_d code2_d code1_d code0_d] trim_logic
 Aout  [park_d done_d en_d code4_d code3_d code2_d code1_d code0_d]
 +     [park trim_done trim_en code4 code3 code2 code1 code0] to_analog
