@@ -22,6 +22,8 @@ module tb_arbquad_model;
     localparam int PARK_CYCLES    = 5 + 1;
     localparam int CYCLES_RESET   = RELEASE_EDGES + START_EDGES + WAIT_RESET + 5 * TRIAL_CYCLES + 1;
     localparam int CYCLES_RESTART = START_EDGES + WAIT_RESTART + 5 * TRIAL_CYCLES + 1;
+    localparam int WAKE_EDGES     = 3;
+    localparam int CYCLES_WAKE    = WAKE_EDGES + WAIT_RESET + 5 * TRIAL_CYCLES + 1;
     localparam int TIMEOUT        = 100;
     localparam int RANDOM_TRIMS   = 24;
 
@@ -45,6 +47,7 @@ module tb_arbquad_model;
     logic       clk;
     logic       rst_n = 1'b0;
     logic       trim_start = 1'b0;
+    logic       ena = 1'b1;
     logic [4:0] code;
     logic       trim_en, park, trim_done, cmp;
 
@@ -61,6 +64,9 @@ module tb_arbquad_model;
         .cmp        (cmp)
     );
 
+    // The harness leaves ena open, so the testbench drives it here.
+    initial force bench.logic_block.ena = ena;
+
     // ------------------------------------------------------------------------
     // Reference sequence
     // ------------------------------------------------------------------------
@@ -69,12 +75,15 @@ module tb_arbquad_model;
     // taken as sampled at each rising edge once reset has been released
     // through its synchroniser; a sample taken earlier counts as low. A
     // start is taken two edges after the first high sample of trim_start,
-    // and a decision uses cmp as sampled two edges before it.
+    // and a decision uses cmp as sampled two edges before it. ena is taken
+    // like cmp. While it is low a search ends with the reset code, and the
+    // search, or a start that comes, waits for ena and then runs with the
+    // long wait.
     logic [4:0] expected_code;
     logic       expected_trim_en, expected_park, expected_done;
-    logic [3:0] start_seen, cmp_seen;
+    logic [3:0] start_seen, cmp_seen, ena_seen;
     int         released, phase, wait_cycles;
-    bit         waited;
+    bit         waited, pending;
 
     task automatic reference_reset;
         expected_code    = 5'b10000;
@@ -83,9 +92,11 @@ module tb_arbquad_model;
         expected_done    = 1'b0;
         start_seen       = '0;
         cmp_seen         = '0;
+        ena_seen         = '0;
         released         = 0;
         phase            = -1;
         waited           = 1'b0;
+        pending          = 1'b0;
     endtask
 
     task automatic reference_edge;
@@ -99,7 +110,17 @@ module tb_arbquad_model;
         if (released <= RELEASE_EDGES)
             return;
 
-        if (start_seen[1] && !start_seen[2]) begin
+        if (!ena_seen[1]) begin
+            if ((start_seen[1] && !start_seen[2]) || phase >= 0)
+                pending = 1'b1;
+            if (phase >= 0)
+                expected_code = 5'b10000;
+            phase            = -1;
+            waited           = 1'b0;
+            expected_trim_en = 1'b0;
+            expected_park    = 1'b0;
+        end else if ((start_seen[1] && !start_seen[2]) || pending) begin
+            pending          = 1'b0;
             phase            = 0;
             wait_cycles      = waited ? WAIT_RESTART : WAIT_RESET;
             expected_code    = 5'b00000;
@@ -130,6 +151,7 @@ module tb_arbquad_model;
         end
         start_seen = {start_seen[2:0], trim_start};
         cmp_seen   = {cmp_seen[2:0], bench.logic_block.cmp};
+        ena_seen   = {ena_seen[2:0], ena};
     endtask
 
     initial reference_reset();
@@ -215,7 +237,8 @@ module tb_arbquad_model;
         int         lead;
 
         // edges before the start is taken, after which trim_en stays high
-        lead          = (expected_cycles == CYCLES_RESET ? RELEASE_EDGES : 0) + START_EDGES;
+        lead          = (expected_cycles == CYCLES_RESET ? RELEASE_EDGES : 0)
+                      + (expected_cycles == CYCLES_WAKE ? WAKE_EDGES : START_EDGES);
         cycles        = 0;
         park_cycles   = 0;
         normal_cycles = 0;
@@ -334,6 +357,43 @@ module tb_arbquad_model;
         repeat (2) @(negedge clk);
     endtask
 
+    // A search cut by power-down runs again from its start after wake-up.
+    task automatic sleep_in_search(input real offset, input int into_search);
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (4) @(negedge clk);
+        set_offset(offset);
+        trim_start = 1'b1;
+        repeat (into_search) @(negedge clk);
+        ena = 1'b0;
+        repeat (WAKE_EDGES + 1) @(negedge clk);
+        check(code == 5'b10000 && !trim_en && !park && !trim_done,
+              $sformatf("search cut after %0d cycles, power-down state", into_search));
+        repeat (4) @(negedge clk);
+        ena = 1'b1;
+        follow_search(CYCLES_WAKE, "search cut by power-down");
+        check_result("search cut by power-down");
+    endtask
+
+    // A start in power-down waits for wake-up; the finished trim before it
+    // keeps its code and trim_done while ena is low.
+    task automatic start_in_sleep(input real offset);
+        logic [4:0] held;
+
+        held = code;
+        @(negedge clk);
+        ena = 1'b0;
+        trim_start = 1'b0;
+        repeat (WAKE_EDGES + 1) @(negedge clk);
+        set_offset(offset);
+        trim_start = 1'b1;
+        repeat (6) @(negedge clk);
+        check(code == held && trim_done && !trim_en && !park, "start in power-down, held state");
+        ena = 1'b1;
+        follow_search(CYCLES_WAKE, "start in power-down");
+        check_result("start in power-down");
+    endtask
+
     real offsets [$];
     real boundary;
 
@@ -402,7 +462,14 @@ module tb_arbquad_model;
         for (int index = 0; index < RANDOM_TRIMS; index++)
             trim_with_random_cmp(index + 1);
 
-        $display("trims = %0d", 2 * offsets.size() + 3 + RANDOM_TRIMS);
+        // power-down taking effect at every edge of a search, and a start in
+        // power-down after each
+        for (int cycle = 1; cycle <= CYCLES_RESTART - 4; cycle++) begin
+            sleep_in_search((cycle % 17 - 8) * 1.0e-3 + 0.3e-3, cycle);
+            start_in_sleep((8 - cycle % 15) * 1.0e-3 - 0.2e-3);
+        end
+
+        $display("trims = %0d", 2 * offsets.size() + 3 + RANDOM_TRIMS + 2 * (CYCLES_RESTART - 4));
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

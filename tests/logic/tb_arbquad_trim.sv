@@ -27,6 +27,10 @@ module tb_arbquad_trim;
     localparam int CYCLES_RESET   = 2 + 3 + START_WAIT_RESET + 5 * TRIAL_CYCLES + 1;
     localparam int CYCLES_RESTART = 3 + START_WAIT_RESTART + 5 * TRIAL_CYCLES + 1;
     localparam int CYCLES_LATE    = 3 + START_WAIT_RESET + 5 * TRIAL_CYCLES + 1;
+
+    // ena synchroniser and the wake-up wait, five trials, one settling cycle
+    localparam int CYCLES_WAKE    = 3 + START_WAIT_RESET + 5 * TRIAL_CYCLES + 1;
+    localparam int SLEEP_EDGES    = 3;
     localparam int PARK_CYCLES    = 5 + 1;
     localparam int TIMEOUT        = 100;
 
@@ -38,6 +42,7 @@ module tb_arbquad_trim;
     logic       rst_n = 1'b0;
     logic       trim_start = 1'b0;
     logic       cmp = 1'b0;
+    logic       ena = 1'b1;
     logic [4:0] code;
     logic       trim_en;
     logic       park;
@@ -53,6 +58,7 @@ module tb_arbquad_trim;
         .rst_n      (rst_n),
         .trim_start (trim_start),
         .cmp        (cmp),
+        .ena        (ena),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
@@ -201,6 +207,76 @@ module tb_arbquad_trim;
         hold_after_done(4, "restart trim");
     endtask
 
+    // ena falls at a falling edge. The outputs must hold for the edges of
+    // the synchroniser and take their power-down state on the next one.
+    task automatic power_down(input logic [4:0] held, input bit done, input string label);
+        bit early;
+
+        @(negedge clk);
+        ena   = 1'b0;
+        early = 1'b0;
+        repeat (SLEEP_EDGES - 1) begin
+            @(posedge clk);
+            #1;
+            if (!trim_en && !done)
+                early = 1'b1;
+        end
+        check(!early, $sformatf("%s left the search before ena was synchronised", label));
+        @(posedge clk);
+        #1;
+        check(code == held && trim_done == done && !trim_en && !park,
+              $sformatf("%s power-down state", label));
+    endtask
+
+    task automatic hold_asleep(input int cycles, input logic [4:0] held, input bit done, input string label);
+        bit stable;
+
+        stable = 1'b1;
+        repeat (cycles) begin
+            @(posedge clk);
+            #1;
+            if (code != held || trim_done != done || trim_en || park)
+                stable = 1'b0;
+        end
+        check(stable, $sformatf("%s state not held in power-down", label));
+    endtask
+
+    // A search cut by power-down leaves the reset code and runs again from
+    // its start, with the long wait, once ena rises.
+    task automatic sleep_in_search(input int offset, input int into_search);
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (4) @(negedge clk);
+        target     = offset;
+        trim_start = 1'b1;
+        repeat (into_search) @(negedge clk);
+        power_down(5'b10000, 1'b0, "search cut");
+        hold_asleep(5, 5'b10000, 1'b0, "search cut");
+        @(negedge clk);
+        ena = 1'b1;
+        run_search(CYCLES_WAKE, "search cut by power-down");
+        hold_after_done(4, "search cut by power-down");
+    endtask
+
+    // A finished trim keeps its code and trim_done through power-down, and
+    // a start that rises while ena is low runs once ena rises.
+    task automatic start_in_sleep(input int offset);
+        logic [4:0] held;
+
+        held = code;
+        power_down(held, 1'b1, "idle");
+        @(negedge clk);
+        trim_start = 1'b0;
+        repeat (3) @(negedge clk);
+        target     = offset;
+        trim_start = 1'b1;
+        hold_asleep(8, held, 1'b1, "start in power-down");
+        @(negedge clk);
+        ena = 1'b1;
+        run_search(CYCLES_WAKE, "start in power-down");
+        hold_after_done(4, "start in power-down");
+    endtask
+
     int targets[$];
 
     initial begin
@@ -242,6 +318,26 @@ module tb_arbquad_trim;
         repeat (2) @(negedge clk);
         trim_start = 1'b1;
         run_search(CYCLES_RESTART, "interrupted trim");
+
+        // power-down taking effect at every edge of a search, from the one
+        // after the start to the one that would raise trim_done, and a
+        // start in power-down
+        for (int cycle = 1; cycle <= CYCLES_RESTART - 4; cycle++) begin
+            sleep_in_search((cycle * 7) % 32 * STEP, cycle);
+            start_in_sleep((31 - (cycle * 5) % 32) * STEP + HALF - 1);
+        end
+
+        // the first start after a wake-up with nothing pending keeps the
+        // long wait
+        power_down(code, 1'b1, "idle");
+        repeat (3) @(negedge clk);
+        ena = 1'b1;
+        repeat (6) @(negedge clk);
+        trim_start = 1'b0;
+        repeat (4) @(negedge clk);
+        target     = 9 * STEP;
+        trim_start = 1'b1;
+        run_search(CYCLES_LATE, "first trim after a wake-up");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed != 0);

@@ -14,6 +14,7 @@ module tb_arbquad_trim_reset;
     logic       rst_n = 1'b1;
     logic       trim_start = 1'bx;
     logic       cmp = 1'bx;
+    logic       ena = 1'bx;
     logic [4:0] code;
     logic       trim_en;
     logic       park;
@@ -24,6 +25,7 @@ module tb_arbquad_trim_reset;
         .rst_n      (rst_n),
         .trim_start (trim_start),
         .cmp        (cmp),
+        .ena        (ena),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
@@ -35,6 +37,11 @@ module tb_arbquad_trim_reset;
     int  seed = 1;
     int  unknowns = 0;
     bit  armed = 1'b0;
+
+    // power-down cases met: ena falling with trim_en high, and trim_start
+    // rising with ena low
+    int  cuts = 0;
+    int  requests = 0;
 
     // ------------------------------------------------------------------------
     // Output monitor
@@ -67,6 +74,7 @@ module tb_arbquad_trim_reset;
         rst_n      = 1'b0;
         trim_start = 1'bx;
         cmp        = 1'bx;
+        ena        = 1'bx;
         armed      = 1'b1;
         #1;
         sample();
@@ -76,6 +84,7 @@ module tb_arbquad_trim_reset;
         rst_n      = 1'b1;
         trim_start = $urandom(seed) % 2;
         cmp        = $urandom(seed) % 2;
+        ena        = $urandom(seed) % 4 != 0;
     endtask
 
     initial begin
@@ -85,14 +94,24 @@ module tb_arbquad_trim_reset;
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             @(negedge clk);
             cmp = $urandom(seed) % 2;
-            if ($urandom(seed) % 16 == 0)
+            if ($urandom(seed) % 16 == 0) begin
                 trim_start = ~trim_start;
+                if (trim_start && !ena)
+                    requests++;
+            end
+            if ($urandom(seed) % 24 == 0) begin
+                ena = ~ena;
+                if (!ena && trim_en)
+                    cuts++;
+            end
             if ($urandom(seed) % (CYCLES / RESETS) == 0)
                 pulse_reset();
         end
 
+        $display("power_down_cuts = %0d", cuts);
+        $display("power_down_requests = %0d", requests);
         $display("reset_unknowns = %0d", unknowns);
-        $finish_and_return(unknowns != 0);
+        $finish_and_return(unknowns != 0 || cuts == 0 || requests == 0);
     end
 
 endmodule
