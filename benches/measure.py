@@ -247,6 +247,7 @@ def measure_powerup(folder):
 
 SLEEP_SETTLE_US = 20.0
 SLEEP_WINDOW_US = 20.0
+SLEEP_GUARD_US  = 0.5
 WAKE_BAND_V     = 1e-3
 
 
@@ -264,19 +265,21 @@ def measure_wakeup(folder):
     settling and overshoot after ena rises again."""
     time, (ena, vout, idd, iin) = read_wrdata(os.path.join(folder, "wakeup.txt"), 4)
     rising, falling = edge_times(time, ena)
-    falling = [at for at in falling if not rising or at > rising[0]]
-    if len(falling) != 1 or len(rising) != 2 or not falling[0] < rising[1]:
+    if len(falling) != 1 or len(rising) != 2 or not rising[0] < falling[0] < rising[1]:
         raise MeasureError("the wakeup bench needs ena to rise with the supply, fall once and rise once")
     sleep, wake = falling[0], rising[1]
-    start = wake - SLEEP_WINDOW_US * 1e-6
+
+    # the window ends a little before ena rises, clear of its edge
+    stop = wake - SLEEP_GUARD_US * 1e-6
+    start = stop - SLEEP_WINDOW_US * 1e-6
     if start < sleep + SLEEP_SETTLE_US * 1e-6:
         raise MeasureError(f"the power-down lasts {(wake - sleep) * 1e6:.3g} us, "
-                           f"less than {SLEEP_SETTLE_US + SLEEP_WINDOW_US:g} us")
+                           f"less than {SLEEP_SETTLE_US + SLEEP_WINDOW_US + SLEEP_GUARD_US:g} us")
     final = float(vout[-1])
     after = time >= wake
     return {
-        "sleep_idd_na": window_mean(time, idd, start, wake) * 1e9,
-        "sleep_iin_na": window_mean(time, iin, start, wake) * 1e9,
+        "sleep_idd_na": window_mean(time, idd, start, stop) * 1e9,
+        "sleep_iin_na": window_mean(time, iin, start, stop) * 1e9,
         "sleep_bus_v": float(np.interp(wake, time, vout)),
         "wake_us": settle_time(time, vout, wake, float(time[-1]), WAKE_BAND_V) * 1e6,
         "wake_overshoot_mv": (float(np.max(vout[after])) - final) * 1e3,

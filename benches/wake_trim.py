@@ -19,12 +19,12 @@ from measure import MeasureError, edge_times, read_wrdata, report  # noqa: E402
 # Timing
 # ------------------------------------------------------------------------
 
-SLEEP_US     = 200.0
-WAKE_US      = 230.0
-LEVEL_US     = 20.0
+SLEEP_US      = 200.0
+WAKE_US       = 230.0
 FIRST_READ_US = 30.0
-READ_LEAD_US = 0.2
-LEVELS       = (1.1, 1.0, 1.2)
+LEVEL_US      = 20.0
+READ_LEAD_US  = 0.2
+LEVELS        = (1.1, 1.0, 1.2)
 
 DECK = """Arbquad trimmed offset after a power-down cycle
 .include {header}

@@ -486,3 +486,105 @@ def test_psrr_sweep_that_misses_10_khz_fails(tmp_path):
     write_wrdata(tmp_path / "psrr.txt", freq, [1e-4 * np.ones_like(freq) + 0j], complex_values=True)
     with pytest.raises(MeasureError):
         measure.measure_psrr(str(tmp_path))
+
+
+# ------------------------------------------------------------------------
+# Power-down and wake-up
+# ------------------------------------------------------------------------
+
+def wakeup_columns(time, vout=None, idd=None, iin=None, sleep=30e-6, wake=90e-6):
+    ramp = np.clip((time - 1e-6) / 10e-6, 0, 1) * 1.8
+    ena = np.where((time > sleep) & (time < wake), 0.0, ramp)
+    if vout is None:
+        vout = np.where(time < wake, 1.0, 1.2)
+    if idd is None:
+        idd = np.where((time > sleep) & (time < wake), 3e-9, 450e-6)
+    if iin is None:
+        iin = np.zeros_like(time)
+    return [ena, vout, idd, iin]
+
+
+def wakeup_time():
+    return np.linspace(0, 130e-6, 13001)
+
+
+def test_wakeup_known_answer(tmp_path):
+    # 40 nA until 69 us, then 3 nA: only the 20 us before the wake-up count
+    time = wakeup_time()
+    asleep = (time > 30e-6) & (time < 90e-6)
+    idd = np.where(asleep, np.where(time < 69e-6, 40e-9, 3e-9), 450e-6)
+    iin = np.where(asleep, 0.7e-9, -2e-9)
+    after = np.clip(time - 90e-6, 0, None)
+    vout = np.where(time < 90e-6, 1.0, 1.2 - 0.2 * np.exp(-after / 1e-6))
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, vout, idd, iin))
+    figures = measure.measure_wakeup(str(tmp_path))
+    assert figures["sleep_idd_na"] == pytest.approx(3.0, rel=0.01)
+    assert figures["sleep_iin_na"] == pytest.approx(0.7, rel=0.01)
+    assert figures["sleep_bus_v"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["wake_us"] == pytest.approx(math.log(200), rel=0.01)
+    assert figures["wake_overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wakeup_current_weighs_uneven_steps(tmp_path):
+    # 2 nA for the first half of the window on ten times as many points as
+    # the 4 nA of the second half: the time average is 3 nA
+    time = np.unique(np.concatenate((np.linspace(0, 79.5e-6, 79501), np.linspace(79.5e-6, 130e-6, 5051))))
+    idd = np.where((time > 30e-6) & (time < 90e-6), np.where(time < 79.5e-6, 2e-9, 4e-9), 450e-6)
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, idd=idd))
+    figures = measure.measure_wakeup(str(tmp_path))
+    assert figures["sleep_idd_na"] == pytest.approx(3.0, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(60e-3, 25e-3), (25e-3, 60e-3)])
+def test_wakeup_overshoot_is_the_highest_bump_in_either_order(tmp_path, first, second):
+    time = wakeup_time()
+    vout = np.where(time < 90e-6, 1.0, 1.2) + bump(time, 93e-6, first) + bump(time, 97e-6, second)
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, vout))
+    figures = measure.measure_wakeup(str(tmp_path))
+    assert figures["wake_overshoot_mv"] == pytest.approx(60.0, rel=0.01)
+    # the later bump decays below 1 mV about 0.55 us after its peak
+    assert figures["wake_us"] == pytest.approx(7.0 + 0.3 * math.sqrt(math.log(1e3 * second)), abs=0.05)
+
+
+def test_wakeup_overshoot_ignores_the_bus_before_the_wake_up(tmp_path):
+    time = wakeup_time()
+    vout = np.where(time < 90e-6, 1.3, 1.2)
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, vout))
+    figures = measure.measure_wakeup(str(tmp_path))
+    assert figures["wake_overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["sleep_bus_v"] == pytest.approx(1.25, abs=1e-3)
+
+
+def test_wakeup_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.measure_wakeup(str(tmp_path))
+
+
+def test_wakeup_garbled_file_fails(tmp_path):
+    time = wakeup_time()
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time))
+    lines = (tmp_path / "wakeup.txt").read_text().split("\n")
+    lines[5000] = lines[5000].replace("e", "x", 2)
+    (tmp_path / "wakeup.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        measure.measure_wakeup(str(tmp_path))
+
+
+@pytest.mark.parametrize("sleep, wake", [(None, None), (30e-6, 60e-6), (95e-6, 90e-6)])
+def test_wakeup_without_a_full_power_down_fails(tmp_path, sleep, wake):
+    time = wakeup_time()
+    if sleep is None:
+        columns = wakeup_columns(time, sleep=200e-6, wake=300e-6)
+    else:
+        columns = wakeup_columns(time, sleep=sleep, wake=wake)
+    write_wrdata(tmp_path / "wakeup.txt", time, columns)
+    with pytest.raises(MeasureError):
+        measure.measure_wakeup(str(tmp_path))
+
+
+def test_wakeup_that_never_settles_fails(tmp_path):
+    time = wakeup_time()
+    vout = np.where(time < 90e-6, 1.0, 1.2 + 0.01 * np.sin(2 * np.pi * time / 5e-6))
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, vout))
+    with pytest.raises(MeasureError):
+        measure.measure_wakeup(str(tmp_path))
