@@ -40,8 +40,9 @@ def patched_copy(folder, patch):
     return os.path.join(copy, "rtl", "arbquad_trim.sv")
 
 
-def test_three_slips_are_kept():
-    assert [os.path.basename(path) for path in SLIPS] == ["cmp_one_flop.patch", "restart_keeps_code.patch", "wait_code.patch"]
+def test_slips_are_kept():
+    assert [os.path.basename(path) for path in SLIPS] == ["cmp_one_flop.patch", "ena_one_flop.patch", "restart_keeps_code.patch",
+                                                         "sleep_drops_search.patch", "wait_code.patch"]
 
 
 @pytest.mark.parametrize("patch", SLIPS + [FAULT], ids=os.path.basename)
