@@ -108,8 +108,9 @@ XMhn   n2h   en   n2   vss sky130_fd_pr__nfet_01v8 w=1    l=0.5               ad
 XMhp   n2h   en_b n2   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5               ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twice the NMOS
 
 * n2h pull-down. With the hold gate open and the bias off in power-down,
-* n2h would float up and turn on XMs3 into XMd3 and XMf2 into XMm1. At L = 1
-* it leaks less onto the held n2h in trim mode at 125 C than XMhn does.
+* n2h would float up and turn on XMs3 into XMd3 and XMf2 into XMm1. It is
+* narrower and longer than XMhn, to leak less onto the held n2h in trim
+* mode at 125 C.
 XMhs   n2h   sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1                 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ off unless powered down
 
 XMs3   n3    n2h vss   vss sky130_fd_pr__nfet_01v8 w=6    l=12                ad=1.74   as=1.74   pd=12.58 ps=12.58 $ low gm/Id, gate area slows n2
