@@ -10,6 +10,7 @@ module arbquad_trim #(
     input  logic       rst_n,
     input  logic       trim_start,
     input  logic       cmp,
+    // an unconnected ena runs the logic, as before the pin was added
     input  logic       ena = 1'b1,
     output logic [4:0] code,
     output logic       trim_en,
