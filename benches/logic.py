@@ -30,8 +30,8 @@ def count(text, name, source):
 
 
 def reset_unknowns(folder):
-    """Runs the reset test; a missing count line, or a power-down case that
-    the test never met, fails. A count is reported whatever the exit status."""
+    """Runs the reset test; a missing count line fails, a count is reported
+    whatever the exit status."""
     log = os.path.join(folder, "reset_test.log")
     try:
         done = subprocess.run([RESET_TEST], capture_output=True, text=True, stdin=subprocess.DEVNULL,
@@ -42,10 +42,23 @@ def reset_unknowns(folder):
         raise MeasureError(f"the reset test ran longer than {RESET_MINUTES} minutes") from None
     with open(log, "w") as handle:
         handle.write(done.stdout + done.stderr)
-    for case in ("power_down_cuts", "power_down_requests"):
-        if count(done.stdout, case, "the reset test") == 0:
-            raise MeasureError(f"the reset test met no {case.replace('_', ' ')}")
     return count(done.stdout, "reset_unknowns", "the reset test")
+
+
+def power_down_cases(folder):
+    """How often the reset test cut a search by power-down and raised
+    trim_start in power-down, from its log; a case never met fails."""
+    log = os.path.join(folder, "reset_test.log")
+    if not os.path.isfile(log):
+        raise MeasureError(f"{log} is missing")
+    with open(log) as handle:
+        text = handle.read()
+    cases = {}
+    for case in ("power_down_cuts", "power_down_requests"):
+        cases[case] = count(text, case, "the reset test")
+        if cases[case] == 0:
+            raise MeasureError(f"the reset test met no {case.replace('_', ' ')}")
+    return cases
 
 
 def run(folder):
@@ -55,6 +68,7 @@ def run(folder):
         "failures": count(text, "failures", "the model testbench"),
         "checks": count(text, "checks", "the model testbench"),
         "reset_unknowns": reset_unknowns(folder),
+        **power_down_cases(folder),
     }
 
 
