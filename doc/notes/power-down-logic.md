@@ -28,6 +28,8 @@ With a search pending, trim_en rises and the code goes to 00000 on the third ris
 | Settling cycle, trim_done rises | 1 | 5 us |
 | Wake-up with a search pending | 30 | 150 us |
 
+A pending search was run once on transistors, outside CI, at tt on the schematic with the trim logic in d_cosim (the deck of benches/wake_trim.py with trim_start lowered at 195 us and raised at 210 us, inside a power-down from 200 us to 230 us, 2026-12-25, 51 s of CPU). The first rising clock edge after ena rose was at 231 us, trim_en rose at 241 us, on the third edge, and trim_done at 376 us, on the 30th. The search ended on code 16, the code of the trim from reset, and the offset at 1.1 V was 0.400 mV after it against 0.401 mV before the power-down.
+
 The drivers run for the first two edges after wake-up and are off from the third until trim_en falls, like a trim from reset, so a wake-up with a search pending does not meet the wake-up settling row. That row is judged with no search pending.
 
 ## 3. Verification
