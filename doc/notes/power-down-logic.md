@@ -36,4 +36,6 @@ The drivers run for the first two edges after wake-up and are off from the third
 
 tests/logic/tb_arbquad_trim.sv and tests/logic/tb_arbquad_model.sv cut a search by power-down at each edge from the one after the start to the one on which trim_done would rise, raise trim_start during power-down after each, and check the code every cycle against a reference trace (the model testbench) or the edge counts of the table above. tests/logic/tb_arbquad_trim_reset.sv drives ena at random with the other inputs, unknown during reset, and prints how often ena fell during a search and trim_start rose with ena low. benches/logic.py fails if either count is zero. Four slips of the power-down rule (a one-flop synchroniser on ena, the cut search keeping its partial code, no pending search at all, and the short wait after wake-up) each failed both testbenches when planted in a copy on 2026-12-25. Two slips are kept in tests/logic/slips/ and must fail the model testbench in tests/test_logic_slips.py: ena_one_flop.patch and sleep_drops_search.patch, in which a cut search is not kept pending.
 
-`vvp` of tests/logic/tb_arbquad_trim.sv gave 2147 checks passed and none failed, and the model testbench on tests/cases/model_params.txt gave 25480 checks with no failure (Icarus Verilog 13.0, 2026-12-25). The reset test met 62 cuts and 76 starts in power-down with no unknown output.
+`vvp` of tests/logic/tb_arbquad_trim.sv gave 2147 checks passed and none failed, and the model testbench on tests/cases/model_params.txt gave 25480 checks with no failure (Icarus Verilog 13.0, 2026-12-25). The reset test met 62 cuts and 76 starts in power-down with no unknown output. `signoff sim signoff/arbquad.toml logic --corner tt --schematic -j 1` (2026-12-25, 11:42 UTC, 1 min 18 s of CPU) gave failures = 0 of 25474 checks around the model with the parameters of that run, and reset_unknowns = 0.
+
+The flow adds three flops (the ena synchroniser and the pending flag). `make flow` (2026-12-25, 11:43 UTC to 11:45 UTC) gave a setup slack of 3997.87 ns at the slow corner, a hold slack of 0.084 ns at the fast corner (0.112 ns before), and 0 route violations.

@@ -58,7 +58,7 @@ The rows sleep_current_tt (at most 10 nA), sleep_current_hot (at most 5 uA at fa
 | fast_hot | 0.106 to 0.321 |
 | fast_hot_low | 0.108 to 0.374 |
 
-`signoff sim signoff/arbquad.toml trim --corner tt --schematic -j 2` (2026-12-25, 11:29 UTC) gave offset_after_mv from 0.064 mV to 0.376 mV, exit_dip_mv from 4.99 mV to 5.80 mV, entry_step_mv from 4.07 mV to 4.64 mV, and trim_us = 135 on six samples, with the NOR in the enable path.
+`signoff sim signoff/arbquad.toml trim --corner tt --schematic -j 2` (2026-12-25, 11:45 UTC, 2 min 51 s of CPU) gave offset_after_mv from 0.064 mV to 0.376 mV, exit_dip_mv from 4.99 mV to 5.80 mV, entry_step_mv from 4.07 mV to 4.64 mV, and trim_us = 135 on six samples, with the NOR in the enable path. The same bench at fast_hot (11:36 UTC) gave offset_after_mv from 0.106 mV to 0.321 mV, exit_dip_mv from 12.2 mV to 14.8 mV and entry_step_mv from 4.92 mV to 5.62 mV. The loop, step and tester_trim benches at tt on the schematic (11:47 UTC to 11:51 UTC) met every row, with the loop figures of the schematic before the change (3.02 MHz, 71.9 deg, n1 margin 53.8 deg).
 
 ## 5. Open points
 
