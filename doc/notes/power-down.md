@@ -46,7 +46,7 @@ benches/wake_trim.py runs the trim of benches/trim.py through d_cosim, lowers en
 | fast_hot | 1377 | -0.33 | 1.38 | 0.47 |
 | fast_hot_low | 712 | -0.32 | 1.87 | 0.98 |
 
-The rows sleep_current_tt (at most 10 nA), sleep_current_hot (at most 5 uA at fast_hot), wake_settling (at most 20 us) and wake_overshoot (at most 50 mV) are met at the first attempt. An operating point of the same deck with ena held low at fast_hot gave 1.48 uA, nearly all of it the off current of the L = 0.15 um gates in the trim switches and the ena inverters (about 0.38 uA in each of the en driver and the new NOR, 0.22 uA in each of three inverters). The core takes a few nanoamps. The slow_cold supply and input currents are still falling as 1/t at the end of the window (the input current from 10.6 nA over 35 us to 45 us down to 1.4 nA over 75 us to 89 us), because nodes charge through devices that are nearly off.
+The rows sleep_current_tt (at most 10 nA), sleep_current_hot (at most 5 uA at fast_hot), wake_settling (at most 20 us) and wake_overshoot (at most 50 mV) are met at the first attempt. An operating point of the same deck with ena held low at fast_hot gave 1.48 uA, nearly all of it the off current of the L = 0.15 um gates in the trim switches and the ena inverters (about 0.38 uA in each of the en driver and the new NOR, 0.22 uA in each of three inverters). The core takes a few nanoamps. The keeper held the bus within 0.13 mV of 1.0 V at every corner (sleep_bus_v), so the net leakage of the drivers into the bus is below 7 nA. The slow_cold supply and input currents are still falling as 1/t at the end of the window (the input current from 10.6 nA over 35 us to 45 us down to 1.4 nA over 75 us to 89 us), because nodes charge through devices that are nearly off.
 
 `signoff sim signoff/arbquad.toml wake_trim --schematic --samples 6 -j 2` (2026-12-25, 11:21 UTC to 11:28 UTC) met offset_wake (at most 1.0 mV) at every corner, worst 0.444 mV at slow_cold, sample 4. The offset at 1.1 V moved by less than 1.2 uV from before the power-down to after the wake-up on every run, and the code was held. The table gives the range over the six samples.
 
