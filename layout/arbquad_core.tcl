@@ -62,6 +62,7 @@ set sizes {
     XMclp   4      1      1    1
     XMclo   8      1      2    1
     XMclh   4      0.5    1    1
+    XMhs    0.42   1      1    1
 }
 
 # ------------------------------------------------------------------------
@@ -186,6 +187,7 @@ set beside {
     XMpk   XMs2
     XMhn   XMs2
     XMhp   XMs2
+    XMhs   XMs2
 }
 
 set listed [concat $left_column {*}[concat {*}$rows_below {*}$rows_above]]
