@@ -14,11 +14,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, edge_times, loop_margins, read_named, read_wrdata, tian_return_ratio  # noqa: E402
+from measure import (MeasureError, edge_times, loop_margins, measure_wakeup, read_named, read_wrdata,  # noqa: E402
+                     tian_return_ratio, window_mean)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "arbquad.spice")
 REPLICA = os.path.join(ROOT, "benches", "replica.spice")
+WAKEUP = os.path.join(ROOT, "benches", "wakeup.sp")
 
 # ------------------------------------------------------------------------
 # Settings
@@ -57,6 +59,17 @@ CMP_STEP        = 2e-9
 TRIM_WINDOW     = 110e-6
 NOISE_SWEEP     = "dec 20 100 100meg"
 
+# Wake-up: the bias has started once the tail current is within this share
+# of its final value, and the awake supply current is the mean over the
+# last RUN_WINDOW_US before ena falls.
+TAIL_STARTED    = 0.9
+RUN_WINDOW_US   = 5.0
+WAKE_N1_US      = 0.3
+
+# Chop mode, until the chopper's own benches exist: the whole offset is
+# taken as inside the chopper, with no residual and no ripple reduction.
+CHOP_DEFAULTS   = {"chop_share": 1.0, "chop_residual": 0.0, "chop_ripple_share": 1.0}
+
 # frequencies at which a port function is read as its low-frequency value
 LOW_HZ          = 1e3
 BUS_LOW_HZ      = 100.0
@@ -83,6 +96,7 @@ PARAMETERS = (
     "offset_reset", "bit_weight_0", "bit_weight_1", "bit_weight_2", "bit_weight_3", "bit_weight_4",
     "offset_extra", "cmp_delay", "unit_sigma", "offset_sigma",
     "cmp_offset", "cmp_offset_sigma", "cmp_noise",
+    "i_run", "i_sleep", "t_wake", "v_n1_wake", "t_kick", "chop_share", "chop_residual", "chop_ripple_share",
 )
 
 # ------------------------------------------------------------------------
@@ -364,6 +378,89 @@ wrdata noise.txt inoise_spectrum
 .endc
 .end
 """
+
+def wake_deck(header, netlist):
+    """The wake-up bench of the buffer, with the tail current written too,
+    so that its transistor figures are those of the wakeup bench."""
+    if not os.path.isfile(WAKEUP):
+        raise MeasureError(f"{WAKEUP} is missing")
+    with open(WAKEUP) as handle:
+        text = handle.read()
+    edits = (
+        (".include cells/arbquad.spice\n",
+         f".include {header}\n.include {netlist}\n.include {TOP}\n.include {REPLICA}\n"),
+        ("Ccmp  cmp  0 5f\n",
+         "Ccmp  cmp  0 5f\nxtail xdut.xcore.tail xdut.vbn 0 replica_nfet w=4 l=2 fingers=2\n"),
+        ("save ena vin vout vdd#branch vsrc#branch\n",
+         "save ena vin vout vdd#branch vsrc#branch e.xtail.ed#branch xdut.xcore.n1\n"),
+        ("wrdata wakeup.txt v(ena) v(vout) idd iin\n",
+         "wrdata wakeup.txt v(ena) v(vout) idd iin\nlet itail = -i(e.xtail.ed)\nwrdata tail.txt itail v(xdut.xcore.n1)\n"),
+    )
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise MeasureError(f"{WAKEUP} no longer holds the line '{old.strip()}'")
+        text = text.replace(old, new)
+    return text
+
+
+def wake_figures(folder):
+    """Supply current awake and asleep, the bias start after ena rises, the
+    highest n1 level within WAKE_N1_US of the start, and the transistor
+    figures of the wake-up bench."""
+    transistors = measure_wakeup(folder)
+    time, (ena, vout, idd, _) = read_wrdata(os.path.join(folder, "wakeup.txt"), 4)
+    tail_time, (tail, n1) = read_wrdata(os.path.join(folder, "tail.txt"), 2)
+    if len(tail_time) != len(time) or np.any(tail_time != time):
+        raise MeasureError("the tail current and the wake-up run have different time points")
+    rising, falling = edge_times(time, ena)
+    falling = [at for at in falling if at > rising[0]]
+    sleep, wake = falling[0], rising[1]
+    started = bias_start(time, tail, wake)
+    level, length = n1_kick(time, n1, wake + started)
+    transistors["wake_low_v"] = float(np.min(vout[time >= wake]))
+    return {
+        "i_run": window_mean(time, idd, sleep - RUN_WINDOW_US * 1e-6, sleep),
+        "i_sleep": transistors["sleep_idd_na"] * 1e-9,
+        "t_wake": started,
+        "v_n1_wake": level,
+        "t_kick": length,
+    }, transistors
+
+
+def n1_kick(time, n1, start, reach=WAKE_N1_US):
+    """Highest n1 level within reach of the bias start, and the time from
+    the start until n1 first falls below its final level after that peak."""
+    window = np.nonzero((time >= start) & (time <= start + reach * 1e-6))[0]
+    if len(window) == 0:
+        raise MeasureError("the wake-up run ends before the bias starts")
+    peak = window[int(np.argmax(n1[window]))]
+    final = float(n1[-1])
+    if n1[peak] <= final:
+        return final, 0.0
+    below = np.nonzero((np.arange(len(time)) > peak) & (n1 < final))[0]
+    if len(below) == 0:
+        raise MeasureError("n1 never returns to its working level after the wake-up")
+    index = below[0]
+    share = (n1[index - 1] - final) / (n1[index - 1] - n1[index])
+    return float(n1[peak]), float(time[index - 1] + share * (time[index] - time[index - 1]) - start)
+
+
+def bias_start(time, tail, wake, share=TAIL_STARTED):
+    """Time from wake until the tail current first reaches share of its
+    final value."""
+    final = float(tail[-1])
+    if final <= 0:
+        raise MeasureError("the tail current is off at the end of the wake-up run")
+    after = np.nonzero((time >= wake) & (tail >= share * final))[0]
+    if len(after) == 0:
+        raise MeasureError("the tail current never starts after ena rises")
+    index = after[0]
+    if index == 0 or time[index - 1] < wake:
+        return float(time[index] - wake)
+    earlier, later = tail[index - 1], tail[index]
+    at = time[index - 1] + (share * final - earlier) / (later - earlier) * (time[index] - time[index - 1])
+    return float(max(at, wake) - wake)
+
 
 COMPARATOR_CODE_STEPS = (("low", 1e-6), ("high", 4e-6), ("low", 9e-6))
 COMPARATOR_EDGES = (4e-6, 9e-6)
@@ -907,6 +1004,12 @@ def measure_blocks(folder, header, netlist, vdd, statistics=True):
         parameters["vdd"] = vdd
         columns.append(parameters)
 
+    # power-down and wake-up, the wakeup bench's own deck
+    place = os.path.join(folder, "wake")
+    os.makedirs(place, exist_ok=True)
+    run_deck(place, "wake", wake_deck(header, netlist))
+    wake, wake_transistors = wake_figures(place)
+
     slew, offsets, offset_sigma = (0.0, 0.0), [], 0.0
     if statistics:
         # transistor slew rates, reset code, the same step as the model's
@@ -973,9 +1076,14 @@ def measure_blocks(folder, header, netlist, vdd, statistics=True):
             table[name] = (float(np.std(thresholds, ddof=1)),) * 2
         elif name == "cmp_noise":
             table[name] = (noise, noise)
+        elif name in wake:
+            table[name] = (wake[name], wake[name])
+        elif name in CHOP_DEFAULTS:
+            table[name] = (CHOP_DEFAULTS[name], CHOP_DEFAULTS[name])
         else:
             table[name] = tuple(float(column[name]) for column in columns)
-    transistors = {"slew_rise_v_per_us": slew[0], "slew_fall_v_per_us": slew[1], "offsets": offsets}
+    transistors = {"slew_rise_v_per_us": slew[0], "slew_fall_v_per_us": slew[1], "offsets": offsets,
+                   **{name: wake_transistors[name] for name in ("wake_us", "wake_overshoot_mv", "wake_low_v", "sleep_bus_v")}}
     return table, loops, checks, transistors
 
 
@@ -996,6 +1104,7 @@ def parameters_at_corner(folder, bench, statistics=True):
     table, loops, checks, transistors = measure_blocks(folder, header, netlist, float(supply), statistics)
     parameters = os.path.join(folder, PARAMETER_FILE)
     note = "" if statistics else "; offset_sigma, cmp_offset, cmp_offset_sigma and cmp_noise not measured, written as 0"
+    note += "; chop_share, chop_residual and chop_ripple_share not measured, written as 1, 0 and 1"
     write_parameters(parameters, table, f"{bench} bench at {corner} in {folder}{note}")
     return table, loops, checks, transistors, parameters
 

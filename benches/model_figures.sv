@@ -18,6 +18,18 @@ module model_figures;
     localparam real     BESIDE_MV    = 0.005;
     localparam int      TRIM_TIMEOUT = 40;
 
+    // wake-up as the wakeup bench: input 1.2 V, bus held at the level that
+    // the transistors reach in power-down, 1 mV band
+    localparam real     WAKE_INPUT   = 1.2;
+    localparam real     WAKE_BAND    = 1.0e-3;
+    localparam real     WAKE_SLEEP   = 20000.0;
+    localparam real     WAKE_RUN     = 40000.0;
+
+    // chop mode at the trim input and the reset code, chop_clk at 100 kHz
+    localparam real     CHOP_HALF    = 5000.0;
+    localparam int      CHOP_SKIP    = 4;
+    localparam int      CHOP_PERIODS = 6;
+
     // loop sweep, points per decade and span
     localparam int      PER_DECADE   = 40;
     localparam real     SWEEP_LOW    = 1.0e-2;
@@ -34,6 +46,8 @@ module model_figures;
     logic       trim_start = 1'b0;
     logic [4:0] code;
     logic       trim_en, park, trim_done, cmp;
+    logic       ena = 1'b1, chop = 1'b0, chop_clk = 1'b0;
+    real        idd;
 
     model_harness bench (
         .vin        (vin),
@@ -45,7 +59,11 @@ module model_figures;
         .trim_en    (trim_en),
         .park       (park),
         .trim_done  (trim_done),
-        .cmp        (cmp)
+        .cmp        (cmp),
+        .ena        (ena),
+        .chop       (chop),
+        .chop_clk   (chop_clk),
+        .idd        (idd)
     );
 
     // ------------------------------------------------------------------------
@@ -106,6 +124,89 @@ module model_figures;
     endtask
 
     // ------------------------------------------------------------------------
+    // Power-down and wake-up
+    // ------------------------------------------------------------------------
+
+    // Time from ena rising until the bus stays within the band of its value
+    // at the end of the run, and its rise above that value, sampled every
+    // nanosecond as the transistors' wake-up bench reads its waveform.
+    // The queue is kept outside the task, because Icarus crashed at time
+    // zero with a queue declared inside an automatic task.
+    real samples [$];
+
+    task automatic wake(input real bus_level, output real wake_us, output real overshoot_mv,
+                        output real low_v, output real run_ua, output real sleep_na);
+        real final_level, peak, woke;
+        int  last;
+
+        vin = WAKE_INPUT;
+        #50000;
+        run_ua = idd * 1.0e6;
+        ena = 1'b0;
+        #1;
+        bench.dut.hold_bus(bus_level);
+        #WAKE_SLEEP;
+        sleep_na = idd * 1.0e9;
+        ena  = 1'b1;
+        woke = $realtime;
+        for (int sample = 0; sample < $rtoi(WAKE_RUN); sample++) begin
+            #1;
+            samples.push_back(vout);
+        end
+        final_level = samples[samples.size() - 1];
+        peak  = final_level;
+        low_v = final_level;
+        last  = -1;
+        foreach (samples[index]) begin
+            if (samples[index] > peak)
+                peak = samples[index];
+            if (samples[index] < low_v)
+                low_v = samples[index];
+            if ((samples[index] - final_level > WAKE_BAND) || (final_level - samples[index] > WAKE_BAND))
+                last = index;
+        end
+        if (last > 0.8 * samples.size())
+            $fatal(1, "model_figures: the bus has not settled within 80 %% of the wake-up run");
+        wake_us      = (last + 2) * 1.0e-3;
+        overshoot_mv = (peak - final_level) * 1.0e3;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Chop mode
+    // ------------------------------------------------------------------------
+
+    // Peak-to-peak bus ripple and mean offset over whole chopper periods,
+    // after the first periods have settled.
+    task automatic chop_run(output real ripple_mv, output real residual_mv);
+        real low, high, sum;
+        int  count;
+
+        vin  = TRIM_INPUT;
+        #50000;
+        chop = 1'b1;
+        low  = 1.0e9;
+        high = -1.0e9;
+        sum  = 0.0;
+        count = 0;
+        for (int half = 0; half < 2 * (CHOP_SKIP + CHOP_PERIODS); half++) begin
+            chop_clk = ~chop_clk;
+            for (int sample = 0; sample < $rtoi(CHOP_HALF / 10.0); sample++) begin
+                #10;
+                if (half >= 2 * CHOP_SKIP) begin
+                    if (vout < low) low = vout;
+                    if (vout > high) high = vout;
+                    sum += vout - vin;
+                    count++;
+                end
+            end
+        end
+        chop     = 1'b0;
+        chop_clk = 1'b0;
+        ripple_mv   = (high - low) * 1.0e3;
+        residual_mv = sum / count * 1.0e3;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Trim
     // ------------------------------------------------------------------------
 
@@ -136,7 +237,8 @@ module model_figures;
     // Figures
     // ------------------------------------------------------------------------
 
-    real slew, residual, worst, boundary;
+    real slew, residual, worst, boundary, sleep_bus;
+    real wake_us, overshoot_mv, low_v, run_ua, sleep_na, ripple_mv, chop_mv;
     real offsets [$];
 
     initial begin
@@ -152,6 +254,21 @@ module model_figures;
         #50000;
         slew_rate(STEP_LOW, slew);
         $display("figure slew_fall_v_per_us %.9g", slew);
+
+        // power-down and wake-up from the transistors' bus level in power-down
+        if (!$value$plusargs("sleep_bus=%f", sleep_bus))
+            $fatal(1, "model_figures: give +sleep_bus=LEVEL");
+        wake(sleep_bus, wake_us, overshoot_mv, low_v, run_ua, sleep_na);
+        $display("figure wake_us %.9g", wake_us);
+        $display("figure wake_overshoot_mv %.9g", overshoot_mv);
+        $display("figure wake_low_v %.9g", low_v);
+        $display("figure run_idd_ua %.9g", run_ua);
+        $display("figure sleep_idd_na %.9g", sleep_na);
+
+        // chop mode at the reset code, before any trim
+        chop_run(ripple_mv, chop_mv);
+        $display("figure chop_ripple_mv %.9g", ripple_mv);
+        $display("figure chop_residual_mv %.9g", chop_mv);
 
         // DAC at the trim input, no mismatch
         vin = TRIM_INPUT;

@@ -14,18 +14,26 @@ module model_harness (
     output logic       trim_en,
     output logic       park,
     output logic       trim_done,
-    output logic       cmp
+    output logic       cmp,
+    input  logic       ena      = 1'b1,
+    input  logic       chop     = 1'b0,
+    input  logic       chop_clk = 1'b0,
+    output real        idd
 );
 
     localparam realtime CLOCK_PERIOD = 5000ns;
 
     arbquad_model dut (
-        .vin     (vin),
-        .vout    (vout),
-        .code    (code),
-        .trim_en (trim_en),
-        .park    (park),
-        .cmp     (cmp)
+        .vin      (vin),
+        .vout     (vout),
+        .code     (code),
+        .trim_en  (trim_en),
+        .park     (park),
+        .cmp      (cmp),
+        .ena      (ena),
+        .chop     (chop),
+        .chop_clk (chop_clk),
+        .idd      (idd)
     );
 
     arbquad_trim logic_block (
@@ -33,6 +41,7 @@ module model_harness (
         .rst_n      (rst_n),
         .trim_start (trim_start),
         .cmp        (cmp),
+        .ena        (ena),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),

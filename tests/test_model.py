@@ -286,10 +286,13 @@ def model_set(ugf_low, ugf_high, gain_low, gain_high):
                "pm_deg_1p0": 71.0, "pm_deg_1p2": 75.0}
     figures.update({name: 1.0 for name in model.TRIM_FIGURES})
     figures.update({"slew_rise_v_per_us": 1.6, "slew_fall_v_per_us": 1.6})
+    figures.update({name: 1.0 for name in model.MODE_FIGURES})
+    figures["wake_us"] = 1.8
     return figures
 
 
-STEP_SET = {"slew_rise_v_per_us": 2.0, "slew_fall_v_per_us": 1.28}
+STEP_SET = {"slew_rise_v_per_us": 2.0, "slew_fall_v_per_us": 1.28, "wake_us": 1.5, "wake_overshoot_mv": 0.0,
+            "wake_low_v": 0.0, "sleep_bus_v": 1.0}
 CHECKS = {1.0: {"dac_span_mv": 1, "transistor_span_mv": 1}}
 
 
@@ -321,15 +324,109 @@ def test_compare_slew_errors_on_each_edge():
     assert figures["slew_rise_error_pct"] == pytest.approx(20.0)
     assert figures["slew_fall_error_pct"] == pytest.approx(25.0)
     swapped = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS,
-                            {"slew_rise_v_per_us": 1.28, "slew_fall_v_per_us": 2.0})
+                            {**STEP_SET, "slew_rise_v_per_us": 1.28, "slew_fall_v_per_us": 2.0})
     assert swapped["slew_rise_error_pct"] == pytest.approx(25.0)
     assert swapped["slew_fall_error_pct"] == pytest.approx(20.0)
+
+
+def test_compare_wake_error():
+    figures = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS, STEP_SET)
+    assert figures["transistor_wake_us"] == pytest.approx(1.5)
+    assert figures["wake_error_pct"] == pytest.approx(20.0)
+    faster = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS, {**STEP_SET, "wake_us": 2.25})
+    assert faster["wake_error_pct"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model_value, transistor, floor, expected", [
+    (1.2, 1.0, 0.5, 20.0), (0.8, 1.0, 0.5, 20.0), (0.2, 0.1, 0.5, 20.0), (0.1, 0.2, 0.5, 20.0), (0.0, 0.0, 0.05, 0.0)])
+def test_relative_error_with_its_floor(model_value, transistor, floor, expected):
+    assert model.relative_error(model_value, transistor, floor) == pytest.approx(expected)
+
+
+def test_compare_chop_ripple_error_against_its_floor():
+    plain = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS, STEP_SET)
+    assert "chop_ripple_error_pct" not in plain
+    chopped = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS,
+                            {**STEP_SET, "chop_ripple_mv": 0.01})
+    # model ripple 1.0 mV against 0.01 mV, counted against the 0.05 mV floor
+    assert chopped["chop_ripple_error_pct"] == pytest.approx((1.0 - 0.01) / 0.05 * 100)
+
+
+def test_relative_error_of_a_negative_transistor_figure_fails():
+    with pytest.raises(MeasureError):
+        model.relative_error(1.0, -1.0, 0.5)
 
 
 def test_compare_without_a_transistor_slew_fails():
     with pytest.raises(MeasureError):
         model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS,
-                      {"slew_rise_v_per_us": 1.6, "slew_fall_v_per_us": 0.0})
+                      {**STEP_SET, "slew_rise_v_per_us": 1.6, "slew_fall_v_per_us": 0.0})
+
+
+# ------------------------------------------------------------------------
+# Wake-up run
+# ------------------------------------------------------------------------
+
+def test_bias_start_of_a_known_ramp():
+    # tail current ramps from 0 to 10 uA over 1 us from 2 us after the wake
+    time = np.arange(0, 10e-6, 1e-9)
+    tail = np.clip((time - 3e-6) / 1e-6, 0, 1) * 10e-6
+    assert blocks.bias_start(time, tail, 1e-6) == pytest.approx(2.9e-6, abs=2e-9)
+    assert blocks.bias_start(time, tail, 1e-6, share=0.5) == pytest.approx(2.5e-6, abs=2e-9)
+
+
+def test_bias_start_without_a_tail_current_fails():
+    time = np.arange(0, 10e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        blocks.bias_start(time, np.zeros_like(time), 1e-6)
+
+
+def kick_wave(peak_at, back_at, peak=1.6, final=0.62):
+    time = np.arange(0, 5e-6, 1e-9)
+    rise = np.interp(time, [0, peak_at, back_at, 5e-6], [0.0, peak, final - 0.1, final])
+    return time, rise
+
+
+def test_n1_kick_of_a_known_wave():
+    time, n1 = kick_wave(1.1e-6, 1.4e-6)
+    level, length = blocks.n1_kick(time, n1, 1.0e-6)
+    assert level == pytest.approx(1.6, abs=1e-3)
+    # n1 crosses 0.62 V on its way from 1.6 V at 1.1 us to 0.52 V at 1.4 us
+    crossing = 1.1e-6 + (1.6 - 0.62) / (1.6 - 0.52) * 0.3e-6
+    assert length == pytest.approx(crossing - 1.0e-6, abs=2e-9)
+
+
+def test_n1_kick_without_a_peak_is_zero():
+    time = np.arange(0, 5e-6, 1e-9)
+    n1 = np.full(len(time), 0.62)
+    assert blocks.n1_kick(time, n1, 1e-6) == (0.62, 0.0)
+
+
+def test_n1_kick_that_never_returns_fails():
+    # n1 settles at 1.0 V from its peak and never passes below it
+    time = np.arange(0, 5e-6, 1e-9)
+    n1 = np.interp(time, [0, 1.1e-6, 2e-6, 5e-6], [0.0, 1.6, 1.0, 1.0])
+    with pytest.raises(MeasureError):
+        blocks.n1_kick(time, n1, 1.0e-6)
+
+
+def test_wake_deck_keeps_the_wakeup_bench():
+    text = blocks.wake_deck("header.spice", "netlist.spice")
+    with open(blocks.WAKEUP) as handle:
+        bench = handle.read()
+    for line in bench.splitlines():
+        if line.startswith(("vdd", "vsrc", "vena", "rena", "rkeep", "vkeep", "xdut", "tran")):
+            assert line in text
+    assert ".include header.spice" in text and "wrdata tail.txt itail v(xdut.xcore.n1)" in text
+
+
+def test_wake_deck_of_a_changed_bench_fails(monkeypatch, tmp_path):
+    path = os.path.join(tmp_path, "wakeup.sp")
+    with open(path, "w") as handle:
+        handle.write("Changed bench\n.include cells/arbquad.spice\n.end\n")
+    monkeypatch.setattr(blocks, "WAKEUP", path)
+    with pytest.raises(MeasureError):
+        blocks.wake_deck("header.spice", "netlist.spice")
 
 
 # ------------------------------------------------------------------------
@@ -452,11 +549,11 @@ def test_model_with_a_missing_parameter_fails(tmp_path):
     with open(KNOWN) as source, open(path, "w") as handle:
         handle.writelines(line for line in source if not line.startswith("c_miller"))
     with pytest.raises(MeasureError):
-        model.model_figures(str(tmp_path), path)
+        model.model_figures(str(tmp_path), path, 1.0)
 
 
 def test_model_figures_of_a_known_integrator(tmp_path):
-    figures = model.model_figures(str(tmp_path), KNOWN)
+    figures = model.model_figures(str(tmp_path), KNOWN, 1.0)
     for tag in ("1p0", "1p2"):
         assert figures[f"gain_db_{tag}"] == pytest.approx(20 * math.log10(1e-4 / 1e-7 * 5e-3 / 4e-5), abs=0.01)
         assert figures[f"ugf_mhz_{tag}"] == pytest.approx(1e-4 / (2 * math.pi * 5e-12) / 1e6, rel=0.01)
@@ -470,6 +567,44 @@ def test_model_figures_of_a_known_integrator(tmp_path):
     assert figures["range_low_mv"] == pytest.approx(-16.0)
     assert figures["range_high_mv"] == pytest.approx(15.0)
     assert figures["residual_mv"] == pytest.approx(0.5, abs=0.006)
+
+    # wake-up: t_wake, then the tanh slew from 1.0 V into the 1 mV band
+    # round 1.2 V, t = (c / gm1) ln(sinh(gm1 0.2 / i_tail) / sinh(gm1 1 mV / i_tail))
+    expected = 1e-6 + 5e-12 / 1e-4 * math.log(math.sinh(1e-4 * 0.2 / 1e-5) / math.sinh(1e-4 * 1e-3 / 1e-5))
+    assert figures["wake_us"] == pytest.approx(expected * 1e6, rel=0.02)
+    assert figures["wake_overshoot_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["run_idd_ua"] == pytest.approx(450.0)
+    assert figures["sleep_idd_na"] == pytest.approx(3.0)
+    assert figures["chop_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def changed(folder, changes):
+    """The known case with entries changed at both inputs."""
+    path = os.path.join(folder, "changed.txt")
+    with open(KNOWN) as source, open(path, "w") as handle:
+        for line in source:
+            words = line.split()
+            if words and words[0] in changes:
+                line = f"{words[0]} {changes[words[0]]:.9e} {changes[words[0]]:.9e}\n"
+            handle.write(line)
+    return path
+
+
+@pytest.mark.parametrize("changes, ripple, residual", [
+    ({"offset_reset": 1e-3}, 2.0, 0.0),
+    ({"offset_reset": -1e-3, "chop_ripple_share": 0.25, "chop_residual": 0.2e-3}, 0.5, 0.2),
+    ({"offset_reset": 1e-3, "chop_share": 0.5}, 1.0, 0.5),
+])
+def test_chop_ripple_and_residual_of_known_offsets(tmp_path, changes, ripple, residual):
+    figures = model.model_figures(str(tmp_path), changed(str(tmp_path), changes), 1.0)
+    assert figures["chop_ripple_mv"] == pytest.approx(ripple, rel=0.01)
+    assert figures["chop_residual_mv"] == pytest.approx(residual, abs=0.02 * ripple + 1e-3)
+
+
+def test_wake_up_follows_its_bias_start(tmp_path):
+    late = model.model_figures(str(tmp_path), changed(str(tmp_path), {"t_wake": 3e-6}), 1.0)
+    early = model.model_figures(str(tmp_path), KNOWN, 1.0)
+    assert late["wake_us"] - early["wake_us"] == pytest.approx(2.0, abs=0.01)
 
 
 def fake_reset_test(folder, output):
@@ -529,8 +664,12 @@ def model_rows():
 
 
 def missed_rows(figures):
-    return [name for name, (figure, low, high) in model_rows().items()
-            if (low is not None and figures[figure] < low) or (high is not None and figures[figure] > high)]
+    return [name for name, (figure, low, high) in model_rows().items() if figure in figures
+            and ((low is not None and figures[figure] < low) or (high is not None and figures[figure] > high))]
+
+
+def unmeasured_rows(figures):
+    return [name for name, (figure, _, _) in model_rows().items() if figure not in figures]
 
 
 def wrong_model(folder, name, change):
@@ -550,17 +689,21 @@ def against_transistors(folder, parameters):
     loops = {vin: {key: measured[f"{key}_{model.tag(vin)}"] for key in ("gain_db", "ugf_hz", "pm_deg")}
              for vin in blocks.INPUTS}
     transistors = {f"slew_{edge}_v_per_us": measured[f"slew_{edge}_v_per_us"] for edge in model.SLEW_EDGES}
-    return model.compare(model.model_figures(str(folder), parameters), loops, CHECKS, transistors)
+    transistors.update({name: measured[name] for name in ("wake_us", "wake_overshoot_mv", "wake_low_v", "sleep_bus_v")})
+    return model.compare(model.model_figures(str(folder), parameters, measured["sleep_bus_v"]), loops, CHECKS, transistors)
 
 
 def test_model_rows_cover_the_errors_against_the_transistors():
     figures = {figure for figure, _, _ in model_rows().values()}
-    assert {"ugf_error_pct", "gain_error_db", "pm_error_deg", "slew_rise_error_pct", "slew_fall_error_pct"} <= figures
+    assert {"ugf_error_pct", "gain_error_db", "pm_error_deg", "slew_rise_error_pct", "slew_fall_error_pct",
+            "wake_error_pct", "chop_ripple_error_pct"} <= figures
 
 
 def test_committed_tt_model_meets_every_model_row(tmp_path):
     figures = against_transistors(tmp_path, TT_PARAMETERS)
     assert missed_rows(figures) == []
+    # the chopped stage has no transistor ripple yet to compare with
+    assert unmeasured_rows(figures) == ["model_chop_ripple_error"]
 
 
 @pytest.mark.parametrize("name, change, expected", [

@@ -12,7 +12,11 @@ module arbquad_model #(
     input  logic [4:0] code,
     input  logic       trim_en,
     input  logic       park,
-    output logic       cmp
+    output logic       cmp,
+    input  logic       ena      = 1'b1,
+    input  logic       chop     = 1'b0,
+    input  logic       chop_clk = 1'b0,
+    output real        idd
 );
 
     localparam real PI = 3.14159265358979;
@@ -23,7 +27,7 @@ module arbquad_model #(
 
     // Every entry holds its value at the two working points of the file
     // (inputs of 1.0 V and 1.2 V) and is interpolated linearly in vin.
-    localparam int ENTRIES = 45;
+    localparam int ENTRIES = 53;
 
     string names [0:ENTRIES-1];
     real   table_low  [0:ENTRIES-1];
@@ -47,6 +51,9 @@ module arbquad_model #(
         names[36] = "cmp_delay";      names[37] = "unit_sigma";     names[38] = "offset_sigma";
         names[39] = "vin";            names[40] = "c_hold";         names[41] = "tau_loop";
         names[42] = "cmp_offset";     names[43] = "cmp_offset_sigma"; names[44] = "cmp_noise";
+        names[45] = "i_run";          names[46] = "i_sleep";        names[47] = "t_wake";
+        names[48] = "chop_share";     names[49] = "chop_residual";  names[50] = "chop_ripple_share";
+        names[51] = "v_n1_wake";      names[52] = "t_kick";
     end
 
     function automatic int entry(input string name);
@@ -133,6 +140,15 @@ module arbquad_model #(
     // trim: offset at the reset code, bit weights, extra unit, comparator
     real offset_reset, bit_weight [0:4], offset_extra, cmp_delay;
 
+    // power-down: supply current awake and asleep, bias start after ena,
+    // and the level and time of the n1 kick that the start leaves
+    real i_run, i_sleep, t_wake, v_n1_wake, t_kick;
+
+    // chop mode: share of the offset inside the chopper, the offset left
+    // with the chopper running, and the share of the chopped offset that
+    // the ripple reduction leaves on the bus
+    real chop_share, chop_residual, chop_ripple_share;
+
     // Mismatch set by a testbench: input offset at the reset code, and the
     // relative error of each DAC unit (0 is bit 0, 1 and 2 are bit 1, and
     // so on up to 30; 31 is the extra unit).
@@ -170,6 +186,14 @@ module arbquad_model #(
         bit_weight[4]  = at_level("bit_weight_4", vin);
         offset_extra   = at_level("offset_extra", vin);
         cmp_delay      = at_level("cmp_delay", vin);
+        i_run          = at_level("i_run", vin);
+        i_sleep        = at_level("i_sleep", vin);
+        t_wake         = at_level("t_wake", vin);
+        v_n1_wake      = at_level("v_n1_wake", vin);
+        t_kick         = at_level("t_kick", vin);
+        chop_share     = at_level("chop_share", vin);
+        chop_residual  = at_level("chop_residual", vin);
+        chop_ripple_share = at_level("chop_ripple_share", vin);
     endtask
 
     task automatic update_network;
@@ -230,6 +254,19 @@ module arbquad_model #(
             first += 1 << bit_index;
         end
         return total;
+    endfunction
+
+    // Offset on the bus. In chop mode the share of the offset inside the
+    // chopper changes sign with chop_clk, scaled by what the ripple
+    // reduction leaves, and the residual of the chopper is added.
+    function automatic real bus_offset(input logic [4:0] value);
+        real chopped;
+
+        if (chop !== 1'b1)
+            return offset_at(value);
+        chopped = chop_share * offset_at(value);
+        return offset_at(value) - chopped + chop_residual
+               + (chop_clk === 1'b1 ? -1.0 : 1.0) * chop_ripple_share * chopped;
     endfunction
 
     // The extra unit sinks from trimb during the search, so the comparator
@@ -452,6 +489,9 @@ module arbquad_model #(
     int  level   = 0;
     bit  settled = 1'b1;
     bit  ready   = 1'b0;
+    bit  awake   = 1'b1;
+    bit  kicked  = 1'b0;
+    realtime kick_end;
 
     real lu       [0:STEP_LEVELS-1][0:STATES-1][0:STATES-1];
     int  order    [0:STEP_LEVELS-1][0:STATES-1];
@@ -564,8 +604,11 @@ module arbquad_model #(
         for (int index = 0; index < STATES; index++)
             state[index] = next[index];
 
-        // n1 and n2 stay between the rails
+        // the bus, n1 and n2 stay between the rails
+        state[BUS] = limit(state[BUS], -target, vdd - target);
         state[N1]  = limit(state[N1], -v_n1, vdd - v_n1);
+        if (kicked)
+            end_kick();
         state[N2]  = limit(state[N2], -v_n2, vdd - v_n2);
         state[N2H] = limit(state[N2H], -v_n2, vdd - v_n2);
         state[N3]  = limit(state[N3], -v_n2, vdd - v_n2);
@@ -596,9 +639,9 @@ module arbquad_model #(
     localparam real LEVEL_STEP = 5.0e-3;
 
     always begin
-        wait (ready && !settled && !trim_en);
+        wait (ready && awake && !settled && !trim_en);
         #(step_of(level) * 1.0e9);
-        if (!trim_en && !settled) begin
+        if (awake && !trim_en && !settled) begin
             integrate();
             vout = target + state[BUS];
             if (settled || vout - network_level > LEVEL_STEP || network_level - vout > LEVEL_STEP) begin
@@ -617,9 +660,9 @@ module arbquad_model #(
     task automatic retarget;
         real moved;
 
-        moved  = vin + offset_at(code) - target;
+        moved  = vin + bus_offset(code) - target;
         target = target + moved;
-        if (!trim_en) begin
+        if (!trim_en && awake) begin
             state[BUS]    -= moved;
             state[MILLER] -= moved;
             state[INN]    -= moved;
@@ -631,9 +674,9 @@ module arbquad_model #(
     task automatic update_comparator;
         logic decision;
 
-        // In normal mode the sense chain holds cmp high. Parked, n2 sits at
-        // the inverter threshold and cmp has no meaning.
-        if (!trim_en)
+        // In normal mode and in power-down the sense chain holds cmp high.
+        // Parked, n2 sits at the inverter threshold and cmp has no meaning.
+        if (!trim_en || !awake)
             decision = 1'b1;
         else if (park)
             decision = 1'bx;
@@ -655,9 +698,11 @@ module arbquad_model #(
         #0;
         update_working_point();
         clear_states();
-        target = vin + offset_at(code);
+        target = vin + bus_offset(code);
         vout   = target;
         cmp    = 1'b1;
+        awake  = ena !== 1'b0;
+        idd    = awake ? i_run : i_sleep;
         ready  = 1'b1;
     end
 
@@ -669,7 +714,7 @@ module arbquad_model #(
         end
     end
 
-    always @(code or park) begin
+    always @(code or park or chop or chop_clk) begin
         if (ready) begin
             retarget();
             update_comparator();
@@ -679,7 +724,7 @@ module arbquad_model #(
     // Entering trim mode frees the bus, which holds its charge. On the exit
     // the drivers return on parked and held gates, at their working levels.
     always @(trim_en) begin
-        if (ready) begin
+        if (ready && awake) begin
             retarget();
             if (trim_en) begin
                 held_bus = vout;
@@ -694,5 +739,75 @@ module arbquad_model #(
             update_comparator();
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Power-down
+    // ------------------------------------------------------------------------
+
+    // With ena low the drivers are off and the bus holds its charge, as in
+    // trim mode. After ena rises the bias takes t_wake to start. The start
+    // holds n1 near v_n1_wake, far above its working level, for t_kick, so
+    // XMf1 pulls the bus towards ground. n1 then returns to its working
+    // level and the bus slews up from where the kick left it. The trim
+    // logic keeps trim_en low in power-down.
+    int wake_count = 0;
+
+    task automatic end_kick;
+        if ($realtime < kick_end) begin
+            state[N1] = limit(v_n1_wake - v_n1, -v_n1, vdd - v_n1);
+        end else begin
+            kicked = 1'b0;
+            for (int index = 0; index < STATES; index++)
+                if (index != BUS && index != MILLER && index != INN)
+                    state[index] = 0.0;
+            level = 0;
+        end
+    endtask
+
+    // Another driver on the bus during power-down, set by a testbench
+    task automatic hold_bus(input real level);
+        if (!awake) begin
+            held_bus = level;
+            vout     = level;
+        end
+    endtask
+
+    always @(ena) begin
+        if (ready) begin
+            wake_count++;
+            if (ena !== 1'b1) begin
+                if (awake)
+                    held_bus = vout;
+                awake   = 1'b0;
+                settled = 1'b1;
+                clear_states();
+                idd     = i_sleep;
+                update_comparator();
+            end else begin
+                fork
+                    wake_up(wake_count);
+                join_none
+            end
+        end
+    end
+
+    task automatic wake_up(input int count);
+        #(t_wake * 1.0e9);
+        if (count == wake_count && ena === 1'b1 && !awake) begin
+            awake = 1'b1;
+            idd   = i_run;
+            retarget();
+            clear_states();
+            state[BUS]    = held_bus - target;
+            state[MILLER] = state[BUS];
+            state[INN]    = state[BUS];
+            state[N1]     = limit(v_n1_wake - v_n1, -v_n1, vdd - v_n1);
+            kicked        = t_kick > 0.0;
+            kick_end      = $realtime + t_kick * 1.0e9;
+            level         = 0;
+            settled       = 1'b0;
+            update_comparator();
+        end
+    endtask
 
 endmodule

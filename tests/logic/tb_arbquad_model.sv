@@ -36,6 +36,13 @@ module tb_arbquad_model;
     localparam real SETTLE_NS   = 30000.0;
     localparam real RESIDUAL_MV = 0.01;
 
+    // power-down and chop mode of the model
+    localparam real SLEEP_NS      = 50000.0;
+    localparam real HELD_BUS_V    = 1.0;
+    localparam int  CHOP_HALVES   = 12;
+    localparam int  CHOP_SETTLE   = 4;
+    localparam real CHOP_READ_NS  = 2490.0;
+
     // ------------------------------------------------------------------------
     // Buffer and trim logic
     // ------------------------------------------------------------------------
@@ -47,6 +54,8 @@ module tb_arbquad_model;
     logic       trim_start = 1'b0;
     logic [4:0] code;
     logic       trim_en, park, trim_done, cmp;
+    logic       ena = 1'b1, chop = 1'b0, chop_clk = 1'b0;
+    real        idd;
 
     model_harness bench (
         .vin        (vin),
@@ -58,7 +67,11 @@ module tb_arbquad_model;
         .trim_en    (trim_en),
         .park       (park),
         .trim_done  (trim_done),
-        .cmp        (cmp)
+        .cmp        (cmp),
+        .ena        (ena),
+        .chop       (chop),
+        .chop_clk   (chop_clk),
+        .idd        (idd)
     );
 
     // ------------------------------------------------------------------------
@@ -334,6 +347,97 @@ module tb_arbquad_model;
         repeat (2) @(negedge clk);
     endtask
 
+    // ------------------------------------------------------------------------
+    // Power-down and chop mode of the model
+    // ------------------------------------------------------------------------
+
+    function automatic bit near(input real value, input real expected, input real tolerance);
+        return (value - expected) <= tolerance && (expected - value) <= tolerance;
+    endfunction
+
+    // ena falls with the code held, another driver sets the bus, and ena
+    // rises: the bus holds until the bias has started and then returns to
+    // the trimmed level, and the supply current follows.
+    task automatic sleep_and_wake(input real offset);
+        real level, held, wake_ns;
+
+        trim_from_edge(offset);
+        level   = vin + bench.dut.offset_at(code);
+        wake_ns = bench.dut.t_wake * 1.0e9;
+        check(near(idd, bench.dut.i_run, 1.0e-3 * bench.dut.i_run), "supply current awake");
+
+        @(negedge clk);
+        ena = 1'b0;
+        #1;
+        check(near(idd, bench.dut.i_sleep, 1.0e-3 * bench.dut.i_sleep), "supply current in power-down");
+        held = vout;
+        #(SLEEP_NS / 2);
+        check(vout == held, "bus not held in power-down");
+        bench.dut.hold_bus(HELD_BUS_V);
+        #(SLEEP_NS / 2);
+        check(vout == HELD_BUS_V && !trim_en && cmp === 1'b1, "bus, trim_en or cmp in power-down");
+
+        @(negedge clk);
+        ena = 1'b1;
+        #(wake_ns * 0.9);
+        check(vout == HELD_BUS_V && near(idd, bench.dut.i_sleep, 1.0e-3 * bench.dut.i_sleep),
+              "bus or supply current moved before the bias started");
+        #(wake_ns * 0.2);
+        check(near(idd, bench.dut.i_run, 1.0e-3 * bench.dut.i_run), "supply current after wake-up");
+        #(SETTLE_NS);
+        check(near(vout, level, RESIDUAL_MV * 1.0e-3),
+              $sformatf("bus %.4f mV from its trimmed level after wake-up", (vout - level) * 1.0e3));
+    endtask
+
+    // A short power-down that ends before the bias would have started, and
+    // a second one at once: only the last rise of ena wakes the buffer.
+    task automatic wake_interrupted;
+        real wake_ns;
+
+        wake_ns = bench.dut.t_wake * 1.0e9;
+        @(negedge clk);
+        ena = 1'b0;
+        #1000;
+        ena = 1'b1;
+        #(wake_ns / 2);
+        ena = 1'b0;
+        #(wake_ns);
+        check(idd == bench.dut.i_sleep, "an interrupted wake-up woke the buffer");
+        ena = 1'b1;
+        #(wake_ns + SETTLE_NS);
+        check(near(vout, vin + bench.dut.offset_at(code), RESIDUAL_MV * 1.0e-3), "bus after an interrupted wake-up");
+    endtask
+
+    // chop_clk from the clock divided by two, as the trim logic makes it.
+    // The bus must settle in each half period at the level of its phase,
+    // and return to the plain level when chop falls.
+    task automatic chop_through_model(input real offset);
+        real high_level, low_level, plain, share;
+
+        trim_from_edge(offset);
+        plain = vin + bench.dut.offset_at(code);
+        share = bench.dut.chop_share * bench.dut.offset_at(code);
+        high_level = plain - share + bench.dut.chop_residual - bench.dut.chop_ripple_share * share;
+        low_level  = plain - share + bench.dut.chop_residual + bench.dut.chop_ripple_share * share;
+        @(posedge clk);
+        chop = 1'b1;
+        for (int half = 0; half < CHOP_HALVES; half++) begin
+            @(posedge clk);
+            chop_clk = ~chop_clk;
+            @(negedge clk);
+            #(CHOP_READ_NS);
+            if (half >= CHOP_SETTLE)
+                check(near(vout, chop_clk ? high_level : low_level, RESIDUAL_MV * 1.0e-3),
+                      $sformatf("chop phase %b: bus %.4f mV from its level", chop_clk,
+                                (vout - (chop_clk ? high_level : low_level)) * 1.0e3));
+        end
+        @(posedge clk);
+        chop     = 1'b0;
+        chop_clk = 1'b0;
+        #(SETTLE_NS);
+        check(near(vout, plain, RESIDUAL_MV * 1.0e-3), "bus after chop mode ends");
+    endtask
+
     real offsets [$];
     real boundary;
 
@@ -402,7 +506,15 @@ module tb_arbquad_model;
         for (int index = 0; index < RANDOM_TRIMS; index++)
             trim_with_random_cmp(index + 1);
 
-        $display("trims = %0d", 2 * offsets.size() + 3 + RANDOM_TRIMS);
+        // Chop mode, then power-down last: after a wake-up the logic takes
+        // the long wait again, which the reference sequence does not follow.
+        chop_through_model(3.3e-3);
+        chop_through_model(-2.6e-3);
+        sleep_and_wake(1.7e-3);
+        trace_on = 1'b0;
+        wake_interrupted();
+
+        $display("trims = %0d", 2 * offsets.size() + 6 + RANDOM_TRIMS);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
