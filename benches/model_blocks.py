@@ -59,10 +59,11 @@ CMP_STEP        = 2e-9
 TRIM_WINDOW     = 110e-6
 NOISE_SWEEP     = "dec 20 100 100meg"
 
-# Wake-up: the bias has started once the tail current is within this share
+# Wake-up: the bias has started once the tail current has reached this share
 # of its final value, and the awake supply current is the mean over the
-# last RUN_WINDOW_US before ena falls.
-TAIL_STARTED    = 0.9
+# last RUN_WINDOW_US before ena falls. At fast_hot_low the tail current
+# takes about 6 us to reach 90 %, while the amplifier runs from 0.5 us.
+TAIL_STARTED    = 0.25
 RUN_WINDOW_US   = 5.0
 WAKE_N1_US      = 0.3
 
@@ -96,7 +97,7 @@ PARAMETERS = (
     "offset_reset", "bit_weight_0", "bit_weight_1", "bit_weight_2", "bit_weight_3", "bit_weight_4",
     "offset_extra", "cmp_delay", "unit_sigma", "offset_sigma",
     "cmp_offset", "cmp_offset_sigma", "cmp_noise",
-    "i_run", "i_sleep", "t_wake", "v_n1_wake", "t_kick", "chop_share", "chop_residual", "chop_ripple_share",
+    "i_run", "i_sleep", "t_wake", "v_n1_wake", "t_kick", "tail_wake_share", "chop_share", "chop_residual", "chop_ripple_share",
 )
 
 # ------------------------------------------------------------------------
@@ -424,6 +425,7 @@ def wake_figures(folder):
         "t_wake": started,
         "v_n1_wake": level,
         "t_kick": length,
+        "tail_wake_share": float(np.interp(wake + started + length, time, tail)) / float(tail[-1]),
     }, transistors
 
 
@@ -681,7 +683,15 @@ def fit_hold(freq, ratio):
     inside = band(freq, HOLD_BAND)
     s = 2j * np.pi * freq[inside]
     (tau_pole, tau_zero), _ = least_squares([s * ratio[inside], -s], 1 - ratio[inside], 1 / np.abs(ratio[inside]))
-    if not 0 < tau_zero < tau_pole:
+    if tau_pole <= 0:
+        raise MeasureError("the hold-gate fit found no pole")
+
+    # Without the wiring of the drawn core the overlap's share can lie below
+    # what the band resolves, and the linear start then puts the zero at or
+    # below zero; the refinement starts it four decades above the pole.
+    if tau_zero <= 0:
+        tau_zero = 1e-4 * tau_pole
+    if tau_zero >= tau_pole:
         raise MeasureError("the hold-gate fit found no pole above its zero")
 
     # The linear start leans on the high frequencies, so the time constants
@@ -692,6 +702,8 @@ def fit_hold(freq, ratio):
 
     point = nelder_mead(distance, [math.log10(tau_zero), math.log10(tau_pole)], step=0.1)
     tau_zero, tau_pole = 10 ** point[0], 10 ** point[1]
+    if tau_zero >= tau_pole:
+        raise MeasureError("the hold-gate fit found no pole above its zero")
     check_fit("hold-gate", hold_shape(s, tau_zero, tau_pole), ratio[inside])
     return tau_zero, tau_pole
 

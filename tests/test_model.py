@@ -122,6 +122,14 @@ def test_fit_n2_recovers_hold_gate_and_n3():
         assert fit[name] == pytest.approx(value, rel=0.03), name
 
 
+def test_fit_hold_of_a_gate_without_overlap():
+    # a plain pole at 60 kHz, no feedthrough in the band
+    ratio = 1 / (1 + S * 2.65e-6)
+    tau_zero, tau_pole = blocks.fit_hold(FREQ, ratio)
+    assert tau_pole == pytest.approx(2.65e-6, rel=0.01)
+    assert tau_zero < 1e-3 * tau_pole
+
+
 def test_fit_n2_without_a_hold_pole_fails():
     v_n2 = 1 / (4.5e-7 + S * 1e-12)
     with pytest.raises(MeasureError):

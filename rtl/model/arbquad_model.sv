@@ -27,7 +27,7 @@ module arbquad_model #(
 
     // Every entry holds its value at the two working points of the file
     // (inputs of 1.0 V and 1.2 V) and is interpolated linearly in vin.
-    localparam int ENTRIES = 53;
+    localparam int ENTRIES = 54;
 
     string names [0:ENTRIES-1];
     real   table_low  [0:ENTRIES-1];
@@ -53,7 +53,7 @@ module arbquad_model #(
         names[42] = "cmp_offset";     names[43] = "cmp_offset_sigma"; names[44] = "cmp_noise";
         names[45] = "i_run";          names[46] = "i_sleep";        names[47] = "t_wake";
         names[48] = "chop_share";     names[49] = "chop_residual";  names[50] = "chop_ripple_share";
-        names[51] = "v_n1_wake";      names[52] = "t_kick";
+        names[51] = "v_n1_wake";      names[52] = "t_kick";         names[53] = "tail_wake_share";
     end
 
     function automatic int entry(input string name);
@@ -141,8 +141,9 @@ module arbquad_model #(
     real offset_reset, bit_weight [0:4], offset_extra, cmp_delay;
 
     // power-down: supply current awake and asleep, bias start after ena,
-    // and the level and time of the n1 kick that the start leaves
-    real i_run, i_sleep, t_wake, v_n1_wake, t_kick;
+    // the level and time of the n1 kick that the start leaves, and the
+    // share of its tail current that the pair has when the kick ends
+    real i_run, i_sleep, t_wake, v_n1_wake, t_kick, tail_wake_share;
 
     // chop mode: share of the offset inside the chopper, the offset left
     // with the chopper running, and the share of the chopped offset that
@@ -191,6 +192,7 @@ module arbquad_model #(
         t_wake         = at_level("t_wake", vin);
         v_n1_wake      = at_level("v_n1_wake", vin);
         t_kick         = at_level("t_kick", vin);
+        tail_wake_share = at_level("tail_wake_share", vin);
         chop_share     = at_level("chop_share", vin);
         chop_residual  = at_level("chop_residual", vin);
         chop_ripple_share = at_level("chop_ripple_share", vin);
@@ -491,6 +493,7 @@ module arbquad_model #(
     bit  ready   = 1'b0;
     bit  awake   = 1'b1;
     bit  kicked  = 1'b0;
+    real tail_scale = 1.0;
     realtime kick_end;
 
     real lu       [0:STEP_LEVELS-1][0:STATES-1][0:STATES-1];
@@ -573,7 +576,7 @@ module arbquad_model #(
 
         // large-signal corrections from the last step
         pair_linear   = gm1 * state[INN];
-        pair_current  = i_tail * tanh_of(pair_linear / i_tail);
+        pair_current  = tail_scale * i_tail * tanh_of(pair_linear / (tail_scale * i_tail));
         drive_linear  = -gm_f1 * state[N1] + gm_n2h * state[N3];
         drive_current = limit(drive_linear, -i_sink_max, i_source_max);
 
@@ -622,7 +625,8 @@ module arbquad_model #(
 
         if (level == STEP_LEVELS - 1 && moved < SETTLED / 10.0 && state[BUS] < SETTLED && state[BUS] > -SETTLED) begin
             clear_states();
-            settled = 1'b1;
+            settled    = 1'b1;
+            tail_scale = 1.0;
         end
     endtask
 
@@ -748,8 +752,9 @@ module arbquad_model #(
     // trim mode. After ena rises the bias takes t_wake to start. The start
     // holds n1 near v_n1_wake, far above its working level, for t_kick, so
     // XMf1 pulls the bus towards ground. n1 then returns to its working
-    // level and the bus slews up from where the kick left it. The trim
-    // logic keeps trim_en low in power-down.
+    // level and the bus slews up from where the kick left it, on the share
+    // of the tail current that the bias gives by then, until it has
+    // settled. The trim logic keeps trim_en low in power-down.
     int wake_count = 0;
 
     task automatic end_kick;
@@ -765,10 +770,10 @@ module arbquad_model #(
     endtask
 
     // Another driver on the bus during power-down, set by a testbench
-    task automatic hold_bus(input real level);
+    task automatic hold_bus(input real bus_level);
         if (!awake) begin
-            held_bus = level;
-            vout     = level;
+            held_bus = bus_level;
+            vout     = bus_level;
         end
     endtask
 
@@ -803,6 +808,7 @@ module arbquad_model #(
             state[INN]    = state[BUS];
             state[N1]     = limit(v_n1_wake - v_n1, -v_n1, vdd - v_n1);
             kicked        = t_kick > 0.0;
+            tail_scale    = tail_wake_share > 0.0 && tail_wake_share < 1.0 ? tail_wake_share : 1.0;
             kick_end      = $realtime + t_kick * 1.0e9;
             level         = 0;
             settled       = 1'b0;

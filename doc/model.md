@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The real-number model rtl/model/arbquad_model.sv stands in for the analog top cells/arbquad.spice in logic simulation. It is a nodal small-signal network of the follower around its working point, with the large-signal limits of the input pair and the bus drivers, the offset and five-bit trim DAC, and the comparator of trim mode. Its parameters come from block benches at one corner and are read from a parameter file at time zero, so the same model serves every corner. It runs in Icarus Verilog (`iverilog -g2012`); Verilator lints it (`verilator --lint-only --timing -Wall`) with seven warnings and no errors, and it has not been run there.
+The real-number model rtl/model/arbquad_model.sv stands in for the analog top cells/arbquad.spice in logic simulation. It is a nodal small-signal network of the follower around its working point, with the large-signal limits of the input pair and the bus drivers, the offset and five-bit trim DAC, and the comparator of trim mode. Its parameters come from block benches at one corner and are read from a parameter file at time zero, so the same model serves every corner. It runs in Icarus Verilog (`iverilog -g2012`); Verilator lints it (`verilator --lint-only --timing -Wall`) with eleven warnings and no errors, and it has not been run there. It covers the plain mode, the power-down mode and the chop mode.
 
 The pins follow the analog top, as listed below.
 
@@ -14,6 +14,10 @@ The pins follow the analog top, as listed below.
 | trim_en | input | logic | trim mode: bus drivers off, amplifier as comparator |
 | park | input | logic | parks n1 in the last cycle of a trim |
 | cmp | output | logic | comparator, high when the trial code is too high |
+| ena | input | logic | high to run, low for power-down; 1 when left open |
+| chop | input | logic | chop mode; 0 when left open |
+| chop_clk | input | logic | chopper clock, the trim clock divided by two; 0 when left open |
+| idd | output | real | supply current (A) |
 
 The parameter file is given by the module parameter PARAMETERS or by `+arbquad_params=FILE`. Each line holds a name and its values at inputs of 1.0 V and 1.2 V, and the model interpolates linearly in vin between them and holds the end values outside. A missing or unreadable entry stops the simulation.
 
@@ -79,6 +83,22 @@ When trim_en rises the bus drivers are off and the bus holds its charge. The com
 
 and cmp follows (trial_offset > c) after cmp_delay, with every change of code, vin or mismatch scheduled as a transport delay. The threshold c is comparator_offset plus decision_noise[k], where k is the lowest set bit of the code, which during the search is the bit under trial. Both are zero unless a testbench sets them; the trim-yield sweep draws them from the comparator bench of section 3.1. The extra unit's offset_extra is negative, about half a step, so each trial compares half a step below its code and the search rounds. While park is high in trim mode n1 sits at its working level, the sense chain is at its threshold and cmp is unknown. In normal mode cmp is high, as the sense chain holds it. When trim_en falls the drivers return on parked and held gates, so every internal state starts at its working level and the bus settles from its held charge to the new target. The trim mode costs one event per code change, and settle() puts the bus at its target at once for studies of the trimmed offset alone.
 
+### 2.6 Power-down
+
+When ena falls the drivers are off and the bus holds its charge, as in trim mode, and idd drops from i_run to i_sleep. Another driver of the chip may set the bus meanwhile, which a testbench stands for with hold_bus(level). The trim logic keeps trim_en low in power-down, and cmp is high as in normal mode.
+
+After ena rises the model does nothing for t_wake, the time that the bias takes to start. The start of the bias leaves n1 far above its working level, near v_n1_wake, for a further t_kick, while XMf1 sinks its full current and pulls the bus towards ground. The model holds n1 at v_n1_wake for t_kick with the bus limited to the rails, then puts every internal state back at its working level and lets the bus slew up from where the kick left it. During that slew the pair's current limit is tail_wake_share times i_tail, the share of its tail current that the bias gives when the kick ends, and it returns to i_tail once the bus has settled. A second fall of ena before t_wake has passed cancels the wake-up.
+
+### 2.7 Chop mode
+
+In chop mode the offset on the bus becomes
+
+    bus_offset(code) = (1 - chop_share) offset(code) + chop_residual +/- chop_ripple_share chop_share offset(code)
+
+with the sign changing at every edge of chop_clk (minus while chop_clk is high). chop_share is the share of the offset that arises inside the chopper, chop_residual the offset that the chopper leaves, and chop_ripple_share the share of the chopped offset that the ripple reduction leaves on the bus. The bus follows each step of the target through the network of section 2.3, so the ripple keeps the edges of the follower's settling. Without ripple reduction and with the whole offset inside the chopper, the ripple is twice the trimmed offset peak to peak and the mean offset is zero. The comparator of trim mode still decides on offset(code).
+
+The model carries no noise. An estimate of the chop-mode noise, from the plain-mode .noise with the flicker noise of the chopped devices held below the chopper frequency at its level there, is printed by the noise bench and described in doc/notes/noise.md.
+
 ## 3. Parameters
 
 ### 3.1 Block benches
@@ -102,10 +122,15 @@ The model bench (`signoff sim signoff/arbquad.toml model --corner X`, benches/mo
 | offset samples | 48 runs of the follower at 1.1 V, code 10000, kit mismatch on, seeds 1 to 48 | vout - vin of each | offset_sigma |
 | comparator threshold | 4 runs in trim mode at 1.1 V, code 10000, seeds 1 to 4, a probe current out of trimb swept by 40 nA and then by 2 nA across the fall of cmp; the same probe in normal mode at 0, 100 nA and 200 nA | follower offset at the probe current where cmp falls, plus offset_extra | cmp_offset, cmp_offset_sigma |
 | noise | follower at 1.1 V, code 10000, source resistor noiseless, .noise from 100 Hz to 100 MHz | input-referred density, weighted by sinc^2(pi f cmp_delay) above 1 / 110 us | cmp_noise |
+| wake-up | the deck of the wakeup bench (benches/wakeup.sp): supply and 1.2 V input ramp up, ena falls at 30 us and rises at 90 us, a keeper holds the bus at 1.0 V through 20 kohm; a tail replica and n1 are written too | supply current before ena falls and in power-down; tail current and n1 after ena rises; the wakeup bench's own figures | i_run, i_sleep, t_wake, v_n1_wake, t_kick, tail_wake_share; transistor wake-up time and bus levels |
 
 Each port is driven with the other two held, so the three port runs together describe the linear core exactly; rebuilt from the raw port data, the follower loop lies within 0.1 % of the Tian probe at every corner (1.0 V input). The fits use a least-squares solve for the coefficients that enter linearly and a simplex search for the time constants, and a fit that leaves more than 15 % rms relative error stops the bench. A unit moved onto trima acts as the inp device carrying more current, so each bit weight is its change of differential sink current over gm1; the sum of the weights agrees with the transistor follower's offsets at codes 00000 and 11111 within 0.26 % at every corner. offset_sigma is the spread of the untrimmed offset at the reset code over the 48 offset samples of the same run. Each sample's header is the corner's header with the kit's mismatch switched on and the sample's seed in place, as signoff writes it for a mismatch sample (doc/notes/model-offset-samples.md). The sigma of 48 samples has a relative standard error of about 10 %.
 
 The comparator threshold is referred to the follower input. In trim mode the probe current out of trimb moves the trial offset as a DAC unit does, and cmp falls where the trial offset meets the comparator's threshold; the follower offset at that current, measured with the same probe in normal mode, plus the extra unit's half step gives the threshold that the search actually applies, zero for an ideal comparator. The held nodes of trim mode float at DC, so that deck gives every node a 1 Tohm shunt. The noise of a decision is an estimate from .noise, since ngspice's devices are silent in transient: the comparator settles for cmp_delay after each code step, which weights the input noise by sinc^2(pi f cmp_delay), and noise slower than one trim (110 us with trim_en high) acts on every decision and on the trimmed follower alike and is left out.
+
+The wake-up entries are read from the wake-up run as follows. i_run is the mean supply current over the 5 us before ena falls, and i_sleep the wakeup bench's sleep_idd_na. t_wake runs from the rise of ena to the first time the tail current reaches 25 % of its final value; at fast_hot_low the tail current takes about 6 us to reach 90 % while the amplifier runs from 0.5 us, so a later mark would miss the start. v_n1_wake is the highest n1 level within 0.3 us of that mark, t_kick the time from the mark until n1 first falls back below its final level, and tail_wake_share the tail current at the end of the kick over its final value. The deck is the wakeup bench's own, with lines added, so its transistor figures are those of that bench; a change to the bench that removes a line the model bench edits stops the model bench.
+
+The chopped input stage is not in the circuit yet, so chop_share, chop_residual and chop_ripple_share are written as 1, 0 and 1 with a note in the file: the whole offset inside the chopper, no residual and no ripple reduction. They are to come from the chopper's own benches (the offset of the chopped devices alone and the residual of the ripple reduction) at the same corner.
 
 The logic bench takes its parameters from the same block benches without the step, the mismatch samples and the noise run, which its testbench does not use, and writes offset_sigma, cmp_offset, cmp_offset_sigma and cmp_noise as zero with a note in the file.
 
