@@ -272,6 +272,42 @@ The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/
 | cmp_one_flop.patch | cmp through one flop instead of two | 943 |
 | tests/faults/trim_decision_sense.patch | the decision of every bit inverted | 11296 |
 
+### 5.1 Power-down and chop mode
+
+The model bench compares the model's wake-up with the transistors' wake-up run of the same bench, both read by the same rule: the time from the rise of ena until the bus stays within 1 mV of its value at the end of the run, the rise above that value, and the lowest bus level after ena rises. The model wakes from the bus level that the transistors reach in power-down (1.0 V, set by the keeper), passed to its testbench. The chop-mode figures are at 1.1 V and code 10000 without mismatch, with chop_clk at 100 kHz, over six chopper periods after four periods of settling.
+
+The runs below were made on 2026-12-25 with the amplifier core as its schematic, because the drawn core does not yet hold the power-down devices: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot --schematic -j 1` from 11:51 UTC (slow_cold failed there in the hold-gate fit and was run again from 11:58 UTC with `--corner slow_cold`, after the fit was repaired) and `--corner fast_hot,fast_hot_low` from 11:51 UTC. Each corner took 2 min 55 s to 3 min 30 s, of which the wake-up deck takes about 13 s and the power-down and chop runs of the model testbench less than 1 s.
+
+| Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_hot_low |
+|---|---|---|---|---|---|---|---|
+| model_wake_us | | | 1.529 | 2.018 | 2.257 | 1.411 | 1.926 |
+| transistor_wake_us | | | 1.453 | 1.784 | 2.153 | 1.384 | 1.868 |
+| wake_error_pct | model_wake_error | at most 20 % | 5.3 | 13.1 | 4.8 | 1.9 | 3.1 |
+| model_wake_low_v | | | 0 | 0 | 0 | 0 | 0 |
+| transistor_wake_low_v | | | 0.0039 | 0.0053 | 0.0047 | 0.0043 | 0.0043 |
+| model_wake_overshoot_mv | | | 0 | 0.001 | 0 | 0 | 0 |
+| transistor_wake_overshoot_mv | | | 0.006 | 0.000 | 0.837 | 0.474 | 0.978 |
+| model_run_idd_ua | | | 471.5 | 337.8 | 479.3 | 696.8 | 667.7 |
+| model_sleep_idd_na | | | 3.35 | 2.06 | 38.1 | 1381 | 713 |
+| model_chop_ripple_mv | model_chop_ripple_error | at most 25 % | 0.802 | 0.844 | 0.743 | 0.642 | 0.572 |
+| model_chop_residual_mv | | | 0 | 0 | 0 | 0 | 0 |
+
+The wake-up parameters of the same runs are given below.
+
+| Corner | t_wake (us) | v_n1_wake (V) | t_kick (us) | tail_wake_share |
+|---|---|---|---|---|
+| tt | 0.350 | 1.728 | 0.218 | 0.963 |
+| slow_cold | 0.469 | 1.550 | 0.199 | 1.201 |
+| slow_hot | 0.534 | 1.570 | 0.421 | 0.576 |
+| fast_hot | 0.299 | 1.911 | 0.278 | 0.697 |
+| fast_hot_low | 0.445 | 1.565 | 0.389 | 0.464 |
+
+A tail share above one, as at slow_cold where the tail current overshoots its final value at the end of the kick, is taken as one. The bound of 20 % on the wake-up time is counted against the larger of the transistor time and 0.5 us, so that a wake-up time near zero cannot blow the error up. It separates the models of doc/notes/model-wake.md that left out the kick (50 % at tt) or marked the bias start too late (266 % at fast_hot_low) from this one, whose worst corner is slow_cold at 13 %.
+
+With chop_share, chop_residual and chop_ripple_share at 1, 0 and 1 the ripple is twice the offset at the reset code, and the residual is zero. The row model_chop_ripple_error compares the model ripple with the transistors' ripple in the same run, in percent of the larger of the transistor ripple and 0.05 mV (a quarter of the 0.2 mV peak-to-peak ripple that the chop mode is designed for), at most 25 %. The chopped input stage is not in this circuit yet, so the bench prints no chop_ripple_error_pct and the row has no figure at any corner. The comparison is made once the chopper's transistor ripple bench and its parameters are merged, by giving compare() the transistor ripple and the model its three chop entries from the same run.
+
+The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --schematic --out /tmp/nzrun/logic-tt -j 1`, 2026-12-25 from 11:58 UTC for 80 s) ran the testbench below, extended with the two modes: 240 trims, 20737 checks, failures = 0, and reset_unknowns = 0. After the random-cmp trims the testbench trims twice and runs chop mode, with chop_clk made from the trim clock divided by two in the testbench until the trim logic gives it, and checks the bus at the end of every half period against vin + bus_offset(code) within 10 uV and its return to the plain level. It then trims once more, drops ena, and checks that the supply current is i_sleep, that the bus holds and then takes the level that another driver sets, and that trim_en is low and cmp high. After ena rises the bus and the supply current must not move before t_wake, and the bus must return within 10 uV of its trimmed level. Last, a wake-up interrupted by a second fall of ena must not wake the buffer. With the sign of the chop phase reversed in the model, the testbench failed 16 checks on tests/cases/model_params.txt.
+
 ## 6. Wrong models
 
 The tests of tests/test_model.py run the model on the parameters of the tt run (tests/cases/model_params_tt.txt) with one entry changed at both inputs, and compare it with the transistor figures of the same run (tests/cases/model_transistors_tt.txt) against the model rows of signoff/arbquad.toml. Each wrong model must miss a row. The table gives the figures of those cases, printed on 2026-12-25 by the functions that the tests call; the unchanged model is in the first line.
@@ -289,3 +325,5 @@ With gm_s2 = 0 the model gain is 103.6 dB against 121.2 dB on the transistors, a
 ## 7. Limits of the model
 
 The parameters are fitted at two inputs and interpolated between them. The comparator delay is the one measured at about two steps of overdrive and is used for every decision, whereas a smaller overdrive is slower in the transistors. The bus disturbance on entering and leaving trim mode (trim bench, up to 14.9 mV) is not modelled. Leakage of the held bus in trim mode is not modelled either, nor is the faster rising slew of the transistors. The model has no mismatch of its own beyond the input offset, the DAC units, the comparator threshold and the decision noise that a testbench sets.
+
+The wake-up is a sequence taken from one transistor run at each corner (bias start, n1 kick, slew on a share of the tail current), not a model of the start-up circuit, and the overshoot of up to 1 mV that the transistors show at the hot corners is not in it. A wake-up from a bus level other than the one of the run keeps the same kick. In chop mode the edges are those of the follower's settling, without the charge-injection spikes of the switches, and the chop entries are not measured until the chopped stage exists.

@@ -16,6 +16,8 @@ The figures below come from `signoff sim signoff/arbquad.toml noise --out /tmp/n
 | fast_hot | 431.7 | 191.4 | 17.21 | 121.2 |
 | fast_hot_low | 431.9 | 192.3 | 17.15 | 122.8 |
 
+After the power-down devices were merged in, the same bench on the schematic core (`signoff sim signoff/arbquad.toml noise --schematic --out /tmp/nzrun/noise-pd -j 2`, 2026-12-25 at 12:01 UTC, 7 s of wall time for the five corners) gave the same spot figures within 0.01 nV/sqrt(Hz) and the same band figures within 0.2 uV at every corner, with the same contributors. The drawn core could not be used for that run, since it does not yet hold the power-down devices.
+
 The six devices of the input stage make almost all of the noise at every corner. The table gives their shares of the noise power at tt, and the other corners are within 2.5 points of them.
 
 | Device | 0.1 Hz to 10 Hz | 10 Hz to 1 MHz |
