@@ -379,8 +379,8 @@ def test_bias_start_of_a_known_ramp():
     # tail current ramps from 0 to 10 uA over 1 us from 2 us after the wake
     time = np.arange(0, 10e-6, 1e-9)
     tail = np.clip((time - 3e-6) / 1e-6, 0, 1) * 10e-6
-    assert blocks.bias_start(time, tail, 1e-6) == pytest.approx(2.9e-6, abs=2e-9)
-    assert blocks.bias_start(time, tail, 1e-6, share=0.5) == pytest.approx(2.5e-6, abs=2e-9)
+    assert blocks.bias_start(time, tail, 1e-6) == pytest.approx(2.25e-6, abs=2e-9)
+    assert blocks.bias_start(time, tail, 1e-6, share=0.9) == pytest.approx(2.9e-6, abs=2e-9)
 
 
 def test_bias_start_without_a_tail_current_fails():
