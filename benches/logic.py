@@ -45,6 +45,22 @@ def reset_unknowns(folder):
     return count(done.stdout, "reset_unknowns", "the reset test")
 
 
+def power_down_cases(folder):
+    """How often the reset test cut a search by power-down and raised
+    trim_start in power-down, from its log; a case never met fails."""
+    log = os.path.join(folder, "reset_test.log")
+    if not os.path.isfile(log):
+        raise MeasureError(f"{log} is missing")
+    with open(log) as handle:
+        text = handle.read()
+    cases = {}
+    for case in ("power_down_cuts", "power_down_requests"):
+        cases[case] = count(text, case, "the reset test")
+        if cases[case] == 0:
+            raise MeasureError(f"the reset test met no {case.replace('_', ' ')}")
+    return cases
+
+
 def run(folder):
     parameters = model_blocks.parameters_at_corner(folder, "logic", statistics=False)[4]
     text = model_blocks.run_model_testbench(folder, "tb_arbquad_model", TESTBENCH, [f"+arbquad_params={parameters}"])
@@ -52,6 +68,7 @@ def run(folder):
         "failures": count(text, "failures", "the model testbench"),
         "checks": count(text, "checks", "the model testbench"),
         "reset_unknowns": reset_unknowns(folder),
+        **power_down_cases(folder),
     }
 
 
