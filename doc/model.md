@@ -276,7 +276,7 @@ The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/
 
 The model bench compares the model's wake-up with the transistors' wake-up run of the same bench, both read by the same rule: the time from the rise of ena until the bus stays within 1 mV of its value at the end of the run, the rise above that value, and the lowest bus level after ena rises. The model wakes from the bus level that the transistors reach in power-down (1.0 V, set by the keeper), passed to its testbench. The chop-mode figures are at 1.1 V and code 10000 without mismatch, with chop_clk at 100 kHz, over six chopper periods after four periods of settling.
 
-The runs below were made on 2026-12-25 with the amplifier core as its schematic, because the drawn core does not yet hold the power-down devices: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot --schematic -j 1` from 11:51 UTC (slow_cold failed there in the hold-gate fit and was run again from 11:58 UTC with `--corner slow_cold`, after the fit was repaired) and `--corner fast_hot,fast_hot_low` from 11:51 UTC. Each corner took 2 min 55 s to 3 min 30 s, of which the wake-up deck takes about 13 s and the power-down and chop runs of the model testbench less than 1 s.
+The runs below were made on 2026-12-25 at commit 29db039 with the amplifier core as its schematic, because the drawn core of this branch does not hold the power-down devices: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot --schematic -j 1` and `--corner fast_hot,fast_hot_low`, both from 12:08 UTC. One corner took 2 min 46 s to 3 min 21 s, of which the wake-up deck takes about 13 s and the power-down and chop runs of the model testbench less than 1 s. On the schematic the same runs met every earlier model row, with unity-gain frequency errors of 0.34 % to 1.37 %, gain errors of 0.054 dB at most, margin errors of 0.99 deg at most and slew errors of 10.5 % at most (rising, slow_cold). slow_cold first failed in the hold-gate fit on the schematic, whose hold gate shows no overlap share within the fit band (the ratio falls as a single pole to 100 MHz); the fit now starts the zero four decades above the pole when its linear estimate finds none.
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_hot_low |
 |---|---|---|---|---|---|---|---|
@@ -288,7 +288,7 @@ The runs below were made on 2026-12-25 with the amplifier core as its schematic,
 | model_wake_overshoot_mv | | | 0 | 0.001 | 0 | 0 | 0 |
 | transistor_wake_overshoot_mv | | | 0.006 | 0.000 | 0.837 | 0.474 | 0.978 |
 | model_run_idd_ua | | | 471.5 | 337.8 | 479.3 | 696.8 | 667.7 |
-| model_sleep_idd_na | | | 3.35 | 2.06 | 38.1 | 1381 | 713 |
+| model_sleep_idd_na | | | 2.61 | 1.90 | 37.9 | 1377 | 712 |
 | model_chop_ripple_mv | model_chop_ripple_error | at most 25 % | 0.802 | 0.844 | 0.743 | 0.642 | 0.572 |
 | model_chop_residual_mv | | | 0 | 0 | 0 | 0 | 0 |
 
@@ -306,7 +306,7 @@ A tail share above one, as at slow_cold where the tail current overshoots its fi
 
 With chop_share, chop_residual and chop_ripple_share at 1, 0 and 1 the ripple is twice the offset at the reset code, and the residual is zero. The row model_chop_ripple_error compares the model ripple with the transistors' ripple in the same run, in percent of the larger of the transistor ripple and 0.05 mV (a quarter of the 0.2 mV peak-to-peak ripple that the chop mode is designed for), at most 25 %. The chopped input stage is not in this circuit yet, so the bench prints no chop_ripple_error_pct and the row has no figure at any corner. The comparison is made once the chopper's transistor ripple bench and its parameters are merged, by giving compare() the transistor ripple and the model its three chop entries from the same run.
 
-The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --schematic --out /tmp/nzrun/logic-tt -j 1`, 2026-12-25 from 11:58 UTC for 80 s) ran the testbench below, extended with the two modes: 240 trims, 20737 checks, failures = 0, and reset_unknowns = 0. After the random-cmp trims the testbench trims twice and runs chop mode, with chop_clk made from the trim clock divided by two in the testbench until the trim logic gives it, and checks the bus at the end of every half period against vin + bus_offset(code) within 10 uV and its return to the plain level. It then trims once more, drops ena, and checks that the supply current is i_sleep, that the bus holds and then takes the level that another driver sets, and that trim_en is low and cmp high. After ena rises the bus and the supply current must not move before t_wake, and the bus must return within 10 uV of its trimmed level. Last, a wake-up interrupted by a second fall of ena must not wake the buffer. With the sign of the chop phase reversed in the model, the testbench failed 16 checks on tests/cases/model_params.txt.
+The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --schematic --out /tmp/nzrun/final-logic -j 1`, commit 29db039, 2026-12-25 from 12:15 UTC for 3 min 16 s) ran the testbench below, extended with power-down sequences of the trim logic and with the two modes of the model: 284 trims, 25877 checks, failures = 0, reset_unknowns = 0, power_down_cuts = 62 and power_down_requests = 76. After the power-down sequences of the logic the testbench trims twice and runs chop mode, with chop_clk made from the trim clock divided by two in the testbench until the trim logic gives it, and checks the bus at the end of every half period against vin + bus_offset(code) within 10 uV and its return to the plain level. It then trims once more, drops ena, and checks that the supply current is i_sleep, that the bus holds and then takes the level that another driver sets, and that trim_en is low and cmp high. After ena rises the bus and the supply current must not move before t_wake, and the bus must return within 10 uV of its trimmed level. Last, a wake-up interrupted by a second fall of ena must not wake the buffer. The reference sequence follows ena, so the trace is checked throughout. With the sign of the chop phase reversed in the model, the testbench before the power-down sequences failed 16 checks on tests/cases/model_params.txt.
 
 ## 6. Wrong models
 
