@@ -36,7 +36,7 @@ The kit's older library file sky130.lib.spice writes res_high_po_0p35 as resisto
 
 ## 3. Chop-mode estimate
 
-ngspice's devices are silent in transient and it has no periodic noise analysis, so the noise of the chopped stage cannot be simulated. The bench prints an estimate from the plain-mode .noise instead, in the figures whose names end in _estimate. The chopper is taken to move the flicker noise of the devices inside it to the chopper frequency, 100 kHz (chop_clk, the 200 kHz trim clock divided by two). Below that frequency the flicker density of XM1, XM2, XMpf1, XMpf2, XMn3 and XMn4 is held at its level at 100 kHz, and their white noise and the noise of every other device are kept. The chopper switches and their driver are not in the circuit yet, so their own noise and any residual of the chopping are not in the estimate, and neither is noise folded down from the odd harmonics of the chopper frequency. No estimate is given for the 10 Hz to 1 MHz band, because the moved noise lands inside it near 100 kHz, where a .noise of the plain circuit cannot place it.
+ngspice's devices are silent in transient and it has no periodic noise analysis, so the noise of the chopped stage cannot be simulated. The bench prints an estimate from the plain-mode .noise instead, in the figures whose names end in _estimate. The chopper is taken to move the flicker noise of the devices inside it to the chopper frequency, 100 kHz (chop_clk, the 200 kHz trim clock divided by two). Below that frequency the flicker density of XM1, XM2, XMpf1, XMpf2, XMn3 and XMn4 is held at its level at 100 kHz, and their white noise and the noise of every other device are kept. The chopper switches, their driver and the ripple correction (whose sense pair compares the bus with vin) are not in this circuit, so their own noise and any residual of the chopping are not in the estimate, and neither is noise folded down from the odd harmonics of the chopper frequency. No estimate is given for the 10 Hz to 1 MHz band, because the moved noise lands inside it near 100 kHz, where a .noise of the plain circuit cannot place it.
 
 | Corner | 1 kHz estimate (nV/sqrt(Hz)) | 10 kHz estimate (nV/sqrt(Hz)) | 0.1 Hz to 10 Hz estimate (uV rms) |
 |---|---|---|---|
