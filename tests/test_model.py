@@ -718,7 +718,8 @@ def test_committed_tt_model_meets_every_model_row(tmp_path):
     ("gm_s2", lambda value: 0.0, "model_gain_error"),
     ("c_bus", lambda value: 1e-15, "model_pm_error"),
     ("c_miller", lambda value: 1.12 * value, "model_pm_error"),
-], ids=["four-stage path removed", "bus capacitance near zero", "miller capacitance 12 % high"])
+    ("t_kick", lambda value: 0.0, "model_wake_error"),
+], ids=["four-stage path removed", "bus capacitance near zero", "miller capacitance 12 % high", "wake-up kick left out"])
 def test_wrong_model_fails_a_row(tmp_path, name, change, expected):
     figures = against_transistors(tmp_path, wrong_model(str(tmp_path), name, change))
     assert expected in missed_rows(figures)

@@ -320,6 +320,8 @@ The tests of tests/test_model.py run the model on the parameters of the tt run (
 | c_miller 12 % high | 11.37 | 0.01 | 3.78 | 16.7 | 5.0 | model_pm_error, model_slew_rise_error |
 | gm_n2h negated, positive feedback at DC | | | | | | the bench stops: loop phase -180 deg at 10 mHz |
 
+A fifth case leaves out the n1 kick of the wake-up (t_kick = 0): the model then wakes in 0.966 us against 1.453 us, an error of 33.5 %, and misses model_wake_error; its other figures are those of the unchanged model. The wake-up entries of the tt case come from the schematic run of section 5.1.
+
 With gm_s2 = 0 the model gain is 103.6 dB against 121.2 dB on the transistors, and the unity-gain frequency row alone would pass it. The c_miller case is caught with little room, 0.8 deg beyond the margin row and 1.7 % beyond the slew row.
 
 ## 7. Limits of the model
