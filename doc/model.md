@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The real-number model rtl/model/arbquad_model.sv stands in for the analog top cells/arbquad.spice in logic simulation. It is a nodal small-signal network of the follower around its working point, with the large-signal limits of the input pair and the bus drivers, the offset and five-bit trim DAC, and the comparator of trim mode. Its parameters come from block benches at one corner and are read from a parameter file at time zero, so the same model serves every corner. It runs in Icarus Verilog (`iverilog -g2012`); Verilator lints it (`verilator --lint-only --timing -Wall`) with seven warnings and no errors, and it has not been run there.
+The real-number model rtl/model/arbquad_model.sv stands in for the analog top cells/arbquad.spice in logic simulation. It is a nodal small-signal network of the follower around its working point, with the large-signal limits of the input pair and the bus drivers, the offset and five-bit trim DAC, and the comparator of trim mode. Its parameters come from block benches at one corner and are read from a parameter file at time zero, so the same model serves every corner. It runs in Icarus Verilog (`iverilog -g2012`); Verilator lints it (`verilator --lint-only --timing -Wall`) with eleven warnings and no errors, and it has not been run there. It covers the plain mode, the power-down mode and the chop mode.
 
 The pins follow the analog top, as listed below.
 
@@ -14,6 +14,10 @@ The pins follow the analog top, as listed below.
 | trim_en | input | logic | trim mode: bus drivers off, amplifier as comparator |
 | park | input | logic | parks n1 in the last cycle of a trim |
 | cmp | output | logic | comparator, high when the trial code is too high |
+| ena | input | logic | high to run, low for power-down; 1 when left open |
+| chop | input | logic | chop mode; 0 when left open |
+| chop_clk | input | logic | chopper clock, the trim clock divided by two; 0 when left open |
+| idd | output | real | supply current (A) |
 
 The parameter file is given by the module parameter PARAMETERS or by `+arbquad_params=FILE`. Each line holds a name and its values at inputs of 1.0 V and 1.2 V, and the model interpolates linearly in vin between them and holds the end values outside. A missing or unreadable entry stops the simulation.
 
@@ -79,6 +83,22 @@ When trim_en rises the bus drivers are off and the bus holds its charge. The com
 
 and cmp follows (trial_offset > c) after cmp_delay, with every change of code, vin or mismatch scheduled as a transport delay. The threshold c is comparator_offset plus decision_noise[k], where k is the lowest set bit of the code, which during the search is the bit under trial. Both are zero unless a testbench sets them; the trim-yield sweep draws them from the comparator bench of section 3.1. The extra unit's offset_extra is negative, about half a step, so each trial compares half a step below its code and the search rounds. While park is high in trim mode n1 sits at its working level, the sense chain is at its threshold and cmp is unknown. In normal mode cmp is high, as the sense chain holds it. When trim_en falls the drivers return on parked and held gates, so every internal state starts at its working level and the bus settles from its held charge to the new target. The trim mode costs one event per code change, and settle() puts the bus at its target at once for studies of the trimmed offset alone.
 
+### 2.6 Power-down
+
+When ena falls the drivers are off and the bus holds its charge, as in trim mode, and idd drops from i_run to i_sleep. Another driver of the chip may set the bus meanwhile, which a testbench stands for with hold_bus(level). The trim logic keeps trim_en low in power-down, and cmp is high as in normal mode.
+
+After ena rises the model does nothing for t_wake, the time that the bias takes to start. The start of the bias leaves n1 far above its working level, near v_n1_wake, for a further t_kick, while XMf1 sinks its full current and pulls the bus towards ground. The model holds n1 at v_n1_wake for t_kick with the bus limited to the rails, then puts every internal state back at its working level and lets the bus slew up from where the kick left it. During that slew the pair's current limit is tail_wake_share times i_tail, the share of its tail current that the bias gives when the kick ends, and it returns to i_tail once the bus has settled. A second fall of ena before t_wake has passed cancels the wake-up.
+
+### 2.7 Chop mode
+
+In chop mode the offset on the bus becomes
+
+    bus_offset(code) = (1 - chop_share) offset(code) + chop_residual +/- chop_ripple_share chop_share offset(code)
+
+with the sign changing at every edge of chop_clk (minus while chop_clk is high). chop_share is the share of the offset that arises inside the chopper, chop_residual the offset that the chopper leaves, and chop_ripple_share the share of the chopped offset that the ripple reduction leaves on the bus. The bus follows each step of the target through the network of section 2.3, so the ripple keeps the edges of the follower's settling. Without ripple reduction and with the whole offset inside the chopper, the ripple is twice the trimmed offset peak to peak and the mean offset is zero. The comparator of trim mode still decides on offset(code).
+
+The model carries no noise. An estimate of the chop-mode noise, from the plain-mode .noise with the flicker noise of the chopped devices held below the chopper frequency at its level there, is printed by the noise bench and described in doc/notes/noise.md.
+
 ## 3. Parameters
 
 ### 3.1 Block benches
@@ -102,10 +122,15 @@ The model bench (`signoff sim signoff/arbquad.toml model --corner X`, benches/mo
 | offset samples | 48 runs of the follower at 1.1 V, code 10000, kit mismatch on, seeds 1 to 48 | vout - vin of each | offset_sigma |
 | comparator threshold | 4 runs in trim mode at 1.1 V, code 10000, seeds 1 to 4, a probe current out of trimb swept by 40 nA and then by 2 nA across the fall of cmp; the same probe in normal mode at 0, 100 nA and 200 nA | follower offset at the probe current where cmp falls, plus offset_extra | cmp_offset, cmp_offset_sigma |
 | noise | follower at 1.1 V, code 10000, source resistor noiseless, .noise from 100 Hz to 100 MHz | input-referred density, weighted by sinc^2(pi f cmp_delay) above 1 / 110 us | cmp_noise |
+| wake-up | the deck of the wakeup bench (benches/wakeup.sp): supply and 1.2 V input ramp up, ena falls at 30 us and rises at 90 us, a keeper holds the bus at 1.0 V through 20 kohm; a tail replica and n1 are written too | supply current before ena falls and in power-down; tail current and n1 after ena rises; the wakeup bench's own figures | i_run, i_sleep, t_wake, v_n1_wake, t_kick, tail_wake_share; transistor wake-up time and bus levels |
 
 Each port is driven with the other two held, so the three port runs together describe the linear core exactly; rebuilt from the raw port data, the follower loop lies within 0.1 % of the Tian probe at every corner (1.0 V input). The fits use a least-squares solve for the coefficients that enter linearly and a simplex search for the time constants, and a fit that leaves more than 15 % rms relative error stops the bench. A unit moved onto trima acts as the inp device carrying more current, so each bit weight is its change of differential sink current over gm1; the sum of the weights agrees with the transistor follower's offsets at codes 00000 and 11111 within 0.26 % at every corner. offset_sigma is the spread of the untrimmed offset at the reset code over the 48 offset samples of the same run. Each sample's header is the corner's header with the kit's mismatch switched on and the sample's seed in place, as signoff writes it for a mismatch sample (doc/notes/model-offset-samples.md). The sigma of 48 samples has a relative standard error of about 10 %.
 
 The comparator threshold is referred to the follower input. In trim mode the probe current out of trimb moves the trial offset as a DAC unit does, and cmp falls where the trial offset meets the comparator's threshold; the follower offset at that current, measured with the same probe in normal mode, plus the extra unit's half step gives the threshold that the search actually applies, zero for an ideal comparator. The held nodes of trim mode float at DC, so that deck gives every node a 1 Tohm shunt. The noise of a decision is an estimate from .noise, since ngspice's devices are silent in transient: the comparator settles for cmp_delay after each code step, which weights the input noise by sinc^2(pi f cmp_delay), and noise slower than one trim (110 us with trim_en high) acts on every decision and on the trimmed follower alike and is left out.
+
+The wake-up entries are read from the wake-up run as follows. i_run is the mean supply current over the 5 us before ena falls, and i_sleep the wakeup bench's sleep_idd_na. t_wake runs from the rise of ena to the first time the tail current reaches 25 % of its final value; at fast_hot_low the tail current takes about 6 us to reach 90 % while the amplifier runs from 0.5 us, so a later mark would miss the start. v_n1_wake is the highest n1 level within 0.3 us of that mark, t_kick the time from the mark until n1 first falls back below its final level, and tail_wake_share the tail current at the end of the kick over its final value. The deck is the wakeup bench's own, with lines added, so its transistor figures are those of that bench; a change to the bench that removes a line the model bench edits stops the model bench.
+
+The chopped input stage is not in the circuit yet, so chop_share, chop_residual and chop_ripple_share are written as 1, 0 and 1 with a note in the file: the whole offset inside the chopper, no residual and no ripple reduction. They are to come from the chopper's own benches (the offset of the chopped devices alone and the residual of the ripple reduction) at the same corner.
 
 The logic bench takes its parameters from the same block benches without the step, the mismatch samples and the noise run, which its testbench does not use, and writes offset_sigma, cmp_offset, cmp_offset_sigma and cmp_noise as zero with a note in the file.
 
@@ -247,6 +272,42 @@ The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/
 | cmp_one_flop.patch | cmp through one flop instead of two | 943 |
 | tests/faults/trim_decision_sense.patch | the decision of every bit inverted | 11296 |
 
+### 5.1 Power-down and chop mode
+
+The model bench compares the model's wake-up with the transistors' wake-up run of the same bench, both read by the same rule: the time from the rise of ena until the bus stays within 1 mV of its value at the end of the run, the rise above that value, and the lowest bus level after ena rises. The model wakes from the bus level that the transistors reach in power-down (1.0 V, set by the keeper), passed to its testbench. The chop-mode figures are at 1.1 V and code 10000 without mismatch, with chop_clk at 100 kHz, over six chopper periods after four periods of settling.
+
+The runs below were made on 2026-12-25 at commit 29db039 with the amplifier core as its schematic, because the drawn core of this branch does not hold the power-down devices: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot --schematic -j 1` and `--corner fast_hot,fast_hot_low`, both from 12:08 UTC. One corner took 2 min 46 s to 3 min 21 s, of which the wake-up deck takes about 13 s and the power-down and chop runs of the model testbench less than 1 s. On the schematic the same runs met every earlier model row, with unity-gain frequency errors of 0.34 % to 1.37 %, gain errors of 0.054 dB at most, margin errors of 0.99 deg at most and slew errors of 10.5 % at most (rising, slow_cold). slow_cold first failed in the hold-gate fit on the schematic, whose hold gate shows no overlap share within the fit band (the ratio falls as a single pole to 100 MHz); the fit now starts the zero four decades above the pole when its linear estimate finds none.
+
+| Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_hot_low |
+|---|---|---|---|---|---|---|---|
+| model_wake_us | | | 1.529 | 2.018 | 2.257 | 1.411 | 1.926 |
+| transistor_wake_us | | | 1.453 | 1.784 | 2.153 | 1.384 | 1.868 |
+| wake_error_pct | model_wake_error | at most 20 % | 5.3 | 13.1 | 4.8 | 1.9 | 3.1 |
+| model_wake_low_v | | | 0 | 0 | 0 | 0 | 0 |
+| transistor_wake_low_v | | | 0.0039 | 0.0053 | 0.0047 | 0.0043 | 0.0043 |
+| model_wake_overshoot_mv | | | 0 | 0.001 | 0 | 0 | 0 |
+| transistor_wake_overshoot_mv | | | 0.006 | 0.000 | 0.837 | 0.474 | 0.978 |
+| model_run_idd_ua | | | 471.5 | 337.8 | 479.3 | 696.8 | 667.7 |
+| model_sleep_idd_na | | | 2.61 | 1.90 | 37.9 | 1377 | 712 |
+| model_chop_ripple_mv | model_chop_ripple_error | at most 25 % | 0.802 | 0.844 | 0.743 | 0.642 | 0.572 |
+| model_chop_residual_mv | | | 0 | 0 | 0 | 0 | 0 |
+
+The wake-up parameters of the same runs are given below.
+
+| Corner | t_wake (us) | v_n1_wake (V) | t_kick (us) | tail_wake_share |
+|---|---|---|---|---|
+| tt | 0.350 | 1.728 | 0.218 | 0.963 |
+| slow_cold | 0.469 | 1.550 | 0.199 | 1.201 |
+| slow_hot | 0.534 | 1.570 | 0.421 | 0.576 |
+| fast_hot | 0.299 | 1.911 | 0.278 | 0.697 |
+| fast_hot_low | 0.445 | 1.565 | 0.389 | 0.464 |
+
+A tail share above one, as at slow_cold where the tail current overshoots its final value at the end of the kick, is taken as one. The bound of 20 % on the wake-up time is counted against the larger of the transistor time and 0.5 us, so that a wake-up time near zero cannot blow the error up. It separates the models of doc/notes/model-wake.md that left out the kick (50 % at tt) or marked the bias start too late (266 % at fast_hot_low) from this one, whose worst corner is slow_cold at 13 %.
+
+With chop_share, chop_residual and chop_ripple_share at 1, 0 and 1 the ripple is twice the offset at the reset code, and the residual is zero. The row model_chop_ripple_error compares the model ripple with the transistors' ripple in the same run, in percent of the larger of the transistor ripple and 0.05 mV (a quarter of the 0.2 mV peak-to-peak ripple that the chop mode is designed for), at most 25 %. The chopped input stage is not in this circuit yet, so the bench prints no chop_ripple_error_pct and the row has no figure at any corner. The comparison is made once the chopper's transistor ripple bench and its parameters are merged, by giving compare() the transistor ripple and the model its three chop entries from the same run.
+
+The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --schematic --out /tmp/nzrun/final-logic -j 1`, commit 29db039, 2026-12-25 from 12:15 UTC for 3 min 16 s) ran the testbench below, extended with power-down sequences of the trim logic and with the two modes of the model: 284 trims, 25877 checks, failures = 0, reset_unknowns = 0, power_down_cuts = 62 and power_down_requests = 76. After the power-down sequences of the logic the testbench trims twice and runs chop mode, with chop_clk made from the trim clock divided by two in the testbench until the trim logic gives it, and checks the bus at the end of every half period against vin + bus_offset(code) within 10 uV and its return to the plain level. It then trims once more, drops ena, and checks that the supply current is i_sleep, that the bus holds and then takes the level that another driver sets, and that trim_en is low and cmp high. After ena rises the bus and the supply current must not move before t_wake, and the bus must return within 10 uV of its trimmed level. Last, a wake-up interrupted by a second fall of ena must not wake the buffer. The reference sequence follows ena, so the trace is checked throughout. With the sign of the chop phase reversed in the model, the testbench before the power-down sequences failed 16 checks on tests/cases/model_params.txt.
+
 ## 6. Wrong models
 
 The tests of tests/test_model.py run the model on the parameters of the tt run (tests/cases/model_params_tt.txt) with one entry changed at both inputs, and compare it with the transistor figures of the same run (tests/cases/model_transistors_tt.txt) against the model rows of signoff/arbquad.toml. Each wrong model must miss a row. The table gives the figures of those cases, printed on 2026-12-25 by the functions that the tests call; the unchanged model is in the first line.
@@ -259,8 +320,12 @@ The tests of tests/test_model.py run the model on the parameters of the tt run (
 | c_miller 12 % high | 11.37 | 0.01 | 3.78 | 16.7 | 5.0 | model_pm_error, model_slew_rise_error |
 | gm_n2h negated, positive feedback at DC | | | | | | the bench stops: loop phase -180 deg at 10 mHz |
 
+A fifth case leaves out the n1 kick of the wake-up (t_kick = 0): the model then wakes in 0.966 us against 1.453 us, an error of 33.5 %, and misses model_wake_error; its other figures are those of the unchanged model. The wake-up entries of the tt case come from the schematic run of section 5.1.
+
 With gm_s2 = 0 the model gain is 103.6 dB against 121.2 dB on the transistors, and the unity-gain frequency row alone would pass it. The c_miller case is caught with little room, 0.8 deg beyond the margin row and 1.7 % beyond the slew row.
 
 ## 7. Limits of the model
 
 The parameters are fitted at two inputs and interpolated between them. The comparator delay is the one measured at about two steps of overdrive and is used for every decision, whereas a smaller overdrive is slower in the transistors. The bus disturbance on entering and leaving trim mode (trim bench, up to 14.9 mV) is not modelled. Leakage of the held bus in trim mode is not modelled either, nor is the faster rising slew of the transistors. The model has no mismatch of its own beyond the input offset, the DAC units, the comparator threshold and the decision noise that a testbench sets.
+
+The wake-up is a sequence taken from one transistor run at each corner (bias start, n1 kick, slew on a share of the tail current), not a model of the start-up circuit, and the overshoot of up to 1 mV that the transistors show at the hot corners is not in it. A wake-up from a bus level other than the one of the run keeps the same kick. In chop mode the edges are those of the follower's settling, without the charge-injection spikes of the switches, and the chop entries are not measured until the chopped stage exists.
