@@ -4,34 +4,56 @@ Arbquad is a trimmed reference buffer for a SKY130 power-management chip. A unit
 
 ## 1. Block diagram
 
-The top netlist cells/arbquad.spice joins the four analog blocks. The trim logic sits outside it and drives the code, trim_en and park pins.
+The top netlist cells/arbquad.spice joins the six analog blocks. The trim logic sits outside it and drives the code, trim_en, park and chop_clk pins. The buffer has three modes: the plain trimmed mode (the default), power-down (ena low) and the chopped input stage (chop high).
 
 ```
                  +-------------------------------- arbquad -------------------------------------+
-  vin ---------->| inp   arbquad_core                                                            |
-                 |       S1 folded pair --n1--> S2 --n2--> S3 --n3--> S4 (PMOS) ----------+      |
-                 |        |  (trima,trimb)  |          |                                 |      |
-                 |        |                 +--> DCB: Mf1 on n1 sinks from the bus ------+----->|---> vout
-                 |        |                            Mf2 on n2 into a PMOS mirror -----+      |    100 pF bus
-                 |        +-- n1 <-- current buffer x1 <-- MOSCAP (gate on vout) -------+      |
+  vin ---------->| inp --[chopper]-- S1 folded pair --n1--> S2 --n2--> S3 --n3--> S4 (PMOS) --+ |
+                 |       arbquad_core   |  (trima,trimb)  |                                  | |
+                 |                      |                 +--> DCB: Mf1 on n1 sinks ---------+-|---> vout
+                 |                      |                      Mf2 on n2 into a PMOS mirror -+ |    100 pF bus
+                 |                      +-- n1 <-- current buffer x1 <-- MOSCAP (gate on vout) |
+                 |       fold and mirror drains change sides with the chopper phases           |
                  |                                                                              |
                  |  arbquad_trimsw   loop gate vout->inn, short gate vin->inn,                   |
                  |                   driver enables, sense chain n2 -> cmp                       |
                  |  arbquad_trimdac  31 steered units and a half-step unit -> trima, trimb       |
-                 |  arbquad_bias     constant-gm core -> vbn, vbp, idac                          |
+                 |  arbquad_bias     constant-gm core -> vbn, vbp, idac, off in power-down       |
+                 |  arbquad_chopdrv  non-overlapping phases p1, p2 from chop_clk                 |
+                 |  arbquad_chop     ripple correction: bus against vin -> trima, trimb          |
+  ena  --------->|  sleep, awake     power-down of bias, core, DAC and sense chain               |
+  chop --------->|                                                                              |
                  +------------------------------------------------------------------------------+
-  clk, rst_n, trim_start, cmp --> arbquad_trim (SystemVerilog) --> code[4:0], trim_en, park, trim_done
+  clk, rst_n, trim_start, cmp, ena, chop --> arbquad_trim (SystemVerilog)
+                                         --> code[4:0], trim_en, park, trim_done, chop_clk
 ```
 
 The blocks are listed below.
 
 | Block | File | Content |
 |---|---|---|
-| arbquad_bias | cells/arbquad_bias.spice | beta-multiplier with one res_high_po resistor and a start-up branch, DAC current with a PTAT and a CTAT part |
-| arbquad_core | cells/arbquad_core.spice | folded NMOS pair, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate, n1 floor clamp |
+| arbquad_bias | cells/arbquad_bias.spice | beta-multiplier with one res_high_po resistor and a start-up branch, DAC current with a PTAT and a CTAT part, power-down switches |
+| arbquad_core | cells/arbquad_core.spice | folded NMOS pair, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate, n1 floor clamp, chopper switches, n2h pull-down |
 | arbquad_trimdac | cells/arbquad_trimdac.spice | 31 steered units, half-step unit active during the search, input inverters |
 | arbquad_trimsw | cells/arbquad_trimsw.spice | loop and short gates, driver enables, park gate, gated sense chain |
-| arbquad_trim | rtl/arbquad_trim.sv | search controller with two-flop synchronisers, wrapped for d_cosim |
+| arbquad_chopdrv | cells/arbquad_chopdrv.spice | non-overlapping chopper phases from chop_clk |
+| arbquad_chop | cells/arbquad_chop.spice | ripple correction of the chopped input stage |
+| arbquad_trim | rtl/arbquad_trim.sv, rtl/arbquad_chopclk.sv | search controller with two-flop synchronisers, power-down rule, chopper clock divider, wrapped for d_cosim |
+
+The pins of the analog top cell arbquad are listed below.
+
+| Pin | Direction | Level or range | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V, 0 V | supply and ground |
+| vin | input | 1.0 V to 1.2 V | reference input |
+| vout | output | vin | reference bus, 100 pF, high impedance in power-down |
+| b4 to b0 | input | 0 or vdd | trim code from arbquad_trim |
+| trim_en | input | 0 or vdd | trim mode: loop opened, inputs shorted, bus drivers off |
+| park | input | 0 or vdd | parks S2 at its working level |
+| cmp | output | 0 or vdd | comparator output in trim mode |
+| ena | input | 0 or vdd | high to run, low for power-down |
+| chop | input | 0 or vdd | high for the chopped input stage |
+| chop_clk | input | 0 or vdd | chopper clock from arbquad_trim, 100 kHz |
 
 ## 2. Results
 
