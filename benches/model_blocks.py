@@ -1035,6 +1035,7 @@ def read_parameters(path):
 
 MODEL = os.path.join(ROOT, "rtl", "model", "arbquad_model.sv")
 TRIM_LOGIC = os.path.join(ROOT, "rtl", "arbquad_trim.sv")
+CHOP_CLOCK = os.path.join(ROOT, "rtl", "arbquad_chopclk.sv")
 HARNESS = os.path.join(ROOT, "benches", "model_harness.sv")
 PARAMETER_FILE = "arbquad_params.txt"
 ICARUS_MINUTES = 30
@@ -1069,7 +1070,7 @@ def run_icarus(folder, name, sources, plusargs=()):
 
 def run_model_testbench(folder, name, testbench, plusargs=()):
     """Runs a testbench around the model and the trim logic; returns its log."""
-    return run_icarus(folder, name, [MODEL, TRIM_LOGIC, HARNESS, testbench], plusargs)
+    return run_icarus(folder, name, [MODEL, TRIM_LOGIC, CHOP_CLOCK, HARNESS, testbench], plusargs)
 
 
 def parse_figures(text, names):

@@ -19,13 +19,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Port budgets
-# trim_start and cmp are synchronised, and rst_n reaches only the two flops
+# trim_start, cmp and chop are synchronised, and rst_n reaches only the two flops
 # of the reset synchroniser, whose output resets the rest from clk. Each
 # input still gets a budget against clk, so that its first register keeps a
 # setup, hold, recovery or removal check.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set inputs  [get_ports {rst_n trim_start cmp}]
+set inputs  [get_ports {rst_n trim_start cmp chop}]
 set io_max  [expr {0.2 * $clk_period}]
 
 set_input_delay  {*}$outside -max $io_max $inputs

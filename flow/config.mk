@@ -13,7 +13,8 @@ KIT_RCX_DIR      = $(PDK_ROOT)/sky130A/libs.tech/openlane
 
 export DESIGN_NAME   = arbquad_trim
 export PLATFORM      = sky130hd
-export VERILOG_FILES = $(ARBQUAD_ROOT)/rtl/arbquad_trim.sv
+export VERILOG_FILES = $(ARBQUAD_ROOT)/rtl/arbquad_trim.sv \
+                       $(ARBQUAD_ROOT)/rtl/arbquad_chopclk.sv
 export SDC_FILE      = $(FLOW_DESIGN_DIR)/arbquad_trim.sdc
 
 # The stock rule reads the SDC period (ns) as picoseconds, so ABC is given

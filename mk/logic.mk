@@ -9,7 +9,7 @@ LOGIC_PREVIOUS_GOAL := $(.DEFAULT_GOAL)
 LOGIC_INCLUDED      := $(filter-out $(lastword $(MAKEFILE_LIST)),$(MAKEFILE_LIST))
 
 LOGIC_ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
-LOGIC_RTL   := $(LOGIC_ROOT)/rtl/arbquad_trim.sv
+LOGIC_RTL   := $(LOGIC_ROOT)/rtl/arbquad_trim.sv $(LOGIC_ROOT)/rtl/arbquad_chopclk.sv
 LOGIC_WRAP  := $(LOGIC_ROOT)/rtl/arbquad_trim_cosim.sv
 LOGIC_TESTS := $(LOGIC_ROOT)/tests/logic
 LOGIC_DECK  := $(LOGIC_ROOT)/tests/cases/trim_cosim.sp

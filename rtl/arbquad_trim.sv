@@ -10,10 +10,12 @@ module arbquad_trim #(
     input  logic       rst_n,
     input  logic       trim_start,
     input  logic       cmp,
+    input  logic       chop,
     output logic [4:0] code,
     output logic       trim_en,
     output logic       park,
-    output logic       trim_done
+    output logic       trim_done,
+    output logic       chop_clk
 );
 
     // ------------------------------------------------------------------------
@@ -58,6 +60,17 @@ module arbquad_trim #(
             reset_n    <= reset_meta;
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Chopper clock
+    // ------------------------------------------------------------------------
+
+    arbquad_chopclk chopper_clock (
+        .clk      (clk),
+        .reset_n  (reset_n),
+        .chop     (chop),
+        .chop_clk (chop_clk)
+    );
 
     // ------------------------------------------------------------------------
     // Input synchronisers

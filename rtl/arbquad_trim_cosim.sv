@@ -4,7 +4,8 @@
 
 // Every signal travels in one input and one output vector because vlnggen
 // reorders scalar ports. d_cosim connects the first node of each list to
-// the vector MSB.
+// the vector MSB. The trim benches run the plain mode, so chop is tied
+// low here and a chop-mode bench drives the chop_clk pin of the buffer.
 
 module arbquad_trim_cosim (
     input  logic [3:0] din,
@@ -16,10 +17,12 @@ module arbquad_trim_cosim (
         .rst_n      (din[1]),
         .trim_start (din[2]),
         .cmp        (din[3]),
+        .chop       (1'b0),
         .code       (dout[4:0]),
         .trim_en    (dout[5]),
         .trim_done  (dout[6]),
-        .park       (dout[7])
+        .park       (dout[7]),
+        .chop_clk   ()
     );
 
 endmodule

@@ -25,7 +25,7 @@ def bench_failures(folder, rtl):
     """Failures of the model testbench with the given trim logic, on the
     committed parameter case."""
     text = blocks.run_icarus(str(folder), "tb_arbquad_model",
-                             [blocks.MODEL, rtl, blocks.HARNESS, logic.TESTBENCH], [f"+arbquad_params={KNOWN}"])
+                             [blocks.MODEL, rtl, blocks.CHOP_CLOCK, blocks.HARNESS, logic.TESTBENCH], [f"+arbquad_params={KNOWN}"])
     return logic.count(text, "failures", "the model testbench"), logic.count(text, "checks", "the model testbench")
 
 

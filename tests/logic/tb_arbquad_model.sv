@@ -334,6 +334,94 @@ module tb_arbquad_model;
         repeat (2) @(negedge clk);
     endtask
 
+    // ------------------------------------------------------------------------
+    // Chopper clock
+    // ------------------------------------------------------------------------
+
+    // The harness leaves chop to the testbench, which forces it. chop_clk
+    // must rest low with chop low, and run at half the clock with a half
+    // duty cycle, while the buffer trims or holds its code.
+    localparam int CHOP_START_EDGES = 3;
+    localparam int CHOP_PERIODS     = 12;
+
+    logic    chop_level = 1'b0;
+    realtime clock_period;
+
+    initial force bench.logic_block.chop = chop_level;
+
+    always @(posedge clk or negedge clk) begin
+        #1;
+        if (trace_on && rst_n)
+            check(bench.logic_block.chop_clk === 1'b1 || bench.logic_block.chop_clk === 1'b0,
+                  $sformatf("chop_clk unknown at %0t", $realtime));
+    end
+
+    task automatic chop_stopped(input int cycles, input string label);
+        bit rested;
+
+        rested = 1'b1;
+        repeat (cycles) begin
+            @(posedge clk or negedge clk);
+            #1;
+            if (bench.logic_block.chop_clk !== 1'b0)
+                rested = 1'b0;
+        end
+        check(rested, $sformatf("%s: chop_clk not held low with chop low", label));
+    endtask
+
+    task automatic chop_cycles(input string label);
+        realtime rise, fall, last_rise;
+        int      wrong_period, wrong_high;
+
+        @(posedge bench.logic_block.chop_clk);
+        wrong_period = 0;
+        wrong_high   = 0;
+        last_rise    = $realtime;
+        for (int period = 0; period < CHOP_PERIODS; period++) begin
+            @(negedge bench.logic_block.chop_clk);
+            fall = $realtime;
+            @(posedge bench.logic_block.chop_clk);
+            rise = $realtime;
+            if (rise - last_rise != 2 * clock_period)
+                wrong_period++;
+            if (fall - last_rise != clock_period)
+                wrong_high++;
+            last_rise = rise;
+        end
+        check(wrong_period == 0, $sformatf("%s: %0d chop_clk periods not two clock periods", label, wrong_period));
+        check(wrong_high == 0, $sformatf("%s: %0d chop_clk high times not one clock period", label, wrong_high));
+    endtask
+
+    task automatic check_chopper_clock;
+        realtime first;
+
+        @(posedge clk);
+        first = $realtime;
+        @(posedge clk);
+        clock_period = $realtime - first;
+
+        chop_stopped(16, "chop low");
+        @(negedge clk);
+        chop_level = 1'b1;
+        repeat (CHOP_START_EDGES) @(posedge clk);
+        #1;
+        check(bench.logic_block.chop_clk === 1'b1,
+              $sformatf("chop_clk did not rise on edge %0d after chop", CHOP_START_EDGES));
+        chop_cycles("chop high");
+
+        // the trim runs on unchanged with the chopper clock running
+        fork
+            trim_from_edge(3.7e-3);
+            chop_cycles("chop high in a trim");
+        join
+
+        @(negedge clk);
+        chop_level = 1'b0;
+        repeat (CHOP_START_EDGES) @(posedge clk);
+        #1;
+        chop_stopped(16, "chop low again");
+    endtask
+
     real offsets [$];
     real boundary;
 
@@ -402,7 +490,9 @@ module tb_arbquad_model;
         for (int index = 0; index < RANDOM_TRIMS; index++)
             trim_with_random_cmp(index + 1);
 
-        $display("trims = %0d", 2 * offsets.size() + 3 + RANDOM_TRIMS);
+        check_chopper_clock();
+
+        $display("trims = %0d", 2 * offsets.size() + 4 + RANDOM_TRIMS);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

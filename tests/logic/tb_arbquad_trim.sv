@@ -38,6 +38,8 @@ module tb_arbquad_trim;
     logic       rst_n = 1'b0;
     logic       trim_start = 1'b0;
     logic       cmp = 1'b0;
+    logic       chop = 1'b0;
+    logic       chop_clk;
     logic [4:0] code;
     logic       trim_en;
     logic       park;
@@ -53,10 +55,12 @@ module tb_arbquad_trim;
         .rst_n      (rst_n),
         .trim_start (trim_start),
         .cmp        (cmp),
+        .chop       (chop),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
-        .trim_done  (trim_done)
+        .trim_done  (trim_done),
+        .chop_clk   (chop_clk)
     );
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -201,6 +205,104 @@ module tb_arbquad_trim;
         hold_after_done(4, "restart trim");
     endtask
 
+    // ------------------------------------------------------------------------
+    // Chopper clock
+    // ------------------------------------------------------------------------
+
+    // chop_clk must run at half the clock with a half duty cycle while chop
+    // is high, and rest low, never unknown, while chop is low.
+    localparam int      CHOP_START_EDGES = 3;
+    localparam int      CHOP_PERIODS     = 16;
+    localparam realtime CHOP_PERIOD      = 2 * CLOCK_PERIOD;
+
+    task automatic chop_stopped(input int cycles, input string label);
+        bit rested;
+
+        rested = 1'b1;
+        repeat (cycles) begin
+            @(posedge clk or negedge clk);
+            #1;
+            if (chop_clk !== 1'b0)
+                rested = 1'b0;
+        end
+        check(rested, $sformatf("%s: chop_clk not held low with chop low", label));
+    endtask
+
+    task automatic chop_running(input string label);
+        realtime rise, fall, last_rise;
+        bit      known;
+        int      wrong_period, wrong_high;
+
+        @(negedge clk);
+        chop = 1'b1;
+        known = 1'b1;
+        fork
+            begin
+                @(posedge chop_clk);
+            end
+            begin
+                repeat (CHOP_START_EDGES + 1) @(posedge clk);
+                #1;
+            end
+        join_any
+        disable fork;
+        check(chop_clk === 1'b1, $sformatf("%s: chop_clk did not start within %0d edges",
+                                           label, CHOP_START_EDGES + 1));
+
+        wrong_period = 0;
+        wrong_high   = 0;
+        last_rise    = $realtime;
+        for (int period = 0; period < CHOP_PERIODS; period++) begin
+            @(negedge chop_clk);
+            fall = $realtime;
+            @(posedge chop_clk);
+            rise = $realtime;
+            if (rise - last_rise != CHOP_PERIOD)
+                wrong_period++;
+            if (fall - last_rise != CHOP_PERIOD / 2)
+                wrong_high++;
+            last_rise = rise;
+        end
+        check(wrong_period == 0, $sformatf("%s: %0d chop_clk periods not %0t", label, wrong_period, CHOP_PERIOD));
+        check(wrong_high == 0, $sformatf("%s: %0d chop_clk high times not half a period", label, wrong_high));
+
+        @(negedge clk);
+        chop = 1'b0;
+        repeat (CHOP_START_EDGES) @(posedge clk);
+        #1;
+        chop_stopped(20, label);
+    endtask
+
+    task automatic check_chopper_clock;
+        @(negedge clk);
+        rst_n = 1'b0;
+        chop  = 1'b1;
+        #1;
+        check(chop_clk === 1'b0, "chop_clk not low in reset");
+        repeat (2) @(negedge clk);
+        chop = 1'b0;
+        rst_n = 1'b1;
+        chop_stopped(20, "after reset");
+        chop_running("chop after reset");
+
+        // a trim with the chopper running
+        trim_from_edge(9 * STEP);
+        chop_running("chop after a trim");
+
+        // reset while running stops the clock at once
+        @(negedge clk);
+        chop = 1'b1;
+        repeat (8) @(negedge clk);
+        #100;
+        rst_n = 1'b0;
+        #1;
+        check(chop_clk === 1'b0, "chop_clk not low at once in reset");
+        chop = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        chop_stopped(8, "after a reset while chopping");
+    endtask
+
     int targets[$];
 
     initial begin
@@ -242,6 +344,8 @@ module tb_arbquad_trim;
         repeat (2) @(negedge clk);
         trim_start = 1'b1;
         run_search(CYCLES_RESTART, "interrupted trim");
+
+        check_chopper_clock();
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed != 0);

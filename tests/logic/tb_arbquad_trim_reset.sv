@@ -14,6 +14,8 @@ module tb_arbquad_trim_reset;
     logic       rst_n = 1'b1;
     logic       trim_start = 1'bx;
     logic       cmp = 1'bx;
+    logic       chop = 1'bx;
+    logic       chop_clk;
     logic [4:0] code;
     logic       trim_en;
     logic       park;
@@ -24,10 +26,12 @@ module tb_arbquad_trim_reset;
         .rst_n      (rst_n),
         .trim_start (trim_start),
         .cmp        (cmp),
+        .chop       (chop),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
-        .trim_done  (trim_done)
+        .trim_done  (trim_done),
+        .chop_clk   (chop_clk)
     );
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -43,11 +47,11 @@ module tb_arbquad_trim_reset;
     // Icarus returns a wrong $isunknown for a concatenation, so an x or z is
     // caught with a reduction XOR instead.
     task automatic sample;
-        if (armed && (^{code, trim_en, park, trim_done}) === 1'bx) begin
+        if (armed && (^{code, trim_en, park, trim_done, chop_clk}) === 1'bx) begin
             unknowns++;
             if (unknowns <= 10)
-                $display("unknown output at %0t: code %b, trim_en %b, park %b, trim_done %b",
-                         $realtime, code, trim_en, park, trim_done);
+                $display("unknown output at %0t: code %b, trim_en %b, park %b, trim_done %b, chop_clk %b",
+                         $realtime, code, trim_en, park, trim_done, chop_clk);
         end
     endtask
 
@@ -67,6 +71,7 @@ module tb_arbquad_trim_reset;
         rst_n      = 1'b0;
         trim_start = 1'bx;
         cmp        = 1'bx;
+        chop       = 1'bx;
         armed      = 1'b1;
         #1;
         sample();
@@ -76,6 +81,7 @@ module tb_arbquad_trim_reset;
         rst_n      = 1'b1;
         trim_start = $urandom(seed) % 2;
         cmp        = $urandom(seed) % 2;
+        chop       = $urandom(seed) % 2;
     endtask
 
     initial begin
@@ -87,6 +93,8 @@ module tb_arbquad_trim_reset;
             cmp = $urandom(seed) % 2;
             if ($urandom(seed) % 16 == 0)
                 trim_start = ~trim_start;
+            if ($urandom(seed) % 32 == 0)
+                chop = ~chop;
             if ($urandom(seed) % (CYCLES / RESETS) == 0)
                 pulse_reset();
         end
