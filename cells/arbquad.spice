@@ -5,9 +5,13 @@
 .subckt arbquad vdd vss vin vout b4 b3 b2 b1 b0 trim_en park cmp ena chop chop_clk
 
 xbias vdd vss vbn vbp idac                                           arbquad_bias
-xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b park_on     arbquad_core
+xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b park_on
++     p1 p1b p2 p2b                                                  arbquad_core
 xdac  vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb                arbquad_trimdac
 xsw   vdd vss vin vout loop n2 trim_en park en en_b park_on cmp      arbquad_trimsw
+xdrv  vdd vss chop chop_clk p1 p1b p2 p2b smp smp_b run run_b        arbquad_chopdrv
+xchop vdd vss vin vout vbn run run_b p1 p1b p2 p2b smp smp_b
++     trima trimb                                                    arbquad_chop
 
 * Probe link between the loop gate and the core input: the loop bench
 * injects across it.

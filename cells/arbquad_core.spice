@@ -2,7 +2,7 @@
 * arbquad_core.spice       four-stage amplifier with MOSCAP compensation
 * ------------------------------------------------------------------------
 
-.subckt arbquad_core vdd vss inp inn vout n2 trima trimb vbn vbp en en_b park
+.subckt arbquad_core vdd vss inp inn vout n2 trima trimb vbn vbp en en_b park p1 p1b p2 p2b
 
 * Every device is written as its drawn fingers (w per finger, m fingers),
 * because the kit's models depend on finger width. mult = m keeps one
@@ -15,15 +15,15 @@
 * input on the fast hot corner, where n1 falls to 0.55 V.
 
 XMtail tail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ 10 uA, two bias units
-XM1    trima inp tail  vss sky130_fd_pr__nfet_01v8 w=5    l=2    m=4  mult=4  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ 40 um2 for offset
-XM2    trimb inn tail  vss sky130_fd_pr__nfet_01v8 w=5    l=2    m=4  mult=4  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ 40 um2 for offset
+XM1    trima g1  tail  vss sky130_fd_pr__nfet_01v8 w=5    l=2    m=4  mult=4  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ 40 um2 for offset
+XM2    trimb g2  tail  vss sky130_fd_pr__nfet_01v8 w=5    l=2    m=4  mult=4  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ 40 um2 for offset
 XMpf1  trima vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=88   l=8    m=8  mult=8  ad=19.14  as=19.14  pd=132.4 ps=132.4 $ 110 uA fold, L = 8 for gain and 5632 um2 of matching area
 XMpf2  trimb vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=88   l=8    m=8  mult=8  ad=19.14  as=19.14  pd=132.4 ps=132.4 $ 110 uA fold, L = 8 for gain and 5632 um2 of matching area
 
 * PMOS cascodes with their gates on vss, because this kit's PMOS threshold
 * alone leaves the fold sources 0.3 V at 1.62 V and -40 C.
-XMpc1  n1    vss trima trima sky130_fd_pr__pfet_01v8 w=8    l=1    m=4  mult=4  ad=1.45   as=1.45   pd=10.36 ps=10.36 $ sets trima near one VSG
-XMpc2  d2    vss trimb trimb sky130_fd_pr__pfet_01v8 w=8    l=1    m=4  mult=4  ad=1.45   as=1.45   pd=10.36 ps=10.36 $ sets trimb near one VSG
+XMpc1  n1    vss ca    ca    sky130_fd_pr__pfet_01v8 w=8    l=1    m=4  mult=4  ad=1.45   as=1.45   pd=10.36 ps=10.36 $ sets ca near one VSG
+XMpc2  d2    vss cb    cb    sky130_fd_pr__pfet_01v8 w=8    l=1    m=4  mult=4  ad=1.45   as=1.45   pd=10.36 ps=10.36 $ sets cb near one VSG
 
 * NMOS cascode mirror. The cascode sources x1 and x2 are the current
 * buffers. The x1 pole is their transconductance over the MOSCAP, and the
@@ -31,8 +31,49 @@ XMpc2  d2    vss trimb trimb sky130_fd_pr__pfet_01v8 w=8    l=1    m=4  mult=4  
 * times the tail (doc/notes/n1-margin.md).
 XMcb1  n1    vcb x1    vss sky130_fd_pr__nfet_01v8 w=20   l=1    m=16 mult=16 ad=3.081  as=3.081  pd=21.56 ps=21.56 $ 105 uA buffer in weak inversion, same density as XMcbd
 XMcb2  d2    vcb x2    vss sky130_fd_pr__nfet_01v8 w=20   l=1    m=16 mult=16 ad=3.081  as=3.081  pd=21.56 ps=21.56 $ 105 uA buffer in weak inversion, same density as XMcbd
-XMn4   x1    d2  vss   vss sky130_fd_pr__nfet_01v8 w=47   l=7    m=4  mult=4  ad=10.22  as=10.22  pd=70.94 ps=70.94 $ low gm/Id, 1316 um2 for offset
-XMn3   x2    d2  vss   vss sky130_fd_pr__nfet_01v8 w=47   l=7    m=4  mult=4  ad=10.22  as=10.22  pd=70.94 ps=70.94 $ low gm/Id, 1316 um2 for offset
+XMn4   m4    d2  vss   vss sky130_fd_pr__nfet_01v8 w=47   l=7    m=4  mult=4  ad=10.22  as=10.22  pd=70.94 ps=70.94 $ low gm/Id, 1316 um2 for offset
+XMn3   m3    d2  vss   vss sky130_fd_pr__nfet_01v8 w=47   l=7    m=4  mult=4  ad=10.22  as=10.22  pd=70.94 ps=70.94 $ low gm/Id, 1316 um2 for offset
+
+* ------------------------------------------------------------------------
+* Chopper
+* ------------------------------------------------------------------------
+* Phase 1 (p1 high) is the plain connection and holds while chop is low.
+* In phase 2 the pair gates, the drains of the pair and fold sources
+* (trima, trimb) and the mirror drains (m4, m3) change sides, so the
+* offset of XM1/XM2, XMpf1/XMpf2 and XMn3/XMn4 reaches the bus with
+* alternating sign. The trim DAC and the ripple correction inject at trima
+* and trimb, inside the chopper, so their correction is chopped with the
+* offset that it cancels.
+*
+* The gate switches break before make on the non-overlapping phases,
+* because both on would tie vin to the bus. The drain switches carry the
+* fold and mirror currents and must never leave them without a path, so
+* they make before break: each is held off by the opposite phase and is
+* therefore on through the gap.
+
+* Pair gates: 20 um and 10 um keep the series pole with the pair gate
+* above 100 MHz at 1.0 V on the slow cold corner.
+XMgan  g1    p1   inp  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ inp to XM1, phase 1
+XMgap  g1    p1b  inp  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ twice the NMOS
+XMgbn  g2    p1   inn  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ inn to XM2, phase 1
+XMgbp  g2    p1b  inn  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ twice the NMOS
+XMgcn  g1    p2   inn  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ inn to XM1, phase 2
+XMgcp  g1    p2b  inn  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ twice the NMOS
+XMgdn  g2    p2   inp  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ inp to XM2, phase 2
+XMgdp  g2    p2b  inp  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ twice the NMOS
+
+* Fold side: trima and trimb sit one cascode VSG below vdd, where only a
+* PMOS conducts on the slow cold corner. 40 um drops about 20 mV at 110 uA.
+XMsa1  trima p2   ca   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trima to the n1 cascode, phase 1
+XMsb1  trimb p2   cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trimb to the d2 cascode, phase 1
+XMsa2  trima p1   cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trima to the d2 cascode, phase 2
+XMsb2  trimb p1   ca   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trimb to the n1 cascode, phase 2
+
+* Mirror side: x1 and x2 sit near 0.3 V, where an NMOS is well on
+XMsm1  m4    p2b  x1   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ XMn4 to x1, phase 1
+XMsm2  m3    p2b  x2   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ XMn3 to x2, phase 1
+XMsm3  m4    p1b  x2   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ XMn4 to x2, phase 2
+XMsm4  m3    p1b  x1   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ XMn3 to x1, phase 2
 
 * Cascode bias: x1 sits at the resistor drop, 0.3 V, which keeps XMn4
 * saturated for gain and leaves the MOSCAP 0.1 V above threshold
@@ -137,5 +178,20 @@ XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5  m=8  mult=8  ad
 * Bus current source
 XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=18   l=2    m=16 mult=16 ad=2.773  as=2.773  pd=19.43 ps=19.43 $ 36 bias units, about 150 uA at the bus level
 XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5  m=20 mult=20 ad=1.522  as=1.522  pd=10.8  ps=10.8  $ header, 15 mV drop
+
+* ------------------------------------------------------------------------
+* Wire load of the chopper, until it is drawn
+* ------------------------------------------------------------------------
+
+Cw_g1  g1  vss 5f
+Cw_g2  g2  vss 5f
+Cw_ca  ca  vss 10f
+Cw_cb  cb  vss 10f
+Cw_m4  m4  vss 10f
+Cw_m3  m3  vss 10f
+Cw_p1  p1  vss 20f
+Cw_p1b p1b vss 20f
+Cw_p2  p2  vss 20f
+Cw_p2b p2b vss 20f
 
 .ends arbquad_core
