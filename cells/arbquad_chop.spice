@@ -13,7 +13,7 @@
 * sense stage itself leaves as a square wave, which cancels over each
 * chopper period.
 
-XMst   sts   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ about 0.13 uA, sets the loop gain
+XMst   sts   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ about 0.5 uA, sets the loop gain
 XMss   st    run  sts  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off in the plain mode
 XMsa   ea    vout st   vss sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMsb   eb    vin  st   vss sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -37,7 +37,7 @@ XMd4p  ea    p1   int  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 * at the same point of every period, so the correction holds still
 * through the period and the triangle never reaches the bus.
 
-XCint  int   vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                       $ about 1.5 pF
+XCint  int   vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                       $ about 6 pF
 XMhn   hold  smp   int vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ settles 0.3 pF well within the pulse
 XMhp   hold  smp_b int vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XChold hold  vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                       $ about 0.3 pF
@@ -58,8 +58,8 @@ XMr2p  hold  run   vin vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 * Its tail is off while chop is low, so the plain mode sees only the
 * leakage of its drains.
 
-XMca   trima hold  cs1 vss sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMcb   trimb vin   cs2 vss sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMca   trimb hold  cs1 vss sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMcb   trima vin   cs2 vss sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XRca   cs1   ct    vss sky130_fd_pr__res_high_po_0p35 l=106                             $ about 100 kohm
 XRcb   cs2   ct    vss sky130_fd_pr__res_high_po_0p35 l=106                             $ about 100 kohm
 XMcs   ct    run   cts vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in the plain mode
@@ -69,8 +69,8 @@ XMct   cts   vbn   vss vss sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29  as=0.2
 * Wire load, until the block is drawn
 * ------------------------------------------------------------------------
 
-Cw_ea   ea   vss 3f
-Cw_eb   eb   vss 3f
+Cw_ea   ea   vss 1f
+Cw_eb   eb   vss 1f
 Cw_dn   dn   vss 3f
 Cw_int  int  vss 5f
 Cw_hold hold vss 5f

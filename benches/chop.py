@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# chop.py                  figures of the chop-mode benches
+# ------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, edge_times, read_wrdata, report  # noqa: E402
+
+# ------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------
+
+TEMPERATURES = (("cold", -40), ("hot", 125), ("room", 27))
+READ_PERIODS = 4
+SETTLE_BAND  = 1e-3
+
+
+# ------------------------------------------------------------------------
+# Chopper periods
+# ------------------------------------------------------------------------
+
+def clock_rises(time, clock):
+    """Rising mid-supply crossings of chop_clk."""
+    high = float(np.max(clock))
+    if high - float(np.min(clock)) < 0.5 * high or high <= 0:
+        raise MeasureError("chop_clk never toggles")
+    middle = 0.5 * high
+    above = clock > middle
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(time[at] + (middle - clock[at]) * (time[at + 1] - time[at]) / (clock[at + 1] - clock[at]))
+            for at in index]
+
+
+def period_window(rises, before, periods=READ_PERIODS):
+    """The last whole chopper periods that end at or before a time."""
+    ends = [at for at in rises if at <= before]
+    if len(ends) < periods + 1:
+        raise MeasureError(f"fewer than {periods} whole chopper periods end before {before:g} s")
+    return ends[-periods - 1], ends[-1]
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a signal from start to stop, by trapezoids."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def span_over(time, signal, start, stop):
+    """Peak-to-peak of a signal from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("the read window holds fewer than three points")
+    return float(np.max(signal[inside]) - np.min(signal[inside]))
+
+
+# ------------------------------------------------------------------------
+# Offset, ripple, current and settling
+# ------------------------------------------------------------------------
+
+def read_figures(time, vin, vout, clock, idd, before):
+    """Offset, ripple and supply current over the last whole periods before
+    a time."""
+    start, stop = period_window(clock_rises(time, clock), before)
+    if span_over(time, vin, start, stop) > 1e-6:
+        raise MeasureError("the input moves in the read window")
+    return {"offset": mean_over(time, vout - vin, start, stop),
+            "ripple": span_over(time, vout, start, stop),
+            "idd": mean_over(time, idd, start, stop)}
+
+
+def step_settling(time, vin, vout, clock, band_fraction=SETTLE_BAND):
+    """Settling of the one input step to a band around the bus level
+    averaged over the last whole chopper period."""
+    rising, falling = edge_times(time, vin)
+    if len(rising) != 1 or falling:
+        raise MeasureError("the chop bench needs exactly one rising input step")
+    band = band_fraction * float(np.max(vin) - np.min(vin))
+    start, stop = period_window(clock_rises(time, clock), float(time[-1]), periods=1)
+    if start <= rising[0]:
+        raise MeasureError("no whole chopper period follows the input step")
+    final = mean_over(time, vout, start, stop)
+    after = time >= rising[0]
+    outside = np.nonzero(np.abs(vout[after] - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    times = time[after]
+    return float(times[min(outside[-1] + 1, len(times) - 1)] - rising[0])
+
+
+def measure_chop(folder):
+    figures = {}
+    offsets, ripples = [], []
+    for tag, _ in TEMPERATURES:
+        time, (vin, vout, clock, idd) = read_wrdata(os.path.join(folder, f"chop_{tag}.txt"), 4)
+        before = float(time[-1])
+        if tag == "room":
+            rising, _ = edge_times(time, vin)
+            before = rising[0] if rising else before
+        read = read_figures(time, vin, vout, clock, idd, before)
+        figures[f"offset_{tag}_mv"] = read["offset"] * 1e3
+        figures[f"ripple_{tag}_mv"] = read["ripple"] * 1e3
+        offsets.append(read["offset"])
+        ripples.append(read["ripple"])
+        if tag == "room":
+            figures["idd_ua"] = read["idd"] * 1e6
+            figures["settle_us"] = step_settling(time, vin, vout, clock) * 1e6
+    figures["offset_mv"] = max(abs(value) for value in offsets) * 1e3
+    figures["ripple_mv"] = max(ripples) * 1e3
+    return figures
+
+
+# ------------------------------------------------------------------------
+# Gap between the phases
+# ------------------------------------------------------------------------
+
+def crossings(time, signal, level, direction):
+    above = signal > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return [float(time[at] + (level - signal[at]) * (time[at + 1] - time[at]) / (signal[at + 1] - signal[at]))
+            for at in index]
+
+
+def phase_gaps(time, p1, p1b, p2, p2b, supply):
+    """Gap at each change of phase: from the later of the old phase's two
+    gates crossing mid-supply (off) to the earlier of the new phase's two
+    gates crossing it (on). A negative gap is an overlap."""
+    middle = 0.5 * supply
+    gaps = []
+    for old, old_b, new, new_b in ((p1, p1b, p2, p2b), (p2, p2b, p1, p1b)):
+        offs = crossings(time, old, middle, -1)
+        offs_b = crossings(time, old_b, middle, +1)
+        ons = crossings(time, new, middle, +1)
+        ons_b = crossings(time, new_b, middle, -1)
+        if not (len(offs) == len(offs_b) == len(ons) == len(ons_b)) or not offs:
+            raise MeasureError("the phases do not change the same number of times on each gate")
+        for off, off_b, on, on_b in zip(offs, offs_b, ons, ons_b):
+            gaps.append(min(on, on_b) - max(off, off_b))
+    return gaps
+
+
+def measure_gap(folder):
+    time, (supply, p1, p1b, p2, p2b) = read_wrdata(os.path.join(folder, "chop_gap.txt"), 5)
+    gaps = phase_gaps(time, p1, p1b, p2, p2b, float(np.median(supply)))
+    return {"gap_min_ns": min(gaps) * 1e9, "gap_max_ns": max(gaps) * 1e9}
+
+
+# ------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------
+
+MEASURES = {"chop": measure_chop, "chop_gap": measure_gap}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in MEASURES:
+        print(f"usage: chop.py {'|'.join(MEASURES)} [folder]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    return report("chop.py", MEASURES[argv[1]], folder)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
