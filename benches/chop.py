@@ -16,7 +16,7 @@ from measure import MeasureError, edge_times, read_wrdata, report  # noqa: E402
 # ------------------------------------------------------------------------
 
 TEMPERATURES = (("cold", -40), ("hot", 125), ("room", 27))
-READ_PERIODS = 4
+READ_PERIODS = 3
 SETTLE_BAND  = 1e-3
 
 

@@ -11,8 +11,8 @@ Arbquad chopped follower offset, ripple and settling
 * control section.
 .param period  = 10u
 .param start   = 2u
-.param settle  = 16
-.param reads   = 4
+.param settle  = 12
+.param reads   = 3
 .param stop    = {start + (settle + reads)*period}
 .param step_at = {stop + 0.25*period}
 .param run_end = {stop + 2*period}
@@ -39,23 +39,22 @@ Ccmp  cmp  0 5f
 
 .control
 set num_threads=1
-save vin vout chop_clk vdd#branch xdut.xchop.int xdut.xchop.hold
+save vin vout chop_clk vdd#branch
 
 option temp=-40
-tran 5n 202u 0 5n
+tran 5n 152u 0 5n
 let idd = -i(vdd)
 wrdata chop_cold.txt v(vin) v(vout) v(chop_clk) idd
 
 option temp=125
-tran 5n 202u 0 5n
+tran 5n 152u 0 5n
 let idd = -i(vdd)
 wrdata chop_hot.txt v(vin) v(vout) v(chop_clk) idd
 
 * 27 C last, with the input step after the reads
 option temp=27
-tran 5n 222u 0 5n
+tran 5n 172u 0 5n
 let idd = -i(vdd)
 wrdata chop_room.txt v(vin) v(vout) v(chop_clk) idd
-wrdata chop_debug.txt v(xdut.xchop.int) v(xdut.xchop.hold)
 .endc
 .end

@@ -9,6 +9,10 @@ Arbquad follower loop gain and return ratio at n1
 * Bus load: MIM area follows the capacitor corner, so the bus is cbus
 * (100 pF unless a row sets it)
 .param cbus      = 100e-12
+
+* Chopper held in one phase: 0 is the plain mode (chop low), 1 and 2 run
+* chop high with chop_clk held high or low
+.param phase     = 0
 .param cbus_side = {sqrt(cbus/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
 
 vdd   vdd  0   {vdd}
@@ -20,8 +24,10 @@ vb2   b2   0   0
 vb1   b1   0   0
 vb0   b0   0   0
 vtrim trim_en 0 0
+vchop chop 0 {phase > 0 ? vdd : 0}
+vclk  chop_clk 0 {phase == 1 ? vdd : 0}
 
-xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en 0 cmp vdd 0 0 arbquad
+xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en 0 cmp vdd chop chop_clk arbquad
 XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 

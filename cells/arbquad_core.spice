@@ -69,11 +69,14 @@ XMsb1  trimb p2   cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad
 XMsa2  trima p1   cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trima to the d2 cascode, phase 2
 XMsb2  trimb p1   ca   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trimb to the n1 cascode, phase 2
 
-* Mirror side: x1 and x2 sit near 0.3 V, where an NMOS is well on
-XMsm1  m4    p2b  x1   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ XMn4 to x1, phase 1
-XMsm2  m3    p2b  x2   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ XMn3 to x2, phase 1
-XMsm3  m4    p1b  x2   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ XMn4 to x2, phase 2
-XMsm4  m3    p1b  x1   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.435 ps=6.435 $ XMn3 to x1, phase 2
+* Mirror side: x1 and x2 sit near 0.3 V, where an NMOS is well on. Their
+* channel charge reaches the MOSCAP at x1, so they are kept small: at
+* 8 um they moved the bus by 2.5 mV at each edge, at 4 um by 0.9 mV, and
+* they drop about 15 mV.
+XMsm1  m4    p2b  x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn4 to x1, phase 1
+XMsm2  m3    p2b  x2   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn3 to x2, phase 1
+XMsm3  m4    p1b  x2   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn4 to x2, phase 2
+XMsm4  m3    p1b  x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn3 to x1, phase 2
 
 * Cascode bias: x1 sits at the resistor drop, 0.3 V, which keeps XMn4
 * saturated for gain and leaves the MOSCAP 0.1 V above threshold
