@@ -16,8 +16,13 @@ from measure import MeasureError, edge_times, read_wrdata, report  # noqa: E402
 # ------------------------------------------------------------------------
 
 TEMPERATURES = (("cold", -40), ("hot", 125), ("room", 27))
-READ_PERIODS = 3
+READ_PERIODS = 2
 SETTLE_BAND  = 1e-3
+
+# The chopper's gate switches kick vin through its 1 kohm source for about
+# a nanosecond at each edge, so a still input is judged by its mean over
+# each period.
+INPUT_STILL  = 10e-6
 
 
 # ------------------------------------------------------------------------
@@ -67,8 +72,11 @@ def span_over(time, signal, start, stop):
 def read_figures(time, vin, vout, clock, idd, before):
     """Offset, ripple and supply current over the last whole periods before
     a time."""
-    start, stop = period_window(clock_rises(time, clock), before)
-    if span_over(time, vin, start, stop) > 1e-6:
+    rises = clock_rises(time, clock)
+    start, stop = period_window(rises, before)
+    edges = [at for at in rises if start <= at <= stop]
+    levels = [mean_over(time, vin, left, right) for left, right in zip(edges[:-1], edges[1:])]
+    if max(levels) - min(levels) > INPUT_STILL:
         raise MeasureError("the input moves in the read window")
     return {"offset": mean_over(time, vout - vin, start, stop),
             "ripple": span_over(time, vout, start, stop),

@@ -11,8 +11,8 @@ Arbquad chopped follower offset, ripple and settling
 * control section.
 .param period  = 10u
 .param start   = 2u
-.param settle  = 12
-.param reads   = 3
+.param settle  = 8
+.param reads   = 2
 .param stop    = {start + (settle + reads)*period}
 .param step_at = {stop + 0.25*period}
 .param run_end = {stop + 2*period}
@@ -42,18 +42,18 @@ set num_threads=1
 save vin vout chop_clk vdd#branch
 
 option temp=-40
-tran 5n 152u 0 5n
+tran 10n 102u 0 10n
 let idd = -i(vdd)
 wrdata chop_cold.txt v(vin) v(vout) v(chop_clk) idd
 
 option temp=125
-tran 5n 152u 0 5n
+tran 10n 102u 0 10n
 let idd = -i(vdd)
 wrdata chop_hot.txt v(vin) v(vout) v(chop_clk) idd
 
 * 27 C last, with the input step after the reads
 option temp=27
-tran 5n 172u 0 5n
+tran 10n 122u 0 10n
 let idd = -i(vdd)
 wrdata chop_room.txt v(vin) v(vout) v(chop_clk) idd
 .endc

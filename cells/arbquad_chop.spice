@@ -51,8 +51,8 @@ XMqd   cm    cm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4    ad=0.58  as=0.5
 * correction stays still through the period and the triangle never
 * reaches the bus.
 
-XCia   inta  vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39                                       $ about 3 pF
-XCib   intb  vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39                                       $ about 3 pF
+XCia   inta  vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                       $ about 1.5 pF, a loop gain near 0.7 a period
+XCib   intb  vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                       $ about 1.5 pF
 XMhan  holda smp   inta vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ settles 0.3 pF within the pulse
 XMhap  holda smp_b inta vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMhbn  holdb smp   intb vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -108,8 +108,16 @@ def test_moving_input_in_the_window_fails():
         chop.read_figures(time, vin, vout, clock, idd, float(time[-1]))
 
 
+def test_input_kicks_at_the_edges_pass():
+    time, vin, vout, clock, idd = chopped_bus(0.02e-3, 0.1e-3)
+    since = np.minimum((time % PERIOD), np.abs((time % PERIOD) - PERIOD / 2))
+    vin = vin + np.where(since < 2e-9, 15e-3, 0.0)
+    read = chop.read_figures(time, vin, vout, clock, idd, float(time[-1]))
+    assert read["ripple"] == pytest.approx(0.1e-3, abs=1e-9)
+
+
 def test_too_few_periods_fail():
-    time, vin, vout, clock, idd = chopped_bus(0.0, 0.0, periods=3)
+    time, vin, vout, clock, idd = chopped_bus(0.0, 0.0, periods=2)
     with pytest.raises(MeasureError):
         chop.read_figures(time, vin, vout, clock, idd, float(time[-1]))
 
