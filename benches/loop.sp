@@ -28,6 +28,15 @@ vchop chop 0 {phase > 0 ? vdd : 0}
 vclk  chop_clk 0 {phase == 1 ? vdd : 0}
 
 xdut  vdd 0 vin vout b4 b3 b2 b1 b0 trim_en 0 cmp vdd chop chop_clk arbquad
+
+* The ripple correction takes one sample a chopper period, so within the
+* loop's bandwidth its hold capacitors are still. With the clock stopped
+* they float, and their leakage at 125 C closed the correction as a second
+* loop around the amplifier at DC, so the bench ties them to vin, where
+* the plain mode holds them too.
+.param hold_ohm = {phase > 0 ? 1 : 1e15}
+rholda xdut.xchop.holda vin {hold_ohm}
+rholdb xdut.xchop.holdb vin {hold_ohm}
 XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={cbus_side} l={cbus_side}
 Ccmp  cmp  0 5f
 
