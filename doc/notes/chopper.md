@@ -1,0 +1,42 @@
+# Chopped input stage
+
+## 1. Design
+
+In chop mode (chop high) the offset and low-frequency noise of the first stage are modulated to the chopper frequency. The devices that set them are the input pair XM1/XM2, the fold sources XMpf1/XMpf2 and the NMOS mirror XMn3/XMn4, so all three are chopped. The table lists the switches, all in cells/arbquad_core.spice.
+
+| Switches | Devices | Node pair | Order |
+|---|---|---|---|
+| XMga to XMgd | transmission gates, 10 um NMOS and 20 um PMOS at L = 0.15 um | pair gates g1, g2 to inp, inn | break before make |
+| XMsa1, XMsb1, XMsa2, XMsb2 | PMOS, 40 um at L = 0.15 um | trima, trimb to the cascode sources ca, cb | make before break |
+| XMsm1 to XMsm4 | NMOS, 4 um at L = 0.15 um | mirror drains m4, m3 to the cascode sources x1, x2 | make before break |
+
+The fold sources share their gate vbp and the mirror devices share d2, so only their drains change sides, into the sources of the cascodes XMpc1/XMpc2 and XMcb1/XMcb2, which are low-impedance nodes. The pair drains share the fold nodes trima and trimb with the fold sources and change sides with them. Phase 1 is the plain connection, so the plain mode (chop low) holds phase 1 and its only change is the series resistance of the switches: about 11 mV across the fold switches and 15 mV across the mirror switches at slow_cold.
+
+The gate switches must never conduct together, which would tie vin to the bus, so they open before the other phase closes. The drain switches carry the 110 uA fold and mirror currents and must never leave them without a path, so each is held off by the opposite phase and conducts through the gap (doc/notes/chopper-gap.md).
+
+The trim DAC injects at trima and trimb, inside the chopper. Its correction is then chopped together with the offset that it cancels, and the bus average does not depend on the code. Outside the chopper it would add a fixed offset in chop mode, at least the half step of code 10000. Inside, a residual becomes a ripple of twice its size, which the ripple correction removes.
+
+## 2. Chopper clock
+
+The trim logic divides its 200 kHz clock by two in rtl/arbquad_chopclk.sv, which gives 100 kHz with an exact half duty cycle whatever the duty of the clock. chop passes a two-flop synchroniser, and chop_clk rests low while chop is low and in reset. 100 kHz is well above the 1/f corner of the chopped devices and well below the 2.4 MHz crossing of the follower, and it keeps the chop bench to ten periods a temperature. The transistor driver cells/arbquad_chopdrv.spice makes the phases. Phase 2 is asked for while chop is high and chop_clk low.
+
+## 3. Ripple correction
+
+The follower passes the chopped offset onto the bus as a square wave at 100 kHz. The correction (cells/arbquad_chop.spice) is a ripple-reduction loop:
+
+- a small pair compares the bus with vin, and its drains with their loads change sides with the chopper phases, so the ripple arrives as a steady current and the sense offset as a square wave;
+- two 1.5 pF integrators, held at vin by a common-mode loop, integrate that current;
+- a 15 ns to 40 ns pulse at the start of each phase 1 samples the integrators onto two 0.3 pF hold capacitors;
+- a degenerated pair with a 1.25 uA tail steers the correction between trima and trimb, about 12 mV at the input, enough for the untrimmed offset.
+
+The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. The loop gain is about 0.7 a period at tt.
+
+Every part of the correction is off while chop is low, and its capacitors rest at vin, so it starts from zero when chop rises. The correction needs no trim: the chop bench holds code 10000 at all three temperatures.
+
+## 4. Failures met
+
+- With the sense tail running in the plain mode, its output current flowed into vin through the reset switch and closed a second loop from the bus to the input, and the loop bench read -180 degrees at DC at slow_cold (`signoff sim signoff/arbquad.toml loop --corner slow_cold --schematic`, 2026-12-25). The sense and common-mode tails now switch off with chop.
+- With one integrator and a PMOS mirror load, the integrator and the mirror diode sat 0.2 V apart. The demodulator first made before it broke, which shorted them at every edge, and after that change the mirror still gave a drain-voltage error that did not change sign with the phase. The loop settled with 4.5 mV of ripple left at tt. The sense stage is now fully differential with a common-mode loop, so both drains sit at vin.
+- At 125 C the floating hold capacitors of a clock held still leaked toward the integrators and closed the correction as a loop around the amplifier at DC, and the loop bench read a gain of 0.7 dB at fast_hot in phase 1. The loop bench now ties them to vin when it holds a phase, as the sampled loop does within the follower bandwidth.
+
+The ripple and edge spikes that remain are described in doc/notes/chopper-ripple.md.
