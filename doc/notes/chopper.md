@@ -8,7 +8,7 @@ In chop mode (chop high) the offset and low-frequency noise of the first stage a
 |---|---|---|---|
 | XMga to XMgd | transmission gates, 10 um NMOS and 20 um PMOS at L = 0.15 um | pair gates g1, g2 to inp, inn | break before make |
 | XMsa1, XMsb1, XMsa2, XMsb2 | PMOS, 40 um at L = 0.15 um | trima, trimb to the cascode sources ca, cb | make before break |
-| XMsm1 to XMsm4 | NMOS, 4 um at L = 0.15 um | mirror drains m4, m3 to the cascode sources x1, x2 | make before break |
+| XMsm1 to XMsm4 | NMOS, 4 um at L = 0.15 um, with 2 um dummies XMdx1a to XMdx2b | mirror drains m4, m3 to the cascode sources x1, x2 | make before break |
 
 The fold sources share their gate vbp and the mirror devices share d2, so only their drains change sides, into the sources of the cascodes XMpc1/XMpc2 and XMcb1/XMcb2, which are low-impedance nodes. The pair drains share the fold nodes trima and trimb with the fold sources and change sides with them. Phase 1 is the plain connection, so the plain mode (chop low) holds phase 1 and its only change is the series resistance of the switches: about 11 mV across the fold switches and 15 mV across the mirror switches at slow_cold.
 
@@ -26,7 +26,7 @@ The follower passes the chopped offset onto the bus as a square wave at 100 kHz.
 
 - a small pair compares the bus with vin, and its drains with their loads change sides with the chopper phases, so the ripple arrives as a steady current and the sense offset as a square wave;
 - two 1.5 pF integrators, held at vin by a common-mode loop, integrate that current;
-- a 15 ns to 40 ns pulse at the start of each phase 1 samples the integrators onto two 0.3 pF hold capacitors;
+- a pulse of a few tens of nanoseconds at the start of each phase 1, made by a slow inverter in the driver, samples the integrators onto two 0.3 pF hold capacitors;
 - a degenerated pair with a 1.25 uA tail steers the correction between trima and trimb, about 12 mV at the input, enough for the untrimmed offset.
 
 The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. The loop gain is about 0.7 a period at tt.

@@ -1,0 +1,43 @@
+# Ripple, offset and settling in chop mode
+
+The chop bench (benches/chop.sp, measured by benches/chop.py) holds code 10000, starts the chopper at 2 us, lets the ripple correction settle for eight periods and reads the last two whole periods, at -40 C, 125 C and 27 C in one ngspice run. At 27 C the input then steps from 1.0 V to 1.2 V. One run takes about 90 s. The rows chop_offset, chop_ripple and chop_settling are not met. Every figure below is from `signoff sim signoff/arbquad.toml chop --corner CORNER --schematic --samples 0` on 2026-12-25 unless it says otherwise.
+
+## 1. What is left on the bus
+
+Read at tt with the dummies of attempt 3, each chopper edge leaves a bus spike of a few tenths of a millivolt that settles within about 100 ns, and between the edges the bus sits at two levels about 0.1 mV apart, lower in phase 2. The mean of the two levels drifts with temperature. The table gives the bus less vin averaged over the second half of each phase in the last read period (the first microsecond after each edge left out), before the dummies.
+
+| Corner | -40 C, phase 1 / 2 (mV) | 27 C (mV) | 125 C (mV) |
+|---|---|---|---|
+| tt | 0.023 / -0.089 | -0.007 / -0.114 | -0.078 / -0.181 |
+| slow_cold | 0.028 / -0.097 | -0.003 / -0.126 | -0.067 / -0.186 |
+| fast_hot | 0.015 / -0.088 | -0.017 / -0.113 | -0.125 / -0.213 |
+| fast_hot_low | 0.003 / -0.096 | -0.041 / -0.134 | -0.186 / -0.271 |
+
+The correction nulls the demodulated bus, spikes included, so the step between the levels is what balances the spikes in the demodulator. The mean is an offset that the chopper does not modulate. Its rise with temperature and its size, tens of microvolts, fit the output current error of the unchopped cascodes divided by the gain of the first stage, because n1 is held by S2 at a level other than that of the mirror diode d2. That explanation has not been tested.
+
+## 2. Attempts
+
+Ripple (chop_ripple, at most 0.2 mV):
+
+1. Mirror switches of 8 um: the bus moved by 1.6 mV to 2.5 mV within 60 ns of each edge (a 30 us copy of the bench at tt and 27 C only, run with ngspice directly). Smaller gate switches (a quarter) and fold switches (half, and switched on p1 and p1b together) did not change that spike. Halving the fold switches halved the dip of the fold nodes in the gap, from 40 mV to 21 mV, and left the bus spike as it was.
+2. Mirror switches of 4 um: 0.816 mV at tt (-40 C), 0.560 mV at slow_cold, 1.014 mV at fast_hot and 0.682 mV at fast_hot_low.
+3. Half-size dummies beside the mirror switches on x1 and x2: 0.514 mV at tt (-40 C), 0.433 mV at 27 C and 0.410 mV at 125 C. Dummies of a quarter did less (the same 30 us copy of the bench).
+
+Offset (chop_offset, within 0.1 mV):
+
+1. Mirror switches of 4 um: 0.132 mV at tt, 0.123 mV at slow_cold, 0.175 mV at fast_hot and 0.230 mV at fast_hot_low, each at 125 C. At -40 C and 27 C every corner is within 0.09 mV.
+2. Dummies of attempt 3 above: 0.128 mV at tt, 125 C.
+
+Settling (chop_settling, at most 1.5 us):
+
+1. Integrators of 3 pF (a correction loop gain near 0.36 a period), 15 periods a temperature: 12.5 us at tt.
+2. Integrators of 1.5 pF: 12.5 us at tt, 12.5 us at slow_cold, 12.6 us at fast_hot_low.
+3. Dummies: 12.6 us at tt.
+
+The bus itself reaches the band in about 1 us, but the sense stage sees the step as a large error for a few hundred nanoseconds, and at the next sample the correction moves by about 0.35 mV and takes several periods to return. A slower correction would move less but would need a longer bench, and the edge spikes alone exceed the 0.2 mV band.
+
+## 3. Best figures
+
+The best figures are those of attempt 3 at tt: offset 0.128 mV, ripple 0.514 mV and settling 12.6 us. Figures of the other corners with the dummies are in the table of section 4.
+
+## 4. Runs with the dummies
