@@ -66,8 +66,8 @@ XMc4n  hold2 p2b      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 * Sample pulse
 * ------------------------------------------------------------------------
 * smp is high from the start of phase 1 until the slow inverter has pulled
-* late down, a few tens of nanoseconds, so the ripple correction takes one
-* sample of its integrators in each chopper period.
+* late down, 33 ns to 50 ns over the corners, so the ripple correction
+* takes one sample of its integrators in each chopper period.
 
 XMd1p  late  p1       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMd1n  late  p1       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=16   ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, sets the pulse
