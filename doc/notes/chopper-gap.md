@@ -22,3 +22,10 @@ Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CO
 
 | Corner | gap_min_ns | gap_max_ns |
 |---|---|---|
+| tt | 0.357 | 0.376 |
+| slow_cold | 0.552 | 0.580 |
+| slow_hot | 0.512 | 0.536 |
+| fast_hot | 0.277 | 0.293 |
+| fast_hot_low | 0.366 | 0.384 |
+
+One run takes 72 s to 91 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.7 ns at tt and so fails the row chop_gap.

@@ -41,3 +41,14 @@ The bus itself reaches the band in about 1 us, but the sense stage sees the step
 The best figures are those of attempt 3 at tt: offset 0.128 mV, ripple 0.514 mV and settling 12.6 us. Figures of the other corners with the dummies are in the table of section 4.
 
 ## 4. Runs with the dummies
+
+The table gives the worst of -40 C, 27 C and 125 C at each corner, with the dummies. slow_hot would repeat slow_cold, because the bench sets its own temperatures.
+
+| Corner | offset_mv | ripple_mv | settle_us | idd_ua at 27 C | Run time |
+|---|---|---|---|---|---|
+| tt | 0.128 (125 C) | 0.514 (-40 C) | 12.6 | 454.2 | 90 s |
+| slow_cold | 0.120 (125 C) | 0.573 (125 C) | 12.6 | 383.9 | 88 s |
+| fast_hot | 0.171 (125 C) | 0.629 (-40 C) | 12.7 | 560.0 | 104 s |
+| fast_hot_low | 0.227 (125 C) | 0.498 (-40 C) | 12.6 | 534.5 | 106 s |
+
+On six mismatch samples at tt (`--samples 6`) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.068 mV to 0.194 mV (three samples above 0.1 mV, the worst on sample 3), the ripple from 0.611 mV to 0.856 mV (sample 4 the worst), and the supply current at 27 C from 423 uA to 485 uA.
