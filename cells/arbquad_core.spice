@@ -191,19 +191,4 @@ XMs4h  s4s   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5  m=8  mult=8  ad
 XMbs   vout  vbp bss   vdd sky130_fd_pr__pfet_01v8 w=18   l=2    m=16 mult=16 ad=2.773  as=2.773  pd=19.43 ps=19.43 $ 36 bias units, about 150 uA at the bus level
 XMbsh  bss   en_b vdd  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.5  m=20 mult=20 ad=1.522  as=1.522  pd=10.8  ps=10.8  $ header, 15 mV drop
 
-* ------------------------------------------------------------------------
-* Wire load of the chopper, until it is drawn
-* ------------------------------------------------------------------------
-
-Cw_g1  g1  vss 5f
-Cw_g2  g2  vss 5f
-Cw_ca  ca  vss 10f
-Cw_cb  cb  vss 10f
-Cw_m4  m4  vss 10f
-Cw_m3  m3  vss 10f
-Cw_p1  p1  vss 20f
-Cw_p1b p1b vss 20f
-Cw_p2  p2  vss 20f
-Cw_p2b p2b vss 20f
-
 .ends arbquad_core
