@@ -20,36 +20,38 @@ The correction nulls the demodulated bus, spikes included, so the step between t
 Ripple (chop_ripple, at most 0.2 mV):
 
 1. Mirror switches of 8 um: the bus moved by 1.6 mV to 2.5 mV within 60 ns of each edge (a 30 us copy of the bench at tt and 27 C only, run with ngspice directly). Smaller gate switches (a quarter) and fold switches (half, and switched on p1 and p1b together) did not change that spike. Halving the fold switches halved the dip of the fold nodes in the gap, from 40 mV to 21 mV, and left the bus spike as it was.
-2. Mirror switches of 4 um: 0.816 mV at tt (-40 C), 0.560 mV at slow_cold, 1.014 mV at fast_hot and 0.682 mV at fast_hot_low.
-3. Half-size dummies beside the mirror switches on x1 and x2: 0.514 mV at tt (-40 C), 0.433 mV at 27 C and 0.410 mV at 125 C. Dummies of a quarter did less (the same 30 us copy of the bench).
+2. Mirror switches of 4 um (commit 9e5e4f2): 0.816 mV at tt (-40 C), 0.560 mV at slow_cold, 1.014 mV at fast_hot and 0.682 mV at fast_hot_low.
+3. Half-size dummies beside the mirror switches on x1 and x2 (commit 895317e): 0.514 mV at tt (-40 C), 0.433 mV at 27 C and 0.410 mV at 125 C, and 0.494 mV once the wire loads left the core schematic (section 4). Dummies of a quarter did less (the same 30 us copy of the bench).
 
 Offset (chop_offset, within 0.1 mV):
 
-1. Mirror switches of 4 um: 0.132 mV at tt, 0.123 mV at slow_cold, 0.175 mV at fast_hot and 0.230 mV at fast_hot_low, each at 125 C. At -40 C and 27 C every corner is within 0.09 mV.
-2. Dummies of attempt 3 above: 0.128 mV at tt, 125 C.
+1. Mirror switches of 4 um (commit 9e5e4f2): 0.132 mV at tt, 0.123 mV at slow_cold, 0.175 mV at fast_hot and 0.230 mV at fast_hot_low, each at 125 C. At -40 C and 27 C every corner is within 0.09 mV.
+2. Dummies of attempt 3 above (commit 895317e): 0.128 mV at tt, 125 C.
 
 Settling (chop_settling, at most 1.5 us):
 
-1. Integrators of 3 pF (a correction loop gain near 0.36 a period), 15 periods a temperature: 12.5 us at tt.
-2. Integrators of 1.5 pF: 12.5 us at tt, 12.5 us at slow_cold, 12.6 us at fast_hot_low.
-3. Dummies: 12.6 us at tt.
+1. Integrators of 3 pF (a correction loop gain near 0.36 a period), 15 periods a temperature (commit f40c383): 12.5 us at tt.
+2. Integrators of 1.5 pF (commit 9e5e4f2): 12.5 us at tt, 12.5 us at slow_cold, 12.6 us at fast_hot_low.
+3. Dummies (commit 895317e): 12.6 us at tt.
 
 The bus itself reaches the band in about 1 us, but the sense stage sees the step as a large error for a few hundred nanoseconds, and at the next sample the correction moves by about 0.35 mV and takes several periods to return. A slower correction would move less but would need a longer bench, and the edge spikes alone exceed the 0.2 mV band.
 
 ## 3. Best figures
 
-The best figures are those of attempt 3 at tt: offset 0.128 mV, ripple 0.514 mV and settling 12.6 us. Figures of the other corners with the dummies are in the table of section 4.
+The best figures at tt are those of the circuit as it stands (section 4): offset 0.129 mV at 125 C, ripple 0.494 mV at -40 C and settling 12.6 us. The third offset attempt below reached 0.108 mV but was not kept.
 
 ## 4. Runs with the dummies
 
-The table gives the worst of -40 C, 27 C and 125 C at each corner, with the dummies. slow_hot would repeat slow_cold, because the bench sets its own temperatures.
+The table gives the worst of -40 C, 27 C and 125 C at each corner, with the dummies and without wire loads in the core schematic (commit d134916). slow_hot would repeat slow_cold, because the bench sets its own temperatures.
 
 | Corner | offset_mv | ripple_mv | settle_us | idd_ua at 27 C | Run time |
 |---|---|---|---|---|---|
-| tt | 0.128 (125 C) | 0.514 (-40 C) | 12.6 | 454.2 | 90 s |
-| slow_cold | 0.120 (125 C) | 0.573 (125 C) | 12.6 | 383.9 | 88 s |
-| fast_hot | 0.171 (125 C) | 0.629 (-40 C) | 12.7 | 560.0 | 104 s |
-| fast_hot_low | 0.227 (125 C) | 0.498 (-40 C) | 12.6 | 534.5 | 106 s |
+| tt | 0.129 (125 C) | 0.494 (-40 C) | 12.6 | 454.2 | 124 s |
+| slow_cold | 0.120 (125 C) | 0.544 (125 C) | 12.6 | 383.9 | 92 s |
+| fast_hot | 0.172 (125 C) | 0.606 (-40 C) | 12.7 | 560.0 | 113 s |
+| fast_hot_low | 0.228 (125 C) | 0.461 (-40 C) | 12.6 | 534.5 | 98 s |
+
+At -40 C and 27 C the offset is within 0.09 mV at every corner.
 
 On six mismatch samples at tt (`--samples 6`) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.068 mV to 0.194 mV (three samples above 0.1 mV, the worst on sample 3), the ripple from 0.611 mV to 0.856 mV (sample 4 the worst), and the supply current at 27 C from 423 uA to 485 uA.
 
