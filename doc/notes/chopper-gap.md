@@ -18,14 +18,14 @@ In the gap the sense drains ea and eb of the ripple correction float, each on ab
 
 ## 4. Runs
 
-Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CORNER --schematic` on 2026-12-25.
+Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CORNER --schematic` on 2026-12-25, at commit d134916.
 
 | Corner | gap_min_ns | gap_max_ns |
 |---|---|---|
-| tt | 0.357 | 0.376 |
-| slow_cold | 0.552 | 0.580 |
-| slow_hot | 0.512 | 0.536 |
-| fast_hot | 0.277 | 0.293 |
-| fast_hot_low | 0.366 | 0.384 |
+| tt | 0.337 | 0.356 |
+| slow_cold | 0.516 | 0.544 |
+| slow_hot | 0.484 | 0.508 |
+| fast_hot | 0.263 | 0.279 |
+| fast_hot_low | 0.347 | 0.365 |
 
-One run takes 72 s to 91 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.7 ns at tt and so fails the row chop_gap.
+One run takes 70 s to 83 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gave a gap of -100.7 ns at tt (same command on a patched copy at commit 9e5e4f2, before the dummies), and so fails the row chop_gap.
