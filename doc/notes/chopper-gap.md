@@ -28,4 +28,4 @@ Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CO
 | fast_hot | 0.263 | 0.279 |
 | fast_hot_low | 0.347 | 0.365 |
 
-One run takes 70 s to 83 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gave a gap of -100.7 ns at tt (same command on a patched copy at commit 9e5e4f2, before the dummies), and so fails the row chop_gap.
+One run takes 70 s to 83 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.6 ns at tt (same command on a patched copy at commit e154efa), and so fails the row chop_gap.
