@@ -69,6 +69,15 @@ XMsb1  trimb p2   cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad
 XMsa2  trima p1   cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trima to the d2 cascode, phase 2
 XMsb2  trimb p1   ca   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trimb to the n1 cascode, phase 2
 
+* Dummies on ca and cb, half of a 40 um switch, each held by the
+* complement of the phase that drives the switch beside it. Without them
+* the channel charge of the fold switches dipped ca and cb by 40 mV in the
+* gap and lifted the bus by about 0.2 mV after each edge.
+XMdca1 ca    p2b  ca   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ beside XMsa1
+XMdca2 ca    p1b  ca   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ beside XMsb2
+XMdcb1 cb    p2b  cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ beside XMsb1
+XMdcb2 cb    p1b  cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ beside XMsa2
+
 * Mirror side: x1 and x2 sit near 0.3 V, where an NMOS is well on. Their
 * channel charge reaches the MOSCAP at x1, so they are kept small: at
 * 8 um they moved the bus by 2.5 mV at each edge, at 4 um by 0.9 mV, and
@@ -80,7 +89,7 @@ XMsm4  m3    p1b  x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad
 
 * Dummies on x1 and x2, half a switch each, held by the other phase. Each
 * takes up the channel charge of the switch that opens beside it as that
-* switch closes, which cut the bus spike at each edge from about 0.45 mV
+* switch closes, which cut the bus dip after each edge from about 0.45 mV
 * to 0.15 mV at tt.
 XMdx1a x1    p2   x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15               ad=0.58   as=0.58   pd=4.58  ps=4.58  $ beside XMsm1
 XMdx1b x1    p1   x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15               ad=0.58   as=0.58   pd=4.58  ps=4.58  $ beside XMsm4
