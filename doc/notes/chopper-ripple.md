@@ -4,7 +4,7 @@ The chop bench (benches/chop.sp, measured by benches/chop.py) holds code 10000, 
 
 ## 1. What is left on the bus
 
-Read at tt with the dummies of attempt 3, each chopper edge leaves a bus spike of a few tenths of a millivolt that settles within about 100 ns, and between the edges the bus sits at two levels about 0.1 mV apart, lower in phase 2. The mean of the two levels drifts with temperature. The table gives the bus less vin averaged over the second half of each phase in the last read period (the first microsecond after each edge left out), before the dummies.
+Read at tt with the dummies of attempts 3 and 4, each chopper edge leaves a bus spike of a few tenths of a millivolt that settles within about 100 ns, and between the edges the bus sits at two levels about 0.1 mV apart, lower in phase 2. The mean of the two levels drifts with temperature. The table gives the bus less vin averaged over the second half of each phase in the last read period (the first microsecond after each edge left out), before the dummies.
 
 | Corner | -40 C, phase 1 / 2 (mV) | 27 C (mV) | 125 C (mV) |
 |---|---|---|---|
@@ -21,7 +21,8 @@ Ripple (chop_ripple, at most 0.2 mV):
 
 1. Mirror switches of 8 um: the bus moved by 1.6 mV to 2.5 mV within 60 ns of each edge (a 30 us copy of the bench at tt and 27 C only, run with ngspice directly). Smaller gate switches (a quarter) and fold switches (half, and switched on p1 and p1b together) did not change that spike. Halving the fold switches halved the dip of the fold nodes in the gap, from 40 mV to 21 mV, and left the bus spike as it was.
 2. Mirror switches of 4 um (commit 9e5e4f2): 0.816 mV at tt (-40 C), 0.560 mV at slow_cold, 1.014 mV at fast_hot and 0.682 mV at fast_hot_low.
-3. Half-size dummies beside the mirror switches on x1 and x2 (commit 895317e): 0.514 mV at tt (-40 C), 0.433 mV at 27 C and 0.410 mV at 125 C, and 0.494 mV once the wire loads left the core schematic (section 4). Dummies of a quarter did less (the same 30 us copy of the bench).
+3. Half-size dummies beside the mirror switches on x1 and x2 (commit 895317e): 0.514 mV at tt (-40 C), 0.433 mV at 27 C and 0.410 mV at 125 C, and 0.494 mV once the wire loads left the core schematic (commit d134916). Dummies of a quarter did less (the same 30 us copy of the bench).
+4. Half-size dummies beside the fold switches on ca and cb as well (commit 7676982): 0.387 mV at tt (-40 C), 0.255 mV at 27 C and 0.209 mV at 125 C, and at most 0.457 mV at slow_cold, 0.522 mV at fast_hot and 0.277 mV at fast_hot_low. Dummies of a quarter of a switch did less (the same 30 us copy of the bench).
 
 Offset (chop_offset, within 0.1 mV):
 
@@ -38,20 +39,20 @@ The bus itself reaches the band in about 1 us, but the sense stage sees the step
 
 ## 3. Best figures
 
-The best figures at tt are those of the circuit as it stands (section 4): offset 0.129 mV at 125 C, ripple 0.494 mV at -40 C and settling 12.6 us. The third offset attempt below reached 0.108 mV but was not kept.
+The best figures at tt are those of the circuit as it stands (section 4): offset 0.130 mV at 125 C, ripple 0.387 mV at -40 C and settling 12.5 us. The third offset attempt below reached 0.108 mV but was not kept.
 
 ## 4. Runs with the dummies
 
-The table gives the worst of -40 C, 27 C and 125 C at each corner, with the dummies and without wire loads in the core schematic (commit d134916). slow_hot would repeat slow_cold, because the bench sets its own temperatures.
+The table gives the worst of -40 C, 27 C and 125 C at each corner, with both sets of dummies (commit 7676982). slow_hot would repeat slow_cold, because the bench sets its own temperatures.
 
 | Corner | offset_mv | ripple_mv | settle_us | idd_ua at 27 C | Run time |
 |---|---|---|---|---|---|
-| tt | 0.129 (125 C) | 0.494 (-40 C) | 12.6 | 454.2 | 124 s |
-| slow_cold | 0.120 (125 C) | 0.544 (125 C) | 12.6 | 383.9 | 92 s |
-| fast_hot | 0.172 (125 C) | 0.606 (-40 C) | 12.7 | 560.0 | 113 s |
-| fast_hot_low | 0.228 (125 C) | 0.461 (-40 C) | 12.6 | 534.5 | 98 s |
+| tt | 0.130 (125 C) | 0.387 (-40 C) | 12.5 | 454.2 | 89 s |
+| slow_cold | 0.122 (125 C) | 0.457 (125 C) | 12.6 | 383.9 | 99 s |
+| fast_hot | 0.173 (125 C) | 0.522 (-40 C) | 12.7 | 560.0 | 90 s |
+| fast_hot_low | 0.229 (125 C) | 0.277 (-40 C) | 12.6 | 534.5 | 110 s |
 
-At -40 C and 27 C the offset is within 0.09 mV at every corner.
+At -40 C and 27 C the offset is within 0.09 mV at every corner. With the mirror dummies alone (commit d134916) the ripple was 0.494 mV at tt, 0.544 mV at slow_cold, 0.606 mV at fast_hot and 0.461 mV at fast_hot_low, and the offsets within 0.002 mV of those above.
 
 On six mismatch samples at tt (`--samples 6`) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.068 mV to 0.194 mV (three samples above 0.1 mV, the worst on sample 3), the ripple from 0.611 mV to 0.856 mV (sample 4 the worst), and the supply current at 27 C from 423 uA to 485 uA.
 
