@@ -87,14 +87,15 @@ XMsm2  m3    p2b  x2   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad
 XMsm3  m4    p1b  x2   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn4 to x2, phase 2
 XMsm4  m3    p1b  x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn3 to x1, phase 2
 
-* Dummies on x1 and x2, half a switch each, held by the other phase. Each
-* takes up the channel charge of the switch that opens beside it as that
-* switch closes, which cut the bus dip after each edge from about 0.45 mV
-* to 0.15 mV at tt.
-XMdx1a x1    p2   x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15               ad=0.58   as=0.58   pd=4.58  ps=4.58  $ beside XMsm1
-XMdx1b x1    p1   x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15               ad=0.58   as=0.58   pd=4.58  ps=4.58  $ beside XMsm4
-XMdx2a x2    p2   x2   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15               ad=0.58   as=0.58   pd=4.58  ps=4.58  $ beside XMsm2
-XMdx2b x2    p1   x2   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15               ad=0.58   as=0.58   pd=4.58  ps=4.58  $ beside XMsm3
+* Dummies on x1 and x2, three quarters of a switch each, held by the
+* other phase. Each takes up the channel charge of the switch that opens
+* beside it as that switch closes. Half a switch cut the bus dip after
+* each edge from about 0.45 mV to 0.15 mV at tt, and three quarters
+* balanced the dips of the two edges best.
+XMdx1a x1    p2   x1   vss sky130_fd_pr__nfet_01v8 w=3    l=0.15               ad=0.87   as=0.87   pd=6.58  ps=6.58  $ beside XMsm1
+XMdx1b x1    p1   x1   vss sky130_fd_pr__nfet_01v8 w=3    l=0.15               ad=0.87   as=0.87   pd=6.58  ps=6.58  $ beside XMsm4
+XMdx2a x2    p2   x2   vss sky130_fd_pr__nfet_01v8 w=3    l=0.15               ad=0.87   as=0.87   pd=6.58  ps=6.58  $ beside XMsm2
+XMdx2b x2    p1   x2   vss sky130_fd_pr__nfet_01v8 w=3    l=0.15               ad=0.87   as=0.87   pd=6.58  ps=6.58  $ beside XMsm3
 
 * Cascode bias: x1 sits at the resistor drop, 0.3 V, which keeps XMn4
 * saturated for gain and leaves the MOSCAP 0.1 V above threshold
