@@ -4,7 +4,7 @@ The chop bench (benches/chop.sp, measured by benches/chop.py) holds code 10000, 
 
 ## 1. What is left on the bus
 
-Read at tt with the dummies of attempts 3 and 4, each chopper edge leaves a bus spike of a few tenths of a millivolt that settles within about 100 ns, and between the edges the bus sits at two levels about 0.1 mV apart, lower in phase 2. The mean of the two levels drifts with temperature. The table gives the bus less vin averaged over the second half of each phase in the last read period (the first microsecond after each edge left out), before the dummies.
+Read at tt with the dummies of attempts 3 to 5, each chopper edge leaves a bus spike of a few tenths of a millivolt that settles within about 100 ns, and between the edges the bus sits at two levels about 0.1 mV apart, lower in phase 2. The mean of the two levels drifts with temperature. The table gives the bus less vin averaged over the second half of each phase in the last read period (the first microsecond after each edge left out), before the dummies.
 
 | Corner | -40 C, phase 1 / 2 (mV) | 27 C (mV) | 125 C (mV) |
 |---|---|---|---|
@@ -23,6 +23,7 @@ Ripple (chop_ripple, at most 0.2 mV):
 2. Mirror switches of 4 um (commit 9e5e4f2): 0.816 mV at tt (-40 C), 0.560 mV at slow_cold, 1.014 mV at fast_hot and 0.682 mV at fast_hot_low.
 3. Half-size dummies beside the mirror switches on x1 and x2 (commit 895317e): 0.514 mV at tt (-40 C), 0.433 mV at 27 C and 0.410 mV at 125 C, and 0.494 mV once the wire loads left the core schematic (commit d134916). Dummies of a quarter did less (the same 30 us copy of the bench).
 4. Half-size dummies beside the fold switches on ca and cb as well (commit 7676982): 0.387 mV at tt (-40 C), 0.255 mV at 27 C and 0.209 mV at 125 C, and at most 0.457 mV at slow_cold, 0.522 mV at fast_hot and 0.277 mV at fast_hot_low. Dummies of a quarter of a switch did less (the same 30 us copy of the bench).
+5. The x1 and x2 dummies at three quarters of a switch (commit 288cff3), chosen from 1.5 um, 2 um, 3 um and 4 um on a 44 us copy of the bench at tt and 27 C, where 3 um left the two edges with equal dips of 0.07 mV: 0.279 mV at tt (125 C), 0.556 mV at slow_cold (125 C), 0.325 mV at fast_hot and 0.299 mV at fast_hot_low. This is the circuit as it stands.
 
 Offset (chop_offset, within 0.1 mV):
 
@@ -39,20 +40,20 @@ The bus itself reaches the band in about 1 us, but the sense stage sees the step
 
 ## 3. Best figures
 
-The best figures at tt are those of the circuit as it stands (section 4): offset 0.130 mV at 125 C, ripple 0.387 mV at -40 C and settling 12.5 us. The third offset attempt below reached 0.108 mV but was not kept.
+The best figures at tt are those of the circuit as it stands (section 4): offset 0.128 mV at 125 C, ripple 0.279 mV at 125 C and settling 12.6 us. The third offset attempt below reached 0.108 mV but was not kept.
 
-## 4. Runs with the dummies
+## 4. Runs of the circuit as it stands
 
-The table gives the worst of -40 C, 27 C and 125 C at each corner, with both sets of dummies (commit 7676982). slow_hot would repeat slow_cold, because the bench sets its own temperatures.
+The table gives the worst of -40 C, 27 C and 125 C at each corner (commit 288cff3). slow_hot would repeat slow_cold, because the bench sets its own temperatures.
 
 | Corner | offset_mv | ripple_mv | settle_us | idd_ua at 27 C | Run time |
 |---|---|---|---|---|---|
-| tt | 0.130 (125 C) | 0.387 (-40 C) | 12.5 | 454.2 | 89 s |
-| slow_cold | 0.122 (125 C) | 0.457 (125 C) | 12.6 | 383.9 | 99 s |
-| fast_hot | 0.173 (125 C) | 0.522 (-40 C) | 12.7 | 560.0 | 90 s |
-| fast_hot_low | 0.229 (125 C) | 0.277 (-40 C) | 12.6 | 534.5 | 110 s |
+| tt | 0.128 (125 C) | 0.279 (125 C) | 12.6 | 454.2 | 89 s |
+| slow_cold | 0.120 (125 C) | 0.556 (125 C) | 12.6 | 383.9 | 93 s |
+| fast_hot | 0.172 (125 C) | 0.325 (-40 C) | 12.6 | 560.0 | 97 s |
+| fast_hot_low | 0.228 (125 C) | 0.299 (27 C) | 12.6 | 534.5 | 97 s |
 
-At -40 C and 27 C the offset is within 0.09 mV at every corner. With the mirror dummies alone (commit d134916) the ripple was 0.494 mV at tt, 0.544 mV at slow_cold, 0.606 mV at fast_hot and 0.461 mV at fast_hot_low, and the offsets within 0.002 mV of those above.
+At -40 C and 27 C the offset is within 0.09 mV at every corner, and the ripple at tt is 0.232 mV at -40 C and 0.259 mV at 27 C.
 
 On six mismatch samples at tt (`--samples 6`) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.068 mV to 0.194 mV (three samples above 0.1 mV, the worst on sample 3), the ripple from 0.611 mV to 0.856 mV (sample 4 the worst), and the supply current at 27 C from 423 uA to 485 uA.
 
