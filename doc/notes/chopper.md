@@ -7,10 +7,10 @@ In chop mode (chop high) the offset and low-frequency noise of the first stage a
 | Switches | Devices | Node pair | Order |
 |---|---|---|---|
 | XMga to XMgd | transmission gates, 10 um NMOS and 20 um PMOS at L = 0.15 um | pair gates g1, g2 to inp, inn | break before make |
-| XMsa1, XMsb1, XMsa2, XMsb2 | PMOS, 40 um at L = 0.15 um | trima, trimb to the cascode sources ca, cb | make before break |
-| XMsm1 to XMsm4 | NMOS, 4 um at L = 0.15 um, with 2 um dummies XMdx1a to XMdx2b | mirror drains m4, m3 to the cascode sources x1, x2 | make before break |
+| XMsa1, XMsb1, XMsa2, XMsb2 | PMOS, 40 um at L = 0.15 um, with 20 um dummies XMdca1 to XMdcb2 | trima, trimb to the cascode sources ca, cb | make before break |
+| XMsm1 to XMsm4 | NMOS, 4 um at L = 0.15 um, with 3 um dummies XMdx1a to XMdx2b | mirror drains m4, m3 to the cascode sources x1, x2 | make before break |
 
-The core gained the ports p1, p1b, p2 and p2b, and the nets g1, g2 (pair gates), ca, cb (fold cascode sources) and m3, m4 (mirror drains). The new devices are to be drawn beside the devices they serve: the gate switches beside XM1 and XM2, the fold switches between XMpf1/XMpf2 and XMpc1/XMpc2, the mirror switches between XMn3/XMn4 and XMcb1/XMcb2, and each dummy beside its mirror switch. Until then every row of chop mode runs with `--schematic`.
+The core gained the ports p1, p1b, p2 and p2b, and the nets g1, g2 (pair gates), ca, cb (fold cascode sources) and m3, m4 (mirror drains). The new devices are to be drawn beside the devices they serve: the gate switches beside XM1 and XM2, the fold switches between XMpf1/XMpf2 and XMpc1/XMpc2, the mirror switches between XMn3/XMn4 and XMcb1/XMcb2, and each dummy beside the switch it serves. Until then every row of chop mode runs with `--schematic`.
 
 The fold sources share their gate vbp and the mirror devices share d2, so only their drains change sides, into the sources of the cascodes XMpc1/XMpc2 and XMcb1/XMcb2, which are low-impedance nodes. The pair drains share the fold nodes trima and trimb with the fold sources and change sides with them. Phase 1 is the plain connection, so the plain mode (chop low) holds phase 1 and its only change is the series resistance of the switches: about 11 mV across the fold switches and 15 mV across the mirror switches at slow_cold.
 
