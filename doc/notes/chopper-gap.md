@@ -18,14 +18,14 @@ In the gap the sense drains ea and eb of the ripple correction float, each on ab
 
 ## 4. Runs
 
-Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CORNER --schematic` on 2026-12-25, at commit d134916.
+Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CORNER --schematic` on 2026-12-25, at commit 288cff3.
 
 | Corner | gap_min_ns | gap_max_ns |
 |---|---|---|
-| tt | 0.337 | 0.356 |
-| slow_cold | 0.516 | 0.544 |
-| slow_hot | 0.484 | 0.508 |
-| fast_hot | 0.263 | 0.279 |
-| fast_hot_low | 0.347 | 0.365 |
+| tt | 0.347 | 0.366 |
+| slow_cold | 0.536 | 0.564 |
+| slow_hot | 0.498 | 0.523 |
+| fast_hot | 0.269 | 0.285 |
+| fast_hot_low | 0.356 | 0.375 |
 
-One run takes 70 s to 83 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.6 ns at tt (same command on a patched copy at commit e154efa), and so fails the row chop_gap.
+One run takes 70 s to 77 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.6 ns at tt (same command on a patched copy at commit e154efa), and so fails the row chop_gap.

@@ -12,7 +12,7 @@ In chop mode (chop high) the offset and low-frequency noise of the first stage a
 
 The core gained the ports p1, p1b, p2 and p2b, and the nets g1, g2 (pair gates), ca, cb (fold cascode sources) and m3, m4 (mirror drains). The new devices are to be drawn beside the devices they serve: the gate switches beside XM1 and XM2, the fold switches between XMpf1/XMpf2 and XMpc1/XMpc2, the mirror switches between XMn3/XMn4 and XMcb1/XMcb2, and each dummy beside the switch it serves. Until then every row of chop mode runs with `--schematic`.
 
-The fold sources share their gate vbp and the mirror devices share d2, so only their drains change sides, into the sources of the cascodes XMpc1/XMpc2 and XMcb1/XMcb2, which are low-impedance nodes. The pair drains share the fold nodes trima and trimb with the fold sources and change sides with them. Phase 1 is the plain connection, so the plain mode (chop low) holds phase 1 and its only change is the series resistance of the switches: about 11 mV across the fold switches and 15 mV across the mirror switches at slow_cold.
+The fold sources share their gate vbp and the mirror devices share d2, so only their drains change sides, into the sources of the cascodes XMpc1/XMpc2 and XMcb1/XMcb2, which are low-impedance nodes. The pair drains share the fold nodes trima and trimb with the fold sources and change sides with them. Phase 1 is the plain connection, so the plain mode (chop low) holds phase 1 and its only change is the series resistance of the switches: about 11 mV across the fold switches and 14 mV across the mirror switches at slow_cold with a 1.0 V input (an operating point of the whole buffer, run with ngspice directly on 2026-12-25).
 
 The gate switches must never conduct together, which would tie vin to the bus, so they open before the other phase closes. The drain switches carry the 110 uA fold and mirror currents and must never leave them without a path, so each is held off by the opposite phase and conducts through the gap (doc/notes/chopper-gap.md).
 
