@@ -55,6 +55,6 @@ The table gives the worst of -40 C, 27 C and 125 C at each corner (commit 288cff
 
 At -40 C and 27 C the offset is within 0.09 mV at every corner, and the ripple at tt is 0.232 mV at -40 C and 0.259 mV at 27 C.
 
-On six mismatch samples at tt (`--samples 6`) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.068 mV to 0.194 mV (three samples above 0.1 mV, the worst on sample 3), the ripple from 0.611 mV to 0.856 mV (sample 4 the worst), and the supply current at 27 C from 423 uA to 485 uA.
+On six mismatch samples at tt (`--samples 6`, commit 288cff3) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.072 mV to 0.236 mV (five samples above 0.1 mV, the worst on sample 3 at 125 C), the ripple from 0.468 mV to 0.738 mV (sample 4 the worst), and the supply current at 27 C from 424 uA to 461 uA. Mismatch of the unchopped cascodes adds to the offset of section 1.
 
 A third offset attempt lengthened the fold cascodes XMpc1 and XMpc2 to L = 2 um at W = 16 um, which raises their output resistance at n1 and d2: 0.108 mV at tt and 125 C, with the ripple up to 0.587 mV (a copy of this tree at commit c7750cf with that change, same command at tt). It was not kept. The fall of the offset supports the cascode explanation of section 1, and the rest may come from the mirror cascodes XMcb1 and XMcb2, which also set the n1 margin.
