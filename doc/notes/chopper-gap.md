@@ -28,4 +28,4 @@ Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CO
 | fast_hot | 0.269 | 0.285 |
 | fast_hot_low | 0.356 | 0.375 |
 
-One run takes 70 s to 77 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.6 ns at tt (same command on a patched copy at commit e154efa), and so fails the row chop_gap.
+One run takes 70 s to 77 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.7 ns at tt (same command on a patched copy at commit 81a445c), and so fails the row chop_gap.
