@@ -42,3 +42,15 @@ Every part of the correction is off while chop is low, and its capacitors rest a
 - At 125 C the floating hold capacitors of a clock held still leaked toward the integrators and closed the correction as a loop around the amplifier at DC, and the loop bench read a gain of 0.7 dB at fast_hot in phase 1. The loop bench now ties them to vin when it holds a phase, as the sampled loop does within the follower bandwidth.
 
 The ripple and edge spikes that remain are described in doc/notes/chopper-ripple.md.
+
+## 5. Plain mode and held phases
+
+With chop low the loop, step, power-up, trim-range and supply-rejection benches meet every row at the five corners on the schematic core (`signoff sim signoff/arbquad.toml BENCH --corner CORNER --schematic --samples 0 -j 1`, 2026-12-25, on the circuit of commit 288cff3). The switches cost gain and margin where headroom is least. The table compares the loop bench on the schematic before the chopper (commit 66690f0) and with it, at fast_hot_low.
+
+| Figure | Before | With the chopper |
+|---|---|---|
+| Open-loop DC gain, 1.2 V (dB) | 109.0 | 105.7 |
+| Follower phase margin, 1.0 V (deg) | 63.0 | 61.3 |
+| Follower phase margin, 120 pF, 1.0 V (deg) | 59.5 | 57.8 |
+
+With the chopper held in phase 1 or phase 2 (loop bench parameter phase) the tightest rows are the gain of 100.4 dB at fast_hot_low in phase 2 with a 1.2 V input, the follower margin of 60.5 deg at fast_hot, and the n1 margin of 53.6 deg at slow_cold. Doubling the fold switches gained 0.1 dB at fast_hot_low, so the gain is lost across the mirror switches, which lower the drain of XMn3 and XMn4 by 14 mV. On six samples at fast_hot_low the plain-mode gain was 104.1 dB at least (commit 9e5e4f2). A trim at tt ended on code 16 with 0.39 mV left and an exit dip of 5.4 mV (trim bench, no samples, commit c6e03c4).
