@@ -10,7 +10,7 @@ The chop_gap bench runs the whole buffer with chop high and chop_clk toggled eve
 
 ## 2. Lower bound, 0.1 ns
 
-The phase lines switch in 0.17 ns to 0.31 ns from 10 % to 90 % (chop_gap bench at tt and slow_cold). A gate switch conducts from its threshold, which lies within a fifth of the swing of mid-supply, so each line passes it within about 0.08 ns of its mid-supply crossing. A gap of 0.1 ns at mid-supply keeps the gate switches of the two phases from conducting together, which would tie vin to the bus.
+The phase lines switch in 0.13 ns to 0.36 ns from 10 % to 90 % (chop_gap bench at tt and slow_cold, commit 288cff3). A gate switch conducts from its threshold, which lies within a fifth of the swing of mid-supply, so each line passes it within about 0.09 ns of its mid-supply crossing. A gap of 0.1 ns at mid-supply keeps the gate switches of the two phases from conducting together, which would tie vin to the bus.
 
 ## 3. Upper bound, 5 ns
 
