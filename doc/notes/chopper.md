@@ -31,7 +31,7 @@ The follower passes the chopped offset onto the bus as a square wave at 100 kHz.
 - a pulse at the start of each phase 1, made by a slow inverter in the driver, samples the integrators onto two 0.3 pF hold capacitors; it lasts 36 ns at tt, 50 ns at slow_cold, 33 ns at fast_hot and 41 ns at fast_hot_low (the driver alone, with 0.3 pF on each phase line, run with ngspice directly on 2026-12-25);
 - a degenerated pair with a 1.25 uA tail steers the correction between trima and trimb, about 12 mV at the input, enough for the untrimmed offset.
 
-The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. The loop gain is about 0.7 a period at tt.
+The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. With 3 pF integrators the ripple fell by a factor of 0.64 a period at tt, a loop gain of 0.36. The integrators were then halved to 1.5 pF, for about twice that.
 
 Every part of the correction is off while chop is low, and its capacitors rest at vin, so it starts from zero when chop rises. The correction needs no trim: the chop bench holds code 10000 at all three temperatures.
 
