@@ -51,8 +51,8 @@ XMn3   m3    d2  vss   vss sky130_fd_pr__nfet_01v8 w=47   l=7    m=4  mult=4  ad
 * they make before break: each is held off by the opposite phase and is
 * therefore on through the gap.
 
-* Pair gates: 20 um and 10 um keep the series pole with the pair gate
-* above 100 MHz at 1.0 V on the slow cold corner.
+* Pair gates: a gate of 20 um and 10 um measured 17.8 kohm at 1.0 V on the
+* slow cold corner, which keeps its pole with the pair gate above 25 MHz.
 XMgan  g1    p1   inp  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ inp to XM1, phase 1
 XMgap  g1    p1b  inp  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ twice the NMOS
 XMgbn  g2    p1   inn  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 m=2  mult=2  ad=1.087  as=1.087  pd=7.935 ps=7.935 $ inn to XM2, phase 1
@@ -63,7 +63,7 @@ XMgdn  g2    p2   inp  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 m=2  mult=2  ad
 XMgdp  g2    p2b  inp  vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ twice the NMOS
 
 * Fold side: trima and trimb sit one cascode VSG below vdd, where only a
-* PMOS conducts on the slow cold corner. 40 um drops about 20 mV at 110 uA.
+* PMOS conducts on the slow cold corner. 40 um drops 11 mV there.
 XMsa1  trima p2   ca   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trima to the n1 cascode, phase 1
 XMsb1  trimb p2   cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trimb to the d2 cascode, phase 1
 XMsa2  trima p1   cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ trima to the d2 cascode, phase 2
@@ -78,10 +78,10 @@ XMdca2 ca    p1b  ca   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad
 XMdcb1 cb    p2b  cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ beside XMsb1
 XMdcb2 cb    p1b  cb   vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 m=2  mult=2  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ beside XMsa2
 
-* Mirror side: x1 and x2 sit near 0.3 V, where an NMOS is well on. Their
-* channel charge reaches the MOSCAP at x1, so they are kept small: at
-* 8 um they moved the bus by 2.5 mV at each edge, at 4 um by 0.9 mV, and
-* they drop about 15 mV.
+* Mirror side: x1 and x2 sit at 0.2 V to 0.3 V, where an NMOS is well on.
+* Their channel charge reaches the MOSCAP at x1, so they are kept small:
+* at 8 um they moved the bus by 2.5 mV at each edge, at 4 um by 0.9 mV,
+* and they drop 14 mV on the slow cold corner.
 XMsm1  m4    p2b  x1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn4 to x1, phase 1
 XMsm2  m3    p2b  x2   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn3 to x2, phase 1
 XMsm3  m4    p1b  x2   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2  mult=2  ad=0.435  as=0.435  pd=3.435 ps=3.435 $ XMn4 to x2, phase 2
