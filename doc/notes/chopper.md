@@ -53,4 +53,4 @@ With chop low the loop, step, power-up, trim-range and supply-rejection benches 
 | Follower phase margin, 1.0 V (deg) | 63.0 | 61.3 |
 | Follower phase margin, 120 pF, 1.0 V (deg) | 59.5 | 57.8 |
 
-With the chopper held in phase 1 or phase 2 (loop bench parameter phase) the tightest rows are the gain of 100.4 dB at fast_hot_low in phase 2 with a 1.2 V input, the follower margin of 60.5 deg at fast_hot, and the n1 margin of 53.6 deg at slow_cold. Doubling the fold switches gained 0.1 dB at fast_hot_low, so the gain is lost across the mirror switches, which lower the drain of XMn3 and XMn4 by 14 mV. On six samples at fast_hot_low the plain-mode gain was 104.4 dB at least (commit cf3bb9a). A trim at tt ended on code 16 with 0.39 mV left and an exit dip of 5.4 mV (trim bench, no samples, commit c6e03c4).
+With the chopper held in phase 1 or phase 2 (loop bench parameter phase) the tightest rows are the gain of 100.4 dB at fast_hot_low in phase 2 with a 1.2 V input, the follower margin of 60.5 deg at fast_hot, and the n1 margin of 53.6 deg at slow_cold. Doubling the fold switches gained 0.1 dB at fast_hot_low, so the gain is lost across the mirror switches, which lower the drain of XMn3 and XMn4 by 14 mV. On six samples at fast_hot_low the plain-mode gain was 104.4 dB at least (commit cf3bb9a). A trim at tt ended on code 16 with 0.39 mV left and an exit dip of 5.4 mV (trim bench, no samples, commit c6e03c4). On the final circuit (commit cf3bb9a, no samples) a trim at fast_hot left 0.28 mV with an exit dip of 12.8 mV and an entry step of 5.6 mV, and the tester trim at tt read 0.42 mV at worst over -40 C, 27 C and 125 C.
