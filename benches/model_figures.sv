@@ -26,6 +26,7 @@ module model_figures;
     localparam real     WAKE_RUN     = 40000.0;
 
     // chop mode at the trim input and the reset code, chop_clk at 100 kHz
+    // from the trim logic
     localparam real     CHOP_HALF    = 5000.0;
     localparam int      CHOP_SKIP    = 4;
     localparam int      CHOP_PERIODS = 6;
@@ -46,7 +47,8 @@ module model_figures;
     logic       trim_start = 1'b0;
     logic [4:0] code;
     logic       trim_en, park, trim_done, cmp;
-    logic       ena = 1'b1, chop = 1'b0, chop_clk = 1'b0;
+    logic       ena = 1'b1, chop = 1'b0;
+    logic       chop_clk;
     real        idd;
 
     model_harness bench (
@@ -189,7 +191,7 @@ module model_figures;
         sum  = 0.0;
         count = 0;
         for (int half = 0; half < 2 * (CHOP_SKIP + CHOP_PERIODS); half++) begin
-            chop_clk = ~chop_clk;
+            @(chop_clk);
             for (int sample = 0; sample < $rtoi(CHOP_HALF / 10.0); sample++) begin
                 #10;
                 if (half >= 2 * CHOP_SKIP) begin
@@ -200,8 +202,8 @@ module model_figures;
                 end
             end
         end
-        chop     = 1'b0;
-        chop_clk = 1'b0;
+        chop = 1'b0;
+        wait (chop_clk === 1'b0);
         ripple_mv   = (high - low) * 1.0e3;
         residual_mv = sum / count * 1.0e3;
     endtask

@@ -17,7 +17,7 @@ module model_harness (
     output logic       cmp,
     input  logic       ena      = 1'b1,
     input  logic       chop     = 1'b0,
-    input  logic       chop_clk = 1'b0,
+    output logic       chop_clk,
     output real        idd
 );
 
@@ -42,10 +42,12 @@ module model_harness (
         .trim_start (trim_start),
         .cmp        (cmp),
         .ena        (ena),
+        .chop       (chop),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
-        .trim_done  (trim_done)
+        .trim_done  (trim_done),
+        .chop_clk   (chop_clk)
     );
 
     initial clk = 1'b0;

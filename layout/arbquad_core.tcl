@@ -63,6 +63,30 @@ set sizes {
     XMclo   8      1      2    1
     XMclh   4      0.5    1    1
     XMhs    0.42   1      1    1
+    XMgan   10     0.15   1    2
+    XMgap   20     0.15   1    2
+    XMgbn   10     0.15   1    2
+    XMgbp   20     0.15   1    2
+    XMgcn   10     0.15   1    2
+    XMgcp   20     0.15   1    2
+    XMgdn   10     0.15   1    2
+    XMgdp   20     0.15   1    2
+    XMsa1   40     0.15   1    4
+    XMsb1   40     0.15   1    4
+    XMsa2   40     0.15   1    4
+    XMsb2   40     0.15   1    4
+    XMdca1  20     0.15   1    2
+    XMdca2  20     0.15   1    2
+    XMdcb1  20     0.15   1    2
+    XMdcb2  20     0.15   1    2
+    XMsm1   4      0.15   1    2
+    XMsm2   4      0.15   1    2
+    XMsm3   4      0.15   1    2
+    XMsm4   4      0.15   1    2
+    XMdx1a  3      0.15   1    1
+    XMdx1b  3      0.15   1    1
+    XMdx2a  3      0.15   1    1
+    XMdx2b  3      0.15   1    1
 }
 
 # ------------------------------------------------------------------------
@@ -188,6 +212,30 @@ set beside {
     XMhn   XMs2
     XMhp   XMs2
     XMhs   XMs2
+    XMgan  XM1
+    XMgap  XM1
+    XMgbn  XM1
+    XMgbp  XM1
+    XMgcn  XM1
+    XMgcp  XM1
+    XMgdn  XM1
+    XMgdp  XM1
+    XMsa1  XMpc1
+    XMdca1 XMpc1
+    XMsb2  XMpc1
+    XMdca2 XMpc1
+    XMsb1  XMpc2
+    XMdcb1 XMpc2
+    XMsa2  XMpc2
+    XMdcb2 XMpc2
+    XMsm1  XMcc
+    XMdx1a XMcc
+    XMsm4  XMcc
+    XMdx1b XMcc
+    XMsm2  XMcc
+    XMdx2a XMcc
+    XMsm3  XMcc
+    XMdx2b XMcc
 }
 
 set listed [concat $left_column {*}[concat {*}$rows_below {*}$rows_above]]

@@ -12,10 +12,12 @@ module arbquad_trim #(
     input  logic       cmp,
     // an unconnected ena runs the logic, as before the pin was added
     input  logic       ena = 1'b1,
+    input  logic       chop,
     output logic [4:0] code,
     output logic       trim_en,
     output logic       park,
-    output logic       trim_done
+    output logic       trim_done,
+    output logic       chop_clk
 );
 
     // ------------------------------------------------------------------------
@@ -93,6 +95,18 @@ module arbquad_trim #(
     // start_last clears on reset.
     logic start_edge;
     assign start_edge = start_sync & ~start_last;
+
+    // ------------------------------------------------------------------------
+    // Chopper clock
+    // ------------------------------------------------------------------------
+
+    // The clock stops in power-down, so the phase driver draws no current
+    arbquad_chopclk chopper_clock (
+        .clk      (clk),
+        .reset_n  (reset_n),
+        .chop     (chop & ena_sync),
+        .chop_clk (chop_clk)
+    );
 
     // ------------------------------------------------------------------------
     // Search sequencer

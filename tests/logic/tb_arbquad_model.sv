@@ -56,7 +56,8 @@ module tb_arbquad_model;
     logic       trim_start = 1'b0;
     logic [4:0] code;
     logic       trim_en, park, trim_done, cmp;
-    logic       ena = 1'b1, chop = 1'b0, chop_clk = 1'b0;
+    logic       ena = 1'b1, chop = 1'b0;
+    logic       chop_clk;
     real        idd;
 
     model_harness bench (
@@ -367,6 +368,94 @@ module tb_arbquad_model;
     endtask
 
     // ------------------------------------------------------------------------
+    // Chopper clock
+    // ------------------------------------------------------------------------
+
+    // chop is forced on the trim logic alone here, so the model stays in the
+    // plain mode. chop_clk must rest low with chop low, and run at half the
+    // clock with a half duty cycle, while the buffer trims or holds its code.
+    localparam int CHOP_START_EDGES = 3;
+    localparam int CHOP_PERIODS     = 12;
+
+    logic    chop_level = 1'b0;
+    realtime clock_period;
+
+    always @(posedge clk or negedge clk) begin
+        #1;
+        if (trace_on && rst_n)
+            check(bench.logic_block.chop_clk === 1'b1 || bench.logic_block.chop_clk === 1'b0,
+                  $sformatf("chop_clk unknown at %0t", $realtime));
+    end
+
+    task automatic chop_stopped(input int cycles, input string label);
+        bit rested;
+
+        rested = 1'b1;
+        repeat (cycles) begin
+            @(posedge clk or negedge clk);
+            #1;
+            if (bench.logic_block.chop_clk !== 1'b0)
+                rested = 1'b0;
+        end
+        check(rested, $sformatf("%s: chop_clk not held low with chop low", label));
+    endtask
+
+    task automatic chop_cycles(input string label);
+        realtime rise, fall, last_rise;
+        int      wrong_period, wrong_high;
+
+        @(posedge bench.logic_block.chop_clk);
+        wrong_period = 0;
+        wrong_high   = 0;
+        last_rise    = $realtime;
+        for (int period = 0; period < CHOP_PERIODS; period++) begin
+            @(negedge bench.logic_block.chop_clk);
+            fall = $realtime;
+            @(posedge bench.logic_block.chop_clk);
+            rise = $realtime;
+            if (rise - last_rise != 2 * clock_period)
+                wrong_period++;
+            if (fall - last_rise != clock_period)
+                wrong_high++;
+            last_rise = rise;
+        end
+        check(wrong_period == 0, $sformatf("%s: %0d chop_clk periods not two clock periods", label, wrong_period));
+        check(wrong_high == 0, $sformatf("%s: %0d chop_clk high times not one clock period", label, wrong_high));
+    endtask
+
+    task automatic check_chopper_clock;
+        realtime first;
+
+        @(posedge clk);
+        first = $realtime;
+        @(posedge clk);
+        clock_period = $realtime - first;
+
+        force bench.logic_block.chop = chop_level;
+        chop_stopped(16, "chop low");
+        @(negedge clk);
+        chop_level = 1'b1;
+        repeat (CHOP_START_EDGES) @(posedge clk);
+        #1;
+        check(bench.logic_block.chop_clk === 1'b1,
+              $sformatf("chop_clk did not rise on edge %0d after chop", CHOP_START_EDGES));
+        chop_cycles("chop high");
+
+        // the trim runs on unchanged with the chopper clock running
+        fork
+            trim_from_edge(3.7e-3);
+            chop_cycles("chop high in a trim");
+        join
+
+        @(negedge clk);
+        chop_level = 1'b0;
+        repeat (CHOP_START_EDGES) @(posedge clk);
+        #1;
+        chop_stopped(16, "chop low again");
+        release bench.logic_block.chop;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Power-down and chop mode of the model
     // ------------------------------------------------------------------------
 
@@ -427,9 +516,9 @@ module tb_arbquad_model;
         check(near(vout, vin + bench.dut.offset_at(code), RESIDUAL_MV * 1.0e-3), "bus after an interrupted wake-up");
     endtask
 
-    // chop_clk from the clock divided by two, as the trim logic makes it.
-    // The bus must settle in each half period at the level of its phase,
-    // and return to the plain level when chop falls.
+    // chop_clk comes from the trim logic, the clock divided by two. The bus
+    // must settle in each half period at the level of its phase, and return
+    // to the plain level when chop falls.
     task automatic chop_through_model(input real offset);
         real high_level, low_level, plain, share;
 
@@ -441,8 +530,7 @@ module tb_arbquad_model;
         @(posedge clk);
         chop = 1'b1;
         for (int half = 0; half < CHOP_HALVES; half++) begin
-            @(posedge clk);
-            chop_clk = ~chop_clk;
+            @(chop_clk);
             @(negedge clk);
             #(CHOP_READ_NS);
             if (half >= CHOP_SETTLE)
@@ -451,8 +539,8 @@ module tb_arbquad_model;
                                 (vout - (chop_clk ? high_level : low_level)) * 1.0e3));
         end
         @(posedge clk);
-        chop     = 1'b0;
-        chop_clk = 1'b0;
+        chop = 1'b0;
+        wait (chop_clk === 1'b0);
         #(SETTLE_NS);
         check(near(vout, plain, RESIDUAL_MV * 1.0e-3), "bus after chop mode ends");
     endtask
@@ -562,6 +650,8 @@ module tb_arbquad_model;
         for (int index = 0; index < RANDOM_TRIMS; index++)
             trim_with_random_cmp(index + 1);
 
+        check_chopper_clock();
+
         // power-down taking effect at every edge of a search, and a start in
         // power-down after each
         for (int cycle = 1; cycle <= CYCLES_RESTART - 4; cycle++) begin
@@ -575,7 +665,7 @@ module tb_arbquad_model;
         sleep_and_wake(1.7e-3);
         wake_interrupted();
 
-        $display("trims = %0d", 2 * offsets.size() + 6 + RANDOM_TRIMS + 2 * (CYCLES_RESTART - 4));
+        $display("trims = %0d", 2 * offsets.size() + 7 + RANDOM_TRIMS + 2 * (CYCLES_RESTART - 4));
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

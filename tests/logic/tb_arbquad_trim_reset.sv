@@ -15,6 +15,8 @@ module tb_arbquad_trim_reset;
     logic       trim_start = 1'bx;
     logic       cmp = 1'bx;
     logic       ena = 1'bx;
+    logic       chop = 1'bx;
+    logic       chop_clk;
     logic [4:0] code;
     logic       trim_en;
     logic       park;
@@ -26,10 +28,12 @@ module tb_arbquad_trim_reset;
         .trim_start (trim_start),
         .cmp        (cmp),
         .ena        (ena),
+        .chop       (chop),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),
-        .trim_done  (trim_done)
+        .trim_done  (trim_done),
+        .chop_clk   (chop_clk)
     );
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -50,11 +54,11 @@ module tb_arbquad_trim_reset;
     // Icarus returns a wrong $isunknown for a concatenation, so an x or z is
     // caught with a reduction XOR instead.
     task automatic sample;
-        if (armed && (^{code, trim_en, park, trim_done}) === 1'bx) begin
+        if (armed && (^{code, trim_en, park, trim_done, chop_clk}) === 1'bx) begin
             unknowns++;
             if (unknowns <= 10)
-                $display("unknown output at %0t: code %b, trim_en %b, park %b, trim_done %b",
-                         $realtime, code, trim_en, park, trim_done);
+                $display("unknown output at %0t: code %b, trim_en %b, park %b, trim_done %b, chop_clk %b",
+                         $realtime, code, trim_en, park, trim_done, chop_clk);
         end
     endtask
 
@@ -75,6 +79,7 @@ module tb_arbquad_trim_reset;
         trim_start = 1'bx;
         cmp        = 1'bx;
         ena        = 1'bx;
+        chop       = 1'bx;
         armed      = 1'b1;
         #1;
         sample();
@@ -85,6 +90,7 @@ module tb_arbquad_trim_reset;
         trim_start = $urandom(seed) % 2;
         cmp        = $urandom(seed) % 2;
         ena        = $urandom(seed) % 4 != 0;
+        chop       = $urandom(seed) % 2;
     endtask
 
     initial begin
@@ -94,6 +100,8 @@ module tb_arbquad_trim_reset;
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             @(negedge clk);
             cmp = $urandom(seed) % 2;
+            if ($urandom(seed) % 32 == 0)
+                chop = ~chop;
             if ($urandom(seed) % 16 == 0) begin
                 trim_start = ~trim_start;
                 if (trim_start && !ena)

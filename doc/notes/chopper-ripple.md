@@ -1,0 +1,60 @@
+# Ripple, offset and settling in chop mode
+
+The chop bench (benches/chop.sp, measured by benches/chop.py) holds code 10000, starts the chopper at 2 us, lets the ripple correction settle for eight periods and reads the last two whole periods, at -40 C, 125 C and 27 C in one ngspice run. At 27 C the input then steps from 1.0 V to 1.2 V. One run takes about 90 s. The rows chop_offset, chop_ripple and chop_settling are not met. Every figure below is from `signoff sim signoff/arbquad.toml chop --corner CORNER --schematic --samples 0` on 2026-12-25 unless it says otherwise.
+
+## 1. What is left on the bus
+
+Read at tt with the dummies of attempts 3 to 5, each chopper edge leaves a bus spike of a few tenths of a millivolt that settles within about 100 ns, and between the edges the bus sits at two levels about 0.1 mV apart, lower in phase 2. The mean of the two levels drifts with temperature. The table gives the bus less vin averaged over the second half of each phase in the last read period (the first microsecond after each edge left out), before the dummies.
+
+| Corner | -40 C, phase 1 / 2 (mV) | 27 C (mV) | 125 C (mV) |
+|---|---|---|---|
+| tt | 0.023 / -0.089 | -0.007 / -0.114 | -0.078 / -0.181 |
+| slow_cold | 0.028 / -0.097 | -0.003 / -0.126 | -0.067 / -0.186 |
+| fast_hot | 0.015 / -0.088 | -0.017 / -0.113 | -0.125 / -0.213 |
+| fast_hot_low | 0.003 / -0.096 | -0.041 / -0.134 | -0.186 / -0.271 |
+
+The correction nulls the demodulated bus, spikes included, so the step between the levels is what balances the spikes in the demodulator. The mean is an offset that the chopper does not modulate. Its rise with temperature and its size, tens of microvolts, fit the output current error of the unchopped cascodes divided by the gain of the first stage, because n1 is held by S2 at a level other than that of the mirror diode d2. That explanation has not been tested.
+
+## 2. Attempts
+
+Ripple (chop_ripple, at most 0.2 mV):
+
+1. Mirror switches of 8 um: the bus moved by 1.6 mV to 2.5 mV within 60 ns of each edge (a 30 us copy of the bench at tt and 27 C only, run with ngspice directly). Smaller gate switches (a quarter) and fold switches (half, and switched on p1 and p1b together) did not change that spike. Halving the fold switches halved the dip of the fold nodes in the gap, from 40 mV to 21 mV, and left the bus spike as it was.
+2. Mirror switches of 4 um (commit 9e5e4f2): 0.816 mV at tt (-40 C), 0.560 mV at slow_cold, 1.014 mV at fast_hot and 0.682 mV at fast_hot_low.
+3. Half-size dummies beside the mirror switches on x1 and x2 (commit 895317e): 0.514 mV at tt (-40 C), 0.433 mV at 27 C and 0.410 mV at 125 C, and 0.494 mV once the wire loads left the core schematic (commit d134916). Dummies of a quarter did less (the same 30 us copy of the bench).
+4. Half-size dummies beside the fold switches on ca and cb as well (commit 7676982): 0.387 mV at tt (-40 C), 0.255 mV at 27 C and 0.209 mV at 125 C, and at most 0.457 mV at slow_cold, 0.522 mV at fast_hot and 0.277 mV at fast_hot_low. Dummies of a quarter of a switch did less (the same 30 us copy of the bench).
+5. The x1 and x2 dummies at three quarters of a switch (commit 288cff3), chosen from 1.5 um, 2 um, 3 um and 4 um on a 44 us copy of the bench at tt and 27 C, where 3 um left the two edges with equal dips of 0.07 mV: 0.279 mV at tt (125 C), 0.556 mV at slow_cold (125 C), 0.325 mV at fast_hot and 0.299 mV at fast_hot_low. This is the circuit as it stands.
+
+Offset (chop_offset, within 0.1 mV):
+
+1. Mirror switches of 4 um (commit 9e5e4f2): 0.132 mV at tt, 0.123 mV at slow_cold, 0.175 mV at fast_hot and 0.230 mV at fast_hot_low, each at 125 C. At -40 C and 27 C every corner is within 0.09 mV.
+2. Dummies of attempt 3 above (commit 895317e): 0.128 mV at tt, 125 C.
+
+Settling (chop_settling, at most 1.5 us):
+
+1. Integrators of 3 pF (a correction loop gain near 0.36 a period), 15 periods a temperature (commit f40c383): 12.5 us at tt.
+2. Integrators of 1.5 pF (commit 9e5e4f2): 12.5 us at tt, 12.5 us at slow_cold, 12.6 us at fast_hot_low.
+3. Dummies (commit 895317e): 12.6 us at tt.
+
+The bus itself reaches the band in about 1 us, but the sense stage sees the step as a large error for a few hundred nanoseconds, and at the next sample the correction moves by about 0.35 mV and takes several periods to return. A slower correction would move less but would need a longer bench, and the edge spikes alone exceed the 0.2 mV band.
+
+## 3. Best figures
+
+The best figures at tt are those of the circuit as it stands (section 4): offset 0.128 mV at 125 C, ripple 0.279 mV at 125 C and settling 12.6 us. The third offset attempt below reached 0.108 mV but was not kept.
+
+## 4. Runs of the circuit as it stands
+
+The table gives the worst of -40 C, 27 C and 125 C at each corner (commit 288cff3). slow_hot would repeat slow_cold, because the bench sets its own temperatures.
+
+| Corner | offset_mv | ripple_mv | settle_us | idd_ua at 27 C | Run time |
+|---|---|---|---|---|---|
+| tt | 0.128 (125 C) | 0.279 (125 C) | 12.6 | 454.2 | 89 s |
+| slow_cold | 0.120 (125 C) | 0.556 (125 C) | 12.6 | 383.9 | 93 s |
+| fast_hot | 0.172 (125 C) | 0.325 (-40 C) | 12.6 | 560.0 | 97 s |
+| fast_hot_low | 0.228 (125 C) | 0.299 (27 C) | 12.6 | 534.5 | 97 s |
+
+At -40 C and 27 C the offset is within 0.09 mV at every corner, and the ripple at tt is 0.232 mV at -40 C and 0.259 mV at 27 C.
+
+On six mismatch samples at tt (`--samples 6`, commit 288cff3) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.072 mV to 0.236 mV (five samples above 0.1 mV, the worst on sample 3 at 125 C), the ripple from 0.468 mV to 0.738 mV (sample 4 the worst), and the supply current at 27 C from 424 uA to 461 uA. Mismatch of the unchopped cascodes adds to the offset of section 1.
+
+A third offset attempt lengthened the fold cascodes XMpc1 and XMpc2 to L = 2 um at W = 16 um, which raises their output resistance at n1 and d2: 0.108 mV at tt and 125 C, with the ripple up to 0.587 mV (a copy of this tree at commit c7750cf with that change, same command at tt). It was not kept. The fall of the offset supports the cascode explanation of section 1, and the rest may come from the mirror cascodes XMcb1 and XMcb2, which also set the n1 margin.

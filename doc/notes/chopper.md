@@ -1,0 +1,56 @@
+# Chopped input stage
+
+## 1. Design
+
+In chop mode (chop high) the offset and low-frequency noise of the first stage are modulated to the chopper frequency. The devices that set them are the input pair XM1/XM2, the fold sources XMpf1/XMpf2 and the NMOS mirror XMn3/XMn4, so all three are chopped. The table lists the switches, all in cells/arbquad_core.spice.
+
+| Switches | Devices | Node pair | Order |
+|---|---|---|---|
+| XMga to XMgd | transmission gates, 10 um NMOS and 20 um PMOS at L = 0.15 um | pair gates g1, g2 to inp, inn | break before make |
+| XMsa1, XMsb1, XMsa2, XMsb2 | PMOS, 40 um at L = 0.15 um, with 20 um dummies XMdca1 to XMdcb2 | trima, trimb to the cascode sources ca, cb | make before break |
+| XMsm1 to XMsm4 | NMOS, 4 um at L = 0.15 um, with 3 um dummies XMdx1a to XMdx2b | mirror drains m4, m3 to the cascode sources x1, x2 | make before break |
+
+The core gained the ports p1, p1b, p2 and p2b, and the nets g1, g2 (pair gates), ca, cb (fold cascode sources) and m3, m4 (mirror drains). The new devices are to be drawn beside the devices they serve: the gate switches beside XM1 and XM2, the fold switches between XMpf1/XMpf2 and XMpc1/XMpc2, the mirror switches between XMn3/XMn4 and XMcb1/XMcb2, and each dummy beside the switch it serves. Until then every row of chop mode runs with `--schematic`.
+
+The fold sources share their gate vbp and the mirror devices share d2, so only their drains change sides, into the sources of the cascodes XMpc1/XMpc2 and XMcb1/XMcb2, which are low-impedance nodes. The pair drains share the fold nodes trima and trimb with the fold sources and change sides with them. Phase 1 is the plain connection, so the plain mode (chop low) holds phase 1 and its only change is the series resistance of the switches: about 11 mV across the fold switches and 14 mV across the mirror switches at slow_cold with a 1.0 V input (an operating point of the whole buffer, run with ngspice directly on 2026-12-25).
+
+The gate switches must never conduct together, which would tie vin to the bus, so they open before the other phase closes. The drain switches carry the 110 uA fold and mirror currents and must never leave them without a path, so each is held off by the opposite phase and conducts through the gap (doc/notes/chopper-gap.md).
+
+The trim DAC injects at trima and trimb, inside the chopper. Its correction is then chopped together with the offset that it cancels, and the bus average does not depend on the code. Outside the chopper it would add a fixed offset in chop mode, at least the half step of code 10000. Inside, a residual becomes a ripple of twice its size, which the ripple correction removes.
+
+## 2. Chopper clock
+
+The trim logic divides its 200 kHz clock by two in rtl/arbquad_chopclk.sv, which gives 100 kHz with an exact half duty cycle whatever the duty of the clock. chop passes a two-flop synchroniser, and chop_clk rests low while chop is low and in reset. 100 kHz is well above the 1/f corner of the chopped devices and well below the 2.4 MHz crossing of the follower, and it keeps the chop bench to ten periods a temperature. The transistor driver cells/arbquad_chopdrv.spice makes the phases. Phase 2 is asked for while chop is high and chop_clk low.
+
+## 3. Ripple correction
+
+The follower passes the chopped offset onto the bus as a square wave at 100 kHz. The correction (cells/arbquad_chop.spice) is a ripple-reduction loop:
+
+- a small pair compares the bus with vin, and its drains with their loads change sides with the chopper phases, so the ripple arrives as a steady current and the sense offset as a square wave;
+- two 1.5 pF integrators, held at vin by a common-mode loop, integrate that current;
+- a pulse at the start of each phase 1, made by a slow inverter in the driver, samples the integrators onto two 0.3 pF hold capacitors; it lasts 36 ns at tt, 50 ns at slow_cold, 33 ns at fast_hot and 41 ns at fast_hot_low (the driver alone, with 0.3 pF on each phase line, run with ngspice directly on 2026-12-25);
+- a degenerated pair with a 1.25 uA tail steers the correction between trima and trimb, about 12 mV at the input, enough for the untrimmed offset.
+
+The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. With 3 pF integrators the ripple fell by a factor of 0.64 a period at tt, a loop gain of 0.36. The integrators were then halved to 1.5 pF, for about twice that.
+
+Every part of the correction is off while chop is low, and its capacitors rest at vin, so it starts from zero when chop rises. The correction needs no trim: the chop bench holds code 10000 at all three temperatures.
+
+## 4. Failures met
+
+- With the sense tail running in the plain mode, its output current flowed into vin through the reset switch and closed a second loop from the bus to the input, and the loop bench read -180 degrees at DC at slow_cold (`signoff sim signoff/arbquad.toml loop --corner slow_cold --schematic`, 2026-12-25). The sense and common-mode tails now switch off with chop.
+- With one integrator and a PMOS mirror load, the integrator and the mirror diode sat 0.2 V apart. The demodulator first made before it broke, which shorted them at every edge, and after that change the mirror still gave a drain-voltage error that did not change sign with the phase. The loop settled with 4.5 mV of ripple left at tt. The sense stage is now fully differential with a common-mode loop, so both drains sit at vin.
+- At 125 C the floating hold capacitors of a clock held still leaked toward the integrators and closed the correction as a loop around the amplifier at DC, and the loop bench read a gain of 0.7 dB at fast_hot in phase 1. The loop bench now ties them to vin when it holds a phase, as the sampled loop does within the follower bandwidth.
+
+The ripple and edge spikes that remain are described in doc/notes/chopper-ripple.md.
+
+## 5. Plain mode and held phases
+
+With chop low the loop, step, power-up, trim-range and supply-rejection benches meet every row at the five corners on the schematic core (`signoff sim signoff/arbquad.toml BENCH --corner CORNER --schematic --samples 0 -j 1`, 2026-12-25, on the circuit of commit 288cff3). The switches cost gain and margin where headroom is least. The table compares the loop bench on the schematic before the chopper (commit 66690f0) and with it, at fast_hot_low.
+
+| Figure | Before | With the chopper |
+|---|---|---|
+| Open-loop DC gain, 1.2 V (dB) | 109.0 | 105.7 |
+| Follower phase margin, 1.0 V (deg) | 63.0 | 61.3 |
+| Follower phase margin, 120 pF, 1.0 V (deg) | 59.5 | 57.8 |
+
+With the chopper held in phase 1 or phase 2 (loop bench parameter phase) the tightest rows are the gain of 100.4 dB at fast_hot_low in phase 2 with a 1.2 V input, the follower margin of 60.5 deg at fast_hot, and the n1 margin of 53.6 deg at slow_cold. Doubling the fold switches gained 0.1 dB at fast_hot_low, so the gain is lost across the mirror switches, which lower the drain of XMn3 and XMn4 by 14 mV. On six samples at fast_hot_low the plain-mode gain was 104.4 dB at least (commit cf3bb9a). A trim at tt ended on code 16 with 0.39 mV left and an exit dip of 5.4 mV (trim bench, no samples, commit c6e03c4). On the final circuit (commit cf3bb9a, no samples) a trim at fast_hot left 0.28 mV with an exit dip of 12.8 mV and an entry step of 5.6 mV, and the tester trim at tt read 0.42 mV at worst over -40 C, 27 C and 125 C.
