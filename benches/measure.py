@@ -266,7 +266,8 @@ def window_mean(time, signal, start, stop):
 
 def measure_wakeup(folder):
     """Supply and input current at the end of a power-down, and the bus
-    settling and overshoot after ena rises again."""
+    settling, overshoot and undershoot after ena rises again. The
+    undershoot is taken below the lower of the held and final levels."""
     time, (ena, vout, idd, iin) = read_wrdata(os.path.join(folder, "wakeup.txt"), 4)
     rising, falling = edge_times(time, ena)
     if len(falling) != 1 or len(rising) != 2 or not rising[0] < falling[0] < rising[1]:
@@ -280,13 +281,16 @@ def measure_wakeup(folder):
         raise MeasureError(f"the power-down lasts {(wake - sleep) * 1e6:.3g} us, "
                            f"less than {SLEEP_SETTLE_US + SLEEP_WINDOW_US + SLEEP_GUARD_US:g} us")
     final = float(vout[-1])
+    held = float(np.interp(wake, time, vout))
     after = time >= wake
+    lowest = min(held, float(np.min(vout[after])))
     return {
         "sleep_idd_na": window_mean(time, idd, start, stop) * 1e9,
         "sleep_iin_na": window_mean(time, iin, start, stop) * 1e9,
-        "sleep_bus_v": float(np.interp(wake, time, vout)),
+        "sleep_bus_v": held,
         "wake_us": settle_time(time, vout, wake, float(time[-1]), WAKE_BAND_V) * 1e6,
         "wake_overshoot_mv": (float(np.max(vout[after])) - final) * 1e3,
+        "wake_undershoot_mv": (min(held, final) - lowest) * 1e3,
     }
 
 

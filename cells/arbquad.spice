@@ -4,10 +4,10 @@
 
 .subckt arbquad vdd vss vin vout b4 b3 b2 b1 b0 trim_en park cmp ena chop chop_clk
 
-xbias vdd vss vbn vbp idac sleep awake                               arbquad_bias_pd
+xbias vdd vss vbn vbp idac sleep awake bias_wait                     arbquad_bias_pd
 xcore vdd vss vin inn vout n2 trima trimb vbn vbp en en_b park_on sleep arbquad_core
 xdac  vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb                arbquad_trimdac
-xsw   vdd vss vin vout loop n2 trim_en park en en_b park_on cmp sleep awake arbquad_trimsw
+xsw   vdd vss vin vout loop n2 trim_en park en en_b park_on cmp bias_wait awake arbquad_trimsw
 
 * ------------------------------------------------------------------------
 * Power-down
@@ -58,5 +58,6 @@ Cw_en_b  en_b  vss 8f
 Cw_ena   ena   vss 5f
 Cw_sleep sleep vss 10f
 Cw_awake awake vss 5f
+Cw_wait  bias_wait vss 5f
 
 .ends arbquad

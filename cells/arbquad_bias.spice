@@ -2,7 +2,7 @@
 * arbquad_bias.spice       constant-gm bias with start-up
 * ------------------------------------------------------------------------
 
-.subckt arbquad_bias_pd vdd vss vbn vbp idac sleep awake
+.subckt arbquad_bias_pd vdd vss vbn vbp idac sleep awake bias_wait
 
 * ------------------------------------------------------------------------
 * Beta-multiplier core
@@ -65,6 +65,29 @@ XMNOFF   vbn     sleep      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5
 XMPOFF   vbp     awake      vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.5 ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L = 0.5 keeps its leak off the vbp diode
 
 * ------------------------------------------------------------------------
+* Wake-up wait
+* ------------------------------------------------------------------------
+
+* bias_wait keeps the bus drivers off and S2 parked in power-down and for
+* about 2 us after wake-up. The fold sources start with vbp, well before the
+* 5 uA of XMpcb has charged the 5 pF of current-buffer gates on vcb, so n1
+* rises to the fold rail and XMf1 would pull the bus to ground. The ramp
+* charges from a copy of XMpcb at L = 4, so the wait tracks that start.
+XMWSRC   ramp    vbp        vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=4   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ about 0.6 uA, an eighth of XMpcb
+XMWRST   ramp    sleep      vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5 ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ empties the ramp in power-down
+XCWAIT   ramp    vss        sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                            $ about 1.9 pF, sets the wait
+
+* detector and gate with awake
+XMWI1P   ready_b ramp       vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1   ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ long, limits crowbar on the slow ramp
+XMWI1N   ready_b ramp       vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ long, limits crowbar on the slow ramp
+XMWI2P   ready   ready_b    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.5 ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMWI2N   ready   ready_b    vss      vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.5 ad=0.145   as=0.145   pd=1.58    ps=1.58
+XMWNP1   bias_wait ready    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.5 ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMWNP2   bias_wait awake    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.5 ad=0.29    as=0.29    pd=2.58    ps=2.58    $ raises bias_wait as soon as ena falls
+XMWNN1   bias_wait ready    wait_s   vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5 ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMWNN2   wait_s  awake      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5 ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* ------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------
 
@@ -77,6 +100,11 @@ CWCTAT   ctat    vss        4f
 CWSTART  start   vss        1f
 CWSLEEP  sleep   vss        2f
 CWAWAKE  awake   vss        1f
+CWRAMP   ramp    vss        3f
+CWRDYB   ready_b vss        1f
+CWREADY  ready   vss        1f
+CWWAIT   bias_wait vss      3f
+CWWAITS  wait_s  vss        1f
 
 .ends arbquad_bias_pd
 
@@ -87,5 +115,5 @@ CWAWAKE  awake   vss        1f
 * The bias with power-down held off, for block benches that drive the bias
 * and the trim DAC alone through the five pins of the first design.
 .subckt arbquad_bias vdd vss vbn vbp idac
-xbias    vdd     vss        vbn      vbp  idac  vss  vdd  arbquad_bias_pd
+xbias    vdd     vss        vbn      vbp  idac  vss  vdd  bias_wait  arbquad_bias_pd
 .ends arbquad_bias

@@ -2,7 +2,7 @@
 * arbquad_trimsw.spice     trim-mode gates, driver enables, sense chain
 * ------------------------------------------------------------------------
 
-.subckt arbquad_trimsw vdd vss vin vout inn n2 trim_en park en en_b park_on cmp sleep awake
+.subckt arbquad_trimsw vdd vss vin vout inn n2 trim_en park en en_b park_on cmp bias_wait awake
 
 * ------------------------------------------------------------------------
 * Enable drivers
@@ -11,14 +11,14 @@
 * come from one gate on trim_en, so the headers and the footer switch
 * within a nanosecond of each other. On entry the headers
 * turn off slightly first, which keeps the bus step within a few millivolts.
-* The gate is a NOR with sleep, so the drivers are off in power-down as in
-* trim mode. Its series PMOS are twice the width of the inverter it
+* The gate is a NOR with bias_wait, so the drivers are off in power-down as
+* in trim mode, and stay off after wake-up until the bias has settled. Its series PMOS are twice the width of the inverter it
 * replaced, so the drivers return on the same edge as before.
 
 XMt1p  trim_nor trim_en  vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMt1q  trim_inv sleep    trim_nor vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMt1q  trim_inv bias_wait trim_nor vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMt1n  trim_inv trim_en  vss      vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMt1m  trim_inv sleep    vss      vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt1m  trim_inv bias_wait vss      vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMt2p  trim_buf trim_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMt2n  trim_buf trim_inv vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -32,11 +32,15 @@ XMe2n  en_b  trim_inv vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=
 * ------------------------------------------------------------------------
 * park_on follows park only while trim_en is high, so the park switch opens
 * on the trim_en edge itself, ahead of en_b and the hold gate in the core.
+* bias_wait parks S2 as well, so n1 sits at its working level when the
+* drivers return after wake-up, as at the end of a trim.
 
-XMpa1  park_nand park     vdd        vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMpa2  park_nand trim_en  vdd        vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpa7  park_top  bias_wait vdd       vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twice XMpa2, keeps the trim-exit edge
+XMpa1  park_nand park     park_top   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpa2  park_nand trim_en  park_top   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMpa3  park_nand park     park_stack vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMpa4  park_stack trim_en vss        vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpa8  park_nand bias_wait vss       vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMpa5  park_on   park_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMpa6  park_on   park_nand vss       vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -95,7 +99,8 @@ Cw_en_b       en_b       vss 3f
 Cw_sense_b    sense_b    vss 2f
 Cw_sense_s    sense_s    vss 1f
 Cw_sense      sense      vss 1f
-Cw_sleep      sleep      vss 2f
+Cw_bias_wait  bias_wait  vss 2f
+Cw_park_top   park_top   vss 1f
 Cw_awake      awake      vss 1f
 Cw_s1h        s1h        vss 1f
 Cw_s1         s1         vss 1f
