@@ -546,6 +546,47 @@ def test_wakeup_overshoot_is_the_highest_bump_in_either_order(tmp_path, first, s
     assert figures["wake_us"] == pytest.approx(7.0 + 0.3 * math.sqrt(math.log(1e3 * second)), abs=0.05)
 
 
+def test_wakeup_undershoot_of_a_dip_below_the_held_level(tmp_path):
+    # held at 1.0 V, settles to 1.2 V, then dips by 0.3 V at 98 us
+    time = wakeup_time()
+    after = np.clip(time - 90e-6, 0, None)
+    vout = np.where(time < 90e-6, 1.0, 1.2 - 0.2 * np.exp(-after / 1e-6)) - bump(time, 98e-6, 0.3)
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, vout))
+    figures = measure.measure_wakeup(str(tmp_path))
+    # the held level is read on the ena edge, where the bus has begun to rise
+    assert figures["wake_undershoot_mv"] == pytest.approx(100.0, abs=2)
+    assert figures["sleep_bus_v"] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_wakeup_undershoot_takes_the_final_level_when_it_is_lower(tmp_path):
+    # held at 1.3 V, final 1.1 V, lowest 1.04 V: 60 mV below the final level
+    time = wakeup_time()
+    after = np.clip(time - 90e-6, 0, None)
+    vout = np.where(time < 90e-6, 1.3, 1.1 + 0.2 * np.exp(-after / 1e-6)) - bump(time, 98e-6, 0.06)
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, vout))
+    figures = measure.measure_wakeup(str(tmp_path))
+    assert figures["wake_undershoot_mv"] == pytest.approx(60.0, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(80e-3, 30e-3), (30e-3, 80e-3)])
+def test_wakeup_undershoot_is_the_deepest_dip_in_either_order(tmp_path, first, second):
+    time = wakeup_time()
+    vout = 1.0 - bump(time, 93e-6, first) - bump(time, 97e-6, second)
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, vout))
+    figures = measure.measure_wakeup(str(tmp_path))
+    assert figures["wake_undershoot_mv"] == pytest.approx(80.0, rel=0.01)
+
+
+def test_wakeup_undershoot_ignores_the_bus_before_the_wake_up(tmp_path):
+    # a dip during the power-down and a clean rise after it
+    time = wakeup_time()
+    after = np.clip(time - 90e-6, 0, None)
+    vout = np.where(time < 90e-6, 1.0, 1.2 - 0.2 * np.exp(-after / 1e-6)) - bump(time, 60e-6, 0.5)
+    write_wrdata(tmp_path / "wakeup.txt", time, wakeup_columns(time, vout))
+    figures = measure.measure_wakeup(str(tmp_path))
+    assert figures["wake_undershoot_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_wakeup_overshoot_ignores_the_bus_before_the_wake_up(tmp_path):
     time = wakeup_time()
     vout = np.where(time < 90e-6, 1.3, 1.2)
