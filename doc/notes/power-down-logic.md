@@ -16,7 +16,7 @@ A search cut by power-down is therefore kept pending, as is a start that comes d
 
 ## 2. Timing after wake-up
 
-The bias restarts at wake-up, so the first search after a wake-up waits the six cycles of the first search after reset (START_WAIT_RESET), whether it was pending or requested later. The wake-up bench puts the bus within 1 mV of its final value 1.4 us to 2.2 us after ena rises over the five corners (section 3), so the 30 us wait leaves a margin of more than ten.
+The bias restarts at wake-up, so the first search after a wake-up waits the six cycles of the first search after reset (START_WAIT_RESET), whether it was pending or requested later. The wake-up bench puts the bus within 1 mV of its final value 2.2 us to 3.6 us after ena rises over the five corners, of which 1.8 us to 3.0 us is the wait of the analog blocks for their bias (doc/notes/wake-dip.md), so the 30 us wait leaves a margin of more than eight.
 
 With a search pending, trim_en rises and the code goes to 00000 on the third rising edge after ena rises, and trim_done rises on the 30th. The table below gives the edges, counted from the first rising clock edge after ena rises, at 200 kHz.
 

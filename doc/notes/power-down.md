@@ -15,7 +15,9 @@ The table below lists the devices that act in power-down.
 | arbquad_bias_pd | XMNOFF | sleep | pulls vbn to vss |
 | arbquad_bias_pd | XMPOFF | awake | pulls vbp to vdd |
 | arbquad_core | XMhs | sleep | pulls n2h to vss, so XMs3 and XMf2 stay off |
-| arbquad_trimsw | XMt1q, XMt1m | sleep | NOR with trim_en, so en is low and en_b high and the drivers are off |
+| arbquad_bias_pd | XMWRST, XMWNP2, XMWNN2 | sleep, awake | empty the wake-up ramp and raise bias_wait |
+| arbquad_trimsw | XMt1q, XMt1m | bias_wait | NOR with trim_en, so en is low and en_b high and the drivers are off |
+| arbquad_trimsw | XMpa7, XMpa8 | bias_wait | park_on is high, so S2 is parked |
 | arbquad_trimsw | XMsap to XMsbn | trim_en, awake | the sense chain runs only in trim mode while awake |
 
 With vbp at vdd and vbn at vss every bias current of the core and the DAC current idac are off. The trim DAC needs no device of its own, because its units copy idac. In the core the fold sources, the tail, the cascode bias, the S2 load, the clamp reference and the bus source all take their gates from vbp or vbn. n2h is held by the hold gate only while en is high, and with the bias off it would float and turn on XMs3 into its diode XMd3 and XMf2 into XMm1, hence XMhs. XMhs is 0.42 um wide and 1 um long, narrower and longer than XMhn (1 um by 0.5 um), to keep its leakage onto the held n2h in trim mode at 125 C below that of XMhn. It should be drawn beside XMhn.
@@ -26,11 +28,11 @@ The bias cell gained two pins. The block benches of the model drive the bias and
 
 ## 2. Wake-up
 
-When ena rises the drivers return at once, the start-up branch of the bias starts the beta-multiplier, and the loop comes up as it does after a supply ramp but with the supply already full. The n1 floor clamp keeps n1 near its working level as the bias rises, and the overshoot stays under 1 mV at every corner.
+When ena rises the start-up branch of the bias starts the beta-multiplier. The drivers stay off and S2 stays parked until bias_wait falls, 1.8 us to 3.0 us after ena over the five corners, when a ramp charged by a copy of the bias current crosses an inverter threshold. The drivers then return with n1 at its working level, as at the end of a trim, and the loop slews the bus to the input. When the drivers returned at once, n1 rose to the fold rail while the cascode bias charged, and XMf1 pulled the held bus to a few millivolts for about 0.4 us at every corner (doc/notes/wake-dip.md).
 
 ## 3. Benches
 
-benches/wakeup.sp ramps the supply with a 1.2 V input, lowers ena at 30 us through 1 kohm with a 10 ns edge, and raises it again at 90 us. During the power-down another source of the chip holds the bus at 1.0 V through 20 kohm, and it stays on the bus after the wake-up, where it loads the buffer with 10 uA. benches/measure.py takes the mean supply and input currents over the 20 us that end 0.5 us before ena rises, by the trapezoid rule, and the time from the ena edge until the bus stays within 1 mV of its value at 130 us, and its overshoot above that value. One run takes 13 s to 15 s of CPU on the schematic.
+benches/wakeup.sp ramps the supply with a 1.2 V input, lowers ena at 30 us through 1 kohm with a 10 ns edge, and raises it again at 90 us. During the power-down another source of the chip holds the bus at 1.0 V through 20 kohm, and it stays on the bus after the wake-up, where it loads the buffer with 10 uA. benches/measure.py takes the mean supply and input currents over the 20 us that end 0.5 us before ena rises, by the trapezoid rule, the time from the ena edge until the bus stays within 1 mV of its value at 130 us, its overshoot above that value, and its undershoot below the lower of that value and the level held on the ena edge. One run takes 13 s to 15 s of CPU on the schematic.
 
 benches/wake_trim.py runs the trim of benches/trim.py through d_cosim, lowers ena from 200 us to 230 us with trim_start still high, and reads the follower offset at 1.1 V, 1.0 V and 1.2 V, 30 us, 50 us and 70 us after the wake-up. It fails if the code changes or trim_en rises after the wake-up. One run takes about 29 s of CPU on the schematic (14 min 36 s for the 30 runs below).
 
@@ -45,6 +47,8 @@ benches/wake_trim.py runs the trim of benches/trim.py through d_cosim, lowers en
 | slow_hot | 37.9 | -0.31 | 2.15 | 0.84 |
 | fast_hot | 1377 | -0.33 | 1.38 | 0.47 |
 | fast_hot_low | 712 | -0.32 | 1.87 | 0.98 |
+
+These figures were taken before the wake-up wait was added. doc/notes/wake-dip.md gives those after it.
 
 The rows sleep_current_tt (at most 10 nA), sleep_current_hot (at most 5 uA at fast_hot), wake_settling (at most 20 us) and wake_overshoot (at most 50 mV) are met at the first attempt. An operating point of the same deck with ena held low at fast_hot gave 1.48 uA, nearly all of it the off current of the L = 0.15 um gates in the trim switches and the ena inverters (about 0.38 uA in each of the en driver and the new NOR, 0.22 uA in each of three inverters). The core takes a few nanoamps. The keeper held the bus within 0.13 mV of 1.0 V at every corner (sleep_bus_v), so the net leakage of the drivers into the bus is below 7 nA. The slow_cold supply and input currents are still falling as 1/t at the end of the window (the input current from 10.6 nA over 35 us to 45 us down to 1.4 nA over 75 us to 89 us), because nodes charge through devices that are nearly off.
 

@@ -1,0 +1,53 @@
+# Bus dip at wake-up
+
+## 1. Failure
+
+On the wakeup bench the bus, held at 1.0 V through 20 kohm by another source during power-down, fell to a few millivolts above ground for about 0.4 us just after ena rose, at every corner. On a chip the held reference bus would collapse at each wake-up. The rows wake_settling and wake_overshoot did not see it, because the bus still settled to 1.2 V within about 2 us and the overshoot counts only the rise above the final level.
+
+The table below gives the lowest bus level after ena rises and the span over which the bus was below 0.5 V, read from wakeup.txt of `signoff sim signoff/arbquad.toml wakeup -j 2 --out /tmp/wake_all_before` (extracted core, 2026-12-25, 12:32 UTC, commit b822704). wake_undershoot_mv is the figure of the new row (section 3) on the same files.
+
+| Corner | Lowest bus level | Bus below 0.5 V after ena | wake_undershoot_mv | wake_us |
+|---|---|---|---|---|
+| tt | 4.06 mV | 0.38 us to 0.82 us | 995.9 | 1.53 |
+| slow_cold | 5.69 mV | 0.53 us to 0.96 us | 994.3 | 1.94 |
+| slow_hot | 4.81 mV | 0.59 us to 1.31 us | 995.1 | 2.20 |
+| fast_hot | 4.43 mV | 0.33 us to 0.81 us | 995.4 | 1.44 |
+| fast_hot_low | 4.43 mV | 0.48 us to 1.16 us | 995.4 | 3.14 |
+
+## 2. Cause
+
+en followed ena directly through the NOR in arbquad_trimsw, so the drivers and XMfg were on before the bias had started. A copy of the tt deck with the core nodes saved (ngspice of the run.sp of the tt run above with n1, n1f, vcb, vbn, vbp, d2 and trima added to its save line) shows the sequence. XMfg closes at once and n1 and n1f share their charge at 0.42 V. vbp falls first, from 0.05 us to 0.3 us after ena, and vbn follows at about 0.35 us. The fold sources XMpf1 and XMpf2 therefore reach their 110 uA as soon as the bias starts, but the cascode bias vcb is charged by a single bias unit (XMpcb, 5 uA) into about 5 pF of current-buffer gates (XMcb1 and XMcb2, 32 fingers of 20 um by 1 um). vcb reached 0.47 V at 0.4 us and 0.93 V only at 0.8 us. Until then XMcb1 cannot sink the fold current, so n1 rose to 1.71 V at 0.45 us, and XMf1, whose gate n1f was joined to n1, turned fully on and sank the bus to 4 mV. The clamp only pulls n1 up and could not help. n1 fell back once vcb was up, and the bus then rose to 1.2 V.
+
+## 3. Fix
+
+The drivers are now kept off after wake-up until the bias has settled, and S2 is parked during that wait, so n1 sits at its working level when the drivers return, as at the end of a trim.
+
+The table below lists the added devices.
+
+| Block | Device | Action |
+|---|---|---|
+| arbquad_bias_pd | XMWSRC | PMOS copy of the bias (w = 2 um, L = 4 um, about 0.6 uA at tt) that charges the ramp node once vbp has fallen |
+| arbquad_bias_pd | XCWAIT | MIM capacitor of 30 um by 30 um (about 1.9 pF) on the ramp |
+| arbquad_bias_pd | XMWRST | empties the ramp while sleep is high |
+| arbquad_bias_pd | XMWI1P, XMWI1N | long-channel inverter on the ramp, to limit its crowbar current |
+| arbquad_bias_pd | XMWI2P to XMWNN2 | inverter and NAND with awake, giving bias_wait |
+| arbquad_trimsw | XMt1q, XMt1m | the NOR that makes en now takes bias_wait in place of sleep |
+| arbquad_trimsw | XMpa7, XMpa8 | park_on is also high while bias_wait is high |
+
+bias_wait is high in power-down and rises within a gate delay of awake falling, so the drivers still go off on the ena edge. After ena rises it stays high until the ramp crosses the threshold of the first inverter. The ramp current is a copy of XMpcb at the same bias, so the wait follows the time that vcb takes to charge over the process and temperature corners. It is a ratio of a current to a capacitance, so it also carries the spread of the MIM capacitor and of the inverter threshold with the supply. The trim-exit path is unchanged, because trim_en still reaches en and en_b through the same NOR and inverters. The only change on that path is XMpa7 in series with the park NAND's pull-up, twice the width of XMpa2, which delays the fall of park_on by a few tens of picoseconds against the nanosecond edges of en and en_b. No device was added to the drawn core.
+
+## 4. Results
+
+`signoff sim signoff/arbquad.toml wakeup -j 2 --out /tmp/wake_all_a1` (extracted core, 2026-12-25, 12:37 UTC, commit 00ebe75) gave the figures below. The times of bias_wait and n1 come from copies of those run.sp files with bias_wait, n1, vcb and en saved, run with ngspice at 12:39 UTC.
+
+| Corner | wake_undershoot_mv | wake_us | wake_overshoot_mv | n1 back below 0.8 V | bias_wait falls |
+|---|---|---|---|---|---|
+| tt | 0.79 | 2.37 | 0.50 | 0.48 us | 1.94 us |
+| slow_cold | 0.76 | 2.91 | 0.00 | 0.60 us | 2.38 us |
+| slow_hot | 0.67 | 3.56 | 2.53 | 0.77 us | 3.04 us |
+| fast_hot | 0.73 | 2.20 | 2.19 | 0.46 us | 1.80 us |
+| fast_hot_low | 0.68 | 2.60 | 2.40 | 0.64 us | 2.14 us |
+
+The wait ends 1.80 us to 3.04 us after ena over the five corners, between 1.8 and 2.4 times the end of the dip of section 1 at the same corner. With S2 parked, n1 peaks at 0.87 V to 0.98 V during the bias start instead of 1.55 V to 1.91 V. The remaining undershoot of under 0.8 mV is the charge that XMf1 takes from the bus as XMfg joins the parked n1 to n1f, which floats in power-down. The power-down currents were 3.99 nA at tt and 1374 nA at fast_hot, against 4.07 nA and 1370 nA before.
+
+The row wake_undershoot bounds the fall of the bus below the lower of its held level (read on the ena edge) and its final value at 50 mV, and is met at the first attempt at every corner.
