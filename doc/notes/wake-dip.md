@@ -51,3 +51,19 @@ bias_wait is high in power-down and rises within a gate delay of awake falling, 
 The wait ends 1.80 us to 3.04 us after ena over the five corners, between 1.8 and 2.4 times the end of the dip of section 1 at the same corner. With S2 parked, n1 peaks at 0.87 V to 0.98 V during the bias start instead of 1.55 V to 1.91 V. The remaining undershoot of under 0.8 mV is the charge that XMf1 takes from the bus as XMfg joins the parked n1 to n1f, which floats in power-down. The power-down currents were 3.99 nA at tt and 1374 nA at fast_hot, against 4.07 nA and 1370 nA before.
 
 The row wake_undershoot bounds the fall of the bus below the lower of its held level (read on the ena edge) and its final value at 50 mV, and is met at the first attempt at every corner.
+
+## 5. Plain mode after the change
+
+`signoff sim signoff/arbquad.toml trim loop step powerup --corner tt,slow_cold,fast_hot_low -j 2 --out /tmp/plain_a1` (extracted core, six mismatch samples where a row asks for them, 2026-12-25, 12:40 UTC to 12:52 UTC, 23 min 42 s of CPU, commit 924b5bd) met every row that applies at those corners. The powerup bench now includes the wait, because ena rises with the supply.
+
+| Figure | tt | slow_cold | fast_hot_low |
+|---|---|---|---|
+| Start-up, 10 us ramp (us) | 1.52 | 2.82 | 3.37 |
+| Start-up overshoot, worst ramp (mV) | 0.63 | 0.26 | 1.25 |
+| Supply current (uA) | 453.0 | 320.5 | 650.8 |
+| exit_dip_mv | 4.16 to 6.53 | 3.07 to 5.76 | 10.3 to 15.1 |
+| entry_step_mv | 4.43 to 4.78 | 3.43 to 3.78 | 4.27 to 4.77 |
+| offset_after_mv | 0.036 to 0.393 | 0.081 to 0.413 | 0.088 to 0.355 |
+| trim_us | 135 | 135 | 135 |
+
+The supply current row is judged at tt alone, and the run printed it as missed at fast_hot_low only because the corner list of the command replaces that of each row. The wake-up ramp draws no current once it has charged to the supply, so the figure is that of the circuit without the wait. The loop rows (gain, unity-gain frequency, both margins, the n1 return ratio, the loads of 80 pF and 120 pF and the mismatch gain) were met with the figures of the README's table within 0.5 dB and 1.5 deg at these corners.
