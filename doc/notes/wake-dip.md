@@ -66,4 +66,4 @@ The row wake_undershoot bounds the fall of the bus below the lower of its held l
 | offset_after_mv | 0.036 to 0.393 | 0.081 to 0.413 | 0.088 to 0.355 |
 | trim_us | 135 | 135 | 135 |
 
-The supply current row is judged at tt alone, and the run printed it as missed at fast_hot_low only because the corner list of the command replaces that of each row. The wake-up ramp draws no current once it has charged to the supply, so the figure is that of the circuit without the wait. The loop rows (gain, unity-gain frequency, both margins, the n1 return ratio, the loads of 80 pF and 120 pF and the mismatch gain) were met with the figures of the README's table within 0.5 dB and 1.5 deg at these corners.
+The supply current row is judged at tt alone, and the run printed it as missed at fast_hot_low only because the corner list of the command replaces that of each row. The wake-up ramp draws no current once it has charged to the supply, so the figure is that of the circuit without the wait. The worst loop figures over these three corners were a gain of 108.97 dB (107.79 dB on the mismatch samples), a unity-gain frequency of 2.36 MHz, a follower margin of 60.9 deg and 18.0 dB, an n1 margin of 56.2 deg and 24.9 dB, and with 80 pF and 120 pF buses 57.3 deg and 16.4 dB at the bus and 53.6 deg and 22.8 dB at n1. The wait does not act in normal mode, since bias_wait is then low.
