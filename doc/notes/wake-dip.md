@@ -67,3 +67,15 @@ The row wake_undershoot bounds the fall of the bus below the lower of its held l
 | trim_us | 135 | 135 | 135 |
 
 The supply current row is judged at tt alone, and the run printed it as missed at fast_hot_low only because the corner list of the command replaces that of each row. The wake-up ramp draws no current once it has charged to the supply, so the figure is that of the circuit without the wait. The worst loop figures over these three corners were a gain of 108.97 dB (107.79 dB on the mismatch samples), a unity-gain frequency of 2.36 MHz, a follower margin of 60.9 deg and 18.0 dB, an n1 margin of 56.2 deg and 24.9 dB, and with 80 pF and 120 pF buses 57.3 deg and 16.4 dB at the bus and 53.6 deg and 22.8 dB at n1. The wait does not act in normal mode, since bias_wait is then low.
+
+## 6. Offset after wake-up
+
+`signoff sim signoff/arbquad.toml wake_trim --samples 6 -j 2 --out /tmp/waketrim_a1` (extracted core, 2026-12-25, 12:52 UTC to 13:09 UTC, 32 min 55 s of CPU for 30 runs, commit 924b5bd) met offset_wake at every corner, worst 0.454 mV at slow_hot, sample 1. The offset at 1.1 V moved by at most 2.5 uV between the power-down and the wake-up, and the code was held on every run. The table gives the range over the six samples.
+
+| Corner | offset_wake_mv |
+|---|---|
+| tt | 0.035 to 0.392 |
+| slow_cold | 0.082 to 0.413 |
+| slow_hot | 0.021 to 0.454 |
+| fast_hot | 0.149 to 0.400 |
+| fast_hot_low | 0.088 to 0.356 |
