@@ -9,3 +9,5 @@ Fix: the model holds n1 at the highest level that n1 reaches after the bias star
 The same view missed by 266 % at fast_hot_low (6.83 us against 1.87 us, same command at fast_hot_low, 2026-12-25 at 11:46 UTC). There the tail current creeps towards its final value for about 6 us after the amplifier has started, so the 90 % mark put t_wake at 6.5 us and found no kick. The bias start is now marked where the tail current reaches 25 % of its final value, and the bus slews on the share of the tail current present at the end of the kick (tail_wake_share, 0.46 at fast_hot_low), until it has settled. With the parameters of those two runs read again that way, the model woke in 1.53 us at tt and 1.93 us at fast_hot_low, against 1.45 us and 1.87 us (5.3 % and 3.1 %). doc/model.md gives the figures of the five corners from one run of the final view.
 
 The drop of the bus to a few millivolts for about 0.3 us at every wake-up is a property of the power-down circuit, not of the model. The wakeup bench's overshoot figure does not see it, since it counts only the rise above the final level.
+
+The circuit has since been changed so that the drivers stay off and S2 stays parked for 1.8 us to 3.0 us after ena rises, and the bus no longer drops (doc/notes/wake-dip.md). The view above still models the kick, and it missed model_wake_error at tt with 36.4 % after that change (model 1.496 us, transistors 2.353 us), so it must follow the wait before the row is met again.

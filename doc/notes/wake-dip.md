@@ -79,3 +79,7 @@ The supply current row is judged at tt alone, and the run printed it as missed a
 | slow_hot | 0.021 to 0.454 |
 | fast_hot | 0.149 to 0.400 |
 | fast_hot_low | 0.088 to 0.356 |
+
+## 7. Real-number model
+
+The power-down view of the model still wakes as the circuit did before the change. It starts the bus when the tail current reaches a quarter of its final value and holds n1 at its highest level after that start for the time that n1 takes to return (doc/notes/model-wake.md). With the wait, the transistors' n1 peaks lower while S2 is parked and only returns when the drivers come back, and the bus does not move until then. `signoff sim signoff/arbquad.toml model --corner tt -j 1 --out /tmp/model_tt_a1` (extracted core, 2026-12-25, 13:10 UTC to 13:17 UTC, commit 924b5bd) gave model_wake_us = 1.496 against transistor_wake_us = 2.353, so the row model_wake_error (at most 20 %) is missed at tt with 36.4 %. The model's lowest bus level after ena rises was still 0 V, against 0.99921 V for the transistors. Every other model row that the run measured was met. The model needs a wake-up view that waits for the drivers' return (the fall of bias_wait, or the rise of en) before the bus moves. That change lies in the model and its block benches, which were not changed here, and no other corner of the model bench was run.
