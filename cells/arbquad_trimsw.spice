@@ -12,8 +12,9 @@
 * within a nanosecond of each other. On entry the headers
 * turn off slightly first, which keeps the bus step within a few millivolts.
 * The gate is a NOR with bias_wait, so the drivers are off in power-down as
-* in trim mode, and stay off after wake-up until the bias has settled. Its series PMOS are twice the width of the inverter it
-* replaced, so the drivers return on the same edge as before.
+* in trim mode, and stay off after wake-up until the bias has settled. Its
+* series PMOS are twice the width of the inverter it replaced, so the
+* drivers return on the same edge as before.
 
 XMt1p  trim_nor trim_en  vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMt1q  trim_inv bias_wait trim_nor vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
