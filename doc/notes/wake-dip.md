@@ -34,7 +34,7 @@ The table below lists the added devices.
 | arbquad_trimsw | XMt1q, XMt1m | the NOR that makes en now takes bias_wait in place of sleep |
 | arbquad_trimsw | XMpa7, XMpa8 | park_on is also high while bias_wait is high |
 
-bias_wait is high in power-down and rises within a gate delay of awake falling, so the drivers still go off on the ena edge. After ena rises it stays high until the ramp crosses the threshold of the first inverter. The ramp current is a copy of XMpcb at the same bias, so the wait follows the time that vcb takes to charge over the process and temperature corners. It is a ratio of a current to a capacitance, so it also carries the spread of the MIM capacitor and of the inverter threshold with the supply. The trim-exit path is unchanged, because trim_en still reaches en and en_b through the same NOR and inverters. The only change on that path is XMpa7 in series with the park NAND's pull-up, twice the width of XMpa2, which delays the fall of park_on by a few tens of picoseconds against the nanosecond edges of en and en_b. No device was added to the drawn core.
+bias_wait is high in power-down and rises within a gate delay of awake falling, so the drivers still go off on the ena edge. After ena rises it stays high until the ramp crosses the threshold of the first inverter. The ramp current is a copy of XMpcb at the same bias, so the wait follows the time that vcb takes to charge over the process and temperature corners. It is a ratio of a current to a capacitance, so it also carries the spread of the MIM capacitor and of the inverter threshold with the supply. The trim-exit path is unchanged, because trim_en still reaches en and en_b through the same NOR and inverters. The only change on that path is XMpa7 in series with the park NAND's pull-up, twice the width of XMpa2, which delays the fall of park_on by 47 ps. A deck of arbquad_trimsw alone at tt, with trim_en and park falling through 1 kohm in 1 ns, 0.8 pF on en, 1.3 pF on en_b and bias_wait low, put park_on through half the supply 0.71 ns after the edge began, against 0.67 ns with the previous cell, and en and en_b at 3.19 ns and 1.55 ns with either cell (ngspice 45, 2026-12-25, 13:19 UTC). The mismatch draws of the trim bench moved with the added devices, so its samples do not compare one by one with earlier runs. No device was added to the drawn core.
 
 ## 4. Results
 
