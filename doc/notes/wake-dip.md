@@ -50,7 +50,7 @@ bias_wait is high in power-down and rises within a gate delay of awake falling, 
 
 The wait ends 1.80 us to 3.04 us after ena over the five corners, between 1.8 and 2.4 times the end of the dip of section 1 at the same corner. With S2 parked, n1 peaks at 0.87 V to 0.98 V during the bias start instead of 1.55 V to 1.91 V. The remaining undershoot of under 0.8 mV is the charge that XMf1 takes from the bus as XMfg joins the parked n1 to n1f, which floats in power-down. The power-down currents were 3.99 nA at tt and 1374 nA at fast_hot, against 4.07 nA and 1370 nA before.
 
-The row wake_undershoot bounds the fall of the bus below the lower of its held level (read on the ena edge) and its final value at 50 mV, and is met at the first attempt at every corner.
+One run of the wakeup bench takes about 29 s at tt on the extracted core (28.9 s of wall time for `signoff sim signoff/arbquad.toml wakeup --corner tt -j 2`, 12:36 UTC), and the five corners took 2 min 20 s of CPU. The row wake_undershoot bounds the fall of the bus below the lower of its held level (read on the ena edge) and its final value at 50 mV, and is met at the first attempt at every corner.
 
 ## 5. Plain mode after the change
 
