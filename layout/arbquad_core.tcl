@@ -108,8 +108,9 @@ set rows_above {
 set left_column XRcb
 
 set tracks {
-    vdd vbp en_b bss s4s m2s m2d n3 vout vcb cbd trima trimb n1 d2 n2
-    n1g n1f f1s s2s en inp inn tail x1 x2 vbn vss
+    vdd vbp en_b bss s4s m2s m2d n3 vout vcb cbd ca cb trima trimb n1 d2
+    p1 p1b p2 p2b n2 n1g n1f f1s s2s en inp inn g1 g2 tail x1 x2 m3 m4
+    vbn vss
 }
 set wide_tracks {vdd vss}
 
@@ -228,14 +229,14 @@ set beside {
     XMdcb1 XMpc2
     XMsa2  XMpc2
     XMdcb2 XMpc2
-    XMsm1  XMcc
-    XMdx1a XMcc
-    XMsm4  XMcc
-    XMdx1b XMcc
-    XMsm2  XMcc
-    XMdx2a XMcc
-    XMsm3  XMcc
-    XMdx2b XMcc
+    XMsm1  XMn4
+    XMdx1a XMn4
+    XMsm4  XMn4
+    XMdx1b XMn4
+    XMsm2  XMn4
+    XMdx2a XMn4
+    XMsm3  XMn4
+    XMdx2b XMn4
 }
 
 set listed [concat $left_column {*}[concat {*}$rows_below {*}$rows_above]]
@@ -353,9 +354,11 @@ proc place {instance name nf nets x y gap} {
     return $fixed
 }
 
+# A narrow device and its gap take 7 um at least, because its four drops
+# must find room between the drops of the other rows that cross above it.
 proc spacing {width} {
     global device_gap
-    return [expr {max($device_gap, 5.0 - $width)}]
+    return [expr {max($device_gap, 7.0 - $width)}]
 }
 
 # A row of devices and arrays from x, bottoms at y. Returns its right and top.
