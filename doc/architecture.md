@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-Arbquad buffers a 1.0 V to 1.2 V reference onto the 100 pF reference bus of a SKY130 power-management chip, from a 1.62 V to 1.98 V supply at -40 C to 125 C. A unity-gain follower is built around a four-stage amplifier, compensated by one nfet MOSCAP and a differential compensation block (DCB). A five-bit current DAC in the first stage cancels the input offset, and in trim mode a successive-approximation search in SystemVerilog uses the amplifier as its own comparator. This document describes the circuit as built. It replaces the first plan where the two differ, and section 6 lists the differences.
+Arbquad buffers a 1.0 V to 1.2 V reference onto the 100 pF reference bus of a SKY130 power-management chip, from a 1.62 V to 1.98 V supply at -40 C to 125 C. A unity-gain follower is built around a four-stage amplifier, compensated by one nfet MOSCAP and a differential compensation block (DCB). A five-bit current DAC in the first stage cancels the input offset, and in trim mode a successive-approximation search in SystemVerilog uses the amplifier as its own comparator. Two modes sit beside the plain trimmed mode, which is the default: power-down (ena low) and a chopped input stage (chop high). This document describes the circuit as built. It replaces the first plan where the two differ, and section 9 lists the differences.
 
 ## 2. Blocks and ports
 
@@ -10,11 +10,15 @@ Each block is one hand-written SPICE subcircuit on nfet_01v8, pfet_01v8 and the 
 
 | Block | Ports | Content | Current |
 |---|---|---|---|
-| arbquad_bias | vdd vss vbn vbp idac | beta-multiplier with one res_high_po resistor, start-up branch, DAC current with a PTAT and a CTAT part | 18 uA |
-| arbquad_core | vdd vss inp inn vout n2 trima trimb vbn vbp en en_b park | folded S1, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate, n1 floor clamp | 370 uA |
+| arbquad_bias_pd | vdd vss vbn vbp idac sleep awake bias_wait | beta-multiplier with one res_high_po resistor, start-up branch, DAC current with a PTAT and a CTAT part, power-down switches, wake-up ramp | 18 uA |
+| arbquad_core | vdd vss inp inn vout n2 trima trimb vbn vbp en en_b park sleep p1 p1b p2 p2b | folded S1, S2, S3, S4, DCB, current buffers, MOSCAP, driver switches, park switch, hold gate, n1 floor clamp, chopper switches, n2h pull-down | 370 uA |
 | arbquad_trimdac | vdd vss b4 b3 b2 b1 b0 trim_en idac trima trimb | 31 steered units, half-step unit, input inverters | 3 uA |
-| arbquad_trimsw | vdd vss vin vout inn n2 trim_en park en en_b park_on cmp | loop and short gates, enable drivers, park gate, gated sense chain | under 1 uA |
-| arbquad_trim | clk rst_n trim_start cmp code[4:0] trim_en park trim_done | search controller, two-flop synchronisers | digital |
+| arbquad_trimsw | vdd vss vin vout inn n2 trim_en park en en_b park_on cmp bias_wait awake | loop and short gates, enable drivers, park gate, gated sense chain | under 1 uA |
+| arbquad_chopdrv | vdd vss chop chop_clk p1 p1b p2 p2b smp smp_b run run_b | non-overlapping chopper phases, sample pulse | dynamic only |
+| arbquad_chop | vdd vss vin vout vbn run run_b p1 p1b p2 p2b smp smp_b trima trimb | ripple correction of the chopped stage, off while chop is low | about 1.5 uA in chop mode |
+| arbquad_trim | clk rst_n trim_start cmp ena chop code[4:0] trim_en park trim_done chop_clk | search controller, two-flop synchronisers, power-down rule, chopper clock divider | digital |
+
+arbquad_bias, a five-pin wrapper of arbquad_bias_pd with power-down held off, remains for the block benches of the bias.
 
 The bias block gives vbn (gate of an nfet W = 4 um, L = 2 um diode at 5 uA) and vbp (gate of a pfet W = 8 um, L = 2 um diode at 5 uA), and sources idac (about 1.47 uA at tt) into the DAC. idac is a copy of 0.4 IREF less a third of the current of a three-unit diode that has a res_high_po resistor across it, so it is a PTAT part plus a part of Vgs over a resistor of the kind that sets IREF, which falls with temperature. Section 4 gives the reason.
 
@@ -83,11 +87,27 @@ park is high in the first cycle of every trial and in the last cycle. The trim s
 
 After the exit the trim bench steps the input through its 1 kohm source to 1.0 V and then 1.2 V, 20 us apart, and reports the worst offset of the three levels. The tester-trim bench runs the same search at 27 C, holds the code, and reads the offset at -40 C, 27 C and 125 C in the same ngspice run, so one mismatch draw serves the trim and the reads.
 
-## 5. Budgets
+## 5. Power-down
+
+ena is high to run. Two inverters in the top netlist make sleep (high in power-down) and awake from it. In power-down the bias pulls vbp to vdd and vbn to vss and turns off its start-up pull-up, so every current of the core, the DAC current and the ripple correction stop. XMhs in the core pulls n2h to vss, because with the hold gate open n2h would float and turn on S3 and the n2 branch. en is low and en_b high, as in trim mode, so the drivers are off at their sources and the bus is left at high impedance. The short gate then joins vin to the gate of XM2 only, so the input draws no current. The sense chain has its own enable from trim_en and awake. The trim logic stays powered and keeps its code, and its chopper clock stops (doc/notes/power-down.md).
+
+When ena rises the bias restarts. The fold sources reach their current before the cascode bias vcb, which one 5 uA unit charges into about 5 pF, so n1 rises to 1.5 V or more for a few hundred nanoseconds. With the drivers enabled at once, XMf1 pulled a bus held at 1.0 V by another source down to a few millivolts. The bias therefore holds bias_wait high until a copy of the XMpcb current has charged a 1.9 pF MIM ramp, 1.8 us to 3.0 us after ena, and the drivers and XMfg wait for it with S2 parked, as at the end of a trim (doc/notes/wake-dip.md).
+
+The trim logic takes ena through a two-flop synchroniser. Power-down during a search leaves code 10000 with trim_done low and runs the search again from its start after wake-up. A trim requested in power-down waits for wake-up. The first search after a wake-up waits the six cycles of the first search after reset, so a wake-up with a trim pending ends 30 clock edges (150 us) after ena rises (doc/notes/power-down-logic.md).
+
+## 6. Chop mode
+
+With chop high the input pair, the fold sources and the NMOS mirror are chopped at 100 kHz, the trim logic's 200 kHz clock divided by two in rtl/arbquad_chopclk.sv. The fold sources share their gate and so do the mirror devices, so only their drains change sides, into the sources of the cascodes XMpc1/XMpc2 and XMcb1/XMcb2, which are low-impedance nodes. The pair's gates change sides as well. Phase 1 is the plain connection and holds while chop is low. The gate switches break before they make, because both on would tie vin to the bus. The drain switches carry the 110 uA fold and mirror currents and make before they break, so those currents always have a path. The phase driver arbquad_chopdrv makes the non-overlap with a cross-coupled NOR pair, a gap of a few tenths of a nanosecond (doc/notes/chopper-gap.md). Dummy switches of a fraction of a switch sit on ca, cb, x1 and x2 to take back the charge of the switch edges.
+
+The trim DAC injects at trima and trimb, inside the chopper, so its correction is chopped with the offset it cancels and the bus average does not depend on the code. The follower passes the chopped offset onto the bus as a square wave, since 100 kHz lies far inside its 2.4 MHz bandwidth. The ripple correction arbquad_chop compares the bus with vin in a small fully differential pair whose outputs change sides with the phases, integrates the result on two 1.5 pF capacitors, samples them once per period onto hold capacitors and steers up to about 12 mV of input-referred correction into trima and trimb. The sense stage's own offset leaves a triangle on the integrators, which the once-per-period sample keeps off the bus (doc/notes/chopper.md).
+
+The edge spikes that the drain switches leave, a residual offset at 125 C that the chopper does not modulate, and the correction's response to an input step keep three chop-mode rows unmet. Their attempts are in doc/notes/chopper-ripple.md, and the rows stand on the pending list.
+
+## 7. Budgets
 
 Current at tt is 454 uA of the 600 uA allowed (powerup bench, extracted core, in the CI run of 2026-12-25 that the README quotes). The untrimmed offset sigma is 2.00 mV at tt and 2.13 mV at slow_cold, from the 48 fixed-seed samples that the model bench of the same run draws at each corner, against a trim range without mismatch of at least 13.8 mV each way at every corner. That is above the budget of 1.6 mV and covers 6.5 sigma at slow_cold, though every sample can be trimmed; the figure is on the pending list. The last 200-sample runs of `make offset-mc` (doc/offset-mc.md) were made before the DAC current, S4 and the clamp changed. The NMOS mirror contributes most, then the fold sources and the input pair, since the n1 repair doubled the current of the first two (doc/notes/offset-spread.md). The slowest settling of a 0.2 V step to 0.1 % is 0.75 us, for the falling step at slow_cold (step bench, same run).
 
-## 6. Layout of the core
+## 8. Layout of the core
 
 The amplifier core is drawn by one Magic Tcl script, layout/arbquad_core.tcl, from the kit's device generators, and `make layout` writes build/layout/arbquad_core.gds. The script reads the device list and nets from cells/arbquad_core.spice, takes each device's drawn form from a size table (width, length, fingers, units), and stops if a device has no size, a size names no device, or the finger width and count of the schematic differ from the table. The devices stand in five rows, three of NMOS below a band of horizontal metal2 tracks, one per net, and two of PMOS above it; each terminal drops to its track on a straight metal3 line, or on metal4 from the outer rows. Every port and every net that a bench reads is labelled on its track in the top cell.
 
@@ -100,7 +120,7 @@ The amplifier core is drawn by one Magic Tcl script, layout/arbquad_core.tcl, fr
 
 The core measures 198.2 um by 239.5 um, 47,463 um2 (figure arbquad_core.area_um2 of `signoff run signoff/arbquad_core.toml` in the CI run that the README quotes), against 39,688 um2 before S4 was doubled and the clamp was added. This is reported and is not a limit. The fold sources, at 704 um by 8 um each since the n1 repair, set the height of the top row. The sign-off of the core runs KLayout and Magic DRC, LVS with Netgen, and a capacitance-only extraction, and its row core_gain runs on the extracted core with the other blocks as schematics. Summed over the coupling capacitors of the extraction before the clamp was added, the largest wire capacitances apart from the rails were on vbp (606 fF), vout (244 fF), trimb (244 fF), trima (224 fF), d2 (215 fF) and x1 (178 fF), and n1 had 78 fF and n1g 29 fF. Of the n1 group, about 12 fF couples to n2 and n2h, mostly between the adjacent n1g and n2 tracks (doc/notes/n1-margin.md).
 
-## 7. Differences from the first plan
+## 9. Differences from the first plan
 
 The list below gives each change and its reason.
 
