@@ -108,9 +108,9 @@ set rows_above {
 set left_column XRcb
 
 set tracks {
-    vdd vbp en_b bss s4s m2s m2d n3 vout vcb cbd ca cb trima trimb n1 d2
-    p1 p1b p2 p2b n2 n1g n1f f1s s2s en inp inn g1 g2 tail x1 x2 m3 m4
-    vbn vss
+    vdd vbp en_b bss s4s m2s m2d n3 vout vcb cbd fmirror clos ca cb trima
+    trimb n1 d2 n2 n2h n1g n1f fsense f1s s2s en inp inn g1 g2 tail x1 x2
+    m3 m4 vbn vss park sleep p1 p1b p2 p2b
 }
 set wide_tracks {vdd vss}
 
@@ -354,11 +354,11 @@ proc place {instance name nf nets x y gap} {
     return $fixed
 }
 
-# A narrow device and its gap take 7 um at least, because its four drops
+# A narrow device and its gap take 8 um at least, because its four drops
 # must find room between the drops of the other rows that cross above it.
 proc spacing {width} {
     global device_gap
-    return [expr {max($device_gap, 7.0 - $width)}]
+    return [expr {max($device_gap, 8.0 - $width)}]
 }
 
 # A row of devices and arrays from x, bottoms at y. Returns its right and top.
