@@ -58,3 +58,15 @@ At -40 C and 27 C the offset is within 0.09 mV at every corner, and the ripple a
 On six mismatch samples at tt (`--samples 6`, commit 288cff3) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.072 mV to 0.236 mV (five samples above 0.1 mV, the worst on sample 3 at 125 C), the ripple from 0.468 mV to 0.738 mV (sample 4 the worst), and the supply current at 27 C from 424 uA to 461 uA. Mismatch of the unchopped cascodes adds to the offset of section 1.
 
 A third offset attempt lengthened the fold cascodes XMpc1 and XMpc2 to L = 2 um at W = 16 um, which raises their output resistance at n1 and d2: 0.108 mV at tt and 125 C, with the ripple up to 0.587 mV (a copy of this tree at commit c7750cf with that change, same command at tt). It was not kept. The fall of the offset supports the cascode explanation of section 1, and the rest may come from the mirror cascodes XMcb1 and XMcb2, which also set the n1 margin.
+
+## 5. On the drawn core
+
+The figures above come from the schematic core, whose chopper nets carried lumped wire loads to ground. Once the switches were drawn, the extracted core couples the phase lines to the nets that they switch (about 10 fF from p1 and p2 to x1 and x2, 8 fF to 9 fF from p1b and p2b to m3 and m4, and about 4 fF to each of g1 and g2, from the capacitance-only extraction of the core on 2026-12-25), and each chopper edge leaves a bus spike of 14 mV to 19 mV either way that decays within a microsecond. The table gives the runs, each `signoff sim signoff/arbquad.toml chop --corner tt` on 2026-12-25, with the ripple at the worst of the three temperatures.
+
+| Attempt | offset_mv | ripple_mv |
+|---|---|---|
+| Phase tracks between d2 and n2 in the routing band (commit 2575ff8, six samples) | 0.051 to 0.245 | 8.96 to 9.77 |
+| Phase tracks at the bottom of the band, beside vss, park and sleep (commit of this note) | 0.117 | 5.29 |
+| As above, with the four output inverters of the phase driver four times wider (a scratch copy, not kept) | 0.107 | 4.27 |
+
+Between the edges the bus sits at two levels 0.14 mV apart, as on the schematic, so the ripple row is set by the edge spikes. Faster edges help little, which points to the coupling of the phase lines into x1, m3, m4, g1 and g2 rather than to the overlap time of the drain switches. Shielding the phase lines from those nets, and drawing the switches of each pair as a symmetric group so that the couplings of the two phases cancel, are the next steps, and were not tried.
