@@ -1,7 +1,7 @@
 Arbquad design review
 =====================
 
-The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, all of which are closed. A review of the signed-off buffer gave S1 to S10, and a review of the plan for the modes and the drawn macro gave Q1 to Q8. S1 to S8 and Q6 are closed here; S9, S10 and the other Q rows belong to the modes and the drawn macro and are not yet built. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures of rows R1 to P5 come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone at commit bf10b16 on 2026-12-25 (04:32:10 UTC to 04:39:39 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics, and the offset spread from ``make offset-mc`` on the same day (doc/offset-mc.md). The figures of rows S1 to S8 and Q6 come from the ``.ci/run`` on a clean clone at commit 7e76e4f on 2026-12-25 (09:29:41 UTC to 10:09:48 UTC), under the same conditions with five corners.
+The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, all of which are closed. A review of the signed-off buffer gave S1 to S10, and a review of the plan for the modes and the drawn macro gave Q1 to Q8. S1 to S8, S10, Q1, Q7 and Q8 are closed here, and Q6 was closed before. The repairs of Q2 and Q3 are built, but the rows that cover them (chop_ripple, chop_offset and chop_settling) are unmet and stand on the pending list. S9 and Q4 belong to the drawn macro and are not yet built, and Q5 needed no change. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures of rows R1 to P5 come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone at commit bf10b16 on 2026-12-25 (04:32:10 UTC to 04:39:39 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics, and the offset spread from ``make offset-mc`` on the same day (doc/offset-mc.md). The figures of rows S1 to S8 and Q6 come from the ``.ci/run`` on a clean clone at commit 7e76e4f on 2026-12-25 (09:29:41 UTC to 10:09:48 UTC), under the same conditions with five corners.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +241,30 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - The fixed box comes from the abutment box that the generator records, and the gate row, diffusion edge and finger pitch from the generator's rule set. A narrow finger keeps its bars one pitch apart under the gate bar, with the source columns reaching past the diffusion. Short multi-finger switches are drawn as single-finger units. Small switches are placed right of the device they serve, and a device with no place, or a generated cell whose parameters differ from the request, stops the script (doc/notes/core-script-repairs.md).
      - ``make layout``, DRC and LVS of ``signoff run signoff/arbquad_core.toml``
      - clean in DRC and LVS on the core and on a trial copy with a 0.42 um two-finger nfet, a 0.6 um three-finger pfet at l = 0.15 um and a 2 um four-finger nfet at l = 0.15 um; XMpk, XMhn and XMhp now 5 um to 15 um right of XMs2
+   * - Q1
+     - Chopper phases made by flip-flops on the 200 kHz clock would leave a 2.5 us gap, in which the fold and mirror currents (about 110 uA each) have no path and a bus slewing near 1.5 V/us reaches a rail.
+     - serious
+     - The logic only divides the clock by two (rtl/arbquad_chopclk.sv). The phase driver arbquad_chopdrv makes the non-overlap at transistor level with a cross-coupled NOR pair. The gate switches of the pair break before they make, and the drain switches of the fold sources and the mirror are each held off by the opposite phase, so they make before they break and the 110 uA currents always have a path (doc/notes/chopper-gap.md). A planted fault drives p1b from the wrong node of the driver.
+     - rows chop_gap (at least 0.1 ns) and chop_gap_bound (at most 5 ns) at every corner; fault chop_phase1_complement
+     - see the results table of the README
+   * - Q2
+     - A ripple row of 0.5 mV conflicts with settling in chop mode, whose band is 0.2 mV.
+     - serious
+     - The ripple row is at most 0.2 mV peak to peak, edge spikes included, and settling of the step is judged with the chopper running.
+     - rows chop_ripple and chop_settling, six samples at every corner of their list
+     - unmet and pending: the ripple is set by edge spikes of the drawn switches, and the correction's response to the step sets the settling (doc/notes/chopper-ripple.md)
+   * - Q3
+     - With the trim inside the chopper the ripple is twice the residual, up to one step, so the trim alone cannot meet the ripple row.
+     - serious
+     - The trim DAC injects inside the chopper, so the bus average does not depend on the code, and a ripple-correction loop (arbquad_chop) senses the bus against vin, demodulates, integrates and samples once per period onto the hold capacitors that steer its correction into trima and trimb. Sampling once per period keeps the triangle that the sense offset leaves on the integrators off the bus (doc/notes/chopper.md).
+     - chop bench, rows chop_offset and chop_ripple
+     - between the chopper edges the bus levels of the two phases lie 0.14 mV apart; the edge spikes keep chop_ripple unmet
+   * - Q7
+     - A trim requested in power-down runs after wake-up with the drivers off for at least 80 us, which breaks a 20 us wake-up row.
+     - minor
+     - The wake-up rows are judged with no trim pending. A trim pending at wake-up runs after the six-cycle wait of a first trim and ends 30 clock edges (150 us) after ena rises; a search cut by power-down leaves code 10000 and runs again (doc/notes/power-down-logic.md).
+     - rows wake_settling, wake_overshoot, wake_undershoot and offset_wake; the pending-trim and cut-search cases of both logic testbenches and of the reset test
+     - see the results table of the README; a wake-up with a trim pending gave trim_en on the third edge and trim_done on the 30th on transistors at tt
    * - Q8
      - The modes add devices to the drawn core, whose script shorted narrow fingers and placed unlisted devices far away.
      - minor
