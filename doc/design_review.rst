@@ -240,7 +240,7 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - minor
      - The fixed box comes from the abutment box that the generator records, and the gate row, diffusion edge and finger pitch from the generator's rule set. A narrow finger keeps its bars one pitch apart under the gate bar, with the source columns reaching past the diffusion. Short multi-finger switches are drawn as single-finger units. Small switches are placed right of the device they serve, and a device with no place, or a generated cell whose parameters differ from the request, stops the script (doc/notes/core-script-repairs.md).
      - ``make layout``, DRC and LVS of ``signoff run signoff/arbquad_core.toml``
-     - clean in DRC and LVS on the core and on a trial copy with a 0.42 um two-finger nfet, a 0.6 um three-finger pfet at l = 0.15 um and a 2 um four-finger nfet at l = 0.15 um; XMpk, XMhn and XMhp now 5 um to 15 um right of XMs2
+     - clean in DRC and LVS on the core and on a trial copy with a 0.42 um two-finger nfet, a 0.6 um three-finger pfet at l = 0.15 um and a 2 um four-finger nfet at l = 0.15 um; XMpk, XMhn, XMhp and XMhs now 8 um to 32 um right of XMs2
    * - Q1
      - Chopper phases made by flip-flops on the 200 kHz clock would leave a 2.5 us gap, in which the fold and mirror currents (about 110 uA each) have no path and a bus slewing near 1.5 V/us reaches a rail.
      - serious
