@@ -26,6 +26,8 @@ from measure import MeasureError, read_wrdata, tian_return_ratio  # noqa: E402
 LOOP_RUNS  = ["tt_vin_1.0", "slow_cold_vin_1.2", "fast_hot_vin_1.0"]
 STEP_RUNS  = ["tt", "slow_cold", "fast_hot"]
 TRIM_RUN   = "tt_sample_5"
+WAKE_RUNS  = ["tt", "slow_hot", "fast_hot"]
+CHOP_RUN   = "tt_sample_1"
 SIZE       = (6.0, 4.0)
 DPI        = 100
 
@@ -97,6 +99,45 @@ def trim_plot(spec, out):
     plt.close(figure)
 
 
+def wake_plot(spec, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for run in WAKE_RUNS:
+        time, (ena, vout, _, _) = read_wrdata(os.path.join(spec, "wakeup", run, "wakeup.txt"), 4)
+        rising = np.nonzero(np.diff(ena) > 0)[0]
+        if rising.size == 0:
+            raise MeasureError(f"the wake-up run {run} has no rising ena")
+        start = time[rising[0]]
+        keep = (time >= start - 2e-6) & (time <= start + 10e-6)
+        axis.plot((time[keep] - start) * 1e6, vout[keep], label=run)
+    axis.set_xlabel("time after ena rises (us)")
+    axis.set_ylabel("bus (V)")
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "wake.png"), dpi=DPI)
+    plt.close(figure)
+
+
+def chop_plot(spec, out):
+    time, (vin, vout, clock, _) = read_wrdata(os.path.join(spec, "chop", CHOP_RUN, "chop_room.txt"), 4)
+    stepped = np.nonzero(vin > vin[0] + 0.1)[0]
+    end = time[stepped[0]] if stepped.size else time[-1]
+    start = end - 40e-6
+    keep = (time >= start) & (time < end)
+    figure, (bus_axis, clock_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 5.0),
+                                                  gridspec_kw={"height_ratios": [3, 1]})
+    bus_axis.plot((time[keep] - start) * 1e6, (vout[keep] - vin[keep]) * 1e3)
+    bus_axis.set_ylabel("bus less vin (mV)")
+    bus_axis.grid(True, linewidth=0.3)
+    clock_axis.plot((time[keep] - start) * 1e6, clock[keep])
+    clock_axis.set_ylabel("chop_clk (V)")
+    clock_axis.set_xlabel("time (us)")
+    clock_axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "chop.png"), dpi=DPI)
+    plt.close(figure)
+
+
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "arbquad")
     out = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "plots")
@@ -106,6 +147,8 @@ def main():
         loop_plot(spec, out)
         step_plot(spec, out)
         trim_plot(spec, out)
+        wake_plot(spec, out)
+        chop_plot(spec, out)
     except MeasureError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
