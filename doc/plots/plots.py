@@ -120,7 +120,7 @@ def wake_plot(spec, out):
 
 def chop_plot(spec, out):
     time, (vin, vout, clock, _) = read_wrdata(os.path.join(spec, "chop", CHOP_RUN, "chop_room.txt"), 4)
-    stepped = np.nonzero(vin > vin[0] + 0.1)[0]
+    stepped = np.nonzero(np.abs(vin - vin[0]) > 1e-4)[0]
     end = time[stepped[0]] if stepped.size else time[-1]
     start = end - 40e-6
     keep = (time >= start) & (time < end)
