@@ -4,7 +4,7 @@
 
 Arbquad buffers a 1.0 V to 1.2 V reference onto the 100 pF reference bus of a power-management chip, from a 1.62 V to 1.98 V supply at -40 C to 125 C. It is a unity-gain follower around a four-stage amplifier with more than 100 dB of open-loop gain. The amplifier is compensated by one nfet MOSCAP that sits in both Miller loops, together with a differential compensation block (DCB) that drives the bus from two antiphase internal nodes. A five-bit current DAC in the first stage cancels the input offset. In trim mode the amplifier is its own comparator, and a successive-approximation search in SystemVerilog sets the DAC code at power-up or on the tester.
 
-The buffer consists of four analog blocks in hand-written SPICE on the kit's nfet_01v8, pfet_01v8, resistors and MIM capacitors, and one logic block.
+The buffer consists of six analog blocks in hand-written SPICE on the kit's nfet_01v8, pfet_01v8, resistors and MIM capacitors, and one logic block. Besides the plain trimmed mode, the default, it has a power-down mode (ena low, section 8) and a chopped input stage (chop high, section 9).
 
 ```
                  +-------------------------------- arbquad -------------------------------------+
@@ -35,6 +35,9 @@ The pins of the analog top cell arbquad are listed below.
 | trim_en | input | 0 or vdd | trim mode: loop opened, inputs shorted, bus drivers off |
 | park | input | 0 or vdd | last trim cycle: parks S2 at its working level |
 | cmp | output | 0 or vdd | comparator output in trim mode, high when the trial code is too high |
+| ena | input | 0 or vdd | high to run, low for power-down (section 8) |
+| chop | input | 0 or vdd | high for the chopped input stage (section 9) |
+| chop_clk | input | 0 or vdd | chopper clock from arbquad_trim, 100 kHz |
 
 The pins of the trim logic arbquad_trim are listed below.
 
@@ -44,10 +47,13 @@ The pins of the trim logic arbquad_trim are listed below.
 | rst_n | input | reset, active low, asserted at once and released on the second rising clock edge after rst_n rises |
 | trim_start | input | a rising edge, or a level held high through reset, starts a trim |
 | cmp | input | comparator output of the buffer, synchronised inside |
+| ena | input | power-down when low, synchronised inside; the code is kept |
+| chop | input | chop mode, synchronised inside |
 | code[4:0] | output | DAC code |
 | trim_en | output | trim mode |
 | park | output | high in the first cycle of each trial and in the last cycle of a trim |
 | trim_done | output | high from the end of a trim until the next start |
+| chop_clk | output | the clock divided by two while chop and ena are high, low otherwise |
 
 ## 2. Conditions
 
