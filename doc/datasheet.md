@@ -8,19 +8,24 @@ The buffer consists of six analog blocks in hand-written SPICE on the kit's nfet
 
 ```
                  +-------------------------------- arbquad -------------------------------------+
-  vin ---------->| inp   arbquad_core                                                            |
-                 |       S1 folded pair --n1--> S2 --n2--> S3 --n3--> S4 (PMOS) ----------+      |
-                 |        |  (trima,trimb)  |          |                                 |      |
-                 |        |                 +--> DCB: Mf1 on n1 sinks from the bus ------+----->|---> vout
-                 |        |                            Mf2 on n2 into a PMOS mirror -----+      |    100 pF bus
-                 |        +-- n1 <-- current buffer x1 <-- MOSCAP (gate on vout) -------+      |
+  vin ---------->| inp --[chopper]-- S1 folded pair --n1--> S2 --n2--> S3 --n3--> S4 (PMOS) --+ |
+                 |       arbquad_core   |  (trima,trimb)  |                                  | |
+                 |                      |                 +--> DCB: Mf1 on n1 sinks ---------+-|---> vout
+                 |                      |                      Mf2 on n2 into a PMOS mirror -+ |    100 pF bus
+                 |                      +-- n1 <-- current buffer x1 <-- MOSCAP (gate on vout) |
+                 |       fold and mirror drains change sides with the chopper phases           |
                  |                                                                              |
                  |  arbquad_trimsw   loop gate vout->inn, short gate vin->inn,                   |
                  |                   driver enables, sense chain n2 -> cmp                       |
                  |  arbquad_trimdac  31 steered units and a half-step unit -> trima, trimb       |
-                 |  arbquad_bias     constant-gm core -> vbn, vbp, idac                          |
+                 |  arbquad_bias     constant-gm core -> vbn, vbp, idac, off in power-down       |
+                 |  arbquad_chopdrv  non-overlapping phases p1, p2 from chop_clk                 |
+                 |  arbquad_chop     ripple correction: bus against vin -> trima, trimb          |
+  ena  --------->|  sleep, awake     power-down of bias, core, DAC and sense chain               |
+  chop --------->|                                                                              |
                  +------------------------------------------------------------------------------+
-  clk, rst_n, trim_start, cmp --> arbquad_trim (SystemVerilog) --> code[4:0], trim_en, park, trim_done
+  clk, rst_n, trim_start, cmp, ena, chop --> arbquad_trim (SystemVerilog)
+                                         --> code[4:0], trim_en, park, trim_done, chop_clk
 ```
 
 The pins of the analog top cell arbquad are listed below.
