@@ -89,10 +89,17 @@ def step_settling(time, vin, vout, clock, band_fraction=SETTLE_BAND):
     rising, falling = edge_times(time, vin)
     if len(rising) != 1 or falling:
         raise MeasureError("the chop bench needs exactly one rising input step")
-    band = band_fraction * float(np.max(vin) - np.min(vin))
-    start, stop = period_window(clock_rises(time, clock), float(time[-1]), periods=1)
+    rises = clock_rises(time, clock)
+    start, stop = period_window(rises, float(time[-1]), periods=1)
     if start <= rising[0]:
         raise MeasureError("no whole chopper period follows the input step")
+
+    # The step is taken from period means of vin, because the gate switches
+    # kick vin by tens of millivolts at each edge and its extremes would
+    # widen the band.
+    early, late = period_window(rises, rising[0], periods=1)
+    size = mean_over(time, vin, start, stop) - mean_over(time, vin, early, late)
+    band = band_fraction * abs(size)
     final = mean_over(time, vout, start, stop)
     after = time >= rising[0]
     outside = np.nonzero(np.abs(vout[after] - final) > band)[0]

@@ -140,6 +140,17 @@ def test_settling_known(tau):
     assert chop.step_settling(time, vin, vout, clock) == pytest.approx(expected, rel=0.02)
 
 
+def test_settling_band_ignores_input_kicks():
+    # kicks of 80 mV at each edge would widen a band taken from the vin extremes
+    at = 3.25 * PERIOD
+    tau = 0.1e-6
+    time, vin, vout, clock, idd = chopped_bus(0.0, 0.0, step=(at, 0.2, tau))
+    since = np.minimum((time % PERIOD), np.abs((time % PERIOD) - PERIOD / 2))
+    kick = np.where((time % PERIOD) < PERIOD / 2, 0.08, -0.08)
+    vin = vin + np.where(since < 2e-9, kick, 0.0)
+    assert chop.step_settling(time, vin, vout, clock) == pytest.approx(tau * np.log(1e3), rel=0.02)
+
+
 def test_settling_sees_the_ripple():
     # a ripple larger than the band never settles within the run
     at = 3.25 * PERIOD
