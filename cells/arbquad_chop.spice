@@ -16,7 +16,7 @@
 
 XMst   sts   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ about 0.25 uA, sets the loop gain
 XMss   st    run  sts  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off in the plain mode
-XMsa   ea    sg   st    vss sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMsa   ea    sg   st   vss sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMsb   eb    vin  st   vss sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMla   ea    cm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMlb   eb    cm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -54,14 +54,14 @@ XMqd   cm    cm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4    ad=0.58  as=0.5
 * ------------------------------------------------------------------------
 * An input step drives the sense pair hard for a few hundred nanoseconds,
 * far beyond any ripple. A window detector flags a bus more than about
-* 45 mV from vin, well above the 12 mV reach of the correction, and moves
+* 50 mV from vin, well above the 12 mV reach of the correction, and moves
 * the bus side gate of the sense pair onto vin. The pair then sees no
 * error and the integrators keep their value. Cutting the sense tail
 * instead let the pair gates pull the tail node with the step, and its
 * charge reached one integrator. The freeze is held for about 350 ns after
 * the bus returns inside the window, to cover the tail of the step.
 
-* Window pair, each drain loaded by three quarters of the tail
+* Window pair, each drain loaded by 0.6 of the tail
 XMwt   wts   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half a bias unit
 XMws   wt    run  wts  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off in the plain mode
 XMwa   wa    vout wt   vss sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58

@@ -1,6 +1,6 @@
 # Ripple, offset and settling in chop mode
 
-The chop bench (benches/chop.sp, measured by benches/chop.py) holds code 10000, starts the chopper at 2 us, lets the ripple correction settle for eight periods and reads the last two whole periods, at -40 C, 125 C and 27 C in one ngspice run. At 27 C the input then steps from 1.0 V to 1.2 V. One run takes about 90 s. The rows chop_offset, chop_ripple and chop_settling are not met. Every figure below is from `signoff sim signoff/arbquad.toml chop --corner CORNER --schematic --samples 0` on 2026-12-25 unless it says otherwise.
+The chop bench (benches/chop.sp, measured by benches/chop.py) holds code 10000, starts the chopper at 2 us, lets the ripple correction settle for eight periods and reads the last two whole periods, at -40 C, 125 C and 27 C in one ngspice run. At 27 C the input then steps from 1.0 V to 1.2 V. One run takes about 90 s on an idle machine and 5 to 6 minutes with the machine shared. The rows chop_offset, chop_ripple and chop_settling are not met. Every figure in sections 1 to 4 is from `signoff sim signoff/arbquad.toml chop --corner CORNER --schematic --samples 0` on 2026-12-25 unless it says otherwise. Section 5 gives the figures on the drawn core.
 
 ## 1. What is left on the bus
 
@@ -35,14 +35,18 @@ Settling (chop_settling, at most 1.5 us):
 1. Integrators of 3 pF (a correction loop gain near 0.36 a period), 15 periods a temperature (commit f40c383): 12.5 us at tt.
 2. Integrators of 1.5 pF (commit 9e5e4f2): 12.5 us at tt, 12.5 us at slow_cold, 12.6 us at fast_hot_low.
 3. Dummies (commit 895317e): 12.6 us at tt.
+4. Step freeze (commit 80c69ed, described in doc/notes/chopper.md): 12.52 us at tt. The correction no longer moves with the step. In the two half periods after the step, the bus less vin (averaged as in section 1) read -0.758 mV and 0.640 mV without the freeze (a copy of the tree at commit 2575ff8) and -0.132 mV and 0.014 mV with it. With the first 0.5 us after each chopper edge left out, the bus stays within 0.2 mV of its final value from 0.60 us after the step, against 12.49 us without the freeze (both read from the same runs by a script outside the project). Offset and ripple did not change (0.128 mV and 0.278 mV, both at 125 C).
+5. Step freeze with edge blanking (a copy of the tree at commit 80c69ed, not kept): the freeze was also set for about 390 ns from the start of each phase, so that the correction would null the two levels between the spikes. The ripple rose to 0.457 mV at 125 C and the settling read 12.53 us at tt.
 
-The bus itself reaches the band in about 1 us, but the sense stage sees the step as a large error for a few hundred nanoseconds, and at the next sample the correction moves by about 0.35 mV and takes several periods to return. A slower correction would move less but would need a longer bench, and the edge spikes alone exceed the 0.2 mV band.
+The bench read 12.6 us with and without the freeze because the figure is set by the chopper edges, not by the correction. The band is 0.2 mV about the mean of the last whole period, and after the step the bus sits at two levels 0.15 mV apart, because the chopped offset at 1.2 V differs from that at 1.0 V and the correction takes several periods to follow. The spike at the start of phase 1 then reaches 0.25 mV above the final value at the first edge after the step (2.5 us) and 0.23 mV at the edge 12.5 us after it. Within 1.5 us no sample can be taken, so the row can only be met once the spikes and the input dependence of the chopped offset fit in the band on their own.
+
+Up to commit 80c69ed the band was 0.1 % of the extremes of vin, which include the kicks of the gate switches at each edge (about 25 mV on the drawn core), so it was 0.23 mV instead of 0.2 mV. From commit 231a913 the step is taken from the means of vin over the last whole periods before the step and at the end of the run. The settling figures above are measured that way, and those of attempt 4 read 2.52 us with the old band.
 
 ## 3. Best figures
 
-The best figures at tt are those of the circuit as it stands (section 4): offset 0.128 mV at 125 C, ripple 0.279 mV at 125 C and settling 12.6 us. The third offset attempt below reached 0.108 mV but was not kept.
+The best figures at tt on the schematic core are those of the circuit as it stands (commit 80c69ed): offset 0.128 mV at 125 C, ripple 0.278 mV at 125 C and settling 12.52 us. The third offset attempt of section 4 reached 0.108 mV but was not kept.
 
-## 4. Runs of the circuit as it stands
+## 4. Runs at commit 288cff3
 
 The table gives the worst of -40 C, 27 C and 125 C at each corner (commit 288cff3). slow_hot would repeat slow_cold, because the bench sets its own temperatures.
 

@@ -29,7 +29,18 @@ The follower passes the chopped offset onto the bus as a square wave at 100 kHz.
 - a small pair compares the bus with vin, and its drains with their loads change sides with the chopper phases, so the ripple arrives as a steady current and the sense offset as a square wave;
 - two 1.5 pF integrators, held at vin by a common-mode loop, integrate that current;
 - a pulse at the start of each phase 1, made by a slow inverter in the driver, samples the integrators onto two 0.3 pF hold capacitors; it lasts 36 ns at tt, 50 ns at slow_cold, 33 ns at fast_hot and 41 ns at fast_hot_low (the driver alone, with 0.3 pF on each phase line, run with ngspice directly on 2026-12-25);
-- a degenerated pair with a 1.25 uA tail steers the correction between trima and trimb, about 12 mV at the input, enough for the untrimmed offset.
+- a degenerated pair with a 1.25 uA tail steers the correction between trima and trimb, about 12 mV at the input, enough for the untrimmed offset;
+- a window detector freezes the integrators while the bus is more than about 50 mV from vin, as after an input step, and for about 350 ns after it returns.
+
+The window pair compares the bus with vin, and each of its drains is loaded by 0.6 of its 2.5 uA tail, so either drain falls once the pair is that far out of balance. Its output sets the node rel, which then falls on a 0.25 uA sink through 0.1 pF, which holds the freeze over the tail of the step. While frozen, the bus-side gate of the sense pair is switched from the bus to vin, so the pair sees no error and the integrators keep their value. The two gate switches are broken before made, because both on would tie vin to the bus. Cutting the sense tail and loads instead left the pair gates to pull the tail node up with the step, and that charge reached one integrator (8 mV in 200 ns, against 46 mV without a freeze, in a test of the cell alone with the bus following a 0.2 V step with a 150 ns time constant, run with ngspice directly on 2026-12-25). The table gives the window of the cell alone (DC sweep of the bus at vin = 1.0 V, tt, same date).
+
+| Temperature | Low edge (mV) | High edge (mV) |
+|---|---|---|
+| -40 C | -46.3 | 45.6 |
+| 27 C | -48.3 | 47.5 |
+| 125 C | -55.1 | 53.9 |
+
+The window lies well above the 12 mV reach of the correction and the edge excursions of the bus against vin (within 27 mV at tt on the drawn core), so it never fires in steady operation.
 
 The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. With 3 pF integrators the ripple fell by a factor of 0.64 a period at tt, a loop gain of 0.36. The integrators were then halved to 1.5 pF, for about twice that.
 
