@@ -1,6 +1,6 @@
 # Ripple, offset and settling in chop mode
 
-The chop bench (benches/chop.sp, measured by benches/chop.py) holds code 10000, starts the chopper at 2 us, lets the ripple correction settle for eight periods and reads the last two whole periods, at -40 C, 125 C and 27 C in one ngspice run. At 27 C the input then steps from 1.0 V to 1.2 V. One run takes about 90 s on an idle machine and 5 to 6 minutes with the machine shared. The rows chop_offset, chop_ripple and chop_settling are not met. Every figure in sections 1 to 4 is from `signoff sim signoff/arbquad.toml chop --corner CORNER --schematic --samples 0` on 2026-12-25 unless it says otherwise. Section 5 gives the figures on the drawn core.
+The chop bench (benches/chop.sp, measured by benches/chop.py) holds code 10000, starts the chopper at 2 us, lets the ripple correction settle for eight periods and reads the last two whole periods, at -40 C, 125 C and 27 C in one ngspice run. At 27 C the input then steps from 1.0 V to 1.2 V. One run took 89 s to 97 s at commit 288cff3 and 235 s to 306 s for the runs of section 5, made while the machine was shared. The rows chop_offset, chop_ripple and chop_settling are not met. Every figure in sections 1 to 4 is from `signoff sim signoff/arbquad.toml chop --corner CORNER --schematic --samples 0` on 2026-12-25 unless it says otherwise. Section 5 gives the figures on the drawn core.
 
 ## 1. What is left on the bus
 
@@ -62,3 +62,20 @@ At -40 C and 27 C the offset is within 0.09 mV at every corner, and the ripple a
 On six mismatch samples at tt (`--samples 6`, commit 288cff3) the correction settled on every sample from the untrimmed offset. The offset ranged from 0.072 mV to 0.236 mV (five samples above 0.1 mV, the worst on sample 3 at 125 C), the ripple from 0.468 mV to 0.738 mV (sample 4 the worst), and the supply current at 27 C from 424 uA to 461 uA. Mismatch of the unchopped cascodes adds to the offset of section 1.
 
 A third offset attempt lengthened the fold cascodes XMpc1 and XMpc2 to L = 2 um at W = 16 um, which raises their output resistance at n1 and d2: 0.108 mV at tt and 125 C, with the ripple up to 0.587 mV (a copy of this tree at commit c7750cf with that change, same command at tt). It was not kept. The fall of the offset supports the cascode explanation of section 1, and the rest may come from the mirror cascodes XMcb1 and XMcb2, which also set the n1 margin.
+
+## 5. Runs on the drawn core
+
+Each figure below is from `signoff sim signoff/arbquad.toml chop --corner CORNER --samples 0 -j 1` on 2026-12-25, on the extracted core, with the step freeze (commit 80c69ed, measured with the settling band of commit 231a913). Under the same command the drawn core before the freeze (commit 2575ff8) read at tt an offset of 0.136 mV, a ripple of 9.44 mV and a settling of 12.70 us with the old band. The table gives the worst of -40 C, 27 C and 125 C.
+
+| Corner | offset_mv | ripple_mv | settle_us | idd_ua at 27 C |
+|---|---|---|---|---|
+| tt | 0.136 (125 C) | 9.44 (-40 C) | 12.65 | 458.8 |
+| slow_cold | 0.123 (125 C) | 8.84 (-40 C) | 12.55 | 387.7 |
+| fast_hot | 0.182 (125 C) | 10.34 (125 C) | 12.56 | 565.9 |
+| fast_hot_low | 0.228 (125 C) | 8.32 (125 C) | 12.54 | 540.0 |
+
+The freeze adds 4.5 uA at tt (the window pair, its reference and the hold sink). At tt the offset and the ripple are those of the core before the freeze. On the drawn core each chopper edge kicks vin by about 25 mV through its 1 kohm source and moves the bus by 3 mV to 9 mV for about 100 ns, against a few tenths of a millivolt on the schematic core, so the ripple is now set by the drawn switches and their wiring. From 20 us on, the bus against vin stays within 30 mV at the edges on every run of this section (29.6 mV at fast_hot), inside the window of the freeze, whose edges lie 41.5 mV or more from vin at every corner.
+
+On six mismatch samples at tt (`signoff sim signoff/arbquad.toml chop --corner tt --samples 6 -j 2`, same date and commit) the offset ranged from 0.051 mV to 0.245 mV (only sample 3 above 0.1 mV, at 125 C), the ripple from 8.97 mV to 9.81 mV, the supply current at 27 C from 435 uA to 496 uA, and the settling from 12.68 us to 17.49 us. The two bus levels between the edges are up to 1.2 mV apart on these samples before the step (sample 5), because the correction balances the larger spikes, and where they differ from the period mean by more than 0.2 mV the bus never enters the band (17.49 us is the end of the run).
+
+On every run the two levels after the step differ from those before it by 0.12 mV (sample 5) to 0.42 mV (sample 1), 0.13 mV at tt, with a sign that changes from sample to sample, and they return within one or two periods. A fixed lag of the freeze would give one sign, so this fits an input-dependent chopped offset of the first stage (a common-mode rejection of about 64 dB for the residual at tt), which the correction can follow only at its samples, 10 us apart. That explanation has not been tested. The settling row therefore needs the spikes and this input dependence to fit within 0.2 mV without the correction.

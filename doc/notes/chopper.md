@@ -40,7 +40,7 @@ The window pair compares the bus with vin, and each of its drains is loaded by 0
 | 27 C | -48.3 | 47.5 |
 | 125 C | -55.1 | 53.9 |
 
-The window lies well above the 12 mV reach of the correction and the edge excursions of the bus against vin (within 27 mV at tt on the drawn core), so it never fires in steady operation.
+The window lies well above the 12 mV reach of the correction and the edge excursions of the bus against vin (within 30 mV on the drawn core, section 5 of Ripple, offset and settling in chop mode), so it does not fire in steady operation. The same sweep with the models and supply of slow_cold, fast_hot and fast_hot_low put the edges between 41.5 mV and 59.5 mV from vin.
 
 The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. With 3 pF integrators the ripple fell by a factor of 0.64 a period at tt, a loop gain of 0.36. The integrators were then halved to 1.5 pF, for about twice that.
 
