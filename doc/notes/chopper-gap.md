@@ -29,3 +29,5 @@ Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CO
 | fast_hot_low | 0.356 | 0.375 |
 
 One run takes 70 s to 77 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.7 ns at tt (same command on a patched copy at commit 81a445c), and so fails the row chop_gap.
+
+On the drawn core with the step freeze of the ripple correction (commit 80c69ed) the gap at tt is 0.443 ns to 0.467 ns (`signoff sim signoff/arbquad.toml chop_gap --corner tt --samples 0 -j 1`, 2026-12-25, 250 s with the machine shared), and the planted fault gives -100.87 ns (same command on a patched copy of commit 7e3f4fa). The other corners were not run on the drawn core.
