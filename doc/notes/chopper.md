@@ -42,6 +42,8 @@ The window pair compares the bus with vin, and each of its drains is loaded by 0
 
 The window lies well above the 12 mV reach of the correction and the edge excursions of the bus against vin (within 30 mV on the drawn core, section 5 of Ripple, offset and settling in chop mode), so it does not fire in steady operation. The same sweep with the models and supply of slow_cold, fast_hot and fast_hot_low put the edges between 41.5 mV and 59.5 mV from vin.
 
+While chop is low the window pair and its reference are off, wa and wb are held high and rel low, so the bus-side gate of the sense pair stays on the bus and the correction draws nothing at trima and trimb beyond the 2.6 pA of leakage it had before. The added logic leaks, however. The cell alone in power-down (vbn at 0 V, tt models, operating point run with ngspice directly on 2026-12-25) draws 1.3 nA at 27 C and 117 nA at 125 C, against 0.04 nA and 0.75 nA without the freeze.
+
 The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. With 3 pF integrators the ripple fell by a factor of 0.64 a period at tt, a loop gain of 0.36. The integrators were then halved to 1.5 pF, for about twice that.
 
 Every part of the correction is off while chop is low, and its capacitors rest at vin, so it starts from zero when chop rises. The correction needs no trim: the chop bench holds code 10000 at all three temperatures.
