@@ -74,7 +74,7 @@ Each figure below is from `signoff sim signoff/arbquad.toml chop --corner CORNER
 | fast_hot | 0.182 (125 C) | 10.34 (125 C) | 12.56 | 565.9 |
 | fast_hot_low | 0.228 (125 C) | 8.32 (125 C) | 12.54 | 540.0 |
 
-The freeze adds 4.5 uA at tt (the window pair, its reference and the hold sink). At tt the offset and the ripple are those of the core before the freeze. On the drawn core each chopper edge kicks vin by about 25 mV through its 1 kohm source and moves the bus by 3 mV to 9 mV for about 100 ns, against a few tenths of a millivolt on the schematic core, so the ripple is now set by the drawn switches and their wiring. From 20 us on, the bus against vin stays within 30 mV at the edges on every run of this section (29.6 mV at fast_hot), inside the window of the freeze, whose edges lie 41.5 mV or more from vin at every corner.
+With four inverters of the freeze lengthened against power-down leakage (described in Chopped input stage, section 3) the run at tt repeated every figure of its row in the table to the digits given. The freeze adds 4.5 uA at tt (the window pair, its reference and the hold sink). At tt the offset and the ripple are those of the core before the freeze. On the drawn core each chopper edge kicks vin by about 25 mV through its 1 kohm source and moves the bus by 3 mV to 9 mV for about 100 ns, against a few tenths of a millivolt on the schematic core, so the ripple is now set by the drawn switches and their wiring. From 20 us on, the bus against vin stays within 30 mV at the edges on every run of this section (29.6 mV at fast_hot), inside the window of the freeze, whose edges lie 41.5 mV or more from vin at every corner.
 
 On six mismatch samples at tt (`signoff sim signoff/arbquad.toml chop --corner tt --samples 6 -j 2`, same date and commit) the offset ranged from 0.051 mV to 0.245 mV (only sample 3 above 0.1 mV, at 125 C), the ripple from 8.97 mV to 9.81 mV, the supply current at 27 C from 435 uA to 496 uA, and the settling from 12.68 us to 17.49 us. The two bus levels between the edges are up to 1.2 mV apart on these samples before the step (sample 5), because the correction balances the larger spikes, and where they differ from the period mean by more than 0.2 mV the bus never enters the band (17.49 us is the end of the run).
 

@@ -42,7 +42,7 @@ The window pair compares the bus with vin, and each of its drains is loaded by 0
 
 The window lies well above the 12 mV reach of the correction and the edge excursions of the bus against vin (within 30 mV on the drawn core, section 5 of Ripple, offset and settling in chop mode), so it does not fire in steady operation. The same sweep with the models and supply of slow_cold, fast_hot and fast_hot_low put the edges between 41.5 mV and 59.5 mV from vin.
 
-While chop is low the window pair and its reference are off, wa and wb are held high and rel low, so the bus-side gate of the sense pair stays on the bus and the correction draws nothing at trima and trimb beyond the 2.6 pA of leakage it had before. The added logic leaks, however. The cell alone in power-down (vbn at 0 V, tt models, operating point run with ngspice directly on 2026-12-25) draws 1.3 nA at 27 C and 117 nA at 125 C, against 0.04 nA and 0.75 nA without the freeze.
+While chop is low the window pair and its reference are off, wa and wb are held high and rel low, so the bus-side gate of the sense pair stays on the bus and the correction draws nothing at trima and trimb beyond the 2.6 pA of leakage it had before. The added logic leaks, however, most through the PMOS of each inverter whose output rests low. Four of them are 0.5 um long for that reason, while the pull-up of rel keeps its short channel to set the freeze within a few nanoseconds. The cell alone in power-down (vbn at 0 V, tt models, operating point run with ngspice directly on 2026-12-25) draws 0.34 nA at 27 C and 29 nA at 125 C, against 0.04 nA and 0.75 nA without the freeze, and 1.3 nA and 117 nA with every inverter short. The wakeup bench at tt (`signoff sim signoff/arbquad.toml wakeup --corner tt --samples 0 -j 1`, same date) read a power-down current of 8.92 nA, against 8.61 nA without the freeze (a copy of commit 2575ff8) and 9.88 nA with every inverter short (commit 80c69ed), with sleep_current_tt at most 10 nA.
 
 The sense offset leaves a triangle on the integrators, but the hold capacitors see it at the same point of every period, so the correction is still through each period. A continuous integrator would have put the triangle on the bus. A synchronised notch needs precise timing, and a digital up/down correction needs a comparator and a fine DAC, which the plain mode does not have. With 3 pF integrators the ripple fell by a factor of 0.64 a period at tt, a loop gain of 0.36. The integrators were then halved to 1.5 pF, for about twice that.
 
