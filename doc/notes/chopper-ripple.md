@@ -35,7 +35,7 @@ Settling (chop_settling, at most 1.5 us):
 1. Integrators of 3 pF (a correction loop gain near 0.36 a period), 15 periods a temperature (commit f40c383): 12.5 us at tt.
 2. Integrators of 1.5 pF (commit 9e5e4f2): 12.5 us at tt, 12.5 us at slow_cold, 12.6 us at fast_hot_low.
 3. Dummies (commit 895317e): 12.6 us at tt.
-4. Step freeze (commit 80c69ed, described in doc/notes/chopper.md): 12.52 us at tt. The correction no longer moves with the step. In the two half periods after the step, the bus less vin (averaged as in section 1) read -0.758 mV and 0.640 mV without the freeze (a copy of the tree at commit 2575ff8) and -0.132 mV and 0.014 mV with it. With the first 0.5 us after each chopper edge left out, the bus stays within 0.2 mV of its final value from 0.60 us after the step, against 12.49 us without the freeze (both read from the same runs by a script outside the project). Offset and ripple did not change (0.128 mV and 0.278 mV, both at 125 C).
+4. Step freeze (commit 80c69ed, described in Chopped input stage, section 3): 12.52 us at tt. The correction no longer moves with the step. In the two half periods after the step, the bus less vin (averaged as in section 1) read -0.758 mV and 0.640 mV without the freeze (a copy of the tree at commit 2575ff8) and -0.132 mV and 0.014 mV with it. With the first 0.5 us after each chopper edge left out, the bus stays within 0.2 mV of its final value from 0.60 us after the step, against 12.49 us without the freeze (both read from the same runs by a script outside the project). Offset and ripple did not change (0.128 mV and 0.278 mV, both at 125 C).
 5. Step freeze with edge blanking (a copy of the tree at commit 80c69ed, not kept): the freeze was also set for about 390 ns from the start of each phase, so that the correction would null the two levels between the spikes. The ripple rose to 0.457 mV at 125 C and the settling read 12.53 us at tt.
 
 The bench read 12.6 us with and without the freeze because the figure is set by the chopper edges, not by the correction. The band is 0.2 mV about the mean of the last whole period, and after the step the bus sits at two levels 0.15 mV apart, because the chopped offset at 1.2 V differs from that at 1.0 V and the correction takes several periods to follow. The spike at the start of phase 1 then reaches 0.25 mV above the final value at the first edge after the step (2.5 us) and 0.23 mV at the edge 12.5 us after it. Within 1.5 us no sample can be taken, so the row can only be met once the spikes and the input dependence of the chopped offset fit in the band on their own.
@@ -74,7 +74,7 @@ Each figure below is from `signoff sim signoff/arbquad.toml chop --corner CORNER
 | fast_hot | 0.182 (125 C) | 10.34 (125 C) | 12.56 | 565.9 |
 | fast_hot_low | 0.228 (125 C) | 8.32 (125 C) | 12.54 | 540.0 |
 
-With four inverters of the freeze lengthened against power-down leakage (described in Chopped input stage, section 3) the run at tt repeated every figure of its row in the table to the digits given. The freeze adds 4.5 uA at tt (the window pair, its reference and the hold sink). At tt the offset and the ripple are those of the core before the freeze. On the drawn core each chopper edge kicks vin by about 25 mV through its 1 kohm source and moves the bus by 3 mV to 9 mV for about 100 ns, against a few tenths of a millivolt on the schematic core, so the ripple is now set by the drawn switches and their wiring. From 20 us on, the bus against vin stays within 30 mV at the edges on every run of this section (29.6 mV at fast_hot), inside the window of the freeze, whose edges lie 41.5 mV or more from vin at every corner.
+With four inverters of the freeze lengthened against power-down leakage (commit 61fc4ff, described in Chopped input stage, section 3) the run at tt repeated every figure of its row in the table to the digits given. The freeze adds 4.5 uA at tt (the window pair, its reference and the hold sink). At tt the offset and the ripple are those of the core before the freeze. On the drawn core each chopper edge kicks vin by about 25 mV through its 1 kohm source and moves the bus by 3 mV to 9 mV for about 100 ns, against a few tenths of a millivolt on the schematic core, so the ripple is now set by the drawn switches and their wiring. From 20 us on, the bus against vin stays within 30 mV at the edges on every run of this section (29.6 mV at fast_hot), inside the window of the freeze, whose edges lie 41.5 mV or more from vin at every corner.
 
 On six mismatch samples at tt (`signoff sim signoff/arbquad.toml chop --corner tt --samples 6 -j 2`, same date and commit) the offset ranged from 0.051 mV to 0.245 mV (only sample 3 above 0.1 mV, at 125 C), the ripple from 8.97 mV to 9.81 mV, the supply current at 27 C from 435 uA to 496 uA, and the settling from 12.68 us to 17.49 us. The two bus levels between the edges are up to 1.2 mV apart on these samples before the step (sample 5), because the correction balances the larger spikes, and where they differ from the period mean by more than 0.2 mV the bus never enters the band (17.49 us is the end of the run).
 
