@@ -63,12 +63,13 @@ def compare(model, loops, checks, transistors):
     figures["transistor_wake_low_v"] = transistors["wake_low_v"]
     figures["wake_error_pct"] = relative_error(model["wake_us"], transistors["wake_us"], WAKE_FLOOR_US)
 
-    # The chopped transistors have no ripple bench yet, so the ripple error
-    # is printed only once a transistor ripple is given.
-    if "chop_ripple_mv" in transistors:
-        figures["transistor_chop_ripple_mv"] = transistors["chop_ripple_mv"]
-        figures["chop_ripple_error_pct"] = relative_error(model["chop_ripple_mv"], transistors["chop_ripple_mv"],
-                                                          CHOP_RIPPLE_FLOOR_MV)
+    if "chop_ripple_mv" not in transistors:
+        raise MeasureError("the transistors' chop-mode ripple is missing")
+    figures["transistor_chop_ripple_mv"] = transistors["chop_ripple_mv"]
+    figures["chop_ripple_error_pct"] = relative_error(model["chop_ripple_mv"], transistors["chop_ripple_mv"],
+                                                      CHOP_RIPPLE_FLOOR_MV)
+    if "chop_offset_mv" in transistors:
+        figures["transistor_chop_offset_mv"] = transistors["chop_offset_mv"]
     figures["dac_span_error_pct"] = max(abs(check["dac_span_mv"] - check["transistor_span_mv"]) / check["transistor_span_mv"] * 100
                                         for check in checks.values())
     return figures

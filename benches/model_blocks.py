@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import chop  # noqa: E402
 from measure import (MeasureError, edge_times, loop_margins, measure_wakeup, read_named, read_wrdata,  # noqa: E402
                      tian_return_ratio, window_mean)
 
@@ -21,6 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "arbquad.spice")
 REPLICA = os.path.join(ROOT, "benches", "replica.spice")
 WAKEUP = os.path.join(ROOT, "benches", "wakeup.sp")
+CHOP = os.path.join(ROOT, "benches", "chop.sp")
 
 # ------------------------------------------------------------------------
 # Settings
@@ -59,17 +61,18 @@ CMP_STEP        = 2e-9
 TRIM_WINDOW     = 110e-6
 NOISE_SWEEP     = "dec 20 100 100meg"
 
-# Wake-up: the bias has started once the tail current has reached this share
-# of its final value, and the awake supply current is the mean over the
-# last RUN_WINDOW_US before ena falls. At fast_hot_low the tail current
-# takes about 6 us to reach 90 %, while the amplifier runs from 0.5 us.
-TAIL_STARTED    = 0.25
+# Wake-up: the drivers return when bias_wait falls through half the
+# supply, and the awake supply current is the mean over the last
+# RUN_WINDOW_US before ena falls. A rise of n1 above its final level by
+# less than KICK_MIN_V after the return is not counted as a kick.
 RUN_WINDOW_US   = 5.0
 WAKE_N1_US      = 0.3
+KICK_MIN_V      = 0.05
 
-# Chop mode, until the chopper's own benches exist: the whole offset is
-# taken as inside the chopper, with no residual and no ripple reduction.
-CHOP_DEFAULTS   = {"chop_share": 1.0, "chop_residual": 0.0, "chop_ripple_share": 1.0}
+# Chop mode: the chop bench at the trim input and the corner's own
+# temperature, six periods for the correction to settle and two to read.
+CHOP_SETTLE     = 6
+CHOP_PLAIN_US   = (1.0, 2.0)
 
 # frequencies at which a port function is read as its low-frequency value
 LOW_HZ          = 1e3
@@ -99,6 +102,7 @@ PARAMETERS = (
     "cmp_offset", "cmp_offset_sigma", "cmp_noise",
     "i_run", "i_sleep", "t_wake", "v_n1_wake", "t_kick", "tail_wake_share", "chop_share", "chop_residual", "chop_ripple_share",
 )
+CHOP_PARAMETERS = ("chop_share", "chop_residual", "chop_ripple_share")
 
 # ------------------------------------------------------------------------
 # Decks
@@ -381,8 +385,9 @@ wrdata noise.txt inoise_spectrum
 """
 
 def wake_deck(header, netlist):
-    """The wake-up bench of the buffer, with the tail current written too,
-    so that its transistor figures are those of the wakeup bench."""
+    """The wake-up bench of the buffer, with the tail current, n1 and
+    bias_wait written too, so that its transistor figures are those of the
+    wakeup bench."""
     if not os.path.isfile(WAKEUP):
         raise MeasureError(f"{WAKEUP} is missing")
     with open(WAKEUP) as handle:
@@ -393,9 +398,10 @@ def wake_deck(header, netlist):
         ("Ccmp  cmp  0 5f\n",
          "Ccmp  cmp  0 5f\nxtail xdut.xcore.tail xdut.vbn 0 replica_nfet w=4 l=2 fingers=2\n"),
         ("save ena vin vout vdd#branch vsrc#branch\n",
-         "save ena vin vout vdd#branch vsrc#branch e.xtail.ed#branch xdut.xcore.n1\n"),
+         "save ena vin vout vdd#branch vsrc#branch e.xtail.ed#branch xdut.xcore.n1 xdut.bias_wait\n"),
         ("wrdata wakeup.txt v(ena) v(vout) idd iin\n",
-         "wrdata wakeup.txt v(ena) v(vout) idd iin\nlet itail = -i(e.xtail.ed)\nwrdata tail.txt itail v(xdut.xcore.n1)\n"),
+         "wrdata wakeup.txt v(ena) v(vout) idd iin\nlet itail = -i(e.xtail.ed)\n"
+         "wrdata tail.txt itail v(xdut.xcore.n1) v(xdut.bias_wait)\n"),
     )
     for old, new in edits:
         if text.count(old) != 1:
@@ -405,18 +411,18 @@ def wake_deck(header, netlist):
 
 
 def wake_figures(folder):
-    """Supply current awake and asleep, the bias start after ena rises, the
-    highest n1 level within WAKE_N1_US of the start, and the transistor
-    figures of the wake-up bench."""
+    """Supply current awake and asleep, the return of the drivers after ena
+    rises, the highest n1 level within WAKE_N1_US of that return, and the
+    transistor figures of the wake-up bench."""
     transistors = measure_wakeup(folder)
     time, (ena, vout, idd, _) = read_wrdata(os.path.join(folder, "wakeup.txt"), 4)
-    tail_time, (tail, n1) = read_wrdata(os.path.join(folder, "tail.txt"), 2)
+    tail_time, (tail, n1, wait) = read_wrdata(os.path.join(folder, "tail.txt"), 3)
     if len(tail_time) != len(time) or np.any(tail_time != time):
         raise MeasureError("the tail current and the wake-up run have different time points")
     rising, falling = edge_times(time, ena)
     falling = [at for at in falling if at > rising[0]]
     sleep, wake = falling[0], rising[1]
-    started = bias_start(time, tail, wake)
+    started = drivers_return(time, wait, wake)
     level, length = n1_kick(time, n1, wake + started)
     transistors["wake_low_v"] = float(np.min(vout[time >= wake]))
     return {
@@ -437,7 +443,7 @@ def n1_kick(time, n1, start, reach=WAKE_N1_US):
         raise MeasureError("the wake-up run ends before the bias starts")
     peak = window[int(np.argmax(n1[window]))]
     final = float(n1[-1])
-    if n1[peak] <= final:
+    if n1[peak] <= final + KICK_MIN_V:
         return final, 0.0
     below = np.nonzero((np.arange(len(time)) > peak) & (n1 < final))[0]
     if len(below) == 0:
@@ -447,21 +453,73 @@ def n1_kick(time, n1, start, reach=WAKE_N1_US):
     return float(n1[peak]), float(time[index - 1] + share * (time[index] - time[index - 1]) - start)
 
 
-def bias_start(time, tail, wake, share=TAIL_STARTED):
-    """Time from wake until the tail current first reaches share of its
-    final value."""
-    final = float(tail[-1])
-    if final <= 0:
-        raise MeasureError("the tail current is off at the end of the wake-up run")
-    after = np.nonzero((time >= wake) & (tail >= share * final))[0]
-    if len(after) == 0:
-        raise MeasureError("the tail current never starts after ena rises")
-    index = after[0]
-    if index == 0 or time[index - 1] < wake:
-        return float(time[index] - wake)
-    earlier, later = tail[index - 1], tail[index]
-    at = time[index - 1] + (share * final - earlier) / (later - earlier) * (time[index] - time[index - 1])
-    return float(max(at, wake) - wake)
+def drivers_return(time, wait, wake):
+    """Time from wake until bias_wait falls through half its high level for
+    the last time, which returns the drivers."""
+    high = float(np.max(wait[time >= wake]))
+    if high <= 0 or float(wait[-1]) > 0.5 * high:
+        raise MeasureError("bias_wait is still high at the end of the wake-up run")
+    falls = [at for at in edge_times(time, wait)[1] if at >= wake]
+    if not falls:
+        raise MeasureError("bias_wait never falls after ena rises")
+    return float(falls[-1] - wake)
+
+
+def chop_deck(header, netlist):
+    """The chop bench of the buffer at TRIM_INPUT and the corner's own
+    temperature, held still after CHOP_SETTLE periods and two read periods."""
+    if not os.path.isfile(CHOP):
+        raise MeasureError(f"{CHOP} is missing")
+    with open(CHOP) as handle:
+        text = handle.read()
+    if text.count(".control\n") != 1 or text.count(".endc\n") != 1:
+        raise MeasureError(f"{CHOP} no longer holds one control section")
+    netlist_part, rest = text.split(".control\n")
+    edits = (
+        (".include cells/arbquad.spice\n", f".include {header}\n.include {netlist}\n.include {TOP}\n"),
+        (".param settle  = 8\n", f".param settle  = {CHOP_SETTLE}\n"),
+        ("vsrc  src  0   pwl(0 1.0 {step_at} 1.0 {step_at + 10n} 1.2)\n", f"vsrc  src  0   {TRIM_INPUT}\n"),
+        (".param start   = 2u\n", ".param start   = 2u\n"),
+        (".param period  = 10u\n", ".param period  = 10u\n"),
+        (".param reads   = 2\n", ".param reads   = 2\n"),
+    )
+    for old, new in edits:
+        if netlist_part.count(old) != 1:
+            raise MeasureError(f"{CHOP} no longer holds the line '{old.strip()}'")
+        netlist_part = netlist_part.replace(old, new)
+    stop = 2 + (CHOP_SETTLE + 2) * 10
+    control = (f".control\nset num_threads=1\nsave vin vout chop_clk vdd#branch\ntran 10n {stop}u 0 10n\n"
+               "let idd = -i(vdd)\nwrdata chop.txt v(vin) v(vout) v(chop_clk) idd\n.endc\n.end\n")
+    return netlist_part + control
+
+
+def chop_figures(folder):
+    """Chop parameters and the transistors' chop-mode figures. The plain
+    offset is read before the chopper starts, the modulated share from the
+    two phases of the first period, and the residual and ripple over the
+    last two periods."""
+    time, (vin, vout, clock, idd) = read_wrdata(os.path.join(folder, "chop.txt"), 4)
+    plain = chop.mean_over(time, vout - vin, CHOP_PLAIN_US[0] * 1e-6, CHOP_PLAIN_US[1] * 1e-6)
+    rises = chop.clock_rises(time, clock)
+    if len(rises) < 3:
+        raise MeasureError("the chop run holds fewer than two chopper periods")
+    half = (rises[1] - rises[0]) / 2
+    first = chop.mean_over(time, vout - vin, rises[0] - half / 2, rises[0])
+    second = chop.mean_over(time, vout - vin, rises[0] + half / 2, rises[0] + half)
+    read = chop.read_figures(time, vin, vout, clock, idd, float(time[-1]))
+    modulated = (first - second) / 2
+    if abs(plain) < 1e-6 or abs(modulated) < 1e-7:
+        raise MeasureError("the plain or the modulated offset of the chop run is too small to scale the ripple")
+    share = modulated / plain
+    return {
+        "chop_share": share,
+        "chop_residual": read["offset"] - (1 - share) * plain,
+        "chop_ripple_share": read["ripple"] / (2 * abs(modulated)),
+    }, {
+        "chop_ripple_mv": read["ripple"] * 1e3,
+        "chop_offset_mv": read["offset"] * 1e3,
+        "chop_plain_mv": plain * 1e3,
+    }
 
 
 COMPARATOR_CODE_STEPS = (("low", 1e-6), ("high", 4e-6), ("low", 9e-6))
@@ -1022,6 +1080,12 @@ def measure_blocks(folder, header, netlist, vdd, statistics=True):
     run_deck(place, "wake", wake_deck(header, netlist))
     wake, wake_transistors = wake_figures(place)
 
+    # chop mode, the chop bench at one temperature
+    place = os.path.join(folder, "chop")
+    os.makedirs(place, exist_ok=True)
+    run_deck(place, "chop", chop_deck(header, netlist))
+    chopped, chop_transistors = chop_figures(place)
+
     slew, offsets, offset_sigma = (0.0, 0.0), [], 0.0
     if statistics:
         # transistor slew rates, reset code, the same step as the model's
@@ -1090,12 +1154,13 @@ def measure_blocks(folder, header, netlist, vdd, statistics=True):
             table[name] = (noise, noise)
         elif name in wake:
             table[name] = (wake[name], wake[name])
-        elif name in CHOP_DEFAULTS:
-            table[name] = (CHOP_DEFAULTS[name], CHOP_DEFAULTS[name])
+        elif name in chopped:
+            table[name] = (chopped[name], chopped[name])
         else:
             table[name] = tuple(float(column[name]) for column in columns)
     transistors = {"slew_rise_v_per_us": slew[0], "slew_fall_v_per_us": slew[1], "offsets": offsets,
-                   **{name: wake_transistors[name] for name in ("wake_us", "wake_overshoot_mv", "wake_low_v", "sleep_bus_v")}}
+                   **{name: wake_transistors[name] for name in ("wake_us", "wake_overshoot_mv", "wake_low_v", "sleep_bus_v")},
+                   **chop_transistors}
     return table, loops, checks, transistors
 
 
@@ -1116,7 +1181,6 @@ def parameters_at_corner(folder, bench, statistics=True):
     table, loops, checks, transistors = measure_blocks(folder, header, netlist, float(supply), statistics)
     parameters = os.path.join(folder, PARAMETER_FILE)
     note = "" if statistics else "; offset_sigma, cmp_offset, cmp_offset_sigma and cmp_noise not measured, written as 0"
-    note += "; chop_share, chop_residual and chop_ripple_share not measured, written as 1, 0 and 1"
     write_parameters(parameters, table, f"{bench} bench at {corner} in {folder}{note}")
     return table, loops, checks, transistors, parameters
 

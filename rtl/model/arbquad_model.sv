@@ -749,12 +749,12 @@ module arbquad_model #(
     // ------------------------------------------------------------------------
 
     // With ena low the drivers are off and the bus holds its charge, as in
-    // trim mode. After ena rises the bias takes t_wake to start. The start
-    // holds n1 near v_n1_wake, far above its working level, for t_kick, so
-    // XMf1 pulls the bus towards ground. n1 then returns to its working
-    // level and the bus slews up from where the kick left it, on the share
-    // of the tail current that the bias gives by then, until it has
-    // settled. The trim logic keeps trim_en low in power-down.
+    // trim mode. After ena rises the drivers stay off for t_wake, until
+    // bias_wait falls, and return with n1 at its working level as at a trim
+    // exit. A kick (n1 held at v_n1_wake for t_kick) and a slew on a share
+    // of the tail current are kept for the case that the return finds the
+    // bias unsettled, and are off when t_kick is 0 and tail_wake_share 1.
+    // The trim logic keeps trim_en low in power-down.
     int wake_count = 0;
 
     task automatic end_kick;
@@ -806,8 +806,8 @@ module arbquad_model #(
             state[BUS]    = held_bus - target;
             state[MILLER] = state[BUS];
             state[INN]    = state[BUS];
-            state[N1]     = limit(v_n1_wake - v_n1, -v_n1, vdd - v_n1);
             kicked        = t_kick > 0.0;
+            state[N1]     = kicked ? limit(v_n1_wake - v_n1, -v_n1, vdd - v_n1) : 0.0;
             tail_scale    = tail_wake_share > 0.0 && tail_wake_share < 1.0 ? tail_wake_share : 1.0;
             kick_end      = $realtime + t_kick * 1.0e9;
             level         = 0;
