@@ -72,7 +72,7 @@ KICK_MIN_V      = 0.05
 # Chop mode: the chop bench at the trim input and the corner's own
 # temperature, six periods for the correction to settle and two to read.
 CHOP_SETTLE     = 6
-CHOP_PLAIN_US   = (1.0, 2.0)
+CHOP_PLAIN_US   = (1.0, 1.9)
 
 # frequencies at which a port function is read as its low-frequency value
 LOW_HZ          = 1e3

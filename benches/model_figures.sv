@@ -177,13 +177,29 @@ module model_figures;
     // Chop mode
     // ------------------------------------------------------------------------
 
+    // A chop_clk edge, or a stop if the divider has stalled
+    task automatic chop_edge;
+        fork
+            @(chop_clk);
+            begin
+                #(4.0 * CHOP_HALF);
+                $fatal(1, "model_figures: chop_clk has stopped");
+            end
+        join_any
+        disable fork;
+    endtask
+
     // Peak-to-peak bus ripple and mean offset over whole chopper periods,
-    // after the first periods have settled.
+    // after the first periods have settled. The trim logic is let out of
+    // reset first, because its divider gives chop_clk.
     task automatic chop_run(output real ripple_mv, output real residual_mv);
         real low, high, sum;
         int  count;
 
         vin  = TRIM_INPUT;
+        @(negedge clk);
+        trim_start = 1'b0;
+        rst_n      = 1'b1;
         #50000;
         chop = 1'b1;
         low  = 1.0e9;
@@ -191,7 +207,7 @@ module model_figures;
         sum  = 0.0;
         count = 0;
         for (int half = 0; half < 2 * (CHOP_SKIP + CHOP_PERIODS); half++) begin
-            @(chop_clk);
+            chop_edge();
             for (int sample = 0; sample < $rtoi(CHOP_HALF / 10.0); sample++) begin
                 #10;
                 if (half >= 2 * CHOP_SKIP) begin

@@ -300,7 +300,7 @@ def model_set(ugf_low, ugf_high, gain_low, gain_high):
 
 
 STEP_SET = {"slew_rise_v_per_us": 2.0, "slew_fall_v_per_us": 1.28, "wake_us": 1.5, "wake_overshoot_mv": 0.0,
-            "wake_low_v": 0.0, "sleep_bus_v": 1.0}
+            "wake_low_v": 0.0, "sleep_bus_v": 1.0, "chop_ripple_mv": 1.0}
 CHECKS = {1.0: {"dac_span_mv": 1, "transistor_span_mv": 1}}
 
 
@@ -351,9 +351,23 @@ def test_relative_error_with_its_floor(model_value, transistor, floor, expected)
     assert model.relative_error(model_value, transistor, floor) == pytest.approx(expected)
 
 
+def test_compare_chop_ripple_error_in_either_order():
+    figures = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS,
+                            {**STEP_SET, "chop_ripple_mv": 0.8})
+    assert figures["transistor_chop_ripple_mv"] == pytest.approx(0.8)
+    assert figures["chop_ripple_error_pct"] == pytest.approx(25.0)
+    below = model.compare({**model_set(3.0, 3.0, 120.0, 120.0), "chop_ripple_mv": 0.8}, loop_set(3.0, 3.0), CHECKS,
+                          STEP_SET)
+    assert below["chop_ripple_error_pct"] == pytest.approx(20.0)
+
+
+def test_compare_without_a_transistor_ripple_fails():
+    with pytest.raises(MeasureError):
+        model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS,
+                      {name: value for name, value in STEP_SET.items() if name != "chop_ripple_mv"})
+
+
 def test_compare_chop_ripple_error_against_its_floor():
-    plain = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS, STEP_SET)
-    assert "chop_ripple_error_pct" not in plain
     chopped = model.compare(model_set(3.0, 3.0, 120.0, 120.0), loop_set(3.0, 3.0), CHECKS,
                             {**STEP_SET, "chop_ripple_mv": 0.01})
     # model ripple 1.0 mV against 0.01 mV, counted against the 0.05 mV floor
@@ -375,18 +389,36 @@ def test_compare_without_a_transistor_slew_fails():
 # Wake-up run
 # ------------------------------------------------------------------------
 
-def test_bias_start_of_a_known_ramp():
-    # tail current ramps from 0 to 10 uA over 1 us from 2 us after the wake
+def wait_wave(falls_at, wake=1e-6, supply=1.8):
+    # bias_wait high from ena's fall, low from falls_at, with a 10 ns edge
     time = np.arange(0, 10e-6, 1e-9)
-    tail = np.clip((time - 3e-6) / 1e-6, 0, 1) * 10e-6
-    assert blocks.bias_start(time, tail, 1e-6) == pytest.approx(2.25e-6, abs=2e-9)
-    assert blocks.bias_start(time, tail, 1e-6, share=0.9) == pytest.approx(2.9e-6, abs=2e-9)
+    return time, np.interp(time, [0, falls_at, falls_at + 10e-9, 10e-6], [supply, supply, 0.0, 0.0])
 
 
-def test_bias_start_without_a_tail_current_fails():
+@pytest.mark.parametrize("falls_at", [3.0e-6, 2.0e-6])
+def test_drivers_return_of_a_known_wait(falls_at):
+    time, wait = wait_wave(falls_at)
+    assert blocks.drivers_return(time, wait, 1e-6) == pytest.approx(falls_at + 5e-9 - 1e-6, abs=2e-9)
+
+
+def test_drivers_return_takes_the_last_fall():
+    # a glitch at 1.5 us before the wait ends at 3 us
+    time, wait = wait_wave(3.0e-6)
+    wait[(time > 1.5e-6) & (time < 1.6e-6)] = 0.0
+    assert blocks.drivers_return(time, wait, 1e-6) == pytest.approx(2.005e-6, abs=2e-9)
+
+
+def test_drivers_return_while_the_wait_holds_fails():
+    time = np.arange(0, 10e-6, 1e-9)
+    wait = np.interp(time, [0, 0.5e-6, 10e-6], [0.0, 1.8, 1.8])
+    with pytest.raises(MeasureError):
+        blocks.drivers_return(time, wait, 1e-6)
+
+
+def test_drivers_return_without_a_wait_fails():
     time = np.arange(0, 10e-6, 1e-9)
     with pytest.raises(MeasureError):
-        blocks.bias_start(time, np.zeros_like(time), 1e-6)
+        blocks.drivers_return(time, np.zeros_like(time), 1e-6)
 
 
 def kick_wave(peak_at, back_at, peak=1.6, final=0.62):
@@ -410,6 +442,12 @@ def test_n1_kick_without_a_peak_is_zero():
     assert blocks.n1_kick(time, n1, 1e-6) == (0.62, 0.0)
 
 
+def test_n1_kick_below_its_threshold_is_zero():
+    # 40 mV above the final level, under KICK_MIN_V
+    time, n1 = kick_wave(1.1e-6, 1.4e-6, peak=0.66)
+    assert blocks.n1_kick(time, n1, 1.0e-6) == (pytest.approx(0.62, abs=1e-3), 0.0)
+
+
 def test_n1_kick_that_never_returns_fails():
     # n1 settles at 1.0 V from its peak and never passes below it
     time = np.arange(0, 5e-6, 1e-9)
@@ -425,7 +463,81 @@ def test_wake_deck_keeps_the_wakeup_bench():
     for line in bench.splitlines():
         if line.startswith(("vdd", "vsrc", "vena", "rena", "rkeep", "vkeep", "xdut", "tran")):
             assert line in text
-    assert ".include header.spice" in text and "wrdata tail.txt itail v(xdut.xcore.n1)" in text
+    assert ".include header.spice" in text and "wrdata tail.txt itail v(xdut.xcore.n1) v(xdut.bias_wait)" in text
+
+
+def test_chop_deck_keeps_the_chop_bench_at_one_temperature():
+    text = blocks.chop_deck("header.spice", "netlist.spice")
+    with open(blocks.CHOP) as handle:
+        bench = handle.read()
+    for line in bench.splitlines():
+        if line.startswith(("vdd", "vchop", "vclk", "rclk", "rchop", "xdut", "XCbus", "vb")):
+            assert line in text
+    assert text.splitlines()[0] == bench.splitlines()[0]
+    assert "option temp" not in text and text.count("tran ") == 1
+    assert "vsrc  src  0   1.1\n" in text and ".param settle  = 6\n" in text and "tran 10n 82u 0 10n" in text
+
+
+def test_chop_deck_of_a_changed_bench_fails(monkeypatch, tmp_path):
+    path = os.path.join(tmp_path, "chop.sp")
+    with open(path, "w") as handle:
+        handle.write("Changed bench\n.include cells/arbquad.spice\n.control\n.endc\n.end\n")
+    monkeypatch.setattr(blocks, "CHOP", path)
+    with pytest.raises(MeasureError):
+        blocks.chop_deck("header.spice", "netlist.spice")
+
+
+def chop_wave(folder, plain, first, later, residual, clock_sign=1):
+    """A chop run: plain offset before 2 us, phase levels +/- first in the
+    first period and +/- later from the second, about residual, with the
+    clock rising at 7 us, 17 us and so on."""
+    time = np.arange(0, 82e-6, 10e-9)
+    clock = np.where(((time - 7e-6) % 10e-6 < 5e-6) & (time >= 7e-6), 1.8, 0.0)
+    high = clock > 0.9
+    swing = np.where(time < 12e-6, first, later)
+    offset = np.where(time < 2e-6, plain, residual + np.where(high, -1, 1) * clock_sign * swing)
+    vin = np.full(len(time), 1.1)
+    path = os.path.join(folder, "chop.txt")
+    np.savetxt(path, np.column_stack([time, vin, time, vin + offset, time, clock, time, np.full(len(time), 450e-6)]))
+
+
+def test_chop_figures_of_a_known_wave(tmp_path):
+    chop_wave(str(tmp_path), 0.4e-3, 0.3e-3, 0.1e-3, 0.05e-3)
+    parameters, transistors = blocks.chop_figures(str(tmp_path))
+    assert parameters["chop_share"] == pytest.approx(0.75, rel=0.01)
+    assert parameters["chop_residual"] == pytest.approx(0.05e-3 - 0.25 * 0.4e-3, abs=1e-6)
+    assert parameters["chop_ripple_share"] == pytest.approx(0.2e-3 / 0.6e-3, rel=0.01)
+    assert transistors["chop_ripple_mv"] == pytest.approx(0.2, rel=0.01)
+    assert transistors["chop_offset_mv"] == pytest.approx(0.05, abs=1e-3)
+    assert transistors["chop_plain_mv"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_chop_figures_of_a_reversed_phase(tmp_path):
+    chop_wave(str(tmp_path), 0.4e-3, 0.3e-3, 0.1e-3, 0.05e-3, clock_sign=-1)
+    parameters, _ = blocks.chop_figures(str(tmp_path))
+    assert parameters["chop_share"] == pytest.approx(-0.75, rel=0.01)
+    assert parameters["chop_ripple_share"] == pytest.approx(0.2e-3 / 0.6e-3, rel=0.01)
+
+
+def test_chop_figures_without_a_plain_offset_fail(tmp_path):
+    chop_wave(str(tmp_path), 0.0, 0.3e-3, 0.1e-3, 0.05e-3)
+    with pytest.raises(MeasureError):
+        blocks.chop_figures(str(tmp_path))
+
+
+def test_chop_figures_with_a_still_clock_fail(tmp_path):
+    chop_wave(str(tmp_path), 0.4e-3, 0.3e-3, 0.1e-3, 0.05e-3)
+    path = os.path.join(str(tmp_path), "chop.txt")
+    data = np.loadtxt(path)
+    data[:, 5] = 0.0
+    np.savetxt(path, data)
+    with pytest.raises(MeasureError):
+        blocks.chop_figures(str(tmp_path))
+
+
+def test_chop_figures_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.chop_figures(str(tmp_path))
 
 
 def test_wake_deck_of_a_changed_bench_fails(monkeypatch, tmp_path):
