@@ -792,6 +792,11 @@ def unmeasured_rows(figures):
     return [name for name, (figure, _, _) in model_rows().items() if figure not in figures]
 
 
+# A model without the wait returns the drivers when the bias starts, where
+# the tail current reaches a quarter of its final value (0.35 us at tt).
+WAKE_BIAS_START = 0.35e-6
+
+
 def wrong_model(folder, name, change):
     """The tt case with one entry changed at both inputs."""
     path = os.path.join(folder, "params.txt")
@@ -809,7 +814,8 @@ def against_transistors(folder, parameters):
     loops = {vin: {key: measured[f"{key}_{model.tag(vin)}"] for key in ("gain_db", "ugf_hz", "pm_deg")}
              for vin in blocks.INPUTS}
     transistors = {f"slew_{edge}_v_per_us": measured[f"slew_{edge}_v_per_us"] for edge in model.SLEW_EDGES}
-    transistors.update({name: measured[name] for name in ("wake_us", "wake_overshoot_mv", "wake_low_v", "sleep_bus_v")})
+    transistors.update({name: measured[name] for name in ("wake_us", "wake_overshoot_mv", "wake_low_v", "sleep_bus_v",
+                                                          "chop_ripple_mv")})
     return model.compare(model.model_figures(str(folder), parameters, measured["sleep_bus_v"]), loops, CHECKS, transistors)
 
 
@@ -822,16 +828,17 @@ def test_model_rows_cover_the_errors_against_the_transistors():
 def test_committed_tt_model_meets_every_model_row(tmp_path):
     figures = against_transistors(tmp_path, TT_PARAMETERS)
     assert missed_rows(figures) == []
-    # the chopped stage has no transistor ripple yet to compare with
-    assert unmeasured_rows(figures) == ["model_chop_ripple_error"]
+    assert unmeasured_rows(figures) == []
 
 
 @pytest.mark.parametrize("name, change, expected", [
     ("gm_s2", lambda value: 0.0, "model_gain_error"),
     ("c_bus", lambda value: 1e-15, "model_pm_error"),
     ("c_miller", lambda value: 1.12 * value, "model_pm_error"),
-    ("t_kick", lambda value: 0.0, "model_wake_error"),
-], ids=["four-stage path removed", "bus capacitance near zero", "miller capacitance 12 % high", "wake-up kick left out"])
+    ("t_wake", lambda value: WAKE_BIAS_START, "model_wake_error"),
+    ("chop_ripple_share", lambda value: 0.5 * value, "model_chop_ripple_error"),
+], ids=["four-stage path removed", "bus capacitance near zero", "miller capacitance 12 % high",
+        "wake-up wait left out", "chop ripple halved"])
 def test_wrong_model_fails_a_row(tmp_path, name, change, expected):
     figures = against_transistors(tmp_path, wrong_model(str(tmp_path), name, change))
     assert expected in missed_rows(figures)

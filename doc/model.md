@@ -87,7 +87,9 @@ and cmp follows (trial_offset > c) after cmp_delay, with every change of code, v
 
 When ena falls the drivers are off and the bus holds its charge, as in trim mode, and idd drops from i_run to i_sleep. Another driver of the chip may set the bus meanwhile, which a testbench stands for with hold_bus(level). The trim logic keeps trim_en low in power-down, and cmp is high as in normal mode.
 
-After ena rises the model does nothing for t_wake, the time that the bias takes to start. The start of the bias leaves n1 far above its working level, near v_n1_wake, for a further t_kick, while XMf1 sinks its full current and pulls the bus towards ground. The model holds n1 at v_n1_wake for t_kick with the bus limited to the rails, then puts every internal state back at its working level and lets the bus slew up from where the kick left it. During that slew the pair's current limit is tail_wake_share times i_tail, the share of its tail current that the bias gives when the kick ends, and it returns to i_tail once the bus has settled. A second fall of ena before t_wake has passed cancels the wake-up.
+After ena rises the drivers stay off for t_wake, until bias_wait falls, and S2 stays parked, so n1 sits at its working level meanwhile. The model then puts every internal state at its working level, as at the end of a trim, and lets the bus settle from its held level with the full tail current. A second fall of ena before t_wake has passed cancels the wake-up.
+
+Two further entries remain for a return that finds the bias unsettled: n1 held at v_n1_wake for t_kick after the return, and a slew on the share tail_wake_share of the tail current until the bus has settled. The wake-up run gives t_kick = 0 at every corner and a tail current at or above its final value when the drivers return, so neither acts in the figures of section 5.1.
 
 ### 2.7 Chop mode
 
@@ -95,7 +97,7 @@ In chop mode the offset on the bus becomes
 
     bus_offset(code) = (1 - chop_share) offset(code) + chop_residual +/- chop_ripple_share chop_share offset(code)
 
-with the sign changing at every edge of chop_clk (minus while chop_clk is high). chop_share is the share of the offset that arises inside the chopper, chop_residual the offset that the chopper leaves, and chop_ripple_share the share of the chopped offset that the ripple reduction leaves on the bus. The bus follows each step of the target through the network of section 2.3, so the ripple keeps the edges of the follower's settling. Without ripple reduction and with the whole offset inside the chopper, the ripple is twice the trimmed offset peak to peak and the mean offset is zero. The comparator of trim mode still decides on offset(code).
+with the sign changing at every edge of chop_clk (minus while chop_clk is high). chop_share is the share of the offset that the chopper modulates, signed so that the phase with chop_clk low carries +chop_share offset(code), chop_residual the offset that the chopper leaves, and chop_ripple_share the share of the chopped offset that the ripple reduction leaves on the bus. The bus follows each step of the target through the network of section 2.3, so the ripple keeps the edges of the follower's settling. Without ripple reduction and with the whole offset inside the chopper, the ripple is twice the trimmed offset peak to peak and the mean offset is zero. The comparator of trim mode still decides on offset(code).
 
 The model carries no noise. An estimate of the chop-mode noise, from the plain-mode .noise with the flicker noise of the chopped devices held below the chopper frequency at its level there, is printed by the noise bench and described in doc/notes/noise.md.
 
@@ -122,15 +124,16 @@ The model bench (`signoff sim signoff/arbquad.toml model --corner X`, benches/mo
 | offset samples | 48 runs of the follower at 1.1 V, code 10000, kit mismatch on, seeds 1 to 48 | vout - vin of each | offset_sigma |
 | comparator threshold | 4 runs in trim mode at 1.1 V, code 10000, seeds 1 to 4, a probe current out of trimb swept by 40 nA and then by 2 nA across the fall of cmp; the same probe in normal mode at 0, 100 nA and 200 nA | follower offset at the probe current where cmp falls, plus offset_extra | cmp_offset, cmp_offset_sigma |
 | noise | follower at 1.1 V, code 10000, source resistor noiseless, .noise from 100 Hz to 100 MHz | input-referred density, weighted by sinc^2(pi f cmp_delay) above 1 / 110 us | cmp_noise |
-| wake-up | the deck of the wakeup bench (benches/wakeup.sp): supply and 1.2 V input ramp up, ena falls at 30 us and rises at 90 us, a keeper holds the bus at 1.0 V through 20 kohm; a tail replica and n1 are written too | supply current before ena falls and in power-down; tail current and n1 after ena rises; the wakeup bench's own figures | i_run, i_sleep, t_wake, v_n1_wake, t_kick, tail_wake_share; transistor wake-up time and bus levels |
+| wake-up | the deck of the wakeup bench (benches/wakeup.sp): supply and 1.2 V input ramp up, ena falls at 30 us and rises at 90 us, a keeper holds the bus at 1.0 V through 20 kohm; a tail replica, n1 and bias_wait are written too | supply current before ena falls and in power-down; fall of bias_wait, n1 and tail current after ena rises; the wakeup bench's own figures | i_run, i_sleep, t_wake, v_n1_wake, t_kick, tail_wake_share; transistor wake-up time and bus levels |
+| chop | the deck of the chop bench (benches/chop.sp) at the corner's temperature, input 1.1 V, code 10000, chop from 2 us, chop_clk at 100 kHz, six periods to settle and two to read, 82 us | bus offset before chop rises, in each phase of the first period and over the last two periods | chop_share, chop_residual, chop_ripple_share; transistor chop-mode ripple and offset |
 
 Each port is driven with the other two held, so the three port runs together describe the linear core exactly; rebuilt from the raw port data, the follower loop lies within 0.1 % of the Tian probe at every corner (1.0 V input). The fits use a least-squares solve for the coefficients that enter linearly and a simplex search for the time constants, and a fit that leaves more than 15 % rms relative error stops the bench. A unit moved onto trima acts as the inp device carrying more current, so each bit weight is its change of differential sink current over gm1; the sum of the weights agrees with the transistor follower's offsets at codes 00000 and 11111 within 0.26 % at every corner. offset_sigma is the spread of the untrimmed offset at the reset code over the 48 offset samples of the same run. Each sample's header is the corner's header with the kit's mismatch switched on and the sample's seed in place, as signoff writes it for a mismatch sample (doc/notes/model-offset-samples.md). The sigma of 48 samples has a relative standard error of about 10 %.
 
 The comparator threshold is referred to the follower input. In trim mode the probe current out of trimb moves the trial offset as a DAC unit does, and cmp falls where the trial offset meets the comparator's threshold; the follower offset at that current, measured with the same probe in normal mode, plus the extra unit's half step gives the threshold that the search actually applies, zero for an ideal comparator. The held nodes of trim mode float at DC, so that deck gives every node a 1 Tohm shunt. The noise of a decision is an estimate from .noise, since ngspice's devices are silent in transient: the comparator settles for cmp_delay after each code step, which weights the input noise by sinc^2(pi f cmp_delay), and noise slower than one trim (110 us with trim_en high) acts on every decision and on the trimmed follower alike and is left out.
 
-The wake-up entries are read from the wake-up run as follows. i_run is the mean supply current over the 5 us before ena falls, and i_sleep the wakeup bench's sleep_idd_na. t_wake runs from the rise of ena to the first time the tail current reaches 25 % of its final value; at fast_hot_low the tail current takes about 6 us to reach 90 % while the amplifier runs from 0.5 us, so a later mark would miss the start. v_n1_wake is the highest n1 level within 0.3 us of that mark, t_kick the time from the mark until n1 first falls back below its final level, and tail_wake_share the tail current at the end of the kick over its final value. The deck is the wakeup bench's own, with lines added, so its transistor figures are those of that bench; a change to the bench that removes a line the model bench edits stops the model bench.
+The wake-up entries are read from the wake-up run as follows. i_run is the mean supply current over the 5 us before ena falls, and i_sleep the wakeup bench's sleep_idd_na. t_wake runs from the rise of ena to the last fall of bias_wait through half its high level, where the drivers return. v_n1_wake is the highest n1 level within 0.3 us of that return and t_kick the time from the return until n1 first falls back below its final level, both taken only where n1 rises more than 50 mV above its final level (otherwise v_n1_wake is that level and t_kick is 0). tail_wake_share is the tail current at the end of the kick over its final value, and a share above one is taken as one. The deck is the wakeup bench's own, with lines added, so its transistor figures are those of that bench; a change to the bench that removes a line the model bench edits stops the model bench.
 
-The chopped input stage is not in the circuit yet, so chop_share, chop_residual and chop_ripple_share are written as 1, 0 and 1 with a note in the file: the whole offset inside the chopper, no residual and no ripple reduction. They are to come from the chopper's own benches (the offset of the chopped devices alone and the residual of the ripple reduction) at the same corner.
+The chop entries are read from the chop run as follows, with O the bus offset before chop rises (mean of vout - vin from 1.0 us to 1.9 us) and the first period taken from the first rise of chop_clk. The chopper modulates m, half of the mean offset over the last 2.5 us of the phase with chop_clk low less that over the last 2.5 us of the following phase, and chop_share is m / O. chop_residual is the mean offset over the last two whole periods less (1 - chop_share) O, so the model's mean offset in chop mode is that of the transistors. chop_ripple_share is the peak-to-peak bus over the same two periods, spikes at the edges included, over 2 |m|. The last two periods are read by the functions of the chop bench (benches/chop.py). The correction already acts during the first period, so m is a lower bound of the modulated offset and the ripple share is counted against it. The deck is the chop bench's own with its control section replaced by one transient at the corner's temperature; a change to the lines that the model bench edits stops the model bench. The entries are written at both inputs.
 
 The logic bench takes its parameters from the same block benches without the step, the mismatch samples and the noise run, which its testbench does not use, and writes offset_sigma, cmp_offset, cmp_offset_sigma and cmp_noise as zero with a note in the file.
 
