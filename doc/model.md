@@ -323,7 +323,7 @@ The tests of tests/test_model.py run the model on the parameters of the tt run (
 | c_miller 12 % high | 11.37 | 0.01 | 3.78 | 16.7 | 5.0 | model_pm_error, model_slew_rise_error |
 | gm_n2h negated, positive feedback at DC | | | | | | the bench stops: loop phase -180 deg at 10 mHz |
 
-A fifth case leaves out the n1 kick of the wake-up (t_kick = 0): the model then wakes in 0.966 us against 1.453 us, an error of 33.5 %, and misses model_wake_error; its other figures are those of the unchanged model. The wake-up entries of the tt case come from the schematic run of section 5.1.
+Two cases change the power-down and chop entries, which in the tt case come from the schematic run of section 5.1 (tests/cases/model_params_tt.txt gives the command). A model without the wait, whose drivers return when the bias starts (t_wake = 0.35 us, the time that the tail current took to reach a quarter of its final value at tt before the wait was added), wakes in 0.651 us against 2.295 us for the transistors, an error of 71.6 %, and misses model_wake_error. With chop_ripple_share halved the model ripple is 0.134 mV against 0.268 mV, an error of 50.1 %, and the model misses model_chop_ripple_error. The unchanged case wakes in 2.201 us (4.1 %) with a ripple of 0.268 mV (0.27 %). The other figures of both cases are those of the unchanged model.
 
 With gm_s2 = 0 the model gain is 103.6 dB against 121.2 dB on the transistors, and the unity-gain frequency row alone would pass it. The c_miller case is caught with little room, 0.8 deg beyond the margin row and 1.7 % beyond the slew row.
 
@@ -331,4 +331,6 @@ With gm_s2 = 0 the model gain is 103.6 dB against 121.2 dB on the transistors, a
 
 The parameters are fitted at two inputs and interpolated between them. The comparator delay is the one measured at about two steps of overdrive and is used for every decision, whereas a smaller overdrive is slower in the transistors. The bus disturbance on entering and leaving trim mode (trim bench, up to 14.9 mV) is not modelled. Leakage of the held bus in trim mode is not modelled either, nor is the faster rising slew of the transistors. The model has no mismatch of its own beyond the input offset, the DAC units, the comparator threshold and the decision noise that a testbench sets.
 
-The wake-up is a sequence taken from one transistor run at each corner (bias start, n1 kick, slew on a share of the tail current), not a model of the start-up circuit, and the overshoot of up to 1 mV that the transistors show at the hot corners is not in it. A wake-up from a bus level other than the one of the run keeps the same kick. In chop mode the edges are those of the follower's settling, without the charge-injection spikes of the switches, and the chop entries are not measured until the chopped stage exists.
+The wake-up is a wait taken from one transistor run at each corner, the time until bias_wait falls, followed by the return of the drivers as at a trim exit. It is not a model of the bias start or of the wait's ramp, and the undershoot of under 1 mV and the overshoot of up to 2.5 mV that the transistors show around the return are not in it.
+
+In chop mode the bus steps between two levels at each edge of chop_clk and follows each step through the network of section 2.3. The transistors' spikes at the edges are not modelled as such. Their share of the peak-to-peak ripple is folded into chop_ripple_share, so the model's ripple has the transistors' height but not their shape, and its step between the two levels is larger than the transistors'. The chop entries come from the same run that gives the transistor ripple, so model_chop_ripple_error checks that the model carries them through its network, its phase and its interpolation in vin to the bus, not that it predicts the ripple of another circuit. The entries are measured at one input (1.1 V) and at the corner's own temperature, and written at both inputs.

@@ -11,3 +11,5 @@ The same view missed by 266 % at fast_hot_low (6.83 us against 1.87 us, same com
 The drop of the bus to a few millivolts for about 0.3 us at every wake-up is a property of the power-down circuit, not of the model. The wakeup bench's overshoot figure does not see it, since it counts only the rise above the final level.
 
 The circuit has since been changed so that the drivers stay off and S2 stays parked for 1.8 us to 3.0 us after ena rises, and the bus no longer drops (doc/notes/wake-dip.md). The view above still models the kick, and it missed model_wake_error at tt with 36.4 % after that change (model 1.496 us, transistors 2.353 us), so it must follow the wait before the row is met again.
+
+The wake-up view now waits for the drivers instead. t_wake is read as the time from the rise of ena to the last fall of bias_wait through half its high level, and the model then returns every internal state to its working level, as at a trim exit, and lets the bus settle from its held level on the full tail current. The kick is still read, now from the return of the drivers and only where n1 rises more than 50 mV above its final level, and the wake-up deck gave none. The tt run of the model bench with the schematic core (`signoff sim signoff/arbquad.toml model --corner tt --schematic -j 1`, 2026-12-25 from 13:20 UTC, commit 5cf36ae) wrote the parameters, with t_wake = 1.900 us, but its model testbench stalled in the chop run (doc/notes/model-chop.md) and was stopped. The model testbench was then run on that parameter file alone (model_figures of benches/model.py, 13:37 UTC): the model woke in 2.243 us against 2.295 us for the transistors, an error of 2.2 %, and its bus stayed at 1.0 V until the drivers returned, against a lowest level of 0.99963 V for the transistors. doc/model.md gives the five corners.
