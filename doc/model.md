@@ -279,6 +279,62 @@ The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/
 
 The model bench compares the model's wake-up with the transistors' wake-up run of the same bench, both read by the same rule: the time from the rise of ena until the bus stays within 1 mV of its value at the end of the run, the rise above that value, and the lowest bus level after ena rises. The model wakes from the bus level that the transistors reach in power-down (1.0 V, set by the keeper), passed to its testbench. The chop-mode figures are at 1.1 V and code 10000 without mismatch, with chop_clk at 100 kHz, over six chopper periods after four periods of settling.
 
+The runs below were made on 2026-12-25 at commit c385842 with the amplifier core as its schematic: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_low --schematic -j 2 --out /tmp/m2/sch`, from 14:02 UTC. Under the load of the machine at the time, tt took 10 min 53 s and slow_cold 10 min 4 s of wall time, of which the chop deck took 33 s and 34 s, and the wake-up deck about as long. The corners marked not run had not finished when these figures were written.
+
+The table below gives the figures of that run.
+
+| Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_hot_low |
+|---|---|---|---|---|---|---|---|
+| model_wake_us |  |  | 2.243 | 2.698 | not run | not run | not run |
+| transistor_wake_us |  |  | 2.295 | 2.829 | not run | not run | not run |
+| wake_error_pct | model_wake_error | at most 20 % | 2.2 | 4.6 | not run | not run | not run |
+| model_wake_low_v |  |  | 1.0000 | 1.0000 | not run | not run | not run |
+| transistor_wake_low_v |  |  | 0.9996 | 0.9997 | not run | not run | not run |
+| model_wake_overshoot_mv |  |  | 0.000 | 0.000 | not run | not run | not run |
+| transistor_wake_overshoot_mv |  |  | 0.816 | 0.000 | not run | not run | not run |
+| model_run_idd_ua |  |  | 471.6 | 337.9 | not run | not run | not run |
+| model_sleep_idd_na |  |  | 6.24 | 2.3 | not run | not run | not run |
+| model_chop_ripple_mv |  |  | 0.269 | 0.341 | not run | not run | not run |
+| transistor_chop_ripple_mv |  |  | 0.268 | 0.341 | not run | not run | not run |
+| chop_ripple_error_pct | model_chop_ripple_error | at most 25 % | 0.09 | 0.09 | not run | not run | not run |
+| model_chop_residual_mv |  |  | -0.058 | -0.031 | not run | not run | not run |
+| transistor_chop_offset_mv |  |  | -0.059 | -0.032 | not run | not run | not run |
+| ugf_error_pct |  |  | 0.36 | 0.53 | not run | not run | not run |
+| gain_error_db |  |  | 0.012 | 0.008 | not run | not run | not run |
+| pm_error_deg |  |  | 0.50 | 1.17 | not run | not run | not run |
+| slew_rise_error_pct |  |  | 9.5 | 9.5 | not run | not run | not run |
+| slew_fall_error_pct |  |  | 3.8 | 0.9 | not run | not run | not run |
+| model_residual_mv |  |  | 0.449 | 0.454 | not run | not run | not run |
+
+The wake-up and chop entries of the same runs are given below.
+
+| Corner | t_wake (us) | t_kick (us) | tail_wake_share | chop_share | chop_residual (mV) | chop_ripple_share |
+|---|---|---|---|---|---|---|
+| tt | 1.900 | 0.000 | 1.032 | -0.916 | -0.807 | 0.375 |
+| slow_cold | 2.344 | 0.000 | 1.149 | -0.949 | -0.842 | 0.432 |
+| slow_hot | not run | | | | | |
+| fast_hot | not run | | | | | |
+| fast_hot_low | not run | | | | | |
+
+The drivers return on the fall of bias_wait, and the wait is most of the wake-up time at every corner. The bound of 20 % on the wake-up time is counted against the larger of the transistor time and 0.5 us, so that a wake-up time near zero cannot blow the error up. It separates this view from the earlier ones of doc/notes/model-wake.md and from a model without the wait (section 6, 71.6 % at tt).
+
+The row model_chop_ripple_error compares the model ripple with the transistors' ripple in the same run, in percent of the larger of the transistor ripple and 0.05 mV (a quarter of the 0.2 mV peak-to-peak ripple that the chop mode is designed for), at most 25 %. The bound is kept as written. Because chop_ripple_share is taken from the same chop run, the row measures what the model loses between its entries and its bus (settling of the network between the levels, the interpolation of offset(code) in vin, and the sign of the phase), not a prediction. chop_share comes out negative at every corner because the phase with chop_clk low carries the offset reversed (doc/notes/model-chop.md), and chop_residual then holds the plain offset twice over as well as the residual of the chopper. The model's mean offset in chop mode, model_chop_residual_mv, differs from the transistors' transistor_chop_offset_mv by the difference between the plain offset read in the chop deck and offset_reset interpolated to 1.1 V.
+
+The bench was first run on the drawn core, once the core with the chopper switches was drawn on main (`signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_low -j 2 --out /tmp/m2/all`, commit 61014c9, 2026-12-25 from 13:41 UTC). On the extracted core a corner takes about five times as long as on the schematic. The drive deck alone took 3 min 38 s per input at tt, and tt was stopped by the bench's 20-minute limit during its comparator threshold runs. slow_cold completed in 15 min 43 s, of which the chop deck took 58 s. It met every model row, with wake_error_pct 7.7 % (model 2.605 us, transistors 2.823 us) and chop_ripple_error_pct 1.3 %. Its transistor ripple, however, was 8.39 mV, against 0.268 mV at tt on the schematic. Between the edges the two phase levels lie 0.08 mV apart, as on the schematic, but each edge of chop_clk leaves a spike on the bus that spans the 8.39 mV, and a larger kick on vin through its 1 kohm source (vout - vin from -11.3 mV to 22.0 mV). chop_ripple_share (10.7) folds those spikes into the two levels, so the model then steps by 8.5 mV where the transistors step by 0.08 mV. The run was stopped after slow_cold to make the schematic run above within the time available, and slow_hot, fast_hot and fast_hot_low were not completed on the extracted core.
+
+The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/wtm/logic-tt -j 1`, commit 1606618, on 2026-12-25 from 07:27:34 UTC for 68.5 s) simulated the blocks at tt and ran tests/logic/tb_arbquad_model.sv around the model: 237 trims from reset, from trim_start edges, restarted in the first wait, restarted and reset in the middle of a search, and 24 with a random cmp, 17967 checks, failures = 0, and reset_unknowns = 0 from the reset test. A reference of the sequence in the testbench predicts code, trim_en, park and trim_done at every clock edge from trim_start and cmp as sampled at each rising edge, and the outputs are compared with it a nanosecond after every clock edge. In the random-cmp trims the comparator input of the logic is forced to a new level at every falling edge, so that the code shows which edge each decision samples. Three sequence slips are kept as patches in tests/logic/slips/ and tests/test_logic_slips.py applies each to a copy and runs the testbench on tests/cases/model_params.txt, where each must fail it. The table gives the failed checks of each, against 0 of 17973 for the unpatched logic on that case.
+
+| Patch | Slip | Failed checks |
+|---|---|---|
+| wait_code.patch | code 10000 during the wait instead of 00000 | 1824 |
+| restart_keeps_code.patch | a restart keeps the old code during its wait | 492 |
+| cmp_one_flop.patch | cmp through one flop instead of two | 943 |
+| tests/faults/trim_decision_sense.patch | the decision of every bit inverted | 11296 |
+
+### 5.1 Power-down and chop mode
+
+The model bench compares the model's wake-up with the transistors' wake-up run of the same bench, both read by the same rule: the time from the rise of ena until the bus stays within 1 mV of its value at the end of the run, the rise above that value, and the lowest bus level after ena rises. The model wakes from the bus level that the transistors reach in power-down (1.0 V, set by the keeper), passed to its testbench. The chop-mode figures are at 1.1 V and code 10000 without mismatch, with chop_clk at 100 kHz, over six chopper periods after four periods of settling.
+
 The runs below were made on 2026-12-25 at commit 29db039 with the amplifier core as its schematic, because the drawn core of this branch does not hold the power-down devices: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot --schematic -j 1` and `--corner fast_hot,fast_hot_low`, both from 12:08 UTC. One corner took 2 min 46 s to 3 min 21 s, of which the wake-up deck takes about 13 s and the power-down and chop runs of the model testbench less than 1 s. On the schematic the same runs met every earlier model row, with unity-gain frequency errors of 0.34 % to 1.37 %, gain errors of 0.054 dB at most, margin errors of 0.99 deg at most and slew errors of 10.5 % at most (rising, slow_cold). slow_cold first failed in the hold-gate fit on the schematic, whose hold gate shows no overlap share within the fit band (the ratio falls as a single pole to 100 MHz); the fit now starts the zero four decades above the pole when its linear estimate finds none.
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_hot_low |
