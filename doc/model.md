@@ -89,7 +89,7 @@ When ena falls the drivers are off and the bus holds its charge, as in trim mode
 
 After ena rises the drivers stay off for t_wake, until bias_wait falls, and S2 stays parked, so n1 sits at its working level meanwhile. The model then puts every internal state at its working level, as at the end of a trim, and lets the bus settle from its held level with the full tail current. A second fall of ena before t_wake has passed cancels the wake-up.
 
-Two further entries remain for a return that finds the bias unsettled: n1 held at v_n1_wake for t_kick after the return, and a slew on the share tail_wake_share of the tail current until the bus has settled. The wake-up run gives t_kick = 0 at every corner and a tail current at or above its final value when the drivers return, so neither acts in the figures of section 5.1.
+Two further entries remain for a return that finds the bias unsettled: n1 held at v_n1_wake for t_kick after the return, and a slew on the share tail_wake_share of the tail current until the bus has settled. The wake-up runs of section 5.1 give t_kick = 0 and a tail current at or above its final value when the drivers return, so neither acts in their figures.
 
 ### 2.7 Chop mode
 
@@ -316,9 +316,9 @@ The wake-up and chop entries of the same runs are given below.
 | fast_hot | not run | | | | | |
 | fast_hot_low | not run | | | | | |
 
-The drivers return on the fall of bias_wait, and the wait is most of the wake-up time at every corner. The bound of 20 % on the wake-up time is counted against the larger of the transistor time and 0.5 us, so that a wake-up time near zero cannot blow the error up. It separates this view from the earlier ones of doc/notes/model-wake.md and from a model without the wait (section 6, 71.6 % at tt).
+The drivers return on the fall of bias_wait, and the wait is most of the wake-up time at every corner that was run. The bound of 20 % on the wake-up time is counted against the larger of the transistor time and 0.5 us, so that a wake-up time near zero cannot blow the error up. It separates this view from the earlier ones of doc/notes/model-wake.md and from a model without the wait (section 6, 71.6 % at tt).
 
-The row model_chop_ripple_error compares the model ripple with the transistors' ripple in the same run, in percent of the larger of the transistor ripple and 0.05 mV (a quarter of the 0.2 mV peak-to-peak ripple that the chop mode is designed for), at most 25 %. The bound is kept as written. Because chop_ripple_share is taken from the same chop run, the row measures what the model loses between its entries and its bus (settling of the network between the levels, the interpolation of offset(code) in vin, and the sign of the phase), not a prediction. chop_share comes out negative at every corner because the phase with chop_clk low carries the offset reversed (doc/notes/model-chop.md), and chop_residual then holds the plain offset twice over as well as the residual of the chopper. The model's mean offset in chop mode, model_chop_residual_mv, differs from the transistors' transistor_chop_offset_mv by the difference between the plain offset read in the chop deck and offset_reset interpolated to 1.1 V.
+The row model_chop_ripple_error compares the model ripple with the transistors' ripple in the same run, in percent of the larger of the transistor ripple and 0.05 mV (a quarter of the 0.2 mV peak-to-peak ripple that the chop mode is designed for), at most 25 %. The bound is kept as written. Because chop_ripple_share is taken from the same chop run, the row measures what the model loses between its entries and its bus (settling of the network between the levels, the interpolation of offset(code) in vin, and the sign of the phase), not a prediction. chop_share comes out negative at every corner that was run because the phase with chop_clk low carries the offset reversed (doc/notes/model-chop.md), and chop_residual then holds the plain offset twice over as well as the residual of the chopper. The model's mean offset in chop mode, model_chop_residual_mv, differs from the transistors' transistor_chop_offset_mv by the difference between the plain offset read in the chop deck and offset_reset interpolated to 1.1 V.
 
 The bench was first run on the drawn core, once the core with the chopper switches was drawn on main (`signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_low -j 2 --out /tmp/m2/all`, commit 61014c9, 2026-12-25 from 13:41 UTC). On the extracted core a corner takes about five times as long as on the schematic. The drive deck alone took 3 min 38 s per input at tt, and tt was stopped by the bench's 20-minute limit during its comparator threshold runs. slow_cold completed in 15 min 43 s, of which the chop deck took 58 s. It met every model row, with wake_error_pct 7.7 % (model 2.605 us, transistors 2.823 us) and chop_ripple_error_pct 1.3 %. Its transistor ripple, however, was 8.39 mV, against 0.268 mV at tt on the schematic. Between the edges the two phase levels lie 0.08 mV apart, as on the schematic, but each edge of chop_clk leaves a spike on the bus that spans the 8.39 mV, and a larger kick on vin through its 1 kohm source (vout - vin from -11.3 mV to 22.0 mV). chop_ripple_share (10.7) folds those spikes into the two levels, so the model then steps by 8.5 mV where the transistors step by 0.08 mV. The run was stopped after slow_cold to make the schematic run above within the time available, and slow_hot, fast_hot and fast_hot_low were not completed on the extracted core.
 
