@@ -279,7 +279,7 @@ The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/
 
 The model bench compares the model's wake-up with the transistors' wake-up run of the same bench, both read by the same rule: the time from the rise of ena until the bus stays within 1 mV of its value at the end of the run, the rise above that value, and the lowest bus level after ena rises. The model wakes from the bus level that the transistors reach in power-down (1.0 V, set by the keeper), passed to its testbench. The chop-mode figures are at 1.1 V and code 10000 without mismatch, with chop_clk at 100 kHz, over six chopper periods after four periods of settling.
 
-The runs below were made on 2026-12-25 at commit c385842 with the amplifier core as its schematic: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_low --schematic -j 2 --out /tmp/m2/sch`, from 14:02 UTC. Under the load of the machine at the time, tt took 10 min 53 s and slow_cold 10 min 4 s of wall time, of which the chop deck took 33 s and 34 s, and the wake-up deck about as long. The corners marked not run had not finished when these figures were written.
+The runs below were made on 2026-12-25 at commit c385842 with the amplifier core as its schematic: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_low --schematic -j 2 --out /tmp/m2/sch`, from 14:02 UTC. Under the load of the machine at the time, tt took 10 min 53 s and slow_cold 10 min 4 s of wall time, of which the chop deck took 33 s and 34 s, and the wake-up deck about as long. At slow_hot the model testbench stopped in the wake-up (the bus had not settled within 80 % of the run), after it had printed slews of 0.124 V/us rising and 1192 V/us falling, so that corner has no figures. Its parameter file holds ordinary values (t_wake = 2.984 us, chop_share = -1.18), and the cause was not found. fast_hot and fast_hot_low had not finished when these figures were written and are marked not run.
 
 The table below gives the figures of that run.
 
