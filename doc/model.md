@@ -87,7 +87,9 @@ and cmp follows (trial_offset > c) after cmp_delay, with every change of code, v
 
 When ena falls the drivers are off and the bus holds its charge, as in trim mode, and idd drops from i_run to i_sleep. Another driver of the chip may set the bus meanwhile, which a testbench stands for with hold_bus(level). The trim logic keeps trim_en low in power-down, and cmp is high as in normal mode.
 
-After ena rises the model does nothing for t_wake, the time that the bias takes to start. The start of the bias leaves n1 far above its working level, near v_n1_wake, for a further t_kick, while XMf1 sinks its full current and pulls the bus towards ground. The model holds n1 at v_n1_wake for t_kick with the bus limited to the rails, then puts every internal state back at its working level and lets the bus slew up from where the kick left it. During that slew the pair's current limit is tail_wake_share times i_tail, the share of its tail current that the bias gives when the kick ends, and it returns to i_tail once the bus has settled. A second fall of ena before t_wake has passed cancels the wake-up.
+After ena rises the drivers stay off for t_wake, until bias_wait falls, and S2 stays parked, so n1 sits at its working level meanwhile. The model then puts every internal state at its working level, as at the end of a trim, and lets the bus settle from its held level with the full tail current. A second fall of ena before t_wake has passed cancels the wake-up.
+
+Two further entries remain for a return that finds the bias unsettled: n1 held at v_n1_wake for t_kick after the return, and a slew on the share tail_wake_share of the tail current until the bus has settled. The wake-up runs of section 5.1 give t_kick = 0 and a tail current at or above its final value when the drivers return, so neither acts in their figures.
 
 ### 2.7 Chop mode
 
@@ -95,7 +97,7 @@ In chop mode the offset on the bus becomes
 
     bus_offset(code) = (1 - chop_share) offset(code) + chop_residual +/- chop_ripple_share chop_share offset(code)
 
-with the sign changing at every edge of chop_clk (minus while chop_clk is high). chop_share is the share of the offset that arises inside the chopper, chop_residual the offset that the chopper leaves, and chop_ripple_share the share of the chopped offset that the ripple reduction leaves on the bus. The bus follows each step of the target through the network of section 2.3, so the ripple keeps the edges of the follower's settling. Without ripple reduction and with the whole offset inside the chopper, the ripple is twice the trimmed offset peak to peak and the mean offset is zero. The comparator of trim mode still decides on offset(code).
+with the sign changing at every edge of chop_clk (minus while chop_clk is high). chop_share is the share of the offset that the chopper modulates, signed so that the phase with chop_clk low carries +chop_share offset(code), chop_residual the offset that the chopper leaves, and chop_ripple_share the share of the chopped offset that the ripple reduction leaves on the bus. The bus follows each step of the target through the network of section 2.3, so the ripple keeps the edges of the follower's settling. Without ripple reduction and with the whole offset inside the chopper, the ripple is twice the trimmed offset peak to peak and the mean offset is zero. The comparator of trim mode still decides on offset(code).
 
 The model carries no noise. An estimate of the chop-mode noise, from the plain-mode .noise with the flicker noise of the chopped devices held below the chopper frequency at its level there, is printed by the noise bench and described in doc/notes/noise.md.
 
@@ -122,15 +124,16 @@ The model bench (`signoff sim signoff/arbquad.toml model --corner X`, benches/mo
 | offset samples | 48 runs of the follower at 1.1 V, code 10000, kit mismatch on, seeds 1 to 48 | vout - vin of each | offset_sigma |
 | comparator threshold | 4 runs in trim mode at 1.1 V, code 10000, seeds 1 to 4, a probe current out of trimb swept by 40 nA and then by 2 nA across the fall of cmp; the same probe in normal mode at 0, 100 nA and 200 nA | follower offset at the probe current where cmp falls, plus offset_extra | cmp_offset, cmp_offset_sigma |
 | noise | follower at 1.1 V, code 10000, source resistor noiseless, .noise from 100 Hz to 100 MHz | input-referred density, weighted by sinc^2(pi f cmp_delay) above 1 / 110 us | cmp_noise |
-| wake-up | the deck of the wakeup bench (benches/wakeup.sp): supply and 1.2 V input ramp up, ena falls at 30 us and rises at 90 us, a keeper holds the bus at 1.0 V through 20 kohm; a tail replica and n1 are written too | supply current before ena falls and in power-down; tail current and n1 after ena rises; the wakeup bench's own figures | i_run, i_sleep, t_wake, v_n1_wake, t_kick, tail_wake_share; transistor wake-up time and bus levels |
+| wake-up | the deck of the wakeup bench (benches/wakeup.sp): supply and 1.2 V input ramp up, ena falls at 30 us and rises at 90 us, a keeper holds the bus at 1.0 V through 20 kohm; a tail replica, n1 and bias_wait are written too | supply current before ena falls and in power-down; fall of bias_wait, n1 and tail current after ena rises; the wakeup bench's own figures | i_run, i_sleep, t_wake, v_n1_wake, t_kick, tail_wake_share; transistor wake-up time and bus levels |
+| chop | the deck of the chop bench (benches/chop.sp) at the corner's temperature, input 1.1 V, code 10000, chop from 2 us, chop_clk at 100 kHz, six periods to settle and two to read, 82 us | bus offset before chop rises, in each phase of the first period and over the last two periods | chop_share, chop_residual, chop_ripple_share; transistor chop-mode ripple and offset |
 
 Each port is driven with the other two held, so the three port runs together describe the linear core exactly; rebuilt from the raw port data, the follower loop lies within 0.1 % of the Tian probe at every corner (1.0 V input). The fits use a least-squares solve for the coefficients that enter linearly and a simplex search for the time constants, and a fit that leaves more than 15 % rms relative error stops the bench. A unit moved onto trima acts as the inp device carrying more current, so each bit weight is its change of differential sink current over gm1; the sum of the weights agrees with the transistor follower's offsets at codes 00000 and 11111 within 0.26 % at every corner. offset_sigma is the spread of the untrimmed offset at the reset code over the 48 offset samples of the same run. Each sample's header is the corner's header with the kit's mismatch switched on and the sample's seed in place, as signoff writes it for a mismatch sample (doc/notes/model-offset-samples.md). The sigma of 48 samples has a relative standard error of about 10 %.
 
 The comparator threshold is referred to the follower input. In trim mode the probe current out of trimb moves the trial offset as a DAC unit does, and cmp falls where the trial offset meets the comparator's threshold; the follower offset at that current, measured with the same probe in normal mode, plus the extra unit's half step gives the threshold that the search actually applies, zero for an ideal comparator. The held nodes of trim mode float at DC, so that deck gives every node a 1 Tohm shunt. The noise of a decision is an estimate from .noise, since ngspice's devices are silent in transient: the comparator settles for cmp_delay after each code step, which weights the input noise by sinc^2(pi f cmp_delay), and noise slower than one trim (110 us with trim_en high) acts on every decision and on the trimmed follower alike and is left out.
 
-The wake-up entries are read from the wake-up run as follows. i_run is the mean supply current over the 5 us before ena falls, and i_sleep the wakeup bench's sleep_idd_na. t_wake runs from the rise of ena to the first time the tail current reaches 25 % of its final value; at fast_hot_low the tail current takes about 6 us to reach 90 % while the amplifier runs from 0.5 us, so a later mark would miss the start. v_n1_wake is the highest n1 level within 0.3 us of that mark, t_kick the time from the mark until n1 first falls back below its final level, and tail_wake_share the tail current at the end of the kick over its final value. The deck is the wakeup bench's own, with lines added, so its transistor figures are those of that bench; a change to the bench that removes a line the model bench edits stops the model bench.
+The wake-up entries are read from the wake-up run as follows. i_run is the mean supply current over the 5 us before ena falls, and i_sleep the wakeup bench's sleep_idd_na. t_wake runs from the rise of ena to the last fall of bias_wait through half its high level, where the drivers return. v_n1_wake is the highest n1 level within 0.3 us of that return and t_kick the time from the return until n1 first falls back below its final level, both taken only where n1 rises more than 50 mV above its final level (otherwise v_n1_wake is that level and t_kick is 0). tail_wake_share is the tail current at the end of the kick over its final value, and a share above one is taken as one. The deck is the wakeup bench's own, with lines added, so its transistor figures are those of that bench; a change to the bench that removes a line the model bench edits stops the model bench.
 
-The chopped input stage is not in the circuit yet, so chop_share, chop_residual and chop_ripple_share are written as 1, 0 and 1 with a note in the file: the whole offset inside the chopper, no residual and no ripple reduction. They are to come from the chopper's own benches (the offset of the chopped devices alone and the residual of the ripple reduction) at the same corner.
+The chop entries are read from the chop run as follows, with O the bus offset before chop rises (mean of vout - vin from 1.0 us to 1.9 us) and the first period taken from the first rise of chop_clk. The chopper modulates m, half of the mean offset over the last 2.5 us of the phase with chop_clk low less that over the last 2.5 us of the following phase, and chop_share is m / O. chop_residual is the mean offset over the last two whole periods less (1 - chop_share) O, so the model's mean offset in chop mode is that of the transistors. chop_ripple_share is the peak-to-peak bus over the same two periods, spikes at the edges included, over 2 |m|. The last two periods are read by the functions of the chop bench (benches/chop.py). The correction already acts during the first period, so m is a lower bound of the modulated offset and the ripple share is counted against it. The deck is the chop bench's own with its control section replaced by one transient at the corner's temperature; a change to the lines that the model bench edits stops the model bench. The entries are written at both inputs.
 
 The logic bench takes its parameters from the same block benches without the step, the mismatch samples and the noise run, which its testbench does not use, and writes offset_sigma, cmp_offset, cmp_offset_sigma and cmp_noise as zero with a note in the file.
 
@@ -276,6 +279,62 @@ The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/
 
 The model bench compares the model's wake-up with the transistors' wake-up run of the same bench, both read by the same rule: the time from the rise of ena until the bus stays within 1 mV of its value at the end of the run, the rise above that value, and the lowest bus level after ena rises. The model wakes from the bus level that the transistors reach in power-down (1.0 V, set by the keeper), passed to its testbench. The chop-mode figures are at 1.1 V and code 10000 without mismatch, with chop_clk at 100 kHz, over six chopper periods after four periods of settling.
 
+The runs below were made on 2026-12-25 at commit c385842 with the amplifier core as its schematic: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_low --schematic -j 2 --out /tmp/m2/sch`, from 14:02 UTC. Under the load of the machine at the time, tt took 10 min 53 s and slow_cold 10 min 4 s of wall time, of which the chop deck took 33 s and 34 s, and the wake-up deck about as long. At slow_hot the model testbench stopped in the wake-up (the bus had not settled within 80 % of the run), after it had printed slews of 0.124 V/us rising and 1192 V/us falling, so that corner has no figures. Its parameter file holds ordinary values (t_wake = 2.984 us, chop_share = -1.18), and the cause was not found. fast_hot and fast_hot_low had not finished when these figures were written and are marked not run.
+
+The table below gives the figures of that run.
+
+| Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_hot_low |
+|---|---|---|---|---|---|---|---|
+| model_wake_us |  |  | 2.243 | 2.698 | not run | not run | not run |
+| transistor_wake_us |  |  | 2.295 | 2.829 | not run | not run | not run |
+| wake_error_pct | model_wake_error | at most 20 % | 2.2 | 4.6 | not run | not run | not run |
+| model_wake_low_v |  |  | 1.0000 | 1.0000 | not run | not run | not run |
+| transistor_wake_low_v |  |  | 0.9996 | 0.9997 | not run | not run | not run |
+| model_wake_overshoot_mv |  |  | 0.000 | 0.000 | not run | not run | not run |
+| transistor_wake_overshoot_mv |  |  | 0.816 | 0.000 | not run | not run | not run |
+| model_run_idd_ua |  |  | 471.6 | 337.9 | not run | not run | not run |
+| model_sleep_idd_na |  |  | 6.24 | 2.3 | not run | not run | not run |
+| model_chop_ripple_mv |  |  | 0.269 | 0.341 | not run | not run | not run |
+| transistor_chop_ripple_mv |  |  | 0.268 | 0.341 | not run | not run | not run |
+| chop_ripple_error_pct | model_chop_ripple_error | at most 25 % | 0.09 | 0.09 | not run | not run | not run |
+| model_chop_residual_mv |  |  | -0.058 | -0.031 | not run | not run | not run |
+| transistor_chop_offset_mv |  |  | -0.059 | -0.032 | not run | not run | not run |
+| ugf_error_pct |  |  | 0.36 | 0.53 | not run | not run | not run |
+| gain_error_db |  |  | 0.012 | 0.008 | not run | not run | not run |
+| pm_error_deg |  |  | 0.50 | 1.17 | not run | not run | not run |
+| slew_rise_error_pct |  |  | 9.5 | 9.5 | not run | not run | not run |
+| slew_fall_error_pct |  |  | 3.8 | 0.9 | not run | not run | not run |
+| model_residual_mv |  |  | 0.449 | 0.454 | not run | not run | not run |
+
+The wake-up and chop entries of the same runs are given below.
+
+| Corner | t_wake (us) | t_kick (us) | tail_wake_share | chop_share | chop_residual (mV) | chop_ripple_share |
+|---|---|---|---|---|---|---|
+| tt | 1.900 | 0.000 | 1.032 | -0.916 | -0.807 | 0.375 |
+| slow_cold | 2.344 | 0.000 | 1.149 | -0.949 | -0.842 | 0.432 |
+| slow_hot | not run | | | | | |
+| fast_hot | not run | | | | | |
+| fast_hot_low | not run | | | | | |
+
+The drivers return on the fall of bias_wait, and the wait is most of the wake-up time at every corner that was run. The bound of 20 % on the wake-up time is counted against the larger of the transistor time and 0.5 us, so that a wake-up time near zero cannot blow the error up. It separates this view from the earlier ones of doc/notes/model-wake.md and from a model without the wait (section 6, 71.6 % at tt).
+
+The row model_chop_ripple_error compares the model ripple with the transistors' ripple in the same run, in percent of the larger of the transistor ripple and 0.05 mV (a quarter of the 0.2 mV peak-to-peak ripple that the chop mode is designed for), at most 25 %. The bound is kept as written. Because chop_ripple_share is taken from the same chop run, the row measures what the model loses between its entries and its bus (settling of the network between the levels, the interpolation of offset(code) in vin, and the sign of the phase), not a prediction. chop_share comes out negative at every corner that was run because the phase with chop_clk low carries the offset reversed (doc/notes/model-chop.md), and chop_residual then holds the plain offset twice over as well as the residual of the chopper. The model's mean offset in chop mode, model_chop_residual_mv, differs from the transistors' transistor_chop_offset_mv by the difference between the plain offset read in the chop deck and offset_reset interpolated to 1.1 V.
+
+The bench was first run on the drawn core, once the core with the chopper switches was drawn on main (`signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_low -j 2 --out /tmp/m2/all`, commit 61014c9, 2026-12-25 from 13:41 UTC). On the extracted core a corner takes about five times as long as on the schematic. The drive deck alone took 3 min 38 s per input at tt, and tt was stopped by the bench's 20-minute limit during its comparator threshold runs. slow_cold completed in 15 min 43 s, of which the chop deck took 58 s. It met every model row, with wake_error_pct 7.7 % (model 2.605 us, transistors 2.823 us) and chop_ripple_error_pct 1.3 %. Its transistor ripple, however, was 8.39 mV, against 0.268 mV at tt on the schematic. Between the edges the two phase levels lie 0.08 mV apart, as on the schematic, but each edge of chop_clk leaves a spike on the bus that spans the 8.39 mV, and a larger kick on vin through its 1 kohm source (vout - vin from -11.3 mV to 22.0 mV). chop_ripple_share (10.7) folds those spikes into the two levels, so the model then steps by 8.5 mV where the transistors step by 0.08 mV. The run was stopped after slow_cold to make the schematic run above within the time available, and slow_hot, fast_hot and fast_hot_low were not completed on the extracted core.
+
+The logic bench (`signoff sim signoff/arbquad.toml logic --corner tt --out /tmp/wtm/logic-tt -j 1`, commit 1606618, on 2026-12-25 from 07:27:34 UTC for 68.5 s) simulated the blocks at tt and ran tests/logic/tb_arbquad_model.sv around the model: 237 trims from reset, from trim_start edges, restarted in the first wait, restarted and reset in the middle of a search, and 24 with a random cmp, 17967 checks, failures = 0, and reset_unknowns = 0 from the reset test. A reference of the sequence in the testbench predicts code, trim_en, park and trim_done at every clock edge from trim_start and cmp as sampled at each rising edge, and the outputs are compared with it a nanosecond after every clock edge. In the random-cmp trims the comparator input of the logic is forced to a new level at every falling edge, so that the code shows which edge each decision samples. Three sequence slips are kept as patches in tests/logic/slips/ and tests/test_logic_slips.py applies each to a copy and runs the testbench on tests/cases/model_params.txt, where each must fail it. The table gives the failed checks of each, against 0 of 17973 for the unpatched logic on that case.
+
+| Patch | Slip | Failed checks |
+|---|---|---|
+| wait_code.patch | code 10000 during the wait instead of 00000 | 1824 |
+| restart_keeps_code.patch | a restart keeps the old code during its wait | 492 |
+| cmp_one_flop.patch | cmp through one flop instead of two | 943 |
+| tests/faults/trim_decision_sense.patch | the decision of every bit inverted | 11296 |
+
+### 5.1 Power-down and chop mode
+
+The model bench compares the model's wake-up with the transistors' wake-up run of the same bench, both read by the same rule: the time from the rise of ena until the bus stays within 1 mV of its value at the end of the run, the rise above that value, and the lowest bus level after ena rises. The model wakes from the bus level that the transistors reach in power-down (1.0 V, set by the keeper), passed to its testbench. The chop-mode figures are at 1.1 V and code 10000 without mismatch, with chop_clk at 100 kHz, over six chopper periods after four periods of settling.
+
 The runs below were made on 2026-12-25 at commit 29db039 with the amplifier core as its schematic, because the drawn core of this branch does not hold the power-down devices: `signoff sim signoff/arbquad.toml model --corner tt,slow_cold,slow_hot --schematic -j 1` and `--corner fast_hot,fast_hot_low`, both from 12:08 UTC. One corner took 2 min 46 s to 3 min 21 s, of which the wake-up deck takes about 13 s and the power-down and chop runs of the model testbench less than 1 s. On the schematic the same runs met every earlier model row, with unity-gain frequency errors of 0.34 % to 1.37 %, gain errors of 0.054 dB at most, margin errors of 0.99 deg at most and slew errors of 10.5 % at most (rising, slow_cold). slow_cold first failed in the hold-gate fit on the schematic, whose hold gate shows no overlap share within the fit band (the ratio falls as a single pole to 100 MHz); the fit now starts the zero four decades above the pole when its linear estimate finds none.
 
 | Figure | Row | Limit | tt | slow_cold | slow_hot | fast_hot | fast_hot_low |
@@ -320,7 +379,7 @@ The tests of tests/test_model.py run the model on the parameters of the tt run (
 | c_miller 12 % high | 11.37 | 0.01 | 3.78 | 16.7 | 5.0 | model_pm_error, model_slew_rise_error |
 | gm_n2h negated, positive feedback at DC | | | | | | the bench stops: loop phase -180 deg at 10 mHz |
 
-A fifth case leaves out the n1 kick of the wake-up (t_kick = 0): the model then wakes in 0.966 us against 1.453 us, an error of 33.5 %, and misses model_wake_error; its other figures are those of the unchanged model. The wake-up entries of the tt case come from the schematic run of section 5.1.
+Two cases change the power-down and chop entries, which in the tt case come from the schematic run of section 5.1 (tests/cases/model_params_tt.txt gives the command). A model without the wait, whose drivers return when the bias starts (t_wake = 0.35 us, the time that the tail current took to reach a quarter of its final value at tt before the wait was added), wakes in 0.651 us against 2.295 us for the transistors, an error of 71.6 %, and misses model_wake_error. With chop_ripple_share halved the model ripple is 0.134 mV against 0.268 mV, an error of 50.1 %, and the model misses model_chop_ripple_error. The unchanged case wakes in 2.201 us (4.1 %) with a ripple of 0.268 mV (0.27 %). The other figures of both cases are those of the unchanged model.
 
 With gm_s2 = 0 the model gain is 103.6 dB against 121.2 dB on the transistors, and the unity-gain frequency row alone would pass it. The c_miller case is caught with little room, 0.8 deg beyond the margin row and 1.7 % beyond the slew row.
 
@@ -328,4 +387,6 @@ With gm_s2 = 0 the model gain is 103.6 dB against 121.2 dB on the transistors, a
 
 The parameters are fitted at two inputs and interpolated between them. The comparator delay is the one measured at about two steps of overdrive and is used for every decision, whereas a smaller overdrive is slower in the transistors. The bus disturbance on entering and leaving trim mode (trim bench, up to 14.9 mV) is not modelled. Leakage of the held bus in trim mode is not modelled either, nor is the faster rising slew of the transistors. The model has no mismatch of its own beyond the input offset, the DAC units, the comparator threshold and the decision noise that a testbench sets.
 
-The wake-up is a sequence taken from one transistor run at each corner (bias start, n1 kick, slew on a share of the tail current), not a model of the start-up circuit, and the overshoot of up to 1 mV that the transistors show at the hot corners is not in it. A wake-up from a bus level other than the one of the run keeps the same kick. In chop mode the edges are those of the follower's settling, without the charge-injection spikes of the switches, and the chop entries are not measured until the chopped stage exists.
+The wake-up is a wait taken from one transistor run at each corner, the time until bias_wait falls, followed by the return of the drivers as at a trim exit. It is not a model of the bias start or of the wait's ramp, and the undershoot of under 1 mV and the overshoot of up to 2.5 mV that the transistors show around the return are not in it.
+
+In chop mode the bus steps between two levels at each edge of chop_clk and follows each step through the network of section 2.3. The transistors' spikes at the edges are not modelled as such. Their share of the peak-to-peak ripple is folded into chop_ripple_share, so the model's ripple has the transistors' height but not their shape, and its step between the two levels is larger than the transistors'. The chop entries come from the same run that gives the transistor ripple, so model_chop_ripple_error checks that the model carries them through its network, its phase and its interpolation in vin to the bus, not that it predicts the ripple of another circuit. The entries are measured at one input (1.1 V) and at the corner's own temperature, and written at both inputs.
