@@ -724,6 +724,18 @@ def fit_n1(freq, admittance):
     if tau_a > tau_b:
         (c_a, tau_a), (c_b, tau_b) = (c_b, tau_b), (c_a, tau_a)
 
+    # Two lags that meet in one pole fit as two huge capacitances of
+    # opposite sign, which the time-domain model cannot carry, so the
+    # admittance is then fitted with the S2 lag alone.
+    if tau_b < 1.5 * tau_a or abs(c_a) + abs(c_b) > 10 * abs(c_n1):
+        def single(point):
+            return least_squares([s, s / (1 + s * 10.0 ** point[0])], target, weight)
+
+        point = nelder_mead(lambda point: single(point)[1], [math.log10(1 / (2 * np.pi * 2e5))])
+        (c_n1, c_b), _ = single(point)
+        tau_b = 10.0 ** point[0]
+        c_a, tau_a = 0.0, tau_b / 10
+
     # the slower lag is S2's Miller capacitance behind the n2 pole
     result = {"g_n1": g_n1, "c_n1": c_n1, "c_n1_s2": c_b, "tau_n1_s2": tau_b, "c_n1_cascode": c_a, "tau_n1_cascode": tau_a}
     check_fit("n1", n1_shape(s, **result), admittance[inside])

@@ -108,6 +108,15 @@ def test_fit_n1_names_the_slow_lag_after_s2():
         assert fit[name] == pytest.approx(value, rel=0.02), name
 
 
+def test_fit_n1_of_one_lag_keeps_it_alone():
+    parameters = {"g_n1": 1.6e-7, "c_n1": 2e-12, "c_n1_s2": -0.4e-12, "tau_n1_s2": 1.5e-7,
+                  "c_n1_cascode": 0.0, "tau_n1_cascode": 1.5e-8}
+    fit = blocks.fit_n1(FREQ, blocks.n1_shape(S, **parameters))
+    for name in ("g_n1", "c_n1", "c_n1_s2", "tau_n1_s2"):
+        assert fit[name] == pytest.approx(parameters[name], rel=0.02), name
+    assert abs(fit["c_n1_cascode"]) < 0.01 * parameters["c_n1"]
+
+
 def test_fit_n2_recovers_hold_gate_and_n3():
     g_n2, c_n2, c_n2h, r_hold, c_hold, gm_n2h, tau_n3 = 4.5e-7, 6e-14, 9e-13, 1.35e5, 4e-15, 2.4e-4, 4e-9
     tau_zero, tau_pole = r_hold * c_hold, r_hold * (c_hold + c_n2h)

@@ -11,3 +11,7 @@ Fix: the chop run releases the reset of the trim logic with trim_start low befor
 The chop deck at tt (same run) showed the bus offset at 0.390 mV before chop rose, -0.510 mV at the end of the first phase with chop_clk low and 0.205 mV at the end of the following phase. The phase with chop_clk low therefore carries the offset reversed, against the model's convention of section 2.7 of doc/model.md, in which that phase carries +chop_share offset(code). chop_share was read as -0.916 rather than the sign of the model being changed, because the logic testbench (tests/logic/tb_arbquad_model.sv) writes the two phase levels with the model's present sign. With a negative share, chop_residual (-0.807 mV at tt) also holds 2 |chop_share| offset(code) and is not the residual of the chopper alone. The mean offset in chop mode, (1 - chop_share) offset(code) + chop_residual, is the transistors' (-0.059 mV at tt), and the lower phase is the same in both.
 
 After the correction had settled, the two phase levels at tt were -0.112 mV and -0.007 mV, and the peak-to-peak ripple with the edge spikes was 0.268 mV. The model's ripple on the same entries was 0.2685 mV (model_figures on the parameter file of that run, 13:37 UTC), an error of 0.09 %.
+
+## n1 fit at slow_hot and slow_cold
+
+The model bench at slow_hot stopped in its wake-up run, after printing slews of 0.12 V/us rising and 1192 V/us falling (`signoff sim signoff/arbquad.toml model --corner slow_hot --schematic`, 2026-12-25). The n1 admittance at 1.2 V had been fitted with its two lags in one pole, 0.338 us, as two capacitances of -4.3 uF and 4.3 uF that cancel in the frequency domain and not in the model's time steps. slow_cold had met its rows with the same kind of fit (about 0.1 uF each way). fit_n1 now fits a single lag when the two poles lie within a factor of 1.5 of each other or their capacitances exceed ten times c_n1. Refitted from the saved admittances of that run, slow_hot gave c_n1_s2 = -0.42 pF behind 0.150 us at 1.2 V, and the model testbench on the refitted parameters gave slews of 1.60 V/us and 1.57 V/us and a wake-up of 3.35 us (Icarus, the same day). tests/test_model.py fits an admittance of one lag.
