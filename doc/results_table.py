@@ -5,7 +5,7 @@
 """Types out the datasheet's results table from the values.csv of a
 sign-off run and the rows of the sign-off configuration.
 
-    python3 doc/results_table.py [VALUES_CSV] [CONFIG]"""
+    python3 doc/results_table.py [VALUES_CSV] [CONFIG] [ROW,ROW,...]"""
 
 import csv
 import os
@@ -104,11 +104,15 @@ def limit(spec):
     return " and ".join(parts)
 
 
-def table(rows, values):
+def table(rows, values, only=None):
     lines = ["| Row | Limit | Unit | Least | Typical | Greatest | Worst sample |",
              "|---|---|---|---|---|---|---|"]
+    if only:
+        missing = [name for name in only if name not in rows]
+        if missing:
+            raise TableError(f"no row named {', '.join(missing)}")
     for name, spec in rows.items():
-        if name not in values:
+        if name not in values or (only and name not in only):
             continue
         figures = summary(spec, values[name])
         label = name + (" (stretch)" if spec.get("stretch") else "")
@@ -121,8 +125,9 @@ def table(rows, values):
 def main(argv):
     values_path = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "arbquad", "spec", "values.csv")
     config = argv[2] if len(argv) > 2 else os.path.join(ROOT, "signoff", "arbquad.toml")
+    only = argv[3].split(",") if len(argv) > 3 else None
     try:
-        print(table(read_rows(config), read_values(values_path)))
+        print(table(read_rows(config), read_values(values_path), only))
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

@@ -53,6 +53,14 @@ def test_table_lines():
     assert lines[4] == "| exit | at most 20 | mV |  |  |  | 15 |"
 
 
+def test_table_of_chosen_rows():
+    rows, values = rows_and_values()
+    lines = results_table.table(rows, values, ["exit"]).splitlines()
+    assert lines[2:] == ["| exit | at most 20 | mV |  |  |  | 15 |"]
+    with pytest.raises(results_table.TableError):
+        results_table.table(rows, values, ["nokit_row"])
+
+
 def test_missing_inputs_fail(tmp_path):
     with pytest.raises(results_table.TableError):
         results_table.read_values(str(tmp_path / "none.csv"))
