@@ -58,7 +58,7 @@ def test_table_of_chosen_rows():
     lines = results_table.table(rows, values, ["exit"]).splitlines()
     assert lines[2:] == ["| exit | at most 20 | mV |  |  |  | 15 |"]
     with pytest.raises(results_table.TableError):
-        results_table.table(rows, values, ["nokit_row"])
+        results_table.table(rows, values, ["no_such_row"])
 
 
 def test_missing_inputs_fail(tmp_path):
