@@ -211,17 +211,17 @@ The correction that the held code applies moved by at most 0.133 mV over the ran
 
 The real-number model rtl/model/arbquad_model.sv stands in for the analog top in logic simulation. It is a nodal small-signal network of the follower around its working point (the input pair with its fold and mirror poles, n1 with the Miller current through the x1 pole, the four-stage path through n2, the hold gate, n2h and n3, and the bus), with the tail-current limit of the pair, the drive limits of the bus, the offset, the five bit weights and the extra half step of the DAC, and the comparator of trim mode with its measured delay. Near the crossing its loop gain is the Miller integrator gm1 / (s c_miller), shaped by the bus pole gm_f1 / c_bus, the x1 pole and the doublet of the four-stage path. Its equations and parameters are given in doc/model.md.
 
-The model bench takes every parameter from block benches of the extracted core, the trim DAC and the bias at the corner it is given, writes them to a parameter file in its run folder, and runs the transistor follower loop and a transistor step in the same run for comparison. The model's gain, unity-gain frequency and margins come from the same margin function as the transistors', which refuses a phase at DC away from zero. The table gives the agreement and the model's own figures from the CI run of section 3.
+The model bench takes every parameter from block benches of the extracted core, the trim DAC and the bias at the corner it is given, writes them to a parameter file in its run folder, and runs the transistor follower loop and a transistor step in the same run for comparison. The model's gain, unity-gain frequency and margins come from the same margin function as the transistors', which refuses a phase at DC away from zero. The table gives the agreement and the model's own figures from the model bench of the CI run of section 3, which took 20 min to 26 min a corner.
 
-| Corner | Transistor UGF (MHz) | Model UGF (MHz) | UGF error (%) | Gain error (dB) | Model margin (deg) | Margin error (deg) | Model gain (dB) | Model slew rise / fall (V/us) | Slew error rise / fall (%) | Model step (mV) | Model residual (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.988 | 2.963 | 0.82 | 0.002 | 70.4 | 0.51 | 123.4 | 1.52 / 1.51 | 10.1 / 3.6 | 0.908 | 0.452 |
-| slow_cold | 2.360 | 2.336 | 1.18 | 0.018 | 69.3 | 0.44 | 124.7 | 1.04 / 1.04 | 12.9 / 0.2 | 0.909 | 0.449 |
-| slow_hot | 2.619 | 2.589 | 1.16 | 0.003 | 66.6 | 1.00 | 116.6 | 1.58 / 1.56 | 6.1 / 4.5 | 0.918 | 0.454 |
-| fast_hot | 3.650 | 3.627 | 0.64 | 0.000 | 61.1 | 1.13 | 112.8 | 2.38 / 2.32 | 1.8 / 4.2 | 0.910 | 0.450 |
-| fast_hot_low | 3.495 | 3.460 | 1.02 | 0.053 | 62.0 | 1.12 | 108.9 | 2.25 / 2.20 | 1.3 / 3.2 | 0.905 | 0.447 |
+| Corner | Transistor UGF (MHz) | Model UGF (MHz) | UGF error (%) | Gain error (dB) | Model margin (deg) | Margin error (deg) | Model gain (dB) | Model slew rise / fall (V/us) | Slew error rise / fall (%) | Model step (mV) | Model residual (mV) | Wake-up, model / transistors (us) | Chop ripple, model / transistors (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.999 | 2.967 | 1.05 | 0.015 | 68.4 | 0.57 | 121.7 | 1.54 / 1.53 | 8.9 / 4.3 | 0.909 | 0.449 | 2.15 / 2.22 | 4.52 / 4.52 |
+| slow_cold | 2.416 | 2.379 | 1.56 | 0.011 | 64.2 | 1.72 | 123.1 | 1.06 / 1.06 | 11.7 / 1.1 | 0.910 | 0.454 | 2.56 / 2.74 | 4.50 / 4.49 |
+| slow_hot | 2.629 | 2.592 | 1.38 | 0.009 | 64.2 | 0.99 | 113.5 | 1.61 / 1.59 | 3.5 / 5.5 | 0.919 | 0.457 | 3.24 / 3.37 | 3.28 / 3.28 |
+| fast_hot | 3.655 | 3.626 | 0.79 | 0.007 | 59.2 | 1.18 | 110.4 | 2.40 / 2.34 | 4.0 / 4.2 | 0.912 | 0.451 | 2.02 / 2.06 | 4.60 / 4.45 |
+| fast_hot_low | 3.496 | 3.456 | 1.15 | 0.046 | 59.6 | 1.24 | 105.6 | 2.28 / 2.23 | 3.7 / 3.6 | 0.907 | 0.448 | 2.32 / 2.44 | 3.41 / 3.31 |
 
-The unity-gain frequencies and margins are the worse of the 1.0 V and 1.2 V inputs, and each error is the larger of the two. The residual is the worst offset after a trim by rtl/arbquad_trim.sv around the model, over input offsets from -8 mV to 8 mV and either side of every decision level. Four wrong models (the four-stage path removed, the bus capacitance near zero, the Miller capacitance 12 % high, and a model unstable at DC) are kept as unit tests that must fail these comparisons (doc/model.md). The model does not cover the bus disturbance on entering and leaving trim or the leakage of the held bus.
+The unity-gain frequencies and margins are the worse of the 1.0 V and 1.2 V inputs, and each error is the larger of the two. The residual is the worst offset after a trim by rtl/arbquad_trim.sv around the model, over input offsets from -8 mV to 8 mV and either side of every decision level. Four wrong models (the four-stage path removed, the bus capacitance near zero, the Miller capacitance 12 % high, and a model unstable at DC) are kept as unit tests that must fail these comparisons (doc/model.md). The model does not cover the bus disturbance on entering and leaving trim or the leakage of the held bus. The model's wake-up waits for the fall of bias_wait, measured on the wakeup deck in the same run, and its chop mode carries the modulated offset, the residual and the ripple measured on a short chop deck in the same run (one temperature, the corner's own, 1.1 V input), so the ripple row checks that the model carries its measured entries to the bus and is not an independent prediction (doc/model.md).
 
 The trim yield was taken on the model with `make trim-yield` (commit 1606618, 2026-12-25, 07:27 UTC to 08:04 UTC), before S4 was doubled, the clamp was added and each trial was given its park cycle. At each corner 10,000 fixed-seed draws of input offset, DAC unit error, comparator threshold and decision noise, each with its sigma measured in the same run, were trimmed by the SystemVerilog logic around the model and read at 1.0 V, 1.1 V and 1.2 V. Every draw ended within 1.0 mV at all five corners, which bounds the failure rate at 0.03 % for each corner at 95 % confidence, and the worst reading was 0.98 mV (fast_hot). doc/trim-yield.md gives the distributions.
 
