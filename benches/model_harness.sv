@@ -36,13 +36,18 @@ module model_harness (
         .idd      (idd)
     );
 
+    // The logic takes chop through a net of its own, so that a testbench
+    // can force the logic's chop without putting the model in chop mode.
+    logic chop_logic;
+    assign chop_logic = chop;
+
     arbquad_trim logic_block (
         .clk        (clk),
         .rst_n      (rst_n),
         .trim_start (trim_start),
         .cmp        (cmp),
         .ena        (ena),
-        .chop       (chop),
+        .chop       (chop_logic),
         .code       (code),
         .trim_en    (trim_en),
         .park       (park),

@@ -718,8 +718,17 @@ module arbquad_model #(
         end
     end
 
-    always @(code or park or chop or chop_clk) begin
+    always @(code or park or chop) begin
         if (ready) begin
+            retarget();
+            update_comparator();
+        end
+    end
+
+    // chop_clk moves the offset only in chop mode. In the plain mode it must
+    // not restart a comparator decision that is under way.
+    always @(chop_clk) begin
+        if (ready && chop === 1'b1) begin
             retarget();
             update_comparator();
         end

@@ -647,10 +647,10 @@ module tb_arbquad_model;
         follow_search(CYCLES_RESET, "trim after a reset in a search");
         check_result("trim after a reset in a search");
 
+        check_chopper_clock();
+
         for (int index = 0; index < RANDOM_TRIMS; index++)
             trim_with_random_cmp(index + 1);
-
-        check_chopper_clock();
 
         // power-down taking effect at every edge of a search, and a start in
         // power-down after each
