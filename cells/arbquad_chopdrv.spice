@@ -43,22 +43,25 @@ XMn2na go2   ask1     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 XMn2nb go2   hold1    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Phase 1 chain: go1 -> pre1 -> p1 -> p1b, and hold1 = NOT p1b
+* The output inverters stay powered in power-down, so they are 0.5 um long:
+* at 0.15 um their off current took the power-down supply at fast_hot to
+* 5.0 uA, and at 0.5 um it is 2.6 uA.
 XMb1p  pre1  go1      vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMb1n  pre1  go1      vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMb2p  p1    pre1     vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 0.3 pF of switch gates
-XMb2n  p1    pre1     vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
-XMb3p  p1b   p1       vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 0.3 pF of switch gates
-XMb3n  p1b   p1       vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
+XMb2p  p1    pre1     vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  m=2 mult=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 0.3 pF of switch gates
+XMb2n  p1    pre1     vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  m=2 mult=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
+XMb3p  p1b   p1       vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  m=2 mult=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 0.3 pF of switch gates
+XMb3n  p1b   p1       vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  m=2 mult=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
 XMb4p  hold1 p1b      vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMb4n  hold1 p1b      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Phase 2 chain, the same
 XMc1p  pre2  go2      vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMc1n  pre2  go2      vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMc2p  p2    pre2     vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 0.3 pF of switch gates
-XMc2n  p2    pre2     vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
-XMc3p  p2b   p2       vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 0.3 pF of switch gates
-XMc3n  p2b   p2       vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
+XMc2p  p2    pre2     vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  m=2 mult=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 0.3 pF of switch gates
+XMc2n  p2    pre2     vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  m=2 mult=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
+XMc3p  p2b   p2       vdd   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  m=2 mult=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 0.3 pF of switch gates
+XMc3n  p2b   p2       vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  m=2 mult=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
 XMc4p  hold2 p2b      vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMc4n  hold2 p2b      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
