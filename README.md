@@ -57,7 +57,7 @@ The pins of the analog top cell arbquad are listed below.
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the repository at commit 7e76e4f, on 2026-12-25 from 09:29:41 UTC to 10:09:48 UTC, whose `signoff run` ended in SIGNOFF PASS on both configurations. Every transistor row ran with the amplifier core as its capacitance-only extraction from the drawn layout and with the bias, trim DAC and trim switches as schematics. The sign-off tool therefore writes "met on the schematic" for each row, since not every block is drawn. The rows ran at tt, slow_cold, slow_hot, fast_hot and fast_hot_low, with six fixed-seed mismatch samples where a row asks for them. The worst value over the corners is given. The datasheet, doc/datasheet.md, gives the least, typical and greatest value of every row, the changes from the original design, the trim, the model and the layout.
+The table below was made for the buffer before the two modes were added, from one run of `.ci/run` on a clean clone at commit 7e76e4f (2026-12-25, 09:29:41 UTC to 10:09:48 UTC), whose `signoff run` ended in SIGNOFF PASS on both configurations. A second `.ci/run` on a clean clone at commit d777f7c, with power-down, the chopped input stage and the redrawn core, started at 14:28:45 UTC on 2026-12-25. Its unit tests (361) and logic tests passed, and the benches of its `signoff run signoff/arbquad.toml` that had finished by 15:33 UTC gave the mode figures of the second table below. That run found two rows missed: logic_bench (one failure of 48718 checks, in the check that a trim runs unchanged with the chopper clock running) and sleep_current_hot (5018 nA at fast_hot). Both were then repaired (the model harness gives the logic's chop input a net of its own, and the phase driver's output inverters were lengthened), the model testbench on that run's parameters then passed all 48722 checks, and the wakeup bench at fast_hot read 2611 nA. The whole CI was not run again on the final commit, and that run's verdict, its fault runs and its plain-mode figures were not read in full before this was written. Every transistor row runs with the amplifier core as its capacitance-only extraction from the drawn layout and with the other blocks as schematics, so the sign-off tool writes "met on the schematic" for each row.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -104,6 +104,25 @@ The figures below come from one run of `.ci/run` on a clean clone of the reposit
 | Setup slack, slow corner, 5 % derate | at least 0 ns | 3998 ns | | OpenROAD flow, sky130_fd_sc_hd |
 | Hold slack, fast corner, 5 % derate | at least 0 ns | 0.112 ns | | OpenROAD flow |
 | Detailed-route violations | 0 | 0 | | OpenROAD flow |
+
+The table below gives the rows of the two modes from the benches of the run at commit d777f7c that had finished, with the worst value over the corners and samples that each row names.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Supply current in power-down, tt | at most 10 nA | 4.0 nA | tt | extracted core, wakeup bench (before the driver repair) |
+| Supply current in power-down, fast_hot | at most 5 uA | 5.02 uA, 2.61 uA after the repair | fast_hot | extracted core, wakeup bench |
+| Bus within 1 mV after wake-up | at most 20 us | 3.36 us | slow_hot | extracted core, wakeup bench |
+| Bus rise above its final value after wake-up | at most 50 mV | 5.07 mV | slow_hot | extracted core, wakeup bench |
+| Bus fall below its held or final level after wake-up | at most 50 mV | 0.72 mV | slow_cold | extracted core, wakeup bench |
+| Offset after a trim, a power-down and a wake-up | within 1.0 mV | 0.40 mV | fast_hot, sample 3 | extracted core, wake_trim bench with d_cosim |
+| Open-loop DC gain, chopper held in each phase | at least 100 dB | 100.7 dB | fast_hot_low, phase 2, 1.2 V | extracted core, loop bench |
+| Bus offset in chop mode, -40 C to 125 C, one code | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C | extracted core, chop bench |
+| Bus ripple in chop mode | at most 0.2 mV | 6.0 mV, missed | tt, sample 4 | extracted core, chop bench |
+| Settling of the step with the chopper running | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 | extracted core, chop bench |
+| Model wake-up time against the transistors | at most 20 % | 6.8 % | slow_cold | model, wakeup deck in the model bench |
+| Model chop ripple against the transistors | at most 25 % | 3.3 % | fast_hot | model, chop deck in the model bench |
+
+The noise of the follower in the plain mode at tt is 411 nV/sqrt(Hz) at 1 kHz and 181 nV/sqrt(Hz) at 10 kHz, 16.3 uV rms from 0.1 Hz to 10 Hz and 114 uV rms from 10 Hz to 1 MHz (noise bench at tt on the extracted core, 2026-12-25 13:20 UTC); doc/notes/noise.md gives every corner. The chop-mode rows that are missed stand on the pending list with their attempts (doc/notes/chopper-ripple.md).
 
 The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 60 sample runs, read from their logs, is 55.2 deg at fast_hot with a 1.0 V input (sample 6), with a gain margin of 23.8 dB at least. The tester trim holds the correction that the code applies within 0.133 mV from -40 C to 125 C, 2.3 % of a 5.8 mV correction (doc/notes/trim-temperature.md). The real-number model and the trim yield are described in doc/model.md and doc/trim-yield.md with the runs that made their figures.
 
