@@ -109,7 +109,7 @@ The table below gives the rows of the two modes from the benches of the run at c
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Supply current in power-down, tt | at most 10 nA | 4.0 nA | tt | extracted core, wakeup bench (before the driver repair) |
+| Supply current in power-down, tt | at most 10 nA | 8.95 nA | tt | extracted core, wakeup bench (before the driver repair) |
 | Supply current in power-down, fast_hot | at most 5 uA | 5.02 uA, 2.61 uA after the repair | fast_hot | extracted core, wakeup bench |
 | Bus within 1 mV after wake-up | at most 20 us | 3.36 us | slow_hot | extracted core, wakeup bench |
 | Bus rise above its final value after wake-up | at most 50 mV | 5.07 mV | slow_hot | extracted core, wakeup bench |

@@ -232,3 +232,96 @@ The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the
 ![Drawn amplifier core](layout.png)
 
 The input pair, the fold sources and the NMOS mirror are ABBA arrays with a dummy at each end, so each pair of devices shares a centroid along its row. XMs2 stands beside XMf1 in the same orientation and at the same finger width, so that their 1:80 ratio holds, and the four copies of XMs2 in the n1 floor clamp stand beside it. The schematic writes every device as its drawn fingers, and the script stops if the two differ. The devices stand in five rows around a band of metal2 tracks, one for each net, and every port and probed net is labelled in the top cell. The core is clean in DRC (KLayout and Magic) and LVS, and its capacitance-only extraction runs in every row of section 3. Its area, 198.2 um by 239.5 um (47,463 um2), is reported and is not a limit. The bias, the trim DAC, the trim switches and the top-level MIM capacitors are not drawn and run as schematics.
+
+## 8. Power-down
+
+ena is high to run. With ena low the bias pulls vbp to vdd and vbn to vss and stops its start-up branch, so the core, the trim DAC, the sense chain and the ripple correction carry no current, and n2h is pulled to vss. The bus drivers are off at their sources, as in trim mode, and the bus is left at high impedance for another source to hold. The input then drives only the gate of the input pair and draws no current. The trim logic stays powered and keeps its code, and its chopper clock stops.
+
+When ena rises the bias restarts, and the drivers and the XMf1 gate switch wait until a ramp charged from the bias current has crossed its threshold, 1.8 us to 3.0 us later, with S2 parked at its working level. Without that wait the fold sources came up before the cascode bias and pulled n1 high, and XMf1 pulled a bus held at 1.0 V down to a few millivolts (doc/notes/wake-dip.md).
+
+The logic takes ena through a two-flop synchroniser, so it acts on the third rising clock edge after ena changes. The table gives its behaviour.
+
+| Case | Code | trim_en, park | trim_done | After ena rises |
+|---|---|---|---|---|
+| power-down with no search running | held | low | held | nothing runs |
+| power-down during a search | 10000 | low | low | the search runs again from its start |
+| trim_start rises while ena is low | held | low | held until the search starts | the search runs |
+
+A search that runs after a wake-up waits the six cycles of a first search after reset, so a wake-up with a trim pending ends with trim_done 30 clock edges (150 us at 200 kHz) after ena rises, with the drivers off from the third edge until trim_en falls. The wake-up rows below are taken with no trim pending.
+
+The wakeup bench holds the bus at 1.0 V from another source through 20 kohm, which stays connected, drives the input at 1.2 V, and releases ena after 60 us of power-down. The power-down current is the mean supply current over the last 20 us of power-down in the same transient. The offset after wake-up is read on six mismatch samples at every corner after a trim through the trim logic, a 30 us power-down and a wake-up with the code held (wake_trim bench).
+
+The table gives the power-down rows from the benches of the sign-off run at commit d777f7c (2026-12-25). Least and greatest are over the five corners, typical is tt, and the worst sample is over six samples at every corner.
+
+| Row | Limit | Least | Typical | Greatest | Worst sample |
+|---|---|---|---|---|---|
+| sleep_current_tt | at most 10 nA at tt | | 8.95 nA | | |
+| sleep_current_hot | at most 5 uA at fast_hot | | | 5.02 uA, missed; 2.61 uA after the output inverters of the phase driver were lengthened (wakeup bench at fast_hot, 2026-12-25) | |
+| wake_settling | at most 20 us | 2.05 us | 2.20 us | 3.36 us | |
+| wake_overshoot | at most 50 mV | 1.90 mV | 1.90 mV | 5.07 mV | |
+| wake_undershoot | at most 50 mV | 0.62 mV | 0.71 mV | 0.72 mV | |
+| offset_wake | within 1.0 mV | | | | 0.40 mV |
+
+The power-down current is the leakage of the parts that stay powered: the ena inverters, the enable and sense gates of the trim switches, and the phase driver. It is 3.1 nA at slow_cold, 108 nA at slow_hot and 2.6 uA at fast_hot_low in the same run.
+
+![Wake-up from power-down](plots/wake.png)
+
+The figure shows the bus after ena rises at tt, slow_hot and fast_hot (wakeup bench, the CI run of section 3 at commit d777f7c).
+
+## 9. Chop mode
+
+With chop high the input pair, the fold sources and the NMOS mirror are chopped at 100 kHz, the trim logic's clock divided by two (chop_clk). The pair's gates and drains change sides, and the fold and mirror drains change sides at the sources of their cascodes. The gate switches break before they make and the drain switches make before they break, with a gap between the phases set by a cross-coupled NOR pair in the phase driver. The trim DAC injects inside the chopper, so the bus average does not depend on the code, and a ripple-correction loop compares the bus with vin, integrates the demodulated error and corrects the first stage once per chopper period. A window detector holds the correction while the bus is far from vin, as after an input step. chop_clk rests low while chop or ena is low, and phase 1 is then the plain connection.
+
+The chop bench holds code 10000 (no trim), starts the chopper, lets the correction settle for eight periods and reads the bus over the last two whole periods at -40 C, 125 C and 27 C in one ngspice run, and then steps the input from 1.0 V to 1.2 V at 27 C. chop_clk comes from a bench source at 100 kHz, the frequency that the logic's divider makes. The loop rows of chop mode are taken with the chopper held in each phase and the correction's hold nodes tied to vin, so they show the follower with the correction frozen. slow_hot is not run for the chop bench, because the bench sets its own temperatures and slow_hot would repeat slow_cold.
+
+The table gives the chop-mode rows from the same run, worst over the corners, inputs, phases and samples that each row names.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| chop_gain | at least 100 dB | 100.7 dB | fast_hot_low, phase 2, 1.2 V |
+| chop_ugf | at least 2 MHz | 2.41 MHz | slow_cold, phase 2, 1.2 V |
+| chop_phase_margin | at least 55 deg | 58.0 deg | fast_hot, phase 1, 1.0 V |
+| chop_gain_margin | at least 10 dB | 13.9 dB | slow_cold, phase 2, 1.0 V |
+| chop_n1_phase_margin | at least 45 deg | 56.6 deg | slow_hot, phase 1, 1.0 V |
+| chop_n1_gain_margin | at least 10 dB | 25.1 dB | slow_cold, phase 1, 1.2 V |
+| chop_gap, chop_gap_bound | 0.1 ns to 5 ns | 0.44 ns to 0.47 ns at tt | chop_gap bench at tt, 2026-12-25 |
+| chop_offset | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C |
+| chop_ripple | at most 0.2 mV | 6.0 mV, missed | tt, sample 4, -40 C |
+| chop_settling | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 |
+| chop_supply_current | at most 600 uA at tt | 500 uA or less on the tt samples | tt |
+
+Three rows of chop mode are not met. Each chopper edge leaves a bus spike of several millivolts on the drawn core, from the coupling of the phase lines into the switched nets, against a few tenths of a millivolt on the schematic core, so chop_ripple and chop_settling are missed. Between the edges the two phase levels lie about 0.14 mV apart at tt. The offset averaged over whole periods is within 0.09 mV at -40 C and 27 C on the schematic core, but reaches 0.11 mV to 0.25 mV at 125 C, an offset of the unchopped cascodes that the chopper does not modulate. The attempts are recorded in doc/notes/chopper-ripple.md, and the three rows stand on the pending list.
+
+![Bus in chop mode](plots/chop.png)
+
+The figure shows the bus less vin over four chopper periods at tt, mismatch sample 1, before the input step (chop bench, the CI run of section 3 at commit d777f7c).
+
+## 10. Noise
+
+The noise bench runs a .noise analysis of the follower in the plain mode at 1.1 V, with the Sparse solver, because ngspice does not run a noise analysis under KLU. The table gives the input-referred figures of the CI run of section 3 at each corner.
+
+| Corner | 1 kHz (nV/sqrt(Hz)) | 10 kHz (nV/sqrt(Hz)) | 0.1 Hz to 10 Hz (uV rms) | 10 Hz to 1 MHz (uV rms) |
+|---|---|---|---|---|
+| tt | 411.2 | 181.3 | 16.35 | 114.0 |
+
+The figures at tt come from the noise bench on the extracted core with the chopper switches drawn (2026-12-25, 13:20 UTC). The other corners were taken before the chopper was drawn (doc/notes/noise.md) and lie within 12 % of tt except slow_hot, where the band from 10 Hz to 1 MHz is 146 uV rms.
+
+The NMOS mirror gives about two thirds of the noise power at every corner, the input pair and the fold sources most of the rest (doc/notes/noise.md). Both poly resistor types of the kit make thermal noise in the models used here: a res_high_po and a res_generic_po alone read 1.000 of 4kTR at every corner.
+
+The noise in chop mode cannot be simulated, because ngspice's devices are silent in transient and it has no periodic noise analysis. The figures marked as estimates take the plain-mode .noise with the flicker noise of the six chopped devices held below 100 kHz at its level there, and keep their white noise and every other device's noise. The switches, the phase driver and the ripple correction are left out of the estimate, and so is noise folded down from the harmonics of the chopper.
+
+The table gives the chop-mode rows from the same run, worst over the corners, inputs, phases and samples that each row names.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| chop_gain | at least 100 dB | 100.7 dB | fast_hot_low, phase 2, 1.2 V |
+| chop_ugf | at least 2 MHz | 2.41 MHz | slow_cold, phase 2, 1.2 V |
+| chop_phase_margin | at least 55 deg | 58.0 deg | fast_hot, phase 1, 1.0 V |
+| chop_gain_margin | at least 10 dB | 13.9 dB | slow_cold, phase 2, 1.0 V |
+| chop_n1_phase_margin | at least 45 deg | 56.6 deg | slow_hot, phase 1, 1.0 V |
+| chop_n1_gain_margin | at least 10 dB | 25.1 dB | slow_cold, phase 1, 1.2 V |
+| chop_gap, chop_gap_bound | 0.1 ns to 5 ns | 0.44 ns to 0.47 ns at tt | chop_gap bench at tt, 2026-12-25 |
+| chop_offset | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C |
+| chop_ripple | at most 0.2 mV | 6.0 mV, missed | tt, sample 4, -40 C |
+| chop_settling | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 |
+| chop_supply_current | at most 600 uA at tt | 500 uA or less on the tt samples | tt |NOISE
