@@ -288,7 +288,7 @@ The table gives the chop-mode rows from the same run, worst over the corners, in
 | chop_offset | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C |
 | chop_ripple | at most 0.2 mV | 6.0 mV, missed | tt, sample 4, -40 C |
 | chop_settling | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 |
-| chop_supply_current | at most 600 uA at tt | 500 uA or less on the tt samples | tt |
+| chop_supply_current | at most 600 uA at tt | 474 uA | tt, worst of six samples at 27 C |
 
 Three rows of chop mode are not met. Each chopper edge leaves a bus spike of several millivolts on the drawn core, from the coupling of the phase lines into the switched nets, against a few tenths of a millivolt on the schematic core, so chop_ripple and chop_settling are missed. Between the edges the two phase levels lie about 0.14 mV apart at tt. The offset averaged over whole periods is within 0.09 mV at -40 C and 27 C on the schematic core, but reaches 0.11 mV to 0.25 mV at 125 C, an offset of the unchopped cascodes that the chopper does not modulate. The attempts are recorded in doc/notes/chopper-ripple.md, and the three rows stand on the pending list.
 
@@ -324,4 +324,4 @@ The table gives the chop-mode rows from the same run, worst over the corners, in
 | chop_offset | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C |
 | chop_ripple | at most 0.2 mV | 6.0 mV, missed | tt, sample 4, -40 C |
 | chop_settling | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 |
-| chop_supply_current | at most 600 uA at tt | 500 uA or less on the tt samples | tt |NOISE
+| chop_supply_current | at most 600 uA at tt | 474 uA | tt, worst of six samples at 27 C |NOISE
