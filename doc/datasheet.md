@@ -176,7 +176,7 @@ The amplifier follows the four-stage transconductance amplifier with a single MO
 | A MOSCAP of 360 um by 2 um (about 6 pF in strong inversion) with its gate on the bus and its channel on x1, the source of a current buffer held near 0.3 V, in place of a 7.8 um by 1.44 um device with drain and source tied (Section 2) | the bus sits at 1.0 V to 1.2 V, so the gate stays well above x1 and the device is in inversion at every corner; the larger capacitance sets a unity-gain frequency near 3 MHz that the return ratio at n1 can follow with margin | MOSCAP gate-to-channel voltage at least 92.6 mV above threshold (fast_hot); n1 phase margin at least 56.1 deg |
 | A five-bit current DAC into the folding nodes, trim switches and a successive-approximation search | the untrimmed offset of a few millivolts is far above the 1.0 mV that the bus needs | offset after trim at most 0.54 mV over 30 mismatch trims, and at most 0.67 mV over 18 tester trims read from -40 C to 125 C |
 
-The price of the lower supply and the wider corners is speed and margin. The unity-gain frequency is 2.36 MHz to 4.08 MHz, the worst follower margin 60.0 deg (fast_hot, 1.0 V), and the supply current 454 uA at tt, 817 uW at 1.8 V. The drawn core measures 47,463 um2 without the bias, DAC, trim switches or bus capacitor.
+The price of the lower supply and the wider corners is speed and margin. The unity-gain frequency is 2.36 MHz to 4.08 MHz, the worst follower margin 60.0 deg (fast_hot, 1.0 V), and the supply current 454 uA at tt, 817 uW at 1.8 V. The drawn core measures 63,430 um2 with the chopper switches, without the bias, DAC, trim switches or bus capacitor.
 
 ## 5. Trim
 
@@ -189,7 +189,7 @@ In trim mode the loop gate from the bus to the inverting input opens, a short ga
 | reset released with trim_start high | 6 cycles, for the bias | 27 cycles | 135 us, 160 us from reset release |
 | rising edge of trim_start after a trim | 2 cycles | 23 cycles | 115 us |
 
-The code is 10000 from reset, 00000 during the wait, and the MSB trial value once the search begins. park is high in the first cycle of each trial and in the last cycle, and it diode-connects S2 so that n1 returns to its working level, at the start of a decision and before the drivers return. trim_en then falls and trim_done rises. The figure below shows a trim at tt (mismatch sample 5 of the CI run of section 3), with an offset of 1.22 mV before it and code 15 after it; the offset is drawn only while the bus is driven.
+The code is 10000 from reset, 00000 during the wait, and the MSB trial value once the search begins. park is high in the first cycle of each trial and in the last cycle, and it diode-connects S2 so that n1 returns to its working level, at the start of a decision and before the drivers return. trim_en then falls and trim_done rises. The figure below shows a trim at tt (mismatch sample 5 of the sign-off run at commit d777f7c), with an offset of -1.88 mV before it and code 18 after it; the offset is drawn only while the bus is driven.
 
 ![Trim search at tt](plots/trim.png)
 
@@ -231,7 +231,7 @@ The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the
 
 ![Drawn amplifier core](layout.png)
 
-The input pair, the fold sources and the NMOS mirror are ABBA arrays with a dummy at each end, so each pair of devices shares a centroid along its row. XMs2 stands beside XMf1 in the same orientation and at the same finger width, so that their 1:80 ratio holds, and the four copies of XMs2 in the n1 floor clamp stand beside it. The schematic writes every device as its drawn fingers, and the script stops if the two differ. The devices stand in five rows around a band of metal2 tracks, one for each net, and every port and probed net is labelled in the top cell. The core is clean in DRC (KLayout and Magic) and LVS, and its capacitance-only extraction runs in every row of section 3. Its area, 198.2 um by 239.5 um (47,463 um2), is reported and is not a limit. The bias, the trim DAC, the trim switches and the top-level MIM capacitors are not drawn and run as schematics.
+The input pair, the fold sources and the NMOS mirror are ABBA arrays with a dummy at each end, so each pair of devices shares a centroid along its row. XMs2 stands beside XMf1 in the same orientation and at the same finger width, so that their 1:80 ratio holds, and the four copies of XMs2 in the n1 floor clamp stand beside it. The schematic writes every device as its drawn fingers, and the script stops if the two differ. The devices stand in five rows around a band of metal2 tracks, one for each net, and every port and probed net is labelled in the top cell. The core is clean in DRC (KLayout and Magic) and LVS, and its capacitance-only extraction runs in every row of section 3. Its area, 253.0 um by 250.0 um (63,430 um2 with the chopper switches, `signoff run signoff/arbquad_core.toml --only drc,lvs`, 2026-12-25), is reported and is not a limit. The bias, the trim DAC, the trim switches and the top-level MIM capacitors are not drawn and run as schematics.
 
 ## 8. Power-down
 
