@@ -128,7 +128,7 @@ The loop runs of the mismatch samples in the same sign-off run also print the re
 
 The untrimmed offset at the reset code has a sigma of 2.00 mV at tt and 2.13 mV at slow_cold over the 48 fixed-seed samples that the model bench of the same CI run draws at each corner. That is above the budget of 1.6 mV of doc/architecture.md and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md with the run that made them. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 
-The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). It measures 198.2 um by 239.5 um, or 47,463 um2 (figure of the core's sign-off), and `signoff run signoff/arbquad_core.toml` in the same CI run found it clean in DRC (KLayout and Magic) and LVS and met its row core_gain, with SIGNOFF PASS. Every core device is written in cells/arbquad_core.spice as its drawn fingers, so the schematic and the extraction share their operating point. The table below compares the loop bench on the schematic and on the extraction at 100 pF, worst over the 1.0 V and 1.2 V inputs (`signoff sim signoff/arbquad.toml loop --samples 0`, with and without `--schematic`, 2026-12-25 at 08:13 UTC, before the clamp's trim-mode header was added, which is off the signal path in normal mode).
+The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). With the chopper switches and the power-down pull-down it measures 253.0 um by 250.0 um, or 63,430 um2, and `signoff run signoff/arbquad_core.toml --only drc,lvs` found it clean in DRC (KLayout and Magic) and LVS on 2026-12-25; the whole core sign-off with its row core_gain last passed in the CI run at 7e76e4f, on the core before the modes. Every core device is written in cells/arbquad_core.spice as its drawn fingers, so the schematic and the extraction share their operating point. The table below compares the loop bench on the schematic and on the extraction at 100 pF, worst over the 1.0 V and 1.2 V inputs (`signoff sim signoff/arbquad.toml loop --samples 0`, with and without `--schematic`, 2026-12-25 at 08:13 UTC, before the clamp's trim-mode header was added, which is off the signal path in normal mode).
 
 | Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold |
 |---|---|---|---|---|

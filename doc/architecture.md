@@ -118,7 +118,7 @@ The amplifier core is drawn by one Magic Tcl script, layout/arbquad_core.tcl, fr
 - The four copies of XMs2 in the n1 floor clamp stand beside XMs2, and the clamp's mirrors beside the S2 load.
 - Every generator instance has its own guard ring, and no diffusion lies more than 15 um from a tap.
 
-The core measures 253.0 um by 250.0 um, 63,430 um2 (figure arbquad_core.area_um2 of `signoff run signoff/arbquad_core.toml --only drc,lvs`, 2026-12-25), against 47,463 um2 before the chopper switches and the power-down pull-down were added and 39,688 um2 before S4 was doubled and the clamp was added. Small switches are placed right of the device that they serve (doc/notes/core-script-repairs.md), and the chopper's phase tracks lie at the bottom of the routing band, away from n1, d2 and n2. This is reported and is not a limit. The fold sources, at 704 um by 8 um each since the n1 repair, set the height of the top row. The sign-off of the core runs KLayout and Magic DRC, LVS with Netgen, and a capacitance-only extraction, and its row core_gain runs on the extracted core with the other blocks as schematics. Summed over the coupling capacitors of the extraction before the clamp was added, the largest wire capacitances apart from the rails were on vbp (606 fF), vout (244 fF), trimb (244 fF), trima (224 fF), d2 (215 fF) and x1 (178 fF), and n1 had 78 fF and n1g 29 fF. Of the n1 group, about 12 fF couples to n2 and n2h, mostly between the adjacent n1g and n2 tracks (doc/notes/n1-margin.md).
+The core measures 253.0 um by 250.0 um, 63,430 um2 (figure arbquad_core.area_um2 of `signoff run signoff/arbquad_core.toml --only drc,lvs`, 2026-12-25), against 47,463 um2 before the chopper switches and the power-down pull-down were added and 39,688 um2 before S4 was doubled and the clamp was added. Small switches are placed right of the device that they serve (doc/notes/core-script-repairs.md), and the chopper's phase tracks lie at the bottom of the routing band, away from n1, d2 and n2. The area is reported and is not a limit. The fold sources, at 704 um by 8 um each since the n1 repair, set the height of the top row. The sign-off of the core runs KLayout and Magic DRC, LVS with Netgen, and a capacitance-only extraction, and its row core_gain runs on the extracted core with the other blocks as schematics. Summed over the coupling capacitors of the extraction before the clamp was added, the largest wire capacitances apart from the rails were on vbp (606 fF), vout (244 fF), trimb (244 fF), trima (224 fF), d2 (215 fF) and x1 (178 fF), and n1 had 78 fF and n1g 29 fF. Of the n1 group, about 12 fF couples to n2 and n2h, mostly between the adjacent n1g and n2 tracks (doc/notes/n1-margin.md).
 
 ## 9. Differences from the first plan
 
