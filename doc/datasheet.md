@@ -284,7 +284,7 @@ The table gives the chop-mode rows from the same run, worst over the corners, in
 | chop_gain_margin | at least 10 dB | 13.9 dB | slow_cold, phase 2, 1.0 V |
 | chop_n1_phase_margin | at least 45 deg | 56.6 deg | slow_hot, phase 1, 1.0 V |
 | chop_n1_gain_margin | at least 10 dB | 25.1 dB | slow_cold, phase 1, 1.2 V |
-| chop_gap, chop_gap_bound | 0.1 ns to 5 ns | 0.44 ns to 0.47 ns at tt | chop_gap bench at tt, 2026-12-25 |
+| chop_gap, chop_gap_bound | 0.1 ns to 5 ns | 0.89 ns to 2.27 ns | chop_gap bench at tt, slow_cold and fast_hot with the output inverters at 0.5 um, 2026-12-25 |
 | chop_offset | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C |
 | chop_ripple | at most 0.2 mV | 6.0 mV, missed | tt, sample 4, -40 C |
 | chop_settling | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 |
@@ -320,7 +320,7 @@ The table gives the chop-mode rows from the same run, worst over the corners, in
 | chop_gain_margin | at least 10 dB | 13.9 dB | slow_cold, phase 2, 1.0 V |
 | chop_n1_phase_margin | at least 45 deg | 56.6 deg | slow_hot, phase 1, 1.0 V |
 | chop_n1_gain_margin | at least 10 dB | 25.1 dB | slow_cold, phase 1, 1.2 V |
-| chop_gap, chop_gap_bound | 0.1 ns to 5 ns | 0.44 ns to 0.47 ns at tt | chop_gap bench at tt, 2026-12-25 |
+| chop_gap, chop_gap_bound | 0.1 ns to 5 ns | 0.89 ns to 2.27 ns | chop_gap bench at tt, slow_cold and fast_hot with the output inverters at 0.5 um, 2026-12-25 |
 | chop_offset | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C |
 | chop_ripple | at most 0.2 mV | 6.0 mV, missed | tt, sample 4, -40 C |
 | chop_settling | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 |

@@ -31,3 +31,7 @@ Each figure below is from `signoff sim signoff/arbquad.toml chop_gap --corner CO
 One run takes 70 s to 77 s. The planted fault tests/faults/chop_phase1_complement.patch, which drives p1b from pre1, gives a gap of -100.7 ns at tt (same command on a patched copy at commit 81a445c), and so fails the row chop_gap.
 
 On the drawn core with the step freeze of the ripple correction (commit 80c69ed) the gap at tt is 0.443 ns to 0.467 ns (`signoff sim signoff/arbquad.toml chop_gap --corner tt --samples 0 -j 1`, 2026-12-25, 250 s with the machine shared), and the planted fault gives -100.87 ns (same command on a patched copy of commit 7e3f4fa). The other corners were not run on the drawn core.
+
+## 5. Output inverters at 0.5 um
+
+The output inverters of the driver (XMb2, XMb3, XMc2, XMc3) stay powered in power-down, and at 0.15 um their off current took the power-down supply at fast_hot to 5018 nA against the 5 uA row (wakeup bench of the sign-off run at commit d777f7c, 2026-12-25). At 0.5 um the wakeup bench gives 2611 nA at fast_hot and 7.1 nA at tt. The slower edges widen the gap: `signoff sim signoff/arbquad.toml chop_gap --corner tt,slow_cold,fast_hot` on 2026-12-25 gave 1.20 ns to 1.30 ns at tt, 2.12 ns to 2.27 ns at slow_cold and 0.89 ns to 0.97 ns at fast_hot, inside the bounds of 0.1 ns and 5 ns. slow_hot and fast_hot_low were not run with the longer inverters, and neither was the chop bench.
