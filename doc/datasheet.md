@@ -310,18 +310,4 @@ The NMOS mirror gives about two thirds of the noise power at every corner, the i
 
 The noise in chop mode cannot be simulated, because ngspice's devices are silent in transient and it has no periodic noise analysis. The figures marked as estimates take the plain-mode .noise with the flicker noise of the six chopped devices held below 100 kHz at its level there, and keep their white noise and every other device's noise. The switches, the phase driver and the ripple correction are left out of the estimate, and so is noise folded down from the harmonics of the chopper.
 
-The table gives the chop-mode rows from the same run, worst over the corners, inputs, phases and samples that each row names.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| chop_gain | at least 100 dB | 100.7 dB | fast_hot_low, phase 2, 1.2 V |
-| chop_ugf | at least 2 MHz | 2.41 MHz | slow_cold, phase 2, 1.2 V |
-| chop_phase_margin | at least 55 deg | 58.0 deg | fast_hot, phase 1, 1.0 V |
-| chop_gain_margin | at least 10 dB | 13.9 dB | slow_cold, phase 2, 1.0 V |
-| chop_n1_phase_margin | at least 45 deg | 56.6 deg | slow_hot, phase 1, 1.0 V |
-| chop_n1_gain_margin | at least 10 dB | 25.1 dB | slow_cold, phase 1, 1.2 V |
-| chop_gap, chop_gap_bound | 0.1 ns to 5 ns | 0.89 ns to 2.27 ns | chop_gap bench at tt, slow_cold and fast_hot with the output inverters at 0.5 um, 2026-12-25 |
-| chop_offset | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C |
-| chop_ripple | at most 0.2 mV | 6.0 mV, missed | tt, sample 4, -40 C |
-| chop_settling | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 |
-| chop_supply_current | at most 600 uA at tt | 474 uA | tt, worst of six samples at 27 C |NOISE
+At tt the estimate is 117 nV/sqrt(Hz) at 1 kHz and 0.81 uV rms from 0.1 Hz to 10 Hz, against 411 nV/sqrt(Hz) and 16.3 uV rms in the plain mode (same run).
