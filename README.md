@@ -57,7 +57,7 @@ The pins of the analog top cell arbquad are listed below.
 
 ## 2. Results
 
-The table below was made for the buffer before the two modes were added, from one run of `.ci/run` on a clean clone at commit 7e76e4f (2026-12-25, 09:29:41 UTC to 10:09:48 UTC), whose `signoff run` ended in SIGNOFF PASS on both configurations. A second `.ci/run` on a clean clone at commit d777f7c, with power-down, the chopped input stage and the redrawn core, started at 14:28:45 UTC on 2026-12-25. Its unit tests (361) and logic tests passed, and the benches of its `signoff run signoff/arbquad.toml` that had finished by 15:33 UTC gave the mode figures of the second table below. That run found two rows missed: logic_bench (one failure of 48718 checks, in the check that a trim runs unchanged with the chopper clock running) and sleep_current_hot (5018 nA at fast_hot). Both were then repaired (the model harness gives the logic's chop input a net of its own, and the phase driver's output inverters were lengthened), the model testbench on that run's parameters then passed all 48722 checks, and the wakeup bench at fast_hot read 2611 nA. The whole CI was not run again on the final commit, and that run's verdict, its fault runs and its plain-mode figures were not read in full before this was written. Every transistor row runs with the amplifier core as its capacitance-only extraction from the drawn layout and with the other blocks as schematics, so the sign-off tool writes "met on the schematic" for each row.
+The table below was made for the buffer before the two modes were added, from one run of `.ci/run` on a clean clone at commit 7e76e4f (2026-12-25, 09:29:41 UTC to 10:09:48 UTC), whose `signoff run` ended in SIGNOFF PASS on both configurations. A second `.ci/run` on a clean clone at commit d777f7c, with power-down, the chopped input stage and the redrawn core, started at 14:28:45 UTC on 2026-12-25. Its unit tests (361) and logic tests passed, and the benches of its `signoff run signoff/arbquad.toml` that had finished by 15:33 UTC gave the mode figures of the second table below. Its spec check passed 59 of 65 items. It found three rows missed: logic_bench (one failure of 48718 checks, in the check that a trim runs unchanged with the chopper clock running), sleep_current_hot (5018 nA at fast_hot) and phase_margin_load (54.2 deg at fast_hot with a 120 pF bus and a 1.0 V input, 56.2 deg before the chopper switches were drawn), and it refused the attempt records of the three unmet chop rows, which it reads as file names. The first two were then repaired (the model harness gives the logic's chop input a net of its own, and the phase driver's output inverters were lengthened), the model testbench on that run's parameters then passed all 48722 checks, and the wakeup bench at fast_hot read 2611 nA. phase_margin_load is not repaired and stands on the pending list, and the records were taken out of the rows. The whole CI was not run again on the final commit, and that run's verdict, its fault runs and its plain-mode figures were not read in full before this was written. Every transistor row runs with the amplifier core as its capacitance-only extraction from the drawn layout and with the other blocks as schematics, so the sign-off tool writes "met on the schematic" for each row.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
