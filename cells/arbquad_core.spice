@@ -103,6 +103,16 @@ XMpcb  vcb   vbp vdd   vdd sky130_fd_pr__pfet_01v8 w=8    l=2                 ad
 XRcb   vcb   cbd vss sky130_fd_pr__res_high_po_0p35 l=63.5                                           $ about 60 kohm
 XMcbd  cbd   cbd vss   vss sky130_fd_pr__nfet_01v8 w=8    l=1    m=2  mult=2  ad=1.74   as=1.74   pd=12.43 ps=12.43 $ XMcb density at one bias unit
 
+* vcb decoupling. vcb is fed through about 70 kohm, and the 640 um2 of the
+* XMcb1 and XMcb2 gates put its pole below the unity-gain frequency, so x1
+* moved vcb and the buffers stopped being common-gate stages there.
+* The drawn core also couples 24 fF of n1 onto vcb. Without this device
+* the follower margin at fast_hot on a 120 pF bus was 54.1 deg, with it
+* 59.7 deg (doc/notes/cascode-gate-decoupling.md). vcb sits 0.24 V
+* (slow_cold) to 0.46 V (fast_hot) above the diode XMcbd, which runs near
+* threshold, so the channel stays inverted.
+XMcbc  vss   vcb vss   vss sky130_fd_pr__nfet_01v8 w=10   l=8    m=4  mult=4  ad=2.175  as=2.175  pd=15.44 ps=15.44 $ about 2.7 pF on vcb
+
 * Probe link on n1: the return-ratio bench injects across it
 XRn1   n1    n1g sky130_fd_pr__res_generic_po w=0.5 l=0.5                                         $ one square, about 50 ohm
 

@@ -31,6 +31,7 @@ set sizes {
     XMpcb   8      2      1    1
     XRcb    0.35   63.5   1    1
     XMcbd   16     1      2    1
+    XMcbc   40     8      4    1
     XRn1    0.5    0.5    1    1
     XMfg    8      0.5    2    1
     XMcc    360    2      16   1
@@ -98,7 +99,7 @@ set sizes {
 
 set rows_below {
     {{array XMn4 XMn3} XMcc}
-    {{array XM1 XM2} XMtail XMcb1 XMcb2 XMcbd}
+    {{array XM1 XM2} XMtail XMcb1 XMcb2 XMcbd XMcbc}
     {XMf1f XMf1 XMs2 XMcld1 XMcld2 XMcld3 XMcld4 XMs2f XMfg XRn1 XMclk XMclm XMs3 XMf2}
 }
 set rows_above {

@@ -45,7 +45,7 @@ An n1 floor clamp holds n1 within about 50 mV of its working level in normal mod
 
 ### 3.2 Compensation
 
-The MOSCAP (nfet, 16 fingers of 22.5 um, L = 2 um) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 sits near 0.3 V, set by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), and it follows the bias current and the resistor over the corners. The gate-to-channel capacitance is about 6 pF in strong inversion but less where the overdrive is smallest, with a 1.0 V input when hot, so the unity-gain frequency moves with it. The row moscap_inversion holds the gate-to-channel voltage at least 50 mV above threshold at every corner (powerup bench), and the follower rows are taken over the whole span. Each current buffer (16 fingers of 20 um, L = 1 um) carries about 105 uA, ten times the tail, so it never starves on a slewing edge. Because the bus is an AC ground for the MOSCAP gate, the x1 pole is the buffer transconductance over the MOSCAP capacitance plus the x1 parasitic. The return ratio at n1 also contains the follower loop, so its margin is bounded by the ratio of the follower crossing to the x1 pole. That ratio is the pair transconductance over the buffer transconductance, independent of the MOSCAP, and with both in weak inversion it is the ratio of their currents. The buffer current was doubled for that reason (doc/notes/n1-margin.md).
+The MOSCAP (nfet, 16 fingers of 22.5 um, L = 2 um) has its gate on the bus and its channel on x1, the source of the n1-side current buffer. The buffer conveys the Miller current into n1. Node x1 sits near 0.3 V, set by the cascode bias (a 5 uA branch through a res_high_po resistor of about 60 kohm), and it follows the bias current and the resistor over the corners. The gate-to-channel capacitance is about 6 pF in strong inversion but less where the overdrive is smallest, with a 1.0 V input when hot, so the unity-gain frequency moves with it. The row moscap_inversion holds the gate-to-channel voltage at least 50 mV above threshold at every corner (powerup bench), and the follower rows are taken over the whole span. Each current buffer (16 fingers of 20 um, L = 1 um) carries about 105 uA, ten times the tail, so it never starves on a slewing edge. Because the bus is an AC ground for the MOSCAP gate, the x1 pole is the buffer transconductance over the MOSCAP capacitance plus the x1 parasitic. The return ratio at n1 also contains the follower loop, so its margin is bounded by the ratio of the follower crossing to the x1 pole. That ratio is the pair transconductance over the buffer transconductance, independent of the MOSCAP, and with both in weak inversion it is the ratio of their currents. The buffer current was doubled for that reason (doc/notes/n1-margin.md). The buffers are common-gate stages only while their gate vcb holds still. Fed through about 70 kohm, vcb had its pole below the unity-gain frequency, and on the drawn core, which couples 24 fF of n1 onto it, the follower margin at fast_hot on a 120 pF bus fell to 54.1 deg. An nfet of 320 um2 (XMcbc, about 2.7 pF) now decouples vcb to vss, which gave 59.7 deg there; it is a bias decoupling device, and the MOSCAP remains the only compensation capacitor (doc/notes/cascode-gate-decoupling.md).
 
 At high frequency the Miller loop closes through XMf1 alone, an ordinary two-stage loop. n2 is the only slow node of the four-stage path, because S3 runs at low gm/Id into a diode and n3 is a low-impedance node. The four-stage path therefore falls below the XMf1 path with a pole-zero doublet well below the follower crossing, which lies between 2.36 MHz and 4.08 MHz over the corners (loop bench, extracted core, CI run that the README quotes). The block benches of the model put that crossing at 0.46 MHz at tt and between 0.10 MHz and 0.46 MHz over the corners, the x1 pole at 19 MHz to 35 MHz and the bus pole at 5.2 MHz to 7.3 MHz (doc/model.md). The hold gate is a small transmission gate, and at slow_cold, where neither device is well on at the n2 level, it reaches about 9 Mohm and puts the n2h pole at 17 kHz. Every loop row holds there, because that pole lies in the four-stage path, far below the crossing.
 
