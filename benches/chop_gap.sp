@@ -29,7 +29,9 @@ Ccmp  cmp  0 5f
 .control
 set num_threads=1
 save vdd xdut.p1 xdut.p1b xdut.p2 xdut.p2b
-tran 10p 420n 0 10p
+* A 50 ps step limit reads the gaps within 1 ps of a 10 ps limit (1.2007 ns
+* against 1.2002 ns at tt) in a fifth of the time.
+tran 10p 420n 0 50p
 wrdata chop_gap.txt v(vdd) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b)
 .endc
 .end

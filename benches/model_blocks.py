@@ -228,13 +228,21 @@ wrdata n2_drive.txt v(xdut.n2) v(xdut.xcore.n2h) i(vhbus)
 
 DRIVE = """Arbquad bus drive limits at {vin} V
 """ + FOLLOWER.replace("XCbus vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}\n", "") + """
-* The bus is held at its level and n1 is swept between the rails.
+* The bus is held at its level and n1 is swept between the rails, where
+* the drivers run into their limits, in 50 mV steps. Each point of a DC
+* sweep of this deck needs gmin stepping in the HSPICE compatibility mode
+* that the sign-off runs ngspice in, 0.75 s at tt, so the current at the
+* working level of n1 is taken from its own operating point instead of a
+* fine sweep.
 vbus  vout            0 {bus}
 vn1   xdut.xcore.n1g  0 {n1}
 
 .control
 set num_threads=1
-dc vn1 0 {vdd} 0.005
+op
+let working = i(vbus)
+print working > drive_working.txt
+dc vn1 0 {vdd} 0.05
 wrdata drive.txt i(vbus)
 .endc
 .end
@@ -875,15 +883,16 @@ def core_figures(folder):
 
 
 def drive_figures(folder):
-    """Bus current against the level of n1, from the drive sweep."""
+    """Bus current against the level of n1, from the drive sweep, and the
+    bus current at the working level of n1."""
     level, (current,) = read_wrdata(os.path.join(folder, "drive.txt"), 1)
-    return level, current
+    working, = read_named(os.path.join(folder, "drive_working.txt"), ["working"])
+    return level, current, working
 
 
-def drive_limits(level, current, v_n1):
+def drive_limits(level, current, working):
     """Largest current the drivers source into and sink from the bus, as
-    deviations from the current at the working level of n1."""
-    working = float(np.interp(v_n1, level, current))
+    deviations from the bus current at the working level of n1."""
     source, sink = float(np.max(current)) - working, working - float(np.min(current))
     if source <= 0 or sink <= 0:
         raise MeasureError("the bus drive does not move with n1")
@@ -1067,7 +1076,7 @@ def measure_blocks(folder, header, netlist, vdd, statistics=True):
         loops[vin] = loop
 
         run_deck(place, "drive", DRIVE.format(vin=vin, bus=levels["v_bus"], n1=parameters["v_n1"], **common))
-        parameters.update(drive_limits(*drive_figures(place), parameters["v_n1"]))
+        parameters.update(drive_limits(*drive_figures(place)))
 
         run_deck(place, "dac", DAC.format(vin=vin, trima=levels["v_trima"], trimb=levels["v_trimb"],
                                           cases=dac_control(vdd), header=header, netlist=netlist, vdd=vdd))

@@ -155,17 +155,40 @@ def test_nelder_mead_finds_a_known_minimum():
 # ------------------------------------------------------------------------
 
 def test_drive_limits_against_the_working_level():
-    level = np.linspace(0, 1.8, 181)
+    level = np.linspace(0, 1.8, 37)
     current = 4e-3 * (0.6 - level)
-    limits = blocks.drive_limits(level, current, 0.6)
+    limits = blocks.drive_limits(level, current, 0.0)
     assert limits["i_source_max"] == pytest.approx(2.4e-3)
     assert limits["i_sink_max"] == pytest.approx(4.8e-3)
 
 
+def test_drive_limits_take_the_working_current_as_given():
+    level = np.linspace(0, 1.8, 37)
+    current = 4e-3 * (0.6 - level)
+    limits = blocks.drive_limits(level, current, 1e-3)
+    assert limits["i_source_max"] == pytest.approx(1.4e-3)
+    assert limits["i_sink_max"] == pytest.approx(5.8e-3)
+
+
 def test_drive_limits_of_a_dead_bus_fail():
-    level = np.linspace(0, 1.8, 181)
+    level = np.linspace(0, 1.8, 37)
     with pytest.raises(MeasureError):
-        blocks.drive_limits(level, np.zeros_like(level), 0.6)
+        blocks.drive_limits(level, np.zeros_like(level), 0.0)
+
+
+def test_drive_figures_read_the_working_current(tmp_path):
+    (tmp_path / "drive.txt").write_text(" 0.0 2.4e-3\n 0.05 2.2e-3\n 0.1 2.0e-3\n")
+    (tmp_path / "drive_working.txt").write_text("working = 1.500000e-03\n")
+    level, current, working = blocks.drive_figures(str(tmp_path))
+    assert list(level) == pytest.approx([0.0, 0.05, 0.1])
+    assert list(current) == pytest.approx([2.4e-3, 2.2e-3, 2.0e-3])
+    assert working == pytest.approx(1.5e-3)
+
+
+def test_drive_figures_without_the_working_current_fail(tmp_path):
+    (tmp_path / "drive.txt").write_text(" 0.0 2.4e-3\n 0.05 2.2e-3\n")
+    with pytest.raises(MeasureError):
+        blocks.drive_figures(str(tmp_path))
 
 
 def write_dac(folder, unit=45e-9, extra=45e-9, swap=False):
