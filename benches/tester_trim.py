@@ -32,13 +32,7 @@ HOLD_AGREE_MV = 0.1
 PINS = ("b4", "b3", "b2", "b1", "b0", "trim_en", "park")
 BITS = PINS[:5]
 
-DECK = """Arbquad trim on the tester, code held over temperature
-.include {header}
-.include {netlist}
-.include {top}
-
-.param cbus_side = {{sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}}
-
+DECK = "Arbquad trim on the tester, code held over temperature\n" + trim.HEAD + """
 * Stimulus of the trim bench. A dc value on a pwl source would also set
 * the operating point of the transient, so the reads that follow it take
 * their levels from the series sources vdd and vlevel, at zero until then.
@@ -49,23 +43,9 @@ vsrc   step       0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {input}
 +                         {step_high}u {low} {step_high_end}u {high})
 vlevel src        step  dc 0
 rsrc   src        vin 1k
-vclk   clk        0  pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
-vrst   rst_n      0  pwl(0 0 {reset}u 0 {reset_end}u {vdd})
-vstart trim_start 0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd})
-
+""" + trim.CLOCKS + """
 xdut   vdd 0 vin vout b4 b3 b2 b1 b0 trim_en park cmp vdd 0 0 arbquad
-XCbus  vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
-
-* Trim logic: din = {{ena, cmp, trim_start, rst_n, clk}}, dout = {{park, trim_done, trim_en, code}}
-Ain    [vdd cmp trim_start rst_n clk] [ena_d cmp_d start_d rst_d clk_d] to_logic
-Atrim  [ena_d cmp_d start_d rst_d clk_d] [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] trim_logic
-Aout   [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] [park_logic trim_done trim_en_logic b4_logic b3_logic b2_logic b1_logic b0_logic] to_analog
-Cdone  trim_done  0  5f
-
-.model trim_logic d_cosim    simulation = "{library}"
-.model to_logic   adc_bridge in_low = {half} in_high = {half} rise_delay = 10n fall_delay = 10n
-.model to_analog  dac_bridge out_low = 0 out_high = {vdd} t_rise = 10n t_fall = 10n
-
+""" + trim.BUS + "\n" + trim.logic("vdd", [f"{pin}_logic" if pin != "trim_done" else pin for pin in trim.OUTPUTS]) + """
 * Selection of each logic pin. The logic drives it during the search, and
 * a hold source takes over for the reads.
 {selection}

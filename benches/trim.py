@@ -42,13 +42,41 @@ LEVEL_MIN_US  = 10.0
 READ_LEAD_US  = 0.2
 ENTRY_US      = 1.0
 
-DECK = """Arbquad trim search after a supply ramp
-.include {header}
+# Deck parts that the trim, wake_trim and tester_trim benches share. Each is
+# a format string of the deck that takes it in.
+HEAD = """.include {header}
 .include {netlist}
 .include {top}
 
 .param cbus_side = {{sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}}
+"""
 
+CLOCKS = """vclk   clk        0  pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
+vrst   rst_n      0  pwl(0 0 {reset}u 0 {reset_end}u {vdd})
+vstart trim_start 0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd})
+"""
+
+BUS = """XCbus  vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
+"""
+
+
+def logic(ena, outputs):
+    """The trim logic in d_cosim, with ena from the given net and its
+    outputs on the given nets (park, trim_done, trim_en, b4 to b0)."""
+    return ("* Trim logic: din = {{ena, cmp, trim_start, rst_n, clk}}, dout = {{park, trim_done, trim_en, code}}\n"
+            f"Ain    [{ena} cmp trim_start rst_n clk] [ena_d cmp_d start_d rst_d clk_d] to_logic\n"
+            "Atrim  [ena_d cmp_d start_d rst_d clk_d] [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] trim_logic\n"
+            f"Aout   [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] [{' '.join(outputs)}] to_analog\n"
+            "Cdone  trim_done  0  5f\n"
+            "\n"
+            '.model trim_logic d_cosim    simulation = "{library}"\n'
+            ".model to_logic   adc_bridge in_low = {half} in_high = {half} rise_delay = 10n fall_delay = 10n\n"
+            ".model to_analog  dac_bridge out_low = 0 out_high = {vdd} t_rise = 10n t_fall = 10n\n")
+
+
+OUTPUTS = ("park", "trim_done", "trim_en", "b4", "b3", "b2", "b1", "b0")
+
+DECK = "Arbquad trim search after a supply ramp\n" + HEAD + """
 * Supply and reference ramp together, then reset is released with
 * trim_start high, so the search runs from power-up. After the trim the
 * input steps to the bottom and then the top of its range.
@@ -57,23 +85,9 @@ vsrc   src        0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {input}
 +                         {step_low}u {input} {step_low_end}u {low}
 +                         {step_high}u {low} {step_high_end}u {high})
 rsrc   src        vin 1k
-vclk   clk        0  pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
-vrst   rst_n      0  pwl(0 0 {reset}u 0 {reset_end}u {vdd})
-vstart trim_start 0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd})
-
+""" + CLOCKS + """
 xdut   vdd 0 vin vout b4 b3 b2 b1 b0 trim_en park cmp vdd 0 0 arbquad
-XCbus  vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
-
-* Trim logic: din = {{ena, cmp, trim_start, rst_n, clk}}, dout = {{park, trim_done, trim_en, code}}
-Ain    [vdd cmp trim_start rst_n clk] [ena_d cmp_d start_d rst_d clk_d] to_logic
-Atrim  [ena_d cmp_d start_d rst_d clk_d] [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] trim_logic
-Aout   [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] [park trim_done trim_en b4 b3 b2 b1 b0] to_analog
-Cdone  trim_done  0  5f
-
-.model trim_logic d_cosim    simulation = "{library}"
-.model to_logic   adc_bridge in_low = {half} in_high = {half} rise_delay = 10n fall_delay = 10n
-.model to_analog  dac_bridge out_low = 0 out_high = {vdd} t_rise = 10n t_fall = 10n
-
+""" + BUS + "\n" + logic("vdd", OUTPUTS) + """
 .control
 set num_threads=1
 save vin vout trim_en trim_done b4 b3 b2 b1 b0

@@ -26,13 +26,7 @@ LEVEL_US      = 20.0
 READ_LEAD_US  = 0.2
 LEVELS        = (1.1, 1.0, 1.2)
 
-DECK = """Arbquad trimmed offset after a power-down cycle
-.include {header}
-.include {netlist}
-.include {top}
-
-.param cbus_side = {{sqrt(100e-12/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}}
-
+DECK = "Arbquad trimmed offset after a power-down cycle\n" + trim.HEAD + """
 * The trim bench's ramp and search, then ena low from {sleep} us to
 * {wake} us with trim_start still high, and input steps after the wake-up.
 vdd    vdd        0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd})
@@ -40,25 +34,11 @@ vsrc   src        0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {input}
 +                         {step_low}u {input} {step_low_end}u {low}
 +                         {step_high}u {low} {step_high_end}u {high})
 rsrc   src        vin 1k
-vclk   clk        0  pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
-vrst   rst_n      0  pwl(0 0 {reset}u 0 {reset_end}u {vdd})
-vstart trim_start 0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd})
-vena   enas       0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd} {sleep}u {vdd} {sleep_end}u 0 {wake}u 0 {wake_end}u {vdd})
+""" + trim.CLOCKS + """vena   enas       0  pwl(0 0 {ramp_start}u 0 {ramp_end}u {vdd} {sleep}u {vdd} {sleep_end}u 0 {wake}u 0 {wake_end}u {vdd})
 rena   enas       ena 1k
 
 xdut   vdd 0 vin vout b4 b3 b2 b1 b0 trim_en park cmp ena 0 0 arbquad
-XCbus  vout 0 sky130_fd_pr__cap_mim_m3_1 w={{cbus_side}} l={{cbus_side}}
-
-* Trim logic: din = {{ena, cmp, trim_start, rst_n, clk}}, dout = {{park, trim_done, trim_en, code}}
-Ain    [ena cmp trim_start rst_n clk] [ena_d cmp_d start_d rst_d clk_d] to_logic
-Atrim  [ena_d cmp_d start_d rst_d clk_d] [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] trim_logic
-Aout   [park_d done_d en_d b4_d b3_d b2_d b1_d b0_d] [park trim_done trim_en b4 b3 b2 b1 b0] to_analog
-Cdone  trim_done  0  5f
-
-.model trim_logic d_cosim    simulation = "{library}"
-.model to_logic   adc_bridge in_low = {half} in_high = {half} rise_delay = 10n fall_delay = 10n
-.model to_analog  dac_bridge out_low = 0 out_high = {vdd} t_rise = 10n t_fall = 10n
-
+""" + trim.BUS + "\n" + trim.logic("ena", trim.OUTPUTS) + """
 .control
 set num_threads=1
 save vin vout ena trim_en trim_done b4 b3 b2 b1 b0
