@@ -145,28 +145,75 @@ def crossings(time, signal, level, direction):
             for at in index]
 
 
-def phase_gaps(time, p1, p1b, p2, p2b, supply):
-    """Gap at each change of phase: from the later of the old phase's two
-    gates crossing mid-supply (off) to the earlier of the new phase's two
-    gates crossing it (on). A negative gap is an overlap."""
+def above(time, signal, level):
+    """Spans where a signal lies above a level, with each crossing
+    interpolated; a span open at either end of the run ends there."""
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("a phase line holds a value that is not a number")
+    ups = crossings(time, signal, level, +1)
+    downs = crossings(time, signal, level, -1)
+    starts = ([float(time[0])] if signal[0] > level else []) + ups
+    ends = downs + ([float(time[-1])] if signal[-1] > level else [])
+    if len(starts) != len(ends):
+        raise MeasureError("a phase line crosses mid-supply in an order that cannot be read")
+    return list(zip(starts, ends))
+
+
+def union(spans):
+    merged = []
+    for start, end in sorted(spans):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def conducting(time, phase, complement, supply):
+    """Spans in which a phase's transmission gates conduct: its NMOS gate
+    above mid-supply or its PMOS gate below."""
     middle = 0.5 * supply
+    return union(above(time, phase, middle) + above(time, supply - complement, middle))
+
+
+def phase_gaps(time, p1, p1b, p2, p2b, supply):
+    """Gap at each change of phase, from the end of one phase's conduction
+    to the start of the other's. Where both phases conduct at once the gap
+    is minus the length of that overlap."""
+    first = conducting(time, p1, p1b, supply)
+    second = conducting(time, p2, p2b, supply)
     gaps = []
-    for old, old_b, new, new_b in ((p1, p1b, p2, p2b), (p2, p2b, p1, p1b)):
-        offs = crossings(time, old, middle, -1)
-        offs_b = crossings(time, old_b, middle, +1)
-        ons = crossings(time, new, middle, +1)
-        ons_b = crossings(time, new_b, middle, -1)
-        if not (len(offs) == len(offs_b) == len(ons) == len(ons_b)) or not offs:
-            raise MeasureError("the phases do not change the same number of times on each gate")
-        for off, off_b, on, on_b in zip(offs, offs_b, ons, ons_b):
-            gaps.append(min(on, on_b) - max(off, off_b))
+    for a_start, a_end in first:
+        for b_start, b_end in second:
+            if a_start < b_end and b_start < a_end:
+                gaps.append(-(min(a_end, b_end) - max(a_start, b_start)))
+
+    # spans in which neither phase conducts at a change of phase; a break
+    # within one phase is no change and is passed over
+    spans = sorted([(start, end, 1) for start, end in first] + [(start, end, 2) for start, end in second])
+    reach, owner = None, None
+    for start, end, phase in spans:
+        if reach is not None and start > reach and phase != owner:
+            gaps.append(start - reach)
+        if reach is None or end > reach:
+            reach, owner = end, phase
     return gaps
+
+
+def gap_figures(time, p1, p1b, p2, p2b, supply):
+    """Number of changes of phase, and the least and greatest gap. A
+    driver that never changes phase has no gap, so only its count is
+    given, and a row on the gap then has no value."""
+    gaps = phase_gaps(time, p1, p1b, p2, p2b, supply)
+    figures = {"phase_changes": len(gaps)}
+    if gaps:
+        figures.update({"gap_min_ns": min(gaps) * 1e9, "gap_max_ns": max(gaps) * 1e9})
+    return figures
 
 
 def measure_gap(folder):
     time, (supply, p1, p1b, p2, p2b) = read_wrdata(os.path.join(folder, "chop_gap.txt"), 5)
-    gaps = phase_gaps(time, p1, p1b, p2, p2b, float(np.median(supply)))
-    return {"gap_min_ns": min(gaps) * 1e9, "gap_max_ns": max(gaps) * 1e9}
+    return gap_figures(time, p1, p1b, p2, p2b, float(np.median(supply)))
 
 
 # ------------------------------------------------------------------------

@@ -245,7 +245,7 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - Chopper phases made by flip-flops on the 200 kHz clock would leave a 2.5 us gap, in which the fold and mirror currents (about 110 uA each) have no path and a bus slewing near 1.5 V/us reaches a rail.
      - serious
      - The logic only divides the clock by two (rtl/arbquad_chopclk.sv). The phase driver arbquad_chopdrv makes the non-overlap at transistor level with a cross-coupled NOR pair. The gate switches of the pair break before they make, and the drain switches of the fold sources and the mirror are each held off by the opposite phase, so they make before they break and the 110 uA currents always have a path (doc/notes/chopper-gap.md). A planted fault drives p1b from the wrong node of the driver.
-     - rows chop_gap (at least 0.1 ns) and chop_gap_bound (at most 5 ns) at every corner; fault chop_phase1_complement
+     - rows chop_gap (at least 0.1 ns), chop_gap_bound (at most 5 ns) and chop_phase_changes (exactly 4) at every corner; fault chop_phase1_complement, caught by chop_phase_changes
      - see the results table of the README
    * - Q2
      - A ripple row of 0.5 mV conflicts with settling in chop mode, whose band is 0.2 mV.

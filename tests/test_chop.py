@@ -225,11 +225,50 @@ def test_overlap_is_negative():
     assert max(chop.phase_gaps(time, p1, p1b, p2, p2b, SUPPLY)) < 0
 
 
-def test_gap_with_unequal_changes_fails():
+def test_gap_with_unequal_changes_reads_the_pmos_halves():
+    # p2 held low, so the phase-2 gates conduct through their PMOS halves
+    # alone, from 1 ns after p2 would have risen until 1 ns after it fell
     time, p1, p1b, p2, p2b = phases(0.5e-9, 0.5e-9)
     p2 = np.zeros_like(p2)
+    gaps = chop.phase_gaps(time, p1, p1b, p2, p2b, SUPPLY)
+    assert sorted(gaps) == pytest.approx([0.5e-9, 1.5e-9], abs=0.02e-9)
+
+
+def test_complement_in_phase_overlaps():
+    # p1b follows p1 instead of its inverse, so phase 1 conducts through one
+    # half or the other at all times and overlaps the whole of phase 2
+    time, p1, p1b, p2, p2b = phases(0.5e-9, 0.5e-9)
+    p1b = np.interp(time - 1e-9, time, p1)
+    gaps = chop.phase_gaps(time, p1, p1b, p2, p2b, SUPPLY)
+    assert min(gaps) == pytest.approx(-99.5e-9, abs=0.05e-9)
+
+
+def test_gap_figures_count_the_changes():
+    time, p1, p1b, p2, p2b = phases(0.5e-9, 1.5e-9)
+    figures = chop.gap_figures(time, p1, p1b, p2, p2b, SUPPLY)
+    assert figures["phase_changes"] == 2
+    assert figures["gap_min_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["gap_max_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_phase_that_never_conducts_has_no_gap():
+    # phase 2 held off: phase 1 stops and starts again, which is no change
+    time, p1, p1b, p2, p2b = phases(0.5e-9, 0.5e-9)
+    p2, p2b = np.zeros_like(p2), np.full_like(p2b, SUPPLY)
+    assert chop.phase_gaps(time, p1, p1b, p2, p2b, SUPPLY) == []
+    assert chop.gap_figures(time, p1, p1b, p2, p2b, SUPPLY) == {"phase_changes": 0}
+
+
+def test_phases_that_never_change_have_no_gap():
+    time, p1, p1b, p2, p2b = phases(0.5e-9, 0.5e-9)
+    held = np.full_like(p1, SUPPLY)
+    assert chop.gap_figures(time, held, SUPPLY - held, SUPPLY - held, held, SUPPLY) == {"phase_changes": 0}
+
+
+def test_gap_of_an_unreadable_line_fails():
+    time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
-        chop.phase_gaps(time, p1, p1b, p2, p2b, SUPPLY)
+        chop.above(time, np.array([np.nan] * 11), 0.9)
 
 
 def test_measure_gap_missing_file_fails(tmp_path):

@@ -25,7 +25,7 @@ from measure import MeasureError, read_wrdata, tian_return_ratio  # noqa: E402
 
 LOOP_RUNS  = ["tt_vin_1.0", "slow_cold_vin_1.2", "fast_hot_vin_1.0"]
 STEP_RUNS  = ["tt", "slow_cold", "fast_hot"]
-TRIM_RUN   = "tt_sample_5"
+TRIM_RUN   = "tt_sample_1"
 WAKE_RUNS  = ["tt", "slow_hot", "fast_hot"]
 CHOP_RUN   = "tt_sample_1"
 SIZE       = (6.0, 4.0)

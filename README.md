@@ -57,86 +57,82 @@ The pins of the analog top cell arbquad are listed below.
 
 ## 2. Results
 
-The table below was made for the buffer before the two modes were added, from one run of `.ci/run` on a clean clone at commit 7e76e4f (2026-12-25, 09:29:41 UTC to 10:09:48 UTC), whose `signoff run` ended in SIGNOFF PASS on both configurations. A second `.ci/run` on a clean clone at commit d777f7c, with power-down, the chopped input stage and the redrawn core, started at 14:28:45 UTC on 2026-12-25. Its unit tests (361) and logic tests passed, and the benches of its `signoff run signoff/arbquad.toml` that had finished by 15:33 UTC gave the mode figures of the second table below. Its spec check passed 59 of 65 items. It found three rows missed: logic_bench (one failure of 48718 checks, in the check that a trim runs unchanged with the chopper clock running), sleep_current_hot (5018 nA at fast_hot) and phase_margin_load (54.2 deg at fast_hot with a 120 pF bus and a 1.0 V input, 56.2 deg before the chopper switches were drawn), and it refused the attempt records of the three unmet chop rows, which it reads as file names. The first two were then repaired (the model harness gives the logic's chop input a net of its own, and the phase driver's output inverters were lengthened), the model testbench on that run's parameters then passed all 48722 checks, and the wakeup bench at fast_hot read 2611 nA. phase_margin_load is not repaired and stands on the pending list, and the records were taken out of the rows. The whole CI was not run again on the final commit, and that run's verdict, its fault runs and its plain-mode figures were not read in full before this was written. Every transistor row runs with the amplifier core as its capacitance-only extraction from the drawn layout and with the other blocks as schematics, so the sign-off tool writes "met on the schematic" for each row.
+The figures below come from one run of `.ci/run` on a clean clone at commit fc363a8 (2026-12-25, from 18:23:26 UTC, 83 min), with empty HOME. Its 372 unit tests and the logic tests passed. `signoff run signoff/arbquad.toml` passed 62 of its 65 spec items, the three missed being the chop-mode rows chop_offset, chop_ripple and chop_settling, which stand on the pending list with their attempts, and it caught all four planted faults, so it ended in SIGNOFF OPEN. `signoff run signoff/arbquad_core.toml` ended in SIGNOFF PASS. Every transistor row runs with the amplifier core as its capacitance-only extraction from the drawn layout and with the other blocks as schematics, so the sign-off tool writes "met on the schematic" for each row. The table gives the worst value over the corners, inputs, loads and samples that each row names.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Open-loop DC gain | at least 100 dB | 109.0 dB | fast_hot_low, 1.2 V | extracted core, loop bench |
-| Unity-gain frequency | at least 2 MHz | 2.36 MHz | slow_cold, 1.2 V | extracted core, loop bench |
-| Follower phase margin | at least 55 deg | 60.0 deg | fast_hot, 1.0 V | extracted core, loop bench |
-| Follower gain margin | at least 10 dB | 18.0 dB | fast_hot_low, 1.0 V | extracted core, loop bench |
-| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.73 us | slow_cold | extracted core, step bench |
-| Settling, 1.2 V to 1.0 V | at most 1.5 us | 0.75 us | slow_cold | extracted core, step bench |
-| Start-up after the supply ramp | at most 20 us | 4.48 us | slow_hot | extracted core, powerup bench |
-| Start-up overshoot, 2 us and 10 us ramps | at most 50 mV | 1.67 mV | slow_hot, 10 us | extracted core, powerup bench |
-| Buffer error at the reset code, tt | at most 2 mV | 0.40 mV | tt | extracted core, powerup bench |
-| Buffer error at the reset code | at most 2 mV | 0.48 mV | slow_hot | extracted core, powerup bench |
-| Supply current | at most 600 uA | 454 uA | tt | extracted core, powerup bench |
-| Supply rejection at 10 kHz (stretch) | at least 60 dB | 88.0 dB | tt | extracted core, psrr bench |
-| Trim range, low end | at most -8 mV | -14.01 mV | fast_hot_low | extracted core, trim_range bench |
-| Trim range, high end | at least 8 mV | 13.81 mV | fast_hot_low | extracted core, trim_range bench |
-| Offset after trim, worst of 1.0 V, 1.1 V and 1.2 V | within 1.0 mV | 0.54 mV | slow_hot, sample 2 | extracted core, trim bench with d_cosim |
-| Offset after a tester trim at 27 C, read at -40 C, 27 C and 125 C | within 1.0 mV | 0.67 mV | slow_cold, sample 1, -40 C | extracted core, tester_trim bench with d_cosim |
-| Logic outputs unknown after reset | 0 | 0 | | Icarus, logic bench |
-| Return ratio at n1, phase margin | at least 45 deg | 56.1 deg | tt, 1.2 V | extracted core, loop bench |
-| Return ratio at n1, gain margin | at least 10 dB | 24.8 dB | slow_cold, 1.2 V | extracted core, loop bench |
-| Follower phase margin, 80 pF and 120 pF | at least 55 deg | 56.2 deg | fast_hot, 120 pF, 1.0 V | extracted core, loop bench |
-| Follower gain margin, 80 pF and 120 pF | at least 10 dB | 16.4 dB | fast_hot_low, 120 pF, 1.0 V | extracted core, loop bench |
-| Return ratio at n1, phase margin, 80 pF and 120 pF | at least 45 deg | 53.4 deg | fast_hot, 120 pF, 1.0 V | extracted core, loop bench |
-| Return ratio at n1, gain margin, 80 pF and 120 pF | at least 10 dB | 22.7 dB | slow_cold, 80 pF, 1.2 V | extracted core, loop bench |
-| Open-loop DC gain on mismatch samples | at least 100 dB | 106.9 dB | fast_hot_low, 1.2 V, sample 6 | extracted core, loop bench |
-| Least buffer current in the step | at least 2 uA | 53.6 uA | slow_cold | extracted core, step bench |
-| Input device drain-source voltage | at least 100 mV | 655 mV | slow_hot | extracted core, powerup bench |
-| MOSCAP gate-to-channel voltage above threshold | at least 50 mV | 92.6 mV | fast_hot | extracted core, powerup bench |
-| Trim step | 0.62 mV to 1.5 mV | 0.897 mV to 0.913 mV | fast_hot_low, slow_hot | extracted core, trim_range bench |
-| Bus dip at the end of trim | at most 20 mV | 15.4 mV | fast_hot, sample 6 | extracted core, trim bench |
-| Bus step at the start of trim | at most 20 mV | 5.9 mV | fast_hot, sample 4 | extracted core, trim bench |
-| Model unity-gain frequency against the transistors | at most 15 % | 1.18 % | slow_cold | model, parameters from block benches of the extracted core |
-| Model open-loop DC gain against the transistors | at most 1 dB | 0.053 dB | fast_hot_low | model |
-| Model follower margin against the transistors | at most 3 deg | 1.13 deg | fast_hot | model |
-| Model slew rate against the transistors, rising and falling | at most 15 % | 12.9 %, 4.5 % | slow_cold, slow_hot | model and transistor step in the same run |
-| Model open-loop DC gain | at least 100 dB | 108.9 dB | fast_hot_low | model |
-| Model unity-gain frequency | at least 2 MHz | 2.34 MHz | slow_cold | model |
-| Model phase margin | at least 55 deg | 61.1 deg | fast_hot | model |
-| Model offset after trim | within 1.0 mV | 0.45 mV | slow_hot | model with the trim logic in Icarus |
-| Model trim range | at most -8 mV, at least 8 mV | -14.12 mV, 13.94 mV | fast_hot_low | model |
-| Failed checks of the logic bench around the model | 0 | 0 of 20347 | tt | Icarus, logic bench |
-| Setup slack, slow corner, 5 % derate | at least 0 ns | 3998 ns | | OpenROAD flow, sky130_fd_sc_hd |
-| Hold slack, fast corner, 5 % derate | at least 0 ns | 0.112 ns | | OpenROAD flow |
-| Detailed-route violations | 0 | 0 | | OpenROAD flow |
+| Open-loop DC gain | at least 100 dB | 105.7 dB | fast_hot_low, 1.2 V | extracted core, loop bench |
+| Unity-gain frequency | at least 2 MHz | 2.37 MHz | slow_cold, 1.2 V | extracted core, loop bench |
+| Follower phase margin | at least 55 deg | 62.6 deg | fast_hot_low, 1.0 V | extracted core, loop bench |
+| Follower gain margin | at least 10 dB | 14.8 dB | slow_cold, 1.0 V | extracted core, loop bench |
+| Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.808 us | slow_cold | extracted core, step bench |
+| Settling, 1.2 V to 1.0 V | at most 1.5 us | 0.874 us | slow_cold | extracted core, step bench |
+| Start-up after the supply ramp | at most 20 us | 4.02 us | slow_hot | extracted core, powerup bench |
+| Start-up overshoot, 2 us and 10 us ramps | at most 50 mV | 13.7 mV | slow_cold, ramp 2 us | extracted core, powerup bench |
+| Buffer error at the reset code, tt | at most 2 mV | 0.394 mV | tt | extracted core, powerup bench |
+| Buffer error at the reset code | at most 2 mV | 0.42 mV | slow_cold | extracted core, powerup bench |
+| Supply current | at most 600 uA | 453.4 uA | tt | extracted core, powerup bench |
+| Supply rejection at 10 kHz (stretch) | at least 60 dB | 85.0 dB | tt | extracted core, psrr bench |
+| Trim range, low end | at most -8 mV | -14.1 mV | fast_hot_low | extracted core, trim_range bench |
+| Trim range, high end | at least 8 mV | 13.7 mV | fast_hot_low | extracted core, trim_range bench |
+| Offset after trim, worst of 1.0 V, 1.1 V and 1.2 V | within 1.0 mV | 0.543 mV | slow_cold, sample 5 | extracted core, trim bench with d_cosim |
+| Offset after a tester trim at 27 C, read at -40 C, 27 C and 125 C | within 1.0 mV | 0.545 mV | slow_cold, sample 5 | extracted core, tester_trim bench with d_cosim |
+| Logic outputs unknown after reset | 0 | 0 |  | Icarus, logic bench |
+| Return ratio at n1, phase margin | at least 45 deg | 58.9 deg | slow_cold, 1.2 V | extracted core, loop bench |
+| Return ratio at n1, gain margin | at least 10 dB | 22.3 dB | slow_cold, 1.2 V | extracted core, loop bench |
+| Follower phase margin, 80 pF and 120 pF | at least 55 deg | 59.7 deg | fast_hot, 120 pF, 1.0 V | extracted core, loop bench |
+| Follower gain margin, 80 pF and 120 pF | at least 10 dB | 14.0 dB | slow_cold, 120 pF, 1.0 V | extracted core, loop bench |
+| Return ratio at n1, phase margin, 80 pF and 120 pF | at least 45 deg | 55.1 deg | slow_cold, 80 pF, 1.2 V | extracted core, loop bench |
+| Return ratio at n1, gain margin, 80 pF and 120 pF | at least 10 dB | 20.4 dB | slow_cold, 80 pF, 1.2 V | extracted core, loop bench |
+| Open-loop DC gain on mismatch samples | at least 100 dB | 104.4 dB | fast_hot_low, 1.2 V, sample 6 | extracted core, loop bench |
+| Least buffer current in the step | at least 2 uA | 53.5 uA | slow_cold | extracted core, step bench |
+| Input device drain-source voltage | at least 100 mV | 671.6 mV | slow_hot | extracted core, powerup bench |
+| MOSCAP gate-to-channel voltage above threshold | at least 50 mV | 92.5 mV | fast_hot | extracted core, powerup bench |
+| Trim step, least | at least 0.62 mV | 0.898 mV | fast_hot_low | extracted core, trim_range bench |
+| Trim step, greatest | at most 1.5 mV | 0.913 mV | slow_hot | extracted core, trim_range bench |
+| Bus dip at the end of trim | at most 20 mV | 16.2 mV | fast_hot, sample 1 | extracted core, trim bench |
+| Bus step at the start of trim | at most 20 mV | 5.52 mV | fast_hot, sample 2 | extracted core, trim bench |
+| Model unity-gain frequency against the transistors | at most 15 % | 0.665 % | slow_cold | model, parameters from block benches of the extracted core |
+| Model open-loop DC gain against the transistors | at most 1 dB | 0.0457 dB | fast_hot_low | model |
+| Model follower margin against the transistors | at most 3 deg | 0.749 deg | slow_cold | model |
+| Model slew rate against the transistors, rising | at most 15 % | 9.51 % | slow_cold | model and transistor step in the same run |
+| Model slew rate against the transistors, falling | at most 15 % | 5.48 % | slow_hot | model and transistor step in the same run |
+| Model open-loop DC gain | at least 100 dB | 105.6 dB | fast_hot_low | model |
+| Model unity-gain frequency | at least 2 MHz | 2.35 MHz | slow_cold | model |
+| Model phase margin | at least 55 deg | 62.8 deg | fast_hot | model |
+| Model offset after trim | within 1.0 mV | 0.457 mV | slow_hot | model with the trim logic in Icarus |
+| Model trim range, low end | at most -8 mV | -14.1 mV | slow_cold | model |
+| Model trim range, high end | at least 8 mV | 13.9 mV | fast_hot_low | model |
+| Failed checks of the logic bench around the model | 0 | 0 |  | Icarus, logic bench |
+| Setup slack, slow corner, 5 % derate | at least 0 ns | 3998 ns |  | OpenROAD flow, sky130_fd_sc_hd |
+| Hold slack, fast corner, 5 % derate | at least 0 ns | 0.108 ns |  | OpenROAD flow |
+| Detailed-route violations | 0 | 0 |  | OpenROAD flow |
 
-The table below gives the rows of the two modes from the benches of the run at commit d777f7c that had finished, with the worst value over the corners and samples that each row names.
+The table below gives the rows of the power-down and chop modes and the noise rows from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Supply current in power-down, tt | at most 10 nA | 8.95 nA | tt | extracted core, wakeup bench (before the driver repair) |
-| Supply current in power-down, fast_hot | at most 5 uA | 5.02 uA, 2.61 uA after the repair | fast_hot | extracted core, wakeup bench |
-| Bus within 1 mV after wake-up | at most 20 us | 3.36 us | slow_hot | extracted core, wakeup bench |
-| Bus rise above its final value after wake-up | at most 50 mV | 5.07 mV | slow_hot | extracted core, wakeup bench |
-| Bus fall below its held or final level after wake-up | at most 50 mV | 0.72 mV | slow_cold | extracted core, wakeup bench |
-| Offset after a trim, a power-down and a wake-up | within 1.0 mV | 0.40 mV | fast_hot, sample 3 | extracted core, wake_trim bench with d_cosim |
+| Supply current in power-down, tt | at most 10 nA | 7.14 nA | tt | extracted core, wakeup bench |
+| Supply current in power-down, fast_hot | at most 5 uA | 2611 nA | fast_hot | extracted core, wakeup bench |
+| Bus within 1 mV after wake-up | at most 20 us | 3.26 us | slow_hot | extracted core, wakeup bench |
+| Bus rise above its final value after wake-up | at most 50 mV | 4.18 mV | slow_hot | extracted core, wakeup bench |
+| Bus fall below its held or final level after wake-up | at most 50 mV | 0.723 mV | tt | extracted core, wakeup bench |
+| Offset after a trim, a power-down and a wake-up | within 1.0 mV | 0.544 mV | slow_cold, sample 5 | extracted core, wake_trim bench with d_cosim |
 | Open-loop DC gain, chopper held in each phase | at least 100 dB | 100.7 dB | fast_hot_low, phase 2, 1.2 V | extracted core, loop bench |
-| Bus offset in chop mode, -40 C to 125 C, one code | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C | extracted core, chop bench |
-| Bus ripple in chop mode | at most 0.2 mV | 6.0 mV, missed | tt, sample 4 | extracted core, chop bench |
-| Settling of the step with the chopper running | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 | extracted core, chop bench |
-| Model wake-up time against the transistors | at most 20 % | 6.8 % | slow_cold | model, wakeup deck in the model bench |
-| Model chop ripple against the transistors | at most 25 % | 3.3 % | fast_hot | model, chop deck in the model bench |
+| Unity-gain frequency, chopper held in each phase | at least 2 MHz | 2.36 MHz | slow_cold, phase 2, 1.2 V | extracted core, loop bench |
+| Follower phase margin, chopper held in each phase | at least 55 deg | 62.5 deg | fast_hot, phase 1, 1.0 V | extracted core, loop bench |
+| Gap between the chopper phases | at least 0.1 ns | 0.89 ns | fast_hot | extracted core, chop_gap bench |
+| Gap between the chopper phases, bound | at most 5 ns | 2.27 ns | slow_cold | extracted core, chop_gap bench |
+| Bus offset in chop mode, -40 C to 125 C, one code | within 0.1 mV, missed | 0.252 mV | fast_hot_low, sample 5 | extracted core, chop bench |
+| Bus ripple in chop mode | at most 0.2 mV, missed | 7.48 mV | fast_hot, sample 6 | extracted core, chop bench |
+| Settling of the step with the chopper running | at most 1.5 us, missed | 12.7 us | slow_cold | extracted core, chop bench |
+| Supply current with the chopper running | at most 600 uA | 458.8 uA | tt | extracted core, chop bench |
+| Model wake-up time against the transistors | at most 20 % | 7.96 % | fast_hot_low | model, wakeup deck in the model bench |
+| Model chop ripple against the transistors | at most 25 % | 2.41 % | fast_hot_low | model, chop deck in the model bench |
+| Noise from 0.1 Hz to 10 Hz, rms (stretch) | at most 30 uV | 17.8 uV | slow_hot | extracted core, noise bench |
+| Noise from 10 Hz to 1 MHz, rms (stretch, missed) | at most 30 uV | 143.4 uV | slow_hot | extracted core, noise bench |
 
-The noise of the follower in the plain mode at tt is 411 nV/sqrt(Hz) at 1 kHz and 181 nV/sqrt(Hz) at 10 kHz, 16.3 uV rms from 0.1 Hz to 10 Hz and 114 uV rms from 10 Hz to 1 MHz (noise bench at tt on the extracted core, 2026-12-25 13:20 UTC); doc/notes/noise.md gives every corner. The chop-mode rows that are missed stand on the pending list with their attempts (doc/notes/chopper-ripple.md).
-
-The loop runs of the mismatch samples in the same sign-off run also print the return ratio at n1, though no row judges it on samples; the worst of its 60 sample runs, read from their logs, is 55.2 deg at fast_hot with a 1.0 V input (sample 6), with a gain margin of 23.8 dB at least. The tester trim holds the correction that the code applies within 0.133 mV from -40 C to 125 C, 2.3 % of a 5.8 mV correction (doc/notes/trim-temperature.md). The real-number model and the trim yield are described in doc/model.md and doc/trim-yield.md with the runs that made their figures.
-
-The untrimmed offset at the reset code has a sigma of 2.00 mV at tt and 2.13 mV at slow_cold over the 48 fixed-seed samples that the model bench of the same CI run draws at each corner. That is above the budget of 1.6 mV of doc/architecture.md and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md with the run that made them. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
-
-The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the kit's device generators (`make layout`, picture in doc/layout.png). With the chopper switches and the power-down pull-down it measures 253.0 um by 250.0 um, or 63,430 um2, and `signoff run signoff/arbquad_core.toml --only drc,lvs` found it clean in DRC (KLayout and Magic) and LVS on 2026-12-25; the whole core sign-off with its row core_gain last passed in the CI run at 7e76e4f, on the core before the modes. Every core device is written in cells/arbquad_core.spice as its drawn fingers, so the schematic and the extraction share their operating point. The table below compares the loop bench on the schematic and on the extraction at 100 pF, worst over the 1.0 V and 1.2 V inputs (`signoff sim signoff/arbquad.toml loop --samples 0`, with and without `--schematic`, 2026-12-25 at 08:13 UTC, before the clamp's trim-mode header was added, which is off the signal path in normal mode).
-
-| Figure | Schematic, tt | Extracted, tt | Schematic, slow_cold | Extracted, slow_cold |
-|---|---|---|---|---|
-| Unity-gain frequency (MHz) | 3.02 | 2.99 | 2.45 | 2.36 |
-| Follower phase margin (deg) | 71.9 | 69.9 | 71.6 | 69.4 |
-| Return ratio at n1, phase margin (deg) | 53.8 | 56.1 | 53.1 | 58.3 |
-
-The unity-gain frequency and the follower margin agree within 4 %. The n1 margin is higher on the extraction, partly from about 12 fF of wire coupling between n1 and n2. With that coupling moved to ground the n1 margin is still 52.1 deg at least over the five corners and buses of 80 pF to 120 pF (`make n1-uncoupled`, doc/notes/n1-margin.md).
+The logic bench ran 48722 checks around the model with no failure, including 57 power-down cuts of a search and 61 trim requests made in power-down. The noise rows are stretch rows that gate nothing, since the specification sets no noise limit; doc/datasheet.md gives the spot noise and the chop-mode estimate at every corner. The untrimmed offset at the reset code has a sigma of 1.58 mV at tt and 1.68 mV at slow_cold over the 48 fixed-seed samples that the model bench draws at each corner, against the budget of 1.6 mV of doc/architecture.md, and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md with the run that made them, on the circuit before the modes were added, and were not run again. The real-number model and the trim yield are described in doc/model.md and doc/trim-yield.md with the runs that made their figures. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 
 ## 3. Use
 

@@ -76,56 +76,56 @@ Where a row asks for mismatch, six fixed-seed samples are run at every corner. T
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone at commit 7e76e4f, on 2026-12-25 from 09:29:41 UTC to 10:09:48 UTC, whose `signoff run signoff/arbquad.toml` ended in SIGNOFF PASS. The table was typed out by doc/results_table.py from that run's values (build/signoff/arbquad/spec/values.csv). Least and greatest are over the five corners and all inputs, bus loads and ramps without mismatch, typical is the worst case at tt, and worst sample is over the six mismatch samples at every corner that the row names. Each row holds at every corner, except function_tt, supply_current, psrr, logic_bench, logic_reset and the three flow rows, which are taken at one point as the specification states, and offset_tester, which runs at tt, slow_cold and fast_hot and sets its own temperatures.
+The figures below come from one run of `.ci/run` on a clean clone at commit fc363a8, on 2026-12-25 from 18:23:26 UTC, whose `signoff run signoff/arbquad.toml` ended in SIGNOFF OPEN with every row met except the three chop-mode rows of section 9, which stand on the pending list. The table was typed out by doc/results_table.py from that run's values (build/signoff/arbquad/spec/values.csv). Least and greatest are over the five corners and all inputs, bus loads and ramps without mismatch, typical is the worst case at tt, and worst sample is over the six mismatch samples at every corner that the row names. Each row holds at every corner, except function_tt, supply_current, psrr, logic_bench, logic_reset and the three flow rows, which are taken at one point as the specification states, and offset_tester, which runs at tt, slow_cold and fast_hot and sets its own temperatures.
 
 | Row | Limit | Unit | Least | Typical | Greatest | Worst sample |
 |---|---|---|---|---|---|---|
-| gain | at least 100 | dB | 109 | 123.4 | 124.8 |  |
-| ugf | at least 2 | MHz | 2.359 | 2.987 | 4.082 |  |
-| phase_margin | at least 55 | deg | 60 | 69.93 | 73.09 |  |
-| gain_margin | at least 10 | dB | 17.97 | 23.98 | 32.04 |  |
-| settling | at most 1.5 | us | 0.5105 | 0.5528 | 0.7258 |  |
-| startup | at most 20 | us | 0.11 | 0.11 | 4.475 |  |
-| function_tt | at most 2 | mV | 0.4044 | 0.4044 | 0.4044 |  |
-| function | at most 2 | mV | 0.366 | 0.4044 | 0.4788 |  |
-| supply_current | at most 600 | uA | 453.6 | 453.6 | 453.6 |  |
-| psrr (stretch) | at least 60 | dB | 87.99 | 87.99 | 87.99 |  |
-| trim_range_low | at most -8 | mV | -14.15 | -14.12 | -14.01 |  |
-| trim_range_high | at least 8 | mV | 13.81 | 14 | 14.16 |  |
-| offset_trimmed | at most 1 | mV |  |  |  | 0.5387 |
-| model_ugf | at most 15 | % | 0.6382 | 0.8156 | 1.183 |  |
+| gain | at least 100 | dB | 105.7 | 121.7 | 123.2 |  |
+| ugf | at least 2 | MHz | 2.37 | 2.934 | 3.968 |  |
+| phase_margin | at least 55 | deg | 62.6 | 69.58 | 72.8 |  |
+| gain_margin | at least 10 | dB | 14.8 | 20.56 | 23.66 |  |
+| settling | at most 1.5 | us | 0.5825 | 0.6268 | 0.8079 |  |
+| startup | at most 20 | us | 1.243 | 1.243 | 4.024 |  |
+| function_tt | at most 2 | mV | 0.3939 | 0.3939 | 0.3939 |  |
+| function | at most 2 | mV | 0.2569 | 0.3939 | 0.4203 |  |
+| supply_current | at most 600 | uA | 453.4 | 453.4 | 453.4 |  |
+| psrr (stretch) | at least 60 | dB | 85 | 85 | 85 |  |
+| trim_range_low | at most -8 | mV | -14.25 | -14.14 | -14.12 |  |
+| trim_range_high | at least 8 | mV | 13.71 | 13.99 | 14.07 |  |
+| offset_trimmed | at most 1 | mV |  |  |  | 0.5433 |
+| model_ugf | at most 15 | % | 0.1436 | 0.3673 | 0.6652 |  |
 | logic_bench | at most 0 |  | 0 | 0 | 0 |  |
 | logic_reset | at most 0 |  | 0 | 0 | 0 |  |
 | flow_setup | at least 0 | ns | 3998 | 3998 | 3998 |  |
-| flow_hold | at least 0 | ns | 0.112 | 0.112 | 0.112 |  |
+| flow_hold | at least 0 | ns | 0.108 | 0.108 | 0.108 |  |
 | flow_violations | at most 0 |  | 0 | 0 | 0 |  |
-| n1_phase_margin | at least 45 | deg | 56.12 | 56.12 | 60.59 |  |
-| n1_gain_margin | at least 10 | dB | 24.79 | 27.94 | 32.49 |  |
-| phase_margin_load | at least 55 | deg | 56.21 | 67.41 | 74.96 |  |
-| gain_margin_load | at least 10 | dB | 16.38 | 20.41 | 34.48 |  |
-| n1_phase_margin_load | at least 45 | deg | 53.42 | 54.68 | 62.6 |  |
-| n1_gain_margin_load | at least 10 | dB | 22.71 | 25.87 | 34.2 |  |
-| gain_mismatch | at least 100 | dB |  |  |  | 106.9 |
-| settling_fall | at most 1.5 | us | 0.4827 | 0.5671 | 0.7497 |  |
-| buffer_current | at least 2 | uA | 53.55 | 78.75 | 124.1 |  |
-| startup_overshoot | at most 50 | mV | 0 | 0.7752 | 1.666 |  |
-| pair_headroom | at least 100 | mV | 654.5 | 781 | 867.5 |  |
-| moscap_inversion | at least 50 | mV | 92.57 | 119.6 | 132 |  |
-| trim_lsb_low | at least 0.62 | mV | 0.8974 | 0.9073 | 0.9133 |  |
-| trim_lsb_high | at most 1.5 | mV | 0.8974 | 0.9073 | 0.9133 |  |
-| trim_exit | at most 20 | mV |  |  |  | 15.44 |
-| trim_entry | at most 20 | mV |  |  |  | 5.921 |
-| offset_tester | at most 1 | mV |  |  |  | 0.673 |
-| model_gain | at least 100 | dB | 108.9 | 123.4 | 124.7 |  |
-| model_ugf_min | at least 2 | MHz | 2.336 | 2.963 | 3.627 |  |
-| model_phase_margin | at least 55 | deg | 61.11 | 70.44 | 70.44 |  |
-| model_gain_error | at most 1 | dB | 7.232e-05 | 0.001653 | 0.05337 |  |
-| model_pm_error | at most 3 | deg | 0.4385 | 0.5099 | 1.125 |  |
-| model_slew_rise_error | at most 15 | % | 1.279 | 10.1 | 12.89 |  |
-| model_slew_fall_error | at most 15 | % | 0.23 | 3.577 | 4.514 |  |
-| model_residual | at most 1 | mV | 0.4474 | 0.4522 | 0.4538 |  |
-| model_range_low | at most -8 | mV | -14.21 | -14.13 | -14.12 |  |
-| model_range_high | at least 8 | mV | 13.94 | 14.02 | 14.24 |  |
+| n1_phase_margin | at least 45 | deg | 58.94 | 59.02 | 65.27 |  |
+| n1_gain_margin | at least 10 | dB | 22.32 | 25.41 | 29.11 |  |
+| phase_margin_load | at least 55 | deg | 59.66 | 67.46 | 74.46 |  |
+| gain_margin_load | at least 10 | dB | 13.99 | 18.93 | 26.86 |  |
+| n1_phase_margin_load | at least 45 | deg | 55.08 | 56.6 | 67.13 |  |
+| n1_gain_margin_load | at least 10 | dB | 20.39 | 23.48 | 30.72 |  |
+| gain_mismatch | at least 100 | dB |  |  |  | 104.4 |
+| settling_fall | at most 1.5 | us | 0.56 | 0.6491 | 0.8738 |  |
+| buffer_current | at least 2 | uA | 53.46 | 78.57 | 123.9 |  |
+| startup_overshoot | at most 50 | mV | 9.42e-05 | 0.6635 | 13.72 |  |
+| pair_headroom | at least 100 | mV | 671.6 | 795 | 878.7 |  |
+| moscap_inversion | at least 50 | mV | 92.48 | 119.6 | 131.8 |  |
+| trim_lsb_low | at least 0.62 | mV | 0.8976 | 0.9074 | 0.9135 |  |
+| trim_lsb_high | at most 1.5 | mV | 0.8976 | 0.9074 | 0.9135 |  |
+| trim_exit | at most 20 | mV |  |  |  | 16.16 |
+| trim_entry | at most 20 | mV |  |  |  | 5.519 |
+| offset_tester | at most 1 | mV |  |  |  | 0.5447 |
+| model_gain | at least 100 | dB | 105.6 | 121.7 | 123.1 |  |
+| model_ugf_min | at least 2 | MHz | 2.355 | 2.923 | 3.536 |  |
+| model_phase_margin | at least 55 | deg | 62.84 | 69.55 | 69.55 |  |
+| model_gain_error | at most 1 | dB | 0.007334 | 0.01473 | 0.04571 |  |
+| model_pm_error | at most 3 | deg | 0.02592 | 0.02592 | 0.7492 |  |
+| model_slew_rise_error | at most 15 | % | 0.8738 | 8.244 | 9.507 |  |
+| model_slew_fall_error | at most 15 | % | 1.531 | 4.281 | 5.479 |  |
+| model_residual | at most 1 | mV | 0.4484 | 0.4494 | 0.4569 |  |
+| model_range_low | at most -8 | mV | -14.32 | -14.15 | -14.14 |  |
+| model_range_high | at least 8 | mV | 13.86 | 14.02 | 14.16 |  |
 
 The source of each group of rows is listed below.
 
@@ -146,11 +146,11 @@ The figures below show the follower loop gain at three points and the response t
 
 ![Follower step response](plots/step.png)
 
-The untrimmed offset at the reset code has a sigma of 2.00 mV at tt and 2.13 mV at slow_cold over the 48 fixed-seed samples that the model bench draws at each corner in the same run, above the budget of 1.6 mV that the design set itself; every sample can still be trimmed, and the figure stands on the pending list.
+The untrimmed offset at the reset code has a sigma of 1.58 mV at tt, 1.68 mV at slow_cold and 1.62 mV at slow_hot over the 48 fixed-seed samples that the model bench draws at each corner in the same run, against the budget of 1.6 mV that the design set itself. The previous run, on other draws, gave 2.32 mV at tt (doc/notes/offset-spread.md). Every sample can still be trimmed, and the figure stands on the pending list.
 
 ### 3.1 Start-up
 
-The bus rises with the supply and settles within 4.5 us of the end of a 10 us supply ramp at every corner (slow_hot is the slowest). It does not overshoot its settled level by more than 1.7 mV on supply ramps of 2 us or 10 us at any of the five corners (row startup_overshoot, slow_hot with the 10 us ramp), nor by more than 1.8 mV at the crossing corners (doc/crossings.md). An n1 floor clamp in the core keeps the first stage from pulling n1 onto x1 while the bias starts late in a fast ramp, which without it let the bus overshoot a 1.0 V input by up to 0.3 V (doc/notes/startup-overshoot.md). Ramps longer than about 40 us were not run, because the power-up bench steps its input at 45 us.
+The bus rises with the supply and settles within 4.1 us of the end of a 10 us supply ramp at every corner (slow_hot is the slowest). It overshoots its settled level by at most 13.7 mV (row startup_overshoot, slow_cold with the 2 us ramp) and by at most 2.4 mV at the other corners and ramps. Before the power-down devices and the wake-up wait were added the worst was 1.7 mV (slow_hot, 10 us ramp), and 1.8 mV at the crossing corners (doc/crossings.md), which were not run again. An n1 floor clamp in the core keeps the first stage from pulling n1 onto x1 while the bias starts late in a fast ramp, which without it let the bus overshoot a 1.0 V input by up to 0.3 V (doc/notes/startup-overshoot.md). Ramps longer than about 40 us were not run, because the power-up bench steps its input at 45 us.
 
 ### 3.2 Bus load
 
@@ -158,9 +158,9 @@ The bus is specified at 100 pF, and the follower also holds its margins on buses
 
 | Bus | Follower phase margin | Follower gain margin | n1 phase margin | n1 gain margin |
 |---|---|---|---|---|
-| 80 pF | 63.9 deg | 20.5 dB | 54.7 deg | 22.7 dB |
-| 100 pF | 60.0 deg | 18.0 dB | 56.1 deg | 24.8 dB |
-| 120 pF | 56.2 deg | 16.4 dB | 53.4 deg | 26.6 dB |
+| 80 pF | 65.5 deg | 15.9 dB | 55.1 deg | 20.4 dB |
+| 100 pF | 62.6 deg | 14.8 dB | 58.9 deg | 22.3 dB |
+| 120 pF | 59.7 deg | 14.0 dB | 60.0 deg | 24.0 dB |
 
 Outside the range the margins fall further. On the circuit before S4 was doubled, a 50 pF bus left 45.6 deg of n1 margin at slow_cold and a 200 pF bus 45 deg of follower margin at fast_hot (doc/design_review.rst, row S8), so loads outside 80 pF to 120 pF are not supported.
 
@@ -171,12 +171,12 @@ The amplifier follows the four-stage transconductance amplifier with a single MO
 | Change | Reason | Figure that shows it |
 |---|---|---|
 | Supply of 1.62 V to 1.98 V rather than 1.8 V | the chip's supply range | every row holds at 1.62 V (slow_cold, slow_hot, fast_hot_low) and 1.98 V (fast_hot) |
-| Gate lengths of 0.5 um (XMf1) to 8 um (fold sources), against 0.18 um to 1.8 um in the original (Table 2) | gain at 125 C, and the matching of the fold sources (5632 um2 each) and of the NMOS mirror (1316 um2 each) | gain at least 109.0 dB (fast_hot_low, 1.2 V); untrimmed offset sigma 2.00 mV at tt |
-| An NMOS input pair folded through PMOS sources into an NMOS cascode mirror, in place of the original's pair with its drains on the first gain node (Section 2, Figure 2) | with the drains on n1 the input device kept Vgs(XMf1) + Vgs(M1) - vin, below zero at fast_hot with a 1.2 V input | input device drain-source voltage at least 655 mV (slow_hot) |
-| A MOSCAP of 360 um by 2 um (about 6 pF in strong inversion) with its gate on the bus and its channel on x1, the source of a current buffer held near 0.3 V, in place of a 7.8 um by 1.44 um device with drain and source tied (Section 2) | the bus sits at 1.0 V to 1.2 V, so the gate stays well above x1 and the device is in inversion at every corner; the larger capacitance sets a unity-gain frequency near 3 MHz that the return ratio at n1 can follow with margin | MOSCAP gate-to-channel voltage at least 92.6 mV above threshold (fast_hot); n1 phase margin at least 56.1 deg |
-| A five-bit current DAC into the folding nodes, trim switches and a successive-approximation search | the untrimmed offset of a few millivolts is far above the 1.0 mV that the bus needs | offset after trim at most 0.54 mV over 30 mismatch trims, and at most 0.67 mV over 18 tester trims read from -40 C to 125 C |
+| Gate lengths of 0.5 um (XMf1) to 8 um (fold sources), against 0.18 um to 1.8 um in the original (Table 2) | gain at 125 C, and the matching of the fold sources (5632 um2 each) and of the NMOS mirror (1316 um2 each) | gain at least 105.7 dB (fast_hot_low, 1.2 V); untrimmed offset sigma 1.58 mV at tt |
+| An NMOS input pair folded through PMOS sources into an NMOS cascode mirror, in place of the original's pair with its drains on the first gain node (Section 2, Figure 2) | with the drains on n1 the input device kept Vgs(XMf1) + Vgs(M1) - vin, below zero at fast_hot with a 1.2 V input | input device drain-source voltage at least 672 mV (slow_hot) |
+| A MOSCAP of 360 um by 2 um (about 6 pF in strong inversion) with its gate on the bus and its channel on x1, the source of a current buffer held near 0.3 V, in place of a 7.8 um by 1.44 um device with drain and source tied (Section 2) | the bus sits at 1.0 V to 1.2 V, so the gate stays well above x1 and the device is in inversion at every corner; the larger capacitance sets a unity-gain frequency near 3 MHz that the return ratio at n1 can follow with margin | MOSCAP gate-to-channel voltage at least 92.5 mV above threshold (fast_hot); n1 phase margin at least 58.9 deg |
+| A five-bit current DAC into the folding nodes, trim switches and a successive-approximation search | the untrimmed offset of a few millivolts is far above the 1.0 mV that the bus needs | offset after trim at most 0.54 mV over 30 mismatch trims, and at most 0.54 mV over 18 tester trims read from -40 C to 125 C |
 
-The price of the lower supply and the wider corners is speed and margin. The unity-gain frequency is 2.36 MHz to 4.08 MHz, the worst follower margin 60.0 deg (fast_hot, 1.0 V), and the supply current 454 uA at tt, 817 uW at 1.8 V. The drawn core measures 63,430 um2 with the chopper switches, without the bias, DAC, trim switches or bus capacitor.
+The price of the lower supply and the wider corners is speed and margin. The unity-gain frequency is 2.37 MHz to 3.97 MHz, the worst follower margin 62.6 deg (fast_hot_low, 1.0 V), and the supply current 453 uA at tt, 816 uW at 1.8 V. The drawn core measures 63,430 um2 with the chopper switches, without the bias, DAC, trim switches or bus capacitor.
 
 ## 5. Trim
 
@@ -189,11 +189,11 @@ In trim mode the loop gate from the bus to the inverting input opens, a short ga
 | reset released with trim_start high | 6 cycles, for the bias | 27 cycles | 135 us, 160 us from reset release |
 | rising edge of trim_start after a trim | 2 cycles | 23 cycles | 115 us |
 
-The code is 10000 from reset, 00000 during the wait, and the MSB trial value once the search begins. park is high in the first cycle of each trial and in the last cycle, and it diode-connects S2 so that n1 returns to its working level, at the start of a decision and before the drivers return. trim_en then falls and trim_done rises. The figure below shows a trim at tt (mismatch sample 5 of the sign-off run at commit d777f7c), with an offset of -1.88 mV before it and code 18 after it; the offset is drawn only while the bus is driven.
+The code is 10000 from reset, 00000 during the wait, and the MSB trial value once the search begins. park is high in the first cycle of each trial and in the last cycle, and it diode-connects S2 so that n1 returns to its working level, at the start of a decision and before the drivers return. trim_en then falls and trim_done rises. The figure below shows a trim at tt (mismatch sample 1 of the sign-off run at commit fc363a8), with an offset of -3.31 mV before it and code 20 after it; the offset is drawn only while the bus is driven.
 
 ![Trim search at tt](plots/trim.png)
 
-The bus moves by at most 15.4 mV when the drivers return at the end of trim (fast_hot, sample 6) and by at most 5.9 mV when trim starts (fast_hot, sample 4), against 20 mV allowed for each.
+The bus moves by at most 16.2 mV when the drivers return at the end of trim (fast_hot, sample 1) and by at most 5.5 mV when trim starts (fast_hot, sample 2), against 20 mV allowed for each.
 
 ### 5.1 Trim on the tester
 
@@ -201,25 +201,25 @@ A trim made once on the tester at its own temperature must hold over the whole r
 
 | Process corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt, 1.80 V | 0.52 mV | 0.42 mV | 0.42 mV |
-| slow_cold process and supply (ss, 1.62 V) | 0.67 mV | 0.59 mV | 0.54 mV |
-| fast_hot process and supply (ff, 1.98 V) | 0.46 mV | 0.40 mV | 0.49 mV |
+| tt, 1.80 V | 0.53 mV | 0.46 mV | 0.39 mV |
+| slow_cold process and supply (ss, 1.62 V) | 0.54 mV | 0.46 mV | 0.40 mV |
+| fast_hot process and supply (ff, 1.98 V) | 0.51 mV | 0.44 mV | 0.34 mV |
 
-The correction that the held code applies moved by at most 0.133 mV over the range, 2.3 % of a 5.8 mV correction. The offset at the reset code itself moves by up to 0.23 mV from 27 C to the ends of the range, a drift of the untrimmed circuit that a single code cannot follow.
+The correction that the held code applies moved by at most 0.068 mV over the range, 2.0 % of a 3.4 mV correction (slow_cold, sample 1). The offset at the reset code itself moves by up to 0.19 mV from 27 C to the ends of the range (fast_hot, sample 4), a drift of the untrimmed circuit that a single code cannot follow.
 
 ## 6. Model
 
 The real-number model rtl/model/arbquad_model.sv stands in for the analog top in logic simulation. It is a nodal small-signal network of the follower around its working point (the input pair with its fold and mirror poles, n1 with the Miller current through the x1 pole, the four-stage path through n2, the hold gate, n2h and n3, and the bus), with the tail-current limit of the pair, the drive limits of the bus, the offset, the five bit weights and the extra half step of the DAC, and the comparator of trim mode with its measured delay. Near the crossing its loop gain is the Miller integrator gm1 / (s c_miller), shaped by the bus pole gm_f1 / c_bus, the x1 pole and the doublet of the four-stage path. Its equations and parameters are given in doc/model.md.
 
-The model bench takes every parameter from block benches of the extracted core, the trim DAC and the bias at the corner it is given, writes them to a parameter file in its run folder, and runs the transistor follower loop and a transistor step in the same run for comparison. The model's gain, unity-gain frequency and margins come from the same margin function as the transistors', which refuses a phase at DC away from zero. The table gives the agreement and the model's own figures from the model bench of the CI run of section 3, which took 20 min to 26 min a corner.
+The model bench takes every parameter from block benches of the extracted core, the trim DAC and the bias at the corner it is given, writes them to a parameter file in its run folder, and runs the transistor follower loop and a transistor step in the same run for comparison. The model's gain, unity-gain frequency and margins come from the same margin function as the transistors', which refuses a phase at DC away from zero. The table gives the agreement and the model's own figures from the model bench of the CI run of section 3, which took about 12 min a corner.
 
 | Corner | Transistor UGF (MHz) | Model UGF (MHz) | UGF error (%) | Gain error (dB) | Model margin (deg) | Margin error (deg) | Model gain (dB) | Model slew rise / fall (V/us) | Slew error rise / fall (%) | Model step (mV) | Model residual (mV) | Wake-up, model / transistors (us) | Chop ripple, model / transistors (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.999 | 2.967 | 1.05 | 0.015 | 68.4 | 0.57 | 121.7 | 1.54 / 1.53 | 8.9 / 4.3 | 0.909 | 0.449 | 2.15 / 2.22 | 4.52 / 4.52 |
-| slow_cold | 2.416 | 2.379 | 1.56 | 0.011 | 64.2 | 1.72 | 123.1 | 1.06 / 1.06 | 11.7 / 1.1 | 0.910 | 0.454 | 2.56 / 2.74 | 4.50 / 4.49 |
-| slow_hot | 2.629 | 2.592 | 1.38 | 0.009 | 64.2 | 0.99 | 113.5 | 1.61 / 1.59 | 3.5 / 5.5 | 0.919 | 0.457 | 3.24 / 3.37 | 3.28 / 3.28 |
-| fast_hot | 3.655 | 3.626 | 0.79 | 0.007 | 59.2 | 1.18 | 110.4 | 2.40 / 2.34 | 4.0 / 4.2 | 0.912 | 0.451 | 2.02 / 2.06 | 4.60 / 4.45 |
-| fast_hot_low | 3.496 | 3.456 | 1.15 | 0.046 | 59.6 | 1.24 | 105.6 | 2.28 / 2.23 | 3.7 / 3.6 | 0.907 | 0.448 | 2.32 / 2.44 | 3.41 / 3.31 |
+| tt | 2.934 | 2.923 | 0.37 | 0.015 | 69.6 | 0.03 | 121.7 | 1.51 / 1.50 | 8.2 / 4.3 | 0.909 | 0.449 | 2.07 / 2.08 | 6.09 / 6.09 |
+| slow_cold | 2.370 | 2.355 | 0.67 | 0.011 | 64.6 | 0.75 | 123.1 | 1.05 / 1.05 | 9.5 / 1.5 | 0.910 | 0.454 | 2.54 / 2.56 | 6.01 / 5.99 |
+| slow_hot | 2.556 | 2.546 | 0.43 | 0.009 | 66.1 | 0.10 | 113.5 | 1.56 / 1.54 | 5.7 / 5.5 | 0.919 | 0.457 | 3.09 / 3.26 | 5.37 / 5.36 |
+| fast_hot | 3.541 | 3.536 | 0.14 | 0.007 | 62.8 | 0.24 | 110.4 | 2.29 / 2.25 | 1.0 / 4.0 | 0.912 | 0.451 | 1.80 / 1.95 | 7.26 / 7.10 |
+| fast_hot_low | 3.390 | 3.376 | 0.40 | 0.046 | 62.9 | 0.29 | 105.6 | 2.18 / 2.15 | 0.9 / 3.7 | 0.907 | 0.448 | 2.15 / 2.34 | 6.70 / 6.54 |
 
 The unity-gain frequencies and margins are the worse of the 1.0 V and 1.2 V inputs, and each error is the larger of the two. The residual is the worst offset after a trim by rtl/arbquad_trim.sv around the model, over input offsets from -8 mV to 8 mV and either side of every decision level. Four wrong models (the four-stage path removed, the bus capacitance near zero, the Miller capacitance 12 % high, and a model unstable at DC) are kept as unit tests that must fail these comparisons (doc/model.md). The model does not cover the bus disturbance on entering and leaving trim or the leakage of the held bus. The model's wake-up waits for the fall of bias_wait, measured on the wakeup deck in the same run, and its chop mode carries the modulated offset, the residual and the ripple measured on a short chop deck in the same run (one temperature, the corner's own, 1.1 V input), so the ripple row checks that the model carries its measured entries to the bus and is not an independent prediction (doc/model.md).
 
@@ -231,7 +231,7 @@ The amplifier core is drawn by the Magic script layout/arbquad_core.tcl from the
 
 ![Drawn amplifier core](layout.png)
 
-The input pair, the fold sources and the NMOS mirror are ABBA arrays with a dummy at each end, so each pair of devices shares a centroid along its row. XMs2 stands beside XMf1 in the same orientation and at the same finger width, so that their 1:80 ratio holds, and the four copies of XMs2 in the n1 floor clamp stand beside it. The schematic writes every device as its drawn fingers, and the script stops if the two differ. The devices stand in five rows around a band of metal2 tracks, one for each net, and every port and probed net is labelled in the top cell. The core is clean in DRC (KLayout and Magic) and LVS, and its capacitance-only extraction runs in every row of section 3. Its area, 253.0 um by 250.0 um (63,430 um2 with the chopper switches, `signoff run signoff/arbquad_core.toml --only drc,lvs`, 2026-12-25), is reported and is not a limit. The bias, the trim DAC, the trim switches and the top-level MIM capacitors are not drawn and run as schematics.
+The input pair, the fold sources and the NMOS mirror are ABBA arrays with a dummy at each end, so each pair of devices shares a centroid along its row. XMs2 stands beside XMf1 in the same orientation and at the same finger width, so that their 1:80 ratio holds, and the four copies of XMs2 in the n1 floor clamp stand beside it. The schematic writes every device as its drawn fingers, and the script stops if the two differ. The devices stand in five rows around a band of metal2 tracks, one for each net, and every port and probed net is labelled in the top cell. The core is clean in DRC (KLayout and Magic) and LVS, and its capacitance-only extraction runs in every row of section 3. Its area, 253.0 um by 250.0 um (63,430 um2 with the chopper switches and the vcb decoupling device, `signoff run signoff/arbquad_core.toml`, 2026-12-25), is reported and is not a limit. The bias, the trim DAC, the trim switches and the top-level MIM capacitors are not drawn and run as schematics.
 
 ## 8. Power-down
 
@@ -251,22 +251,22 @@ A search that runs after a wake-up waits the six cycles of a first search after 
 
 The wakeup bench holds the bus at 1.0 V from another source through 20 kohm, which stays connected, drives the input at 1.2 V, and releases ena after 60 us of power-down. The power-down current is the mean supply current over the last 20 us of power-down in the same transient. The offset after wake-up is read on six mismatch samples at every corner after a trim through the trim logic, a 30 us power-down and a wake-up with the code held (wake_trim bench).
 
-The table gives the power-down rows from the benches of the sign-off run at commit d777f7c (2026-12-25). Least and greatest are over the five corners, typical is tt, and the worst sample is over six samples at every corner.
+The table gives the power-down rows from the CI run of section 3. Least and greatest are over the five corners, typical is tt, and the worst sample is over six samples at every corner.
 
 | Row | Limit | Least | Typical | Greatest | Worst sample |
 |---|---|---|---|---|---|
-| sleep_current_tt | at most 10 nA at tt | | 8.95 nA | | |
-| sleep_current_hot | at most 5 uA at fast_hot | | | 5.02 uA, missed; 2.61 uA after the output inverters of the phase driver were lengthened (wakeup bench at fast_hot, 2026-12-25) | |
-| wake_settling | at most 20 us | 2.05 us | 2.20 us | 3.36 us | |
-| wake_overshoot | at most 50 mV | 1.90 mV | 1.90 mV | 5.07 mV | |
-| wake_undershoot | at most 50 mV | 0.62 mV | 0.71 mV | 0.72 mV | |
-| offset_wake | within 1.0 mV | | | | 0.40 mV |
+| sleep_current_tt | at most 10 nA at tt | | 7.14 nA | | |
+| sleep_current_hot | at most 5 uA at fast_hot | | | 2.61 uA | |
+| wake_settling | at most 20 us | 1.95 us | 2.06 us | 3.26 us | |
+| wake_overshoot | at most 50 mV | 1.38 mV | 1.38 mV | 4.18 mV | |
+| wake_undershoot | at most 50 mV | 0.63 mV | 0.72 mV | 0.72 mV | |
+| offset_wake | within 1.0 mV | | | | 0.54 mV |
 
-The power-down current is the leakage of the parts that stay powered: the ena inverters, the enable and sense gates of the trim switches, and the phase driver. It is 3.1 nA at slow_cold, 108 nA at slow_hot and 2.6 uA at fast_hot_low in the same run.
+The power-down current is the leakage of the parts that stay powered: the ena inverters, the enable and sense gates of the trim switches, and the phase driver. It is 3.1 nA at slow_cold, 78 nA at slow_hot and 1.4 uA at fast_hot_low in the same run.
 
 ![Wake-up from power-down](plots/wake.png)
 
-The figure shows the bus after ena rises at tt, slow_hot and fast_hot (wakeup bench, the CI run of section 3 at commit d777f7c).
+The figure shows the bus after ena rises at tt, slow_hot and fast_hot (wakeup bench, the CI run of section 3).
 
 ## 9. Chop mode
 
@@ -279,35 +279,47 @@ The table gives the chop-mode rows from the same run, worst over the corners, in
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | chop_gain | at least 100 dB | 100.7 dB | fast_hot_low, phase 2, 1.2 V |
-| chop_ugf | at least 2 MHz | 2.41 MHz | slow_cold, phase 2, 1.2 V |
-| chop_phase_margin | at least 55 deg | 58.0 deg | fast_hot, phase 1, 1.0 V |
-| chop_gain_margin | at least 10 dB | 13.9 dB | slow_cold, phase 2, 1.0 V |
-| chop_n1_phase_margin | at least 45 deg | 56.6 deg | slow_hot, phase 1, 1.0 V |
-| chop_n1_gain_margin | at least 10 dB | 25.1 dB | slow_cold, phase 1, 1.2 V |
-| chop_gap, chop_gap_bound | 0.1 ns to 5 ns | 0.89 ns to 2.27 ns | chop_gap bench at tt, slow_cold and fast_hot with the output inverters at 0.5 um, 2026-12-25 |
-| chop_offset | within 0.1 mV | 0.33 mV, missed | fast_hot_low, sample 4, 125 C |
-| chop_ripple | at most 0.2 mV | 6.0 mV, missed | tt, sample 4, -40 C |
-| chop_settling | at most 1.5 us | 17.5 us, missed | slow_cold, sample 5 |
-| chop_supply_current | at most 600 uA at tt | 474 uA | tt, worst of six samples at 27 C |
+| chop_ugf | at least 2 MHz | 2.36 MHz | slow_cold, phase 2, 1.2 V |
+| chop_phase_margin | at least 55 deg | 62.5 deg | fast_hot, phase 1, 1.0 V |
+| chop_gain_margin | at least 10 dB | 14.7 dB | slow_cold, phase 2, 1.0 V |
+| chop_n1_phase_margin | at least 45 deg | 58.6 deg | slow_cold, phase 2, 1.2 V |
+| chop_n1_gain_margin | at least 10 dB | 22.3 dB | slow_cold, phase 1, 1.2 V |
+| chop_gap | at least 0.1 ns | 0.89 ns | fast_hot |
+| chop_gap_bound | at most 5 ns | 2.27 ns | slow_cold |
+| chop_phase_changes | exactly 4 in the gap run | 4 | every corner |
+| chop_offset | within 0.1 mV | 0.25 mV, missed | fast_hot_low, sample 5 |
+| chop_ripple | at most 0.2 mV | 7.5 mV, missed | fast_hot, sample 6 |
+| chop_settling | at most 1.5 us | 12.7 us, missed | slow_cold |
+| chop_supply_current | at most 600 uA at tt | 459 uA | tt, 27 C |
 
 Three rows of chop mode are not met. Each chopper edge leaves a bus spike of several millivolts on the drawn core, from the coupling of the phase lines into the switched nets, against a few tenths of a millivolt on the schematic core, so chop_ripple and chop_settling are missed. Between the edges the two phase levels lie about 0.14 mV apart at tt. The offset averaged over whole periods is within 0.09 mV at -40 C and 27 C on the schematic core, but reaches 0.11 mV to 0.25 mV at 125 C, an offset of the unchopped cascodes that the chopper does not modulate. The attempts are recorded in doc/notes/chopper-ripple.md, and the three rows stand on the pending list.
 
 ![Bus in chop mode](plots/chop.png)
 
-The figure shows the bus less vin over four chopper periods at tt, mismatch sample 1, before the input step (chop bench, the CI run of section 3 at commit d777f7c).
+The figure shows the bus less vin over four chopper periods at tt, mismatch sample 1, before the input step (chop bench, the CI run of section 3).
 
 ## 10. Noise
 
-The noise bench runs a .noise analysis of the follower in the plain mode at 1.1 V, with the Sparse solver, because ngspice does not run a noise analysis under KLU. The table gives the input-referred figures of the CI run of section 3 at each corner.
+The noise bench runs a .noise analysis of the follower in the plain mode at 1.1 V, with the Sparse solver, because ngspice does not run a noise analysis under KLU. The table gives the input-referred figures of the CI run of section 3 at each corner. The band figures are the stretch rows noise_lf and noise_hf, which the sign-off prints against targets of 30 uV rms and which gate nothing, since the specification sets no noise limit. The high band misses its target by about four times at every corner.
 
 | Corner | 1 kHz (nV/sqrt(Hz)) | 10 kHz (nV/sqrt(Hz)) | 0.1 Hz to 10 Hz (uV rms) | 10 Hz to 1 MHz (uV rms) |
 |---|---|---|---|---|
-| tt | 411.2 | 181.3 | 16.35 | 114.0 |
+| tt | 411.2 | 181.3 | 16.35 | 113.4 |
+| slow_cold | 409.3 | 178.8 | 16.23 | 110.1 |
+| slow_hot | 452.1 | 209.6 | 17.83 | 143.4 |
+| fast_hot | 425.4 | 189.0 | 16.97 | 119.9 |
+| fast_hot_low | 422.2 | 188.6 | 16.78 | 120.9 |
 
-The figures at tt come from the noise bench on the extracted core with the chopper switches drawn (2026-12-25, 13:20 UTC). The other corners were taken before the chopper was drawn (doc/notes/noise.md) and lie within 12 % of tt except slow_hot, where the band from 10 Hz to 1 MHz is 146 uV rms.
-
-The NMOS mirror gives about two thirds of the noise power at every corner, the input pair and the fold sources most of the rest (doc/notes/noise.md). Both poly resistor types of the kit make thermal noise in the models used here: a res_high_po and a res_generic_po alone read 1.000 of 4kTR at every corner.
+The NMOS mirror gives about two thirds of the noise power at every corner, the input pair and the fold sources most of the rest (at tt, XMn3 and XMn4 32.7 % each from 0.1 Hz to 10 Hz and 33.2 % and 33.3 % from 10 Hz to 1 MHz, from the contributors that the bench prints). Both poly resistor types of the kit make thermal noise in the models used here: a res_high_po and a res_generic_po alone read 1.000 of 4kTR at every corner.
 
 The noise in chop mode cannot be simulated, because ngspice's devices are silent in transient and it has no periodic noise analysis. The figures marked as estimates take the plain-mode .noise with the flicker noise of the six chopped devices held below 100 kHz at its level there, and keep their white noise and every other device's noise. The switches, the phase driver and the ripple correction are left out of the estimate, and so is noise folded down from the harmonics of the chopper.
 
-At tt the estimate is 117 nV/sqrt(Hz) at 1 kHz and 0.81 uV rms from 0.1 Hz to 10 Hz, against 411 nV/sqrt(Hz) and 16.3 uV rms in the plain mode (same run).
+The table gives the estimate at each corner from the same runs.
+
+| Corner | 1 kHz estimate (nV/sqrt(Hz)) | 10 kHz estimate (nV/sqrt(Hz)) | 0.1 Hz to 10 Hz estimate (uV rms) |
+|---|---|---|---|
+| tt | 117.1 | 116.0 | 0.81 |
+| slow_cold | 114.1 | 112.5 | 0.93 |
+| slow_hot | 146.8 | 145.4 | 1.00 |
+| fast_hot | 123.6 | 122.7 | 0.77 |
+| fast_hot_low | 125.1 | 123.6 | 0.99 |

@@ -35,3 +35,9 @@ On the drawn core with the step freeze of the ripple correction (commit 80c69ed)
 ## 5. Output inverters at 0.5 um
 
 The output inverters of the driver (XMb2, XMb3, XMc2, XMc3) stay powered in power-down, and at 0.15 um their off current took the power-down supply at fast_hot to 5018 nA against the 5 uA row (wakeup bench of the sign-off run at commit d777f7c, 2026-12-25). At 0.5 um the wakeup bench gives 2611 nA at fast_hot and 7.1 nA at tt. The slower edges widen the gap: `signoff sim signoff/arbquad.toml chop_gap --corner tt,slow_cold,fast_hot` on 2026-12-25 gave 1.20 ns to 1.30 ns at tt, 2.12 ns to 2.27 ns at slow_cold and 0.89 ns to 0.97 ns at fast_hot, inside the bounds of 0.1 ns and 5 ns. slow_hot and fast_hot_low were not run with the longer inverters, and neither was the chop bench.
+
+## 6. A driver that never changes phase
+
+With the 0.5 um output inverters the planted fault no longer overlaps the phases. p1b then follows p1 closely enough that hold1, its inverse, is high whenever p1 is low, so the NOR never starts phase 2 and the driver stays in phase 1. In the sign-off run at commit fc363a8 (2026-12-25) the gap measurement found no change of phase on the patched copy and stopped with an error at every corner, which the sign-off does not count as a catch, so the fault was reported as missed.
+
+The measurement now reads each phase's transmission gates as conducting while the NMOS gate is above mid-supply or the PMOS gate below it, and takes the gaps between the conduction of one phase and the next, negative where the two overlap. It prints the number of changes of phase as well, and the row chop_phase_changes asks for exactly the four that the four edges of chop_clk in the gap run must give. A driver that never changes phase gives 0 there and no gap, so chop_gap has no value and fails. On the unpatched circuit the new reading gives the same gaps as before to the picosecond at all five corners (the chop_gap runs of the same sign-off run, measured again). On a patched copy `signoff sim signoff/arbquad.toml chop_gap --corner tt` gave chop_phase_changes 0, and on the unpatched tree `--corner fast_hot` gave 4 with a gap of 0.89 ns to 0.97 ns (2026-12-25).
