@@ -57,7 +57,7 @@ The pins of the analog top cell arbquad are listed below.
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone at commit fc363a8 (2026-12-25, from 18:23:26 UTC, 83 min), with empty HOME. Its 372 unit tests and the logic tests passed. `signoff run signoff/arbquad.toml` passed 62 of its 65 spec items, the three missed being the chop-mode rows chop_offset, chop_ripple and chop_settling, which stand on the pending list with their attempts, and it caught all four planted faults, so it ended in SIGNOFF OPEN. `signoff run signoff/arbquad_core.toml` ended in SIGNOFF PASS. Every transistor row runs with the amplifier core as its capacitance-only extraction from the drawn layout and with the other blocks as schematics, so the sign-off tool writes "met on the schematic" for each row. The table gives the worst value over the corners, inputs, loads and samples that each row names.
+The figures below come from one run of `.ci/run` on a clean clone at commit 494000a, with an empty HOME (2026-12-25, 19:53:09 UTC to 21:12:43 UTC, 79.5 min). Its 377 unit tests and the logic tests passed. `signoff run signoff/arbquad.toml` passed 63 of its 66 spec items and caught all four planted faults, so it ended in SIGNOFF OPEN. The three rows that it missed are the chop-mode rows chop_offset, chop_ripple and chop_settling, which stand on the pending list with their attempts. `signoff run signoff/arbquad_core.toml` ended in SIGNOFF PASS, with the drawn core clean in DRC and LVS and its row core_gain at 105.7 dB or more, and it caught its layout fault. Every transistor row runs with the amplifier core as its capacitance-only extraction from the drawn layout and with the other blocks as schematics, so the sign-off tool writes "met on the schematic" for each row. The table gives the worst value over the corners, inputs, loads and samples that each row names.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -123,6 +123,7 @@ The table below gives the rows of the power-down and chop modes and the noise ro
 | Follower phase margin, chopper held in each phase | at least 55 deg | 62.5 deg | fast_hot, phase 1, 1.0 V | extracted core, loop bench |
 | Gap between the chopper phases | at least 0.1 ns | 0.89 ns | fast_hot | extracted core, chop_gap bench |
 | Gap between the chopper phases, bound | at most 5 ns | 2.27 ns | slow_cold | extracted core, chop_gap bench |
+| Changes of phase in the gap run | exactly 4 | 4 | every corner | extracted core, chop_gap bench |
 | Bus offset in chop mode, -40 C to 125 C, one code | within 0.1 mV, missed | 0.252 mV | fast_hot_low, sample 5 | extracted core, chop bench |
 | Bus ripple in chop mode | at most 0.2 mV, missed | 7.48 mV | fast_hot, sample 6 | extracted core, chop bench |
 | Settling of the step with the chopper running | at most 1.5 us, missed | 12.7 us | slow_cold | extracted core, chop bench |
@@ -132,7 +133,7 @@ The table below gives the rows of the power-down and chop modes and the noise ro
 | Noise from 0.1 Hz to 10 Hz, rms (stretch) | at most 30 uV | 17.8 uV | slow_hot | extracted core, noise bench |
 | Noise from 10 Hz to 1 MHz, rms (stretch, missed) | at most 30 uV | 143.4 uV | slow_hot | extracted core, noise bench |
 
-The logic bench ran 48722 checks around the model with no failure, including 57 power-down cuts of a search and 61 trim requests made in power-down. The noise rows are stretch rows that gate nothing, since the specification sets no noise limit; doc/datasheet.md gives the spot noise and the chop-mode estimate at every corner. The untrimmed offset at the reset code has a sigma of 1.58 mV at tt and 1.68 mV at slow_cold over the 48 fixed-seed samples that the model bench draws at each corner, against the budget of 1.6 mV of doc/architecture.md, and is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md with the run that made them, on the circuit before the modes were added, and were not run again. The real-number model and the trim yield are described in doc/model.md and doc/trim-yield.md with the runs that made their figures. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
+The logic bench ran 48722 checks around the model with no failure. Among them were 57 power-down cuts of a search and 61 trim requests made in power-down. The noise rows are stretch rows that gate nothing, since the specification sets no noise limit, and doc/datasheet.md gives the spot noise and the chop-mode estimate at every corner. The untrimmed offset at the reset code has a sigma of 1.58 mV at tt and 1.68 mV at slow_cold over the 48 fixed-seed samples that the model bench draws at each corner, against the budget of 1.6 mV of doc/architecture.md. It is on the pending list, though every sample can be trimmed. The crossing corners (slow and cold and fast and hot at 1.62 V, sf and fs at -40 C, passives against transistors) are recorded in doc/crossings.md with the run that made them. That run was made on the circuit before the modes were added and was not repeated. The real-number model and the trim yield are described in doc/model.md and doc/trim-yield.md with the runs that made their figures. Every row that is unmet or not built yet stands in signoff/pending with its reason, and the design failures met so far are described in doc/notes/.
 
 ## 3. Use
 

@@ -76,7 +76,7 @@ Where a row asks for mismatch, six fixed-seed samples are run at every corner. T
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone at commit fc363a8, on 2026-12-25 from 18:23:26 UTC, whose `signoff run signoff/arbquad.toml` ended in SIGNOFF OPEN with every row met except the three chop-mode rows of section 9, which stand on the pending list. The table was typed out by doc/results_table.py from that run's values (build/signoff/arbquad/spec/values.csv). Least and greatest are over the five corners and all inputs, bus loads and ramps without mismatch, typical is the worst case at tt, and worst sample is over the six mismatch samples at every corner that the row names. Each row holds at every corner, except function_tt, supply_current, psrr, logic_bench, logic_reset and the three flow rows, which are taken at one point as the specification states, and offset_tester, which runs at tt, slow_cold and fast_hot and sets its own temperatures.
+The figures below come from one run of `.ci/run` on a clean clone at commit 494000a, on 2026-12-25 from 19:53:09 UTC, whose `signoff run signoff/arbquad.toml` ended in SIGNOFF OPEN with every row met except the three chop-mode rows of section 9, which stand on the pending list. The table was typed out by doc/results_table.py from that run's values (build/signoff/arbquad/spec/values.csv). Least and greatest are over the five corners and all inputs, bus loads and ramps without mismatch, typical is the worst case at tt, and worst sample is over the six mismatch samples at every corner that the row names. Each row holds at every corner, except function_tt, supply_current, psrr, logic_bench, logic_reset and the three flow rows, which are taken at one point as the specification states, and offset_tester, which runs at tt, slow_cold and fast_hot and sets its own temperatures.
 
 | Row | Limit | Unit | Least | Typical | Greatest | Worst sample |
 |---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The source of each group of rows is listed below.
 | logic_bench, logic_reset | the trim logic in Icarus around the model at tt, and the reset test |
 | flow_setup, flow_hold, flow_violations | the trim logic routed by the OpenROAD flow on sky130_fd_sc_hd, slow and fast corners with a 5 % derate |
 
-The core's own sign-off (`signoff run signoff/arbquad_core.toml`, same run) found the drawn core clean in DRC and LVS and met its row core_gain (108.97 dB) with SIGNOFF PASS. Four planted faults were each caught in the same run: the DAC reference leg of the bias drawn twice as wide (trim_lsb_high, 2.59 mV at fast_hot), half of the bit 3 DAC units wired to bit 2 (model_residual, 4.12 mV at slow_hot), the search's decision sense inverted (logic_bench, 13196 failures), and a layout script that leaves the last finger of each device open (LVS). The three slips of the search sequence (code 10000 during the wait, a restart that keeps the old code, and a one-flop synchroniser on cmp) are patches that the unit tests apply to a copy of the trim logic, and each fails the logic bench there.
+The core's own sign-off (`signoff run signoff/arbquad_core.toml`, same run) found the drawn core clean in DRC and LVS and met its row core_gain (105.7 dB at fast_hot_low, 1.2 V) with SIGNOFF PASS. Four planted faults were each caught by their rows in the same run. The DAC reference leg of the bias drawn twice as wide gave trim_lsb_high 2.59 mV (fast_hot), half of the bit 3 DAC units wired to bit 2 gave model_residual 4.13 mV (slow_hot), and the search's decision sense inverted gave 16949 failures of logic_bench. The phase-1 complement of the chopper driver taken before its last inverter left the driver in phase 1, and chop_phase_changes read 0 to 2 changes against 4. A layout script that leaves the last finger of each device open fails LVS in the core's sign-off. The three slips of the search sequence (code 10000 during the wait, a restart that keeps the old code, and a one-flop synchroniser on cmp) are patches that the unit tests apply to a copy of the trim logic, and each fails the logic bench there.
 
 The figures below show the follower loop gain at three points and the response to a 1.0 V to 1.2 V input step at three corners, from the loop and step runs of the same CI run.
 
@@ -189,7 +189,7 @@ In trim mode the loop gate from the bus to the inverting input opens, a short ga
 | reset released with trim_start high | 6 cycles, for the bias | 27 cycles | 135 us, 160 us from reset release |
 | rising edge of trim_start after a trim | 2 cycles | 23 cycles | 115 us |
 
-The code is 10000 from reset, 00000 during the wait, and the MSB trial value once the search begins. park is high in the first cycle of each trial and in the last cycle, and it diode-connects S2 so that n1 returns to its working level, at the start of a decision and before the drivers return. trim_en then falls and trim_done rises. The figure below shows a trim at tt (mismatch sample 1 of the sign-off run at commit fc363a8), with an offset of -3.31 mV before it and code 20 after it; the offset is drawn only while the bus is driven.
+The code is 10000 from reset, 00000 during the wait, and the MSB trial value once the search begins. park is high in the first cycle of each trial and in the last cycle, and it diode-connects S2 so that n1 returns to its working level, at the start of a decision and before the drivers return. trim_en then falls and trim_done rises. The figure below shows a trim at tt (mismatch sample 1 of the sign-off run at commit 494000a), with an offset of -3.31 mV before it and code 20 after it; the offset is drawn only while the bus is driven.
 
 ![Trim search at tt](plots/trim.png)
 
