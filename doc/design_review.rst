@@ -1,7 +1,7 @@
 Arbquad design review
 =====================
 
-The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, all of which are closed. A review of the signed-off buffer gave S1 to S10, and a review of the plan for the modes and the drawn macro gave Q1 to Q8. S1 to S8, S10, Q1, Q7 and Q8 are closed here, and Q6 was closed before. The repairs of Q2 and Q3 are built, but the rows that cover them (chop_ripple, chop_offset and chop_settling) are unmet and stand on the pending list. S9 and Q4 belong to the drawn macro and are not yet built, and Q5 needed no change. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures of rows R1 to P5 come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone at commit bf10b16 on 2026-12-25 (04:32:10 UTC to 04:39:39 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics, and the offset spread from ``make offset-mc`` on the same day (doc/offset-mc.md). The figures of rows S1 to S8 and Q6 come from the ``.ci/run`` on a clean clone at commit 7e76e4f on 2026-12-25 (09:29:41 UTC to 10:09:48 UTC), under the same conditions with five corners.
+The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand. A first review gave R1 to R9, which were folded into the plan before any design work. A second review of the plan and the specification gave C1 to C5. A third review, of the architecture as built (doc/architecture.md) and the specification, gave A1 to A5. A review of the landed circuit gave B1 to B4, and a review of the plan for drawing the core and for the model gave P1 to P5, all of which are closed. A review of the signed-off buffer gave S1 to S10, and a review of the plan for the modes and the drawn macro gave Q1 to Q8. S1 to S8, S10, Q1, Q7 and Q8 are closed here, and Q6 was closed before. The repairs of Q2 and Q3 are built, but the rows that cover them (chop_ripple, chop_offset and chop_settling) are unmet and stand on the pending list. S9 and Q4 belong to the drawn macro and are not yet built, and Q5 needed no change. D1, found later by runs outside the benches, changed the documents alone. The table gives each failing case, its severity, the fix or the reason for none, the row or run that covers it, and what that run showed. Unless a row says otherwise, the figures of rows R1 to P5 come from the ``signoff run signoff/arbquad.toml`` of one ``.ci/run`` on a clean clone at commit bf10b16 on 2026-12-25 (04:32:10 UTC to 04:39:39 UTC), with the amplifier core as its extraction from the drawn layout and the other blocks as schematics, and the offset spread from ``make offset-mc`` on the same day (doc/offset-mc.md). The figures of rows S1 to S8 and Q6 come from the ``.ci/run`` on a clean clone at commit 7e76e4f on 2026-12-25 (09:29:41 UTC to 10:09:48 UTC), under the same conditions with five corners.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +271,9 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
      - The repairs of S10 were made before any device of the modes was added.
      - as S10
      - as S10
+   * - D1
+     - Input present before the supply ramps, or bus held above the input at wake-up: enabling the drivers kicks the bus upward.
+     - minor
+     - None; the datasheet states each bench's condition.
+     - none; pending startup-input-present
+     - start-up misses 50 mV at slow_cold

@@ -68,7 +68,7 @@ The figures below come from one run of `.ci/run` on a clean clone at commit 4940
 | Settling, 1.0 V to 1.2 V | at most 1.5 us | 0.808 us | slow_cold | extracted core, step bench |
 | Settling, 1.2 V to 1.0 V | at most 1.5 us | 0.874 us | slow_cold | extracted core, step bench |
 | Start-up after the supply ramp | at most 20 us | 4.02 us | slow_hot | extracted core, powerup bench |
-| Start-up overshoot, 2 us and 10 us ramps | at most 50 mV | 13.7 mV | slow_cold, ramp 2 us | extracted core, powerup bench |
+| Start-up overshoot, 2 us and 10 us ramps, input rising with the supply | at most 50 mV | 13.7 mV | slow_cold, ramp 2 us | extracted core, powerup bench |
 | Buffer error at the reset code, tt | at most 2 mV | 0.394 mV | tt | extracted core, powerup bench |
 | Buffer error at the reset code | at most 2 mV | 0.42 mV | slow_cold | extracted core, powerup bench |
 | Supply current | at most 600 uA | 453.4 uA | tt | extracted core, powerup bench |
@@ -108,6 +108,8 @@ The figures below come from one run of `.ci/run` on a clean clone at commit 4940
 | Hold slack, fast corner, 5 % derate | at least 0 ns | 0.108 ns |  | OpenROAD flow |
 | Detailed-route violations | 0 | 0 |  | OpenROAD flow |
 
+With the input present before the supply ramps, the start-up overshoot misses 50 mV (doc/datasheet.md, section 3.1).
+
 The table below gives the rows of the power-down and chop modes and the noise rows from the same run.
 
 | Row | Limit | Worst | Where | Source |
@@ -115,7 +117,7 @@ The table below gives the rows of the power-down and chop modes and the noise ro
 | Supply current in power-down, tt | at most 10 nA | 7.14 nA | tt | extracted core, wakeup bench |
 | Supply current in power-down, fast_hot | at most 5 uA | 2611 nA | fast_hot | extracted core, wakeup bench |
 | Bus within 1 mV after wake-up | at most 20 us | 3.26 us | slow_hot | extracted core, wakeup bench |
-| Bus rise above its final value after wake-up | at most 50 mV | 4.18 mV | slow_hot | extracted core, wakeup bench |
+| Bus rise above its final value after wake-up, bus held below the input | at most 50 mV | 4.18 mV | slow_hot | extracted core, wakeup bench |
 | Bus fall below its held or final level after wake-up | at most 50 mV | 0.723 mV | tt | extracted core, wakeup bench |
 | Offset after a trim, a power-down and a wake-up | within 1.0 mV | 0.544 mV | slow_cold, sample 5 | extracted core, wake_trim bench with d_cosim |
 | Open-loop DC gain, chopper held in each phase | at least 100 dB | 100.7 dB | fast_hot_low, phase 2, 1.2 V | extracted core, loop bench |

@@ -72,7 +72,7 @@ Every figure of section 3 was taken under the conditions below. The input is fed
 | fast_hot | ff | 1.98 V | 125 C | low |
 | fast_hot_low | ff | 1.62 V | 125 C | low |
 
-Where a row asks for mismatch, six fixed-seed samples are run at every corner. The loop rows are taken at inputs of 1.0 V and 1.2 V, and the load rows on buses of 80 pF and 120 pF as well. The start-up rows are taken on supply ramps of 2 us and 10 us. The tester-trim bench sets its own temperatures (section 5). Crossing corners (ss and ff at 1.62 V, sf and fs at -40 C, and passives against transistors) were run once outside CI and are recorded in doc/crossings.md.
+Where a row asks for mismatch, six fixed-seed samples are run at every corner. The loop rows are taken at inputs of 1.0 V and 1.2 V, and the load rows on buses of 80 pF and 120 pF as well. The start-up rows are taken on supply ramps of 2 us and 10 us, with the input rising together with the supply. The tester-trim bench sets its own temperatures (section 5). Crossing corners (ss and ff at 1.62 V, sf and fs at -40 C, and passives against transistors) were run once outside CI and are recorded in doc/crossings.md.
 
 ## 3. Results
 
@@ -150,7 +150,7 @@ The untrimmed offset at the reset code has a sigma of 1.58 mV at tt, 1.68 mV at 
 
 ### 3.1 Start-up
 
-The bus rises with the supply and settles within 4.1 us of the end of a 10 us supply ramp at every corner (slow_hot is the slowest). It overshoots its settled level by at most 13.7 mV (row startup_overshoot, slow_cold with the 2 us ramp) and by at most 2.4 mV at the other corners and ramps. Before the power-down devices and the wake-up wait were added the worst was 1.7 mV (slow_hot, 10 us ramp), and 1.8 mV at the crossing corners (doc/crossings.md), which were not run again. An n1 floor clamp in the core keeps the first stage from pulling n1 onto x1 while the bias starts late in a fast ramp, which without it let the bus overshoot a 1.0 V input by up to 0.3 V (doc/notes/startup-overshoot.md). Ramps longer than about 40 us were not run, because the power-up bench steps its input at 45 us.
+The bus rises with the supply and settles within 4.1 us of the end of a 10 us supply ramp at every corner (slow_hot is the slowest). With the input rising together with the supply, it overshoots its settled level by at most 13.7 mV (row startup_overshoot, slow_cold with the 2 us ramp) and by at most 2.4 mV at the other corners and ramps. With the input already at its level before the supply ramps, the bus is kicked upward when the drivers are enabled at the end of the bias wait, and the overshoot misses the 50 mV of startup_overshoot at slow_cold on a 10 us ramp and on a 1 ms ramp. Before the power-down devices and the wake-up wait were added the worst was 1.7 mV (slow_hot, 10 us ramp), and 1.8 mV at the crossing corners (doc/crossings.md), which were not run again. An n1 floor clamp in the core keeps the first stage from pulling n1 onto x1 while the bias starts late in a fast ramp, which without it let the bus overshoot a 1.0 V input by up to 0.3 V (doc/notes/startup-overshoot.md). The powerup bench does not run ramps longer than about 40 us, because it steps its input at 45 us, and the 1 ms ramp with the input already present fails as stated above.
 
 ### 3.2 Bus load
 
@@ -247,7 +247,7 @@ The logic takes ena through a two-flop synchroniser, so it acts on the third ris
 | power-down during a search | 10000 | low | low | the search runs again from its start |
 | trim_start rises while ena is low | held | low | held until the search starts | the search runs |
 
-A search that runs after a wake-up waits the six cycles of a first search after reset, so a wake-up with a trim pending ends with trim_done 30 clock edges (150 us at 200 kHz) after ena rises, with the drivers off from the third edge until trim_en falls. The wake-up rows below are taken with no trim pending.
+A search that runs after a wake-up waits the six cycles of a first search after reset, so a wake-up with a trim pending ends with trim_done 30 clock edges (150 us at 200 kHz) after ena rises, with the drivers off from the third edge until trim_en falls. The wake-up rows below are taken with no trim pending and with the bus held below the input. A bus held above the input is first kicked upward when the drivers are enabled, close to the 50 mV of wake_overshoot, before it falls to the input.
 
 The wakeup bench holds the bus at 1.0 V from another source through 20 kohm, which stays connected, drives the input at 1.2 V, and releases ena after 60 us of power-down. The power-down current is the mean supply current over the last 20 us of power-down in the same transient. The offset after wake-up is read on six mismatch samples at every corner after a trim through the trim logic, a 30 us power-down and a wake-up with the code held (wake_trim bench).
 
